@@ -1,0 +1,52 @@
+"""Build cell views under build/"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from fileadder import ROOT
+from fileadder import cells as cell_table
+from fileadder import devices as device_generator
+from fileadder import layout, rules, template, views
+
+
+def build(names, out, kit=device_generator.KIT):
+    out = Path(out)
+    chosen = [cell_table.get(name) for name in names]
+    shape = template.build(rules.load())
+
+    # Generate transistors
+    wanted = sorted({d for cell in chosen for d in layout.device_list(cell)})
+    print(f"devices: {len(wanted)} from Magic")
+    paths = device_generator.generate(wanted, out / "devices", kit) if wanted else {}
+    loaded = {d: layout.Device(path) for d, path in paths.items()}
+
+    # Draw and write views
+    for folder in ("gds", "spice", "lef", "verilog"):
+        (out / folder).mkdir(parents=True, exist_ok=True)
+    (out / "lef" / "fa12t_site.lef").write_text(views.site_lef())
+    for cell in chosen:
+        gds = out / "gds" / f"{cell.name}.gds"
+        layout.write(cell, gds, shape, loaded)
+        (out / "spice" / f"{cell.name}.spice").write_text(views.spice(cell))
+        (out / "verilog" / f"{cell.name}.v").write_text(views.verilog(cell))
+        (out / "lef" / f"{cell.name}.lef").write_text(views.lef(cell, gds))
+        print(f"cell {cell.name}: {cell.sites} sites, views written")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m fileadder.build")
+    parser.add_argument("cells", nargs="*", help="cell names (default: every cell)")
+    parser.add_argument("--out", default=str(ROOT / "build"))
+    parser.add_argument("--kit", default=device_generator.KIT)
+    args = parser.parse_args(argv)
+    try:
+        build(args.cells or list(cell_table.CELLS), args.out, args.kit)
+    except (rules.RuleError, device_generator.DeviceError, layout.LayoutError, KeyError, ValueError) as error:
+        print(f"build: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,96 @@
+"""Cell descriptions"""
+
+from dataclasses import dataclass, field
+
+RAILS = ("VDD", "VSS")
+PMOS = "sg13_lv_pmos"
+NMOS = "sg13_lv_nmos"
+
+# Sizes from a DC sweep at 1.2 V, tt, 25 C (largest smallest noise margin, CLK held)
+MIN_WIDTH = 0.15
+NAND2_AF_NMOS = 0.18
+INV_BU_PMOS = 0.43
+
+
+@dataclass(frozen=True)
+class Row:
+    """One diffusion row: nets between gate columns, and a width per column (None: no device)."""
+
+    nets: tuple
+    widths: tuple
+
+    def devices(self):
+        for column, width in enumerate(self.widths):
+            if width is not None:
+                yield column, self.nets[column], self.nets[column + 1], width
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    kind: str
+    sites: int
+    inputs: tuple = ()
+    outputs: tuple = ()
+    columns: tuple = ()
+    pmos: Row = None
+    nmos: Row = None
+    function: dict = field(default_factory=dict)
+    neighbour: str = ""
+    clock_hold: str = ""
+
+    @property
+    def ports(self):
+        return self.inputs + self.outputs + RAILS
+
+    def transistors(self):
+        """(name, model, drain, gate, source, bulk, width) for every device, P row first."""
+        for prefix, model, row, bulk in (("XP", PMOS, self.pmos, "VDD"), ("XN", NMOS, self.nmos, "VSS")):
+            if row is None:
+                continue
+            for column, left, right, width in row.devices():
+                yield f"{prefix}{column}", model, left, self.columns[column], right, bulk, width
+
+
+CELLS = {
+    "fa_dml_nand2_af_1": Cell(
+        name="fa_dml_nand2_af_1",
+        kind="logic",
+        sites=5,
+        inputs=("A", "B", "CLK"),
+        outputs=("Y",),
+        columns=("A", "B", "CLK"),
+        # Pull-up and precharge in parallel, at the kit's minimum width
+        pmos=Row(("VDD", "Y", "VDD", "Y"), (MIN_WIDTH, MIN_WIDTH, MIN_WIDTH)),
+        # Pull-down stack with the footer next to VSS
+        nmos=Row(("Y", "n1", "n2", "VSS"), (NAND2_AF_NMOS, NAND2_AF_NMOS, NAND2_AF_NMOS)),
+        function={"Y": "!(A & B & CLK)"},
+        neighbour="sg13g2_nand2_1",
+        clock_hold="vdd",
+    ),
+    "fa_dml_inv_bu_1": Cell(
+        name="fa_dml_inv_bu_1",
+        kind="logic",
+        sites=4,
+        inputs=("A", "CLK"),
+        outputs=("Y",),
+        columns=("A", "CLK"),
+        pmos=Row(("VDD", "Y", None), (INV_BU_PMOS, None)),
+        # Pull-down and precharge in parallel, at the kit's minimum width
+        nmos=Row(("VSS", "Y", "VSS"), (MIN_WIDTH, MIN_WIDTH)),
+        function={"Y": "!(A | CLK)"},
+        neighbour="sg13g2_inv_1",
+        clock_hold="0",
+    ),
+    "fa_tap_1": Cell(name="fa_tap_1", kind="tap", sites=2),
+    "fa_fill_1": Cell(name="fa_fill_1", kind="fill", sites=1),
+    "fa_fill_2": Cell(name="fa_fill_2", kind="fill", sites=2),
+    "fa_fill_4": Cell(name="fa_fill_4", kind="fill", sites=4),
+}
+
+
+def get(name):
+    try:
+        return CELLS[name]
+    except KeyError:
+        raise KeyError(f"no cell named {name}; the cells are {', '.join(CELLS)}") from None

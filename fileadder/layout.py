@@ -1,0 +1,329 @@
+"""Cell layout on the fa12t template"""
+
+import klayout.db as db
+
+from fileadder import cells as cell_table
+from fileadder import template as tpl
+
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "NWell": (31, 0),
+    "prBoundary": (189, 4),
+}
+DEVICE_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1")
+
+# Kit values in nm that the layout uses beyond the template
+CONT = 160
+CONT_SPACE = 180
+VIA = 190
+VIA_SIDE = 10
+STRIP_HALF = 130
+PAD_MIN_WIDTH = 320
+M2_HALF = 100
+POLY_HALF = 65
+
+
+class LayoutError(Exception):
+    pass
+
+
+def box(x1, y1, x2, y2):
+    return db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+class Device:
+    """A transistor from Magic, flattened, with its gate centred on the origin in x."""
+
+    def __init__(self, path):
+        layout = db.Layout()
+        layout.read(str(path))
+        top = layout.top_cell()
+        self.regions = {}
+        for name in DEVICE_LAYERS:
+            index = layout.find_layer(*LAYERS[name])
+            region = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
+            self.regions[name] = region.merged()
+        for unwanted in ("Via1", "Metal2"):
+            index = layout.find_layer(*LAYERS[unwanted])
+            if index is not None and not db.Region(top.begin_shapes_rec(index)).is_empty():
+                raise LayoutError(f"{path}: the device holds {unwanted}")
+        if self.regions["GatPoly"].count() != 1:
+            raise LayoutError(f"{path}: expected one gate, found {self.regions['GatPoly'].count()}")
+        gate = self.regions["GatPoly"].bbox()
+        shift = db.Trans(-gate.center().x, 0)
+        self.regions = {k: v.transformed(shift) for k, v in self.regions.items()}
+        self.activ = self.regions["Activ"].bbox()
+        self.channel = (self.regions["GatPoly"] & self.regions["Activ"]).bbox()
+
+    def contacts(self, side):
+        """Contact boxes left (side < 0) or right of the gate."""
+        return [b for b in (p.bbox() for p in self.regions["Cont"].each()) if (b.center().x > 0) == (side > 0)]
+
+    def contact_offset(self):
+        return max(abs(b.center().x) for b in self.contacts(-1) + self.contacts(1))
+
+
+class CellLayout:
+    def __init__(self, cell, template, devices):
+        self.cell = cell
+        self.t = template
+        self.devices = devices
+        self.width = cell.sites * template.site_width
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(cell.name)
+        self.shapes = {name: db.Region() for name in LAYERS}
+        self.labels = []
+
+    def add(self, layer, shape):
+        self.shapes[layer].insert(shape)
+
+    # Template
+    def draw_template(self):
+        t, w = self.t, self.width
+        self.add("Metal1", box(0, -t.rail_half, w, t.rail_half))
+        self.add("Metal1", box(0, t.height - t.rail_half, w, t.height + t.rail_half))
+        self.add("NWell", box(-t.well_side, t.well_bottom, w + t.well_side, t.well_top))
+        self.add("pSD", box(0, t.psd_bottom, w, t.psd_top))
+        self.add("prBoundary", box(0, 0, w, t.height))
+        self.pin("VSS", "Metal1", box(0, -t.rail_half, w, t.rail_half))
+        self.pin("VDD", "Metal1", box(0, t.height - t.rail_half, w, t.height + t.rail_half))
+
+    def pin(self, net, layer, shape):
+        self.add(f"{layer}.pin", shape)
+        self.labels.append((net, layer, shape.center()))
+
+    # Tap
+    def draw_ties(self):
+        t, w = self.t, self.width
+        inset = (w - 2 * CONT - CONT_SPACE) // 2 - 70
+        if inset < 105:
+            raise LayoutError(f"{self.cell.name}: too narrow for two tie contacts")
+        for centre, rail in zip(t.ties, (0, t.height)):
+            self.add("Activ", box(inset, centre - t.tie_half, w - inset, centre + t.tie_half))
+            for x in (inset + 70, w - inset - 70 - CONT):
+                self.add("Cont", box(x, centre - CONT // 2, x + CONT, centre + CONT // 2))
+            # Metal1 reaches from the rail over the contacts, with an end cap
+            reach = centre + (CONT // 2 + 50) * (1 if rail == 0 else -1)
+            self.add("Metal1", box(inset + 20, rail, w - inset - 20, reach))
+        self.add("pSD", box(0, t.ptie_psd[0], w, t.ptie_psd[1]))
+
+    # Transistors
+    def draw_logic(self):
+        cell, t = self.cell, self.t
+        columns = len(cell.columns)
+        placed = {}
+        for kind, row in (("p", cell.pmos), ("n", cell.nmos)):
+            model = cell_table.PMOS if kind == "p" else cell_table.NMOS
+            for column, _, _, width in row.devices():
+                placed[kind, column] = self.devices[model, width, 1]
+
+        self.pitch = max([480] + [2 * d.contact_offset() for d in placed.values()])
+        self.pitch = -(-self.pitch // 10) * 10
+        first = self.width // 2 - (columns - 1) * self.pitch // 2
+        if (columns - 1) * self.pitch % 2:
+            raise LayoutError(f"{cell.name}: columns off the 5 nm grid")
+        self.column_x = [first + i * self.pitch for i in range(columns)]
+
+        # Place devices: P rows sit on the P bottom line, N rows hang from the N top line
+        self.placed = {}
+        for (kind, column), device in placed.items():
+            x = self.column_x[column]
+            dy = t.p_bottom - device.activ.bottom if kind == "p" else t.n_top - device.activ.top
+            shift = db.Trans(x, dy)
+            self.placed[kind, column] = (device, shift)
+            self.add("Activ", device.regions["Activ"].transformed(shift))
+            self.add("GatPoly", device.regions["GatPoly"].transformed(shift))
+            channel = device.channel.transformed(shift)
+            activ = device.activ.transformed(shift)
+            if kind == "p" and (channel.top > t.p_gate_top or activ.top > t.p_top):
+                raise LayoutError(f"{cell.name}: PMOS in column {column} is too wide for the template")
+            if kind == "n" and (channel.bottom < t.n_gate_bottom or activ.bottom < t.n_bottom):
+                raise LayoutError(f"{cell.name}: NMOS in column {column} is too wide for the template")
+            if activ.left < 105 or activ.right > self.width - 105:
+                raise LayoutError(f"{cell.name}: column {column} runs past the cell edge")
+
+        self.nodes = {"p": {}, "n": {}}
+        for kind, row in (("p", cell.pmos), ("n", cell.nmos)):
+            self.draw_nodes(kind, row)
+
+    def contacted(self, net):
+        if net in cell_table.RAILS or net in self.cell.ports:
+            return True
+        count = sum(n == net for row in (self.cell.pmos, self.cell.nmos) for n in row.nets)
+        return count > 1
+
+    def draw_nodes(self, kind, row):
+        """Diffusion contacts and their Metal1, one node between each pair of columns."""
+        for node, net in enumerate(row.nets):
+            if net is None:
+                continue
+            left = self.placed.get((kind, node - 1))
+            right = self.placed.get((kind, node))
+            if left is None and right is None:
+                continue
+            sides = []
+            if left:
+                sides.append((left, 1))
+            if right:
+                sides.append((right, -1))
+            boxes = [[b.transformed(shift) for b in device.contacts(side)] for (device, shift), side in sides]
+            if not self.contacted(net):
+                continue
+            if len(boxes) == 1 or sorted(map(str, boxes[0])) == sorted(map(str, boxes[1])):
+                contacts = boxes[0]
+            else:
+                contacts = self.node_contacts(node, [(d.activ.transformed(s)) for (d, s), _ in sides])
+            for contact in contacts:
+                self.add("Cont", contact)
+            x = contacts[0].center().x
+            bottom = min(c.bottom for c in contacts)
+            top = max(c.top for c in contacts)
+            self.add("Metal1", box(x - STRIP_HALF, bottom, x + STRIP_HALF, top))
+            self.nodes[kind].setdefault(net, []).append((x, bottom, top))
+
+    def node_contacts(self, node, activs):
+        """A fresh column of contacts midway between two gates whose own contacts disagree."""
+        x = self.column_x[node - 1] + self.pitch // 2
+        bottom = max(a.bottom for a in activs) + 70
+        top = min(a.top for a in activs) - 70
+        count = (top - bottom + CONT_SPACE) // (CONT + CONT_SPACE)
+        if count < 1:
+            raise LayoutError(f"{self.cell.name}: no room for a contact at node {node}")
+        span = count * CONT + (count - 1) * CONT_SPACE
+        y = bottom + (top - bottom - span) // 2
+        y -= y % 5
+        return [box(x - CONT // 2, y + i * (CONT + CONT_SPACE), x + CONT // 2, y + i * (CONT + CONT_SPACE) + CONT)
+                for i in range(count)]
+
+    # Wiring
+    def draw_wiring(self):
+        cell, t = self.cell, self.t
+        tracks = t.tracks(cell.sites)
+        free = list(tracks)
+        self.pin_track = {}
+
+        # Gate columns: poly from the lower device to the upper one, through the pad
+        for column, net in enumerate(cell.columns):
+            x = self.column_x[column]
+            row_y = t.gate_rows[column % 2]
+            ys = [row_y - t.poly_pad_half, row_y + t.poly_pad_half]
+            for kind in ("p", "n"):
+                if (kind, column) in self.placed:
+                    device, shift = self.placed[kind, column]
+                    poly = device.regions["GatPoly"].bbox().transformed(shift)
+                    ys += [poly.bottom, poly.top]
+            self.add("GatPoly", box(x - POLY_HALF, min(ys), x + POLY_HALF, max(ys)))
+            self.add("GatPoly", box(x - t.poly_pad_half, row_y - t.poly_pad_half,
+                                    x + t.poly_pad_half, row_y + t.poly_pad_half))
+            self.add("Cont", box(x - CONT // 2, row_y - CONT // 2, x + CONT // 2, row_y + CONT // 2))
+
+        # Input pins: nearest free track to each gate column, in column order
+        for column, net in enumerate(cell.columns):
+            if net not in cell.inputs:
+                raise LayoutError(f"{cell.name}: gate {net} is not an input")
+            if net in self.pin_track:
+                raise LayoutError(f"{cell.name}: input {net} drives two columns")
+            x = self.column_x[column]
+            track = min(free, key=lambda k: (abs(k - x), k))
+            free.remove(track)
+            self.pin_track[net] = track
+            row_y = t.gate_rows[column % 2]
+            left = min(x - STRIP_HALF, track - (VIA // 2 + 50))
+            right = max(x + STRIP_HALF, track + (VIA // 2 + 50))
+            if right - left < PAD_MIN_WIDTH:
+                grow = (PAD_MIN_WIDTH - (right - left) + 1) // 2
+                left, right = left - grow, right + grow
+            self.add("Metal1", box(left, row_y - t.pad_half, right, row_y + t.pad_half))
+            self.via(track, row_y)
+            self.pin_strip(net, track)
+
+        # Rails and straps
+        for kind in ("p", "n"):
+            strap = t.pstrap if kind == "p" else t.nstrap
+            for net, nodes in self.nodes[kind].items():
+                for x, bottom, top in nodes:
+                    if net == "VDD":
+                        self.add("Metal1", box(x - STRIP_HALF, bottom, x + STRIP_HALF, t.height))
+                    elif net == "VSS":
+                        self.add("Metal1", box(x - STRIP_HALF, 0, x + STRIP_HALF, top))
+                    elif kind == "p":
+                        self.add("Metal1", box(x - STRIP_HALF, strap[0], x + STRIP_HALF, top))
+                    else:
+                        self.add("Metal1", box(x - STRIP_HALF, bottom, x + STRIP_HALF, strap[1]))
+
+        # Outputs: a strap in each row that holds the net, joined by the Metal2 pin
+        for net in cell.outputs:
+            spans = {k: [x for x, _, _ in self.nodes[k].get(net, [])] for k in ("p", "n")}
+            xs = spans["p"] + spans["n"]
+            if not xs:
+                raise LayoutError(f"{cell.name}: output {net} touches no diffusion")
+
+            def extra(track):
+                return sum(max(0, min(s) - track, track - max(s)) for s in spans.values() if s)
+            track = min(free, key=lambda k: (extra(k), k))
+            free.remove(track)
+            self.pin_track[net] = track
+            for kind, strap in (("p", t.pstrap), ("n", t.nstrap)):
+                if not spans[kind]:
+                    continue
+                left = min(spans[kind] + [track]) - STRIP_HALF
+                right = max(spans[kind] + [track]) + STRIP_HALF
+                left = min(left, track - (VIA // 2 + 50))
+                right = max(right, track + (VIA // 2 + 50))
+                self.add("Metal1", box(left, strap[0], right, strap[1]))
+                self.via(track, (strap[0] + strap[1]) // 2)
+            self.pin_strip(net, track)
+
+    def via(self, x, y):
+        self.add("Via1", box(x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2))
+
+    def pin_strip(self, net, track):
+        shape = box(track - M2_HALF, self.t.pin_span[0], track + M2_HALF, self.t.pin_span[1])
+        self.add("Metal2", shape)
+        self.pin(net, "Metal2", shape)
+
+    # Output
+    def finish(self):
+        for name, region in self.shapes.items():
+            if region.is_empty():
+                continue
+            index = self.layout.layer(*LAYERS[name])
+            self.top.shapes(index).insert(region.merged())
+        for net, layer, point in self.labels:
+            index = self.layout.layer(*LAYERS[f"{layer}.text"])
+            self.top.shapes(index).insert(db.Text(net, db.Trans(point)))
+        return self.layout
+
+
+def draw(cell, template=None, devices=None):
+    template = template or tpl.build()
+    drawing = CellLayout(cell, template, devices or {})
+    drawing.draw_template()
+    if cell.kind == "tap":
+        drawing.draw_ties()
+    elif cell.kind == "logic":
+        drawing.draw_logic()
+        drawing.draw_wiring()
+    return drawing
+
+
+def device_list(cell):
+    return [(model, width, 1) for _, model, _, _, _, _, width in cell.transistors()]
+
+
+def write(cell, path, template=None, devices=None):
+    drawing = draw(cell, template, devices)
+    layout = drawing.finish()
+    layout.write(str(path))
+    return drawing

@@ -1,0 +1,143 @@
+"""Schematic, LEF and Verilog views"""
+
+import klayout.db as db
+
+from fileadder import template as tpl
+from fileadder.layout import LAYERS
+
+GENERATOR = "fileadder.views"
+
+
+def um(value):
+    text = f"{value / 1000:.3f}".rstrip("0").rstrip(".")
+    return text if text != "-0" else "0"
+
+
+# Schematic
+def spice(cell):
+    lines = [
+        f"* {cell.name}: written by {GENERATOR} from fileadder/cells.py, not from the layout",
+        f".subckt {cell.name} {' '.join(cell.ports)}",
+    ]
+    for name, model, drain, gate, source, bulk, width in cell.transistors():
+        lines.append(f"{name} {drain} {gate} {source} {bulk} {model} w={width:.2f}u l=0.13u ng=1 m=1")
+    lines += [f".ends {cell.name}", ""]
+    return "\n".join(lines)
+
+
+# Verilog
+def verilog(cell):
+    ports = cell.inputs + cell.outputs
+    lines = [
+        f"// {cell.name}: written by {GENERATOR} from fileadder/cells.py",
+        "`timescale 1ns / 1ps",
+        f"module {cell.name} ({', '.join(ports)});",
+    ]
+    if cell.inputs:
+        lines.append(f"  input {', '.join(cell.inputs)};")
+    if cell.outputs:
+        lines.append(f"  output {', '.join(cell.outputs)};")
+    for output, expression in cell.function.items():
+        lines.append(f"  assign {output} = {expression};")
+    lines += ["endmodule", ""]
+    return "\n".join(lines)
+
+
+# LEF
+def site_lef():
+    return "\n".join([
+        f"# fa12t site: written by {GENERATOR}",
+        "VERSION 5.8 ;",
+        f"SITE {tpl.SITE}",
+        "  CLASS CORE ;",
+        "  SYMMETRY Y ;",
+        f"  SIZE {um(tpl.SITE_WIDTH)} BY {um(tpl.HEIGHT)} ;",
+        f"END {tpl.SITE}",
+        "END LIBRARY",
+        "",
+    ])
+
+
+def rectangles(region):
+    boxes = []
+    for polygon in region.merged().each():
+        for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            if not piece.is_box():
+                raise ValueError(f"non-rectangular piece {piece}")
+            boxes.append(piece.bbox())
+    return sorted(boxes, key=lambda b: (b.bottom, b.left))
+
+
+def lef(cell, gds_path):
+    """Abstract read back from the cell's GDS: size, pins by label, and the rest as obstruction."""
+    layout = db.Layout()
+    layout.read(str(gds_path))
+    top = layout.cell(cell.name)
+    if top is None:
+        raise ValueError(f"{gds_path}: no cell {cell.name}")
+
+    def region(name):
+        index = layout.find_layer(*LAYERS[name])
+        return db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
+
+    boundary = region("prBoundary").bbox()
+    metal = {"Metal1": region("Metal1"), "Metal2": region("Metal2")}
+    pins = {}
+    for layer in ("Metal1", "Metal2"):
+        index = layout.find_layer(*LAYERS[f"{layer}.text"])
+        if index is None:
+            continue
+        for shape in top.shapes(index).each():
+            point = db.Point(shape.text.x, shape.text.y)
+            probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+            touched = metal[layer].interacting(probe)
+            if touched.is_empty():
+                raise ValueError(f"{gds_path}: label {shape.text.string} is not on {layer}")
+            pins.setdefault(shape.text.string, {}).setdefault(layer, db.Region()).insert(touched)
+
+    kinds = {"tap": "WELLTAP", "fill": "SPACER"}
+    lines = [
+        f"# {cell.name}: written by {GENERATOR} from build/gds/{cell.name}.gds",
+        "VERSION 5.8 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        f"MACRO {cell.name}",
+        f"  CLASS CORE{(' ' + kinds[cell.kind]) if cell.kind in kinds else ''} ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {cell.name} 0 0 ;",
+        f"  SIZE {um(boundary.width())} BY {um(boundary.height())} ;",
+        "  SYMMETRY X Y ;",
+        f"  SITE {tpl.SITE} ;",
+    ]
+    covered = {name: db.Region() for name in metal}
+    for net in cell.ports:
+        if net not in pins:
+            raise ValueError(f"{gds_path}: port {net} has no label")
+        if net in cell.inputs:
+            direction, use = "INPUT", "SIGNAL"
+        elif net in cell.outputs:
+            direction, use = "OUTPUT", "SIGNAL"
+        else:
+            direction, use = "INOUT", "POWER" if net == "VDD" else "GROUND"
+        lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if use != "SIGNAL":
+            lines.append("    SHAPE ABUTMENT ;")
+        lines.append("    PORT")
+        for layer, shapes in sorted(pins[net].items()):
+            covered[layer] += shapes
+            lines.append(f"      LAYER {layer} ;")
+            for b in rectangles(shapes):
+                lines.append(f"        RECT {um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)} ;")
+        lines += ["    END", f"  END {net}"]
+
+    obstruction = [(layer, metal[layer] - covered[layer]) for layer in metal]
+    obstruction = [(layer, shapes) for layer, shapes in obstruction if not shapes.is_empty()]
+    if obstruction:
+        lines.append("  OBS")
+        for layer, shapes in obstruction:
+            lines.append(f"    LAYER {layer} ;")
+            for b in rectangles(shapes):
+                lines.append(f"      RECT {um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)} ;")
+        lines.append("  END")
+    lines += [f"END {cell.name}", "", "END LIBRARY", ""]
+    return "\n".join(lines)

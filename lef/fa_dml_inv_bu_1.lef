@@ -1,0 +1,68 @@
+# fa_dml_inv_bu_1: written by fileadder.views from build/gds/fa_dml_inv_bu_1.gds
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO fa_dml_inv_bu_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN fa_dml_inv_bu_1 0 0 ;
+  SIZE 1.92 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE fa12t ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.62 1.26 0.82 3.78 ;
+    END
+  END A
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.1 1.26 1.3 3.78 ;
+    END
+  END CLK
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.14 1.26 0.34 3.78 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.29 3.535 0.55 4.82 ;
+        RECT 0 4.82 1.92 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 1.92 0.22 ;
+        RECT 0.26 0.22 0.52 1.57 ;
+        RECT 1.4 0.22 1.66 1.57 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.83 1.41 1.09 1.96 ;
+      RECT 0.095 1.75 0.83 1.96 ;
+      RECT 0.545 2.14 0.865 2.43 ;
+      RECT 1.055 2.61 1.375 2.9 ;
+      RECT 0.095 3.08 0.8 3.29 ;
+      RECT 0.8 3.08 1.06 3.695 ;
+  END
+END fa_dml_inv_bu_1
+
+END LIBRARY
