@@ -13,6 +13,7 @@ from fileadder import layout, rules, template, views
 def build(names, out, kit=device_generator.KIT):
     out = Path(out)
     chosen = [cell_table.get(name) for name in names]
+    device_generator.magicrc(kit)
     shape = template.build(rules.load())
 
     # Generate transistors
@@ -42,7 +43,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         build(args.cells or list(cell_table.CELLS), args.out, args.kit)
-    except (rules.RuleError, device_generator.DeviceError, layout.LayoutError, KeyError, ValueError) as error:
+    except (rules.RuleError, device_generator.DeviceError, layout.LayoutError, cell_table.CellError,
+            ValueError) as error:
         print(f"build: {error}", file=sys.stderr)
         return 1
     return 0

@@ -12,6 +12,10 @@ NAND2_AF_NMOS = 0.18
 INV_BU_PMOS = 0.43
 
 
+class CellError(Exception):
+    pass
+
+
 @dataclass(frozen=True)
 class Row:
     """One diffusion row: nets between gate columns, and a width per column (None: no device)."""
@@ -93,4 +97,4 @@ def get(name):
     try:
         return CELLS[name]
     except KeyError:
-        raise KeyError(f"no cell named {name}; the cells are {', '.join(CELLS)}") from None
+        raise CellError(f"no cell named {name}; the cells are {', '.join(CELLS)}") from None

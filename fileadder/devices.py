@@ -63,6 +63,10 @@ def generate(devices, folder, kit=KIT):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     devices = sorted(set(devices))
+
+    # Remove old output first: Magic exits 0 even when the script stops on an error
+    for device in devices:
+        (folder / (key(*device) + ".gds")).unlink(missing_ok=True)
     tcl = folder / "devices.tcl"
     tcl.write_text(script(devices, folder))
     log = folder / "magic.log"

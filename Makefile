@@ -1,0 +1,45 @@
+# fileadder library build
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/central.toml
+VIEWS := spice lef verilog
+
+.PHONY: all cells cell views-commit setup test signoff check clean
+
+all: cells
+
+# Install only what the project imports and the kit image lacks
+setup:
+	@$(PYTHON) -c "import klayout.db, pytest" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet --disable-pip-version-check klayout pytest
+
+cells: setup
+	$(PYTHON) -m fileadder.build
+
+cell: setup
+	@test -n "$(CELL)" || { echo "usage: make cell CELL=NAME" >&2; exit 2; }
+	$(PYTHON) -m fileadder.build $(CELL)
+
+# Refresh the committed views from build/; CI never runs this
+views-commit: cells
+	for view in $(VIEWS); do \
+		rm -f $$view/*; \
+		cp build/$$view/* $$view/; \
+	done
+
+test: setup
+	$(PYTHON) -m pytest -v tests
+
+signoff: cells
+	$(SIGNOFF) run $(CONFIG)
+
+# The CI sequence: unit tests, the library, sign-off, then the open items
+check: setup
+	$(PYTHON) -m pytest -v tests
+	$(MAKE) --no-print-directory all
+	status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+		echo "== signoff/pending"; cat signoff/pending; \
+		exit $$status
+
+clean:
+	rm -rf build

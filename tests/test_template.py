@@ -1,0 +1,159 @@
+"""Template and cell layout tests"""
+
+import re
+
+import klayout.db as db
+import pytest
+
+from fileadder import build, cells, layout, rules, template
+
+CELL_NAMES = list(cells.CELLS)
+EDGE_RULES = {"Metal1": "M1.b", "Metal2": "M2.b", "Activ": "Act.b", "GatPoly": "Gat.b", "Cont": "Cnt.b", "Via1": "V1.b"}
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("build")
+    print(f"building {len(CELL_NAMES)} cells in {out}")
+    build.build(CELL_NAMES, out)
+    return out
+
+
+@pytest.fixture(scope="module")
+def shape():
+    return template.build()
+
+
+class Gds:
+    def __init__(self, path):
+        self.layout = db.Layout()
+        self.layout.read(str(path))
+        self.top = self.layout.top_cell()
+
+    def region(self, name):
+        index = self.layout.find_layer(*layout.LAYERS[name])
+        if index is None:
+            return db.Region()
+        return db.Region(self.top.begin_shapes_rec(index)).merged()
+
+    def boxes(self, name):
+        return [polygon.bbox() for polygon in self.region(name).each()]
+
+    def labels(self, name):
+        index = self.layout.find_layer(*layout.LAYERS[name])
+        if index is None:
+            return {}
+        return {text.text.string: db.Point(text.text.x, text.text.y) for text in self.top.shapes(index).each()}
+
+    @property
+    def boundary(self):
+        return self.region("prBoundary").bbox()
+
+
+def gds(built, name):
+    return Gds(built / "gds" / f"{name}.gds")
+
+
+# Row template
+def test_template_height(shape):
+    assert shape.height == 5040
+
+
+def test_template_rail_width(shape):
+    assert 2 * shape.rail_half == 440
+
+
+def test_template_nwell_starts_at_middle(shape):
+    assert shape.well_bottom == 2520
+
+
+@pytest.mark.parametrize("rail, centre", [("VSS", 0), ("VDD", 5040)])
+def test_template_rails_centred_on_edges(shape, rail, centre):
+    drawing = layout.draw(cells.CELLS["fa_fill_1"], shape)
+    touching = drawing.shapes["Metal1"].interacting(db.Region(db.Box(1, centre - 1, 2, centre + 1)))
+    box = touching.bbox()
+    assert (box.bottom, box.top) == (centre - 220, centre + 220)
+
+
+# Cell geometry
+@pytest.mark.parametrize("name", CELL_NAMES)
+def test_width_is_whole_sites(built, name):
+    assert gds(built, name).boundary.width() % 480 == 0
+
+
+@pytest.mark.parametrize("name", CELL_NAMES)
+def test_metal2_pins_sit_on_tracks(built, name):
+    for box in gds(built, name).boxes("Metal2.pin"):
+        assert box.width() == 200, box
+        assert (box.center().x - 240) % 480 == 0, box
+
+
+@pytest.mark.parametrize("name", CELL_NAMES)
+@pytest.mark.parametrize("rail, edge", [("VSS", "bottom"), ("VDD", "top")])
+def test_rail_spans_cell_on_edge(built, name, rail, edge):
+    cell = gds(built, name)
+    boundary = cell.boundary
+    label = cell.labels("Metal1.text")[rail]
+    pins = [box for box in cell.boxes("Metal1.pin") if box.contains(label)]
+    assert len(pins) == 1
+    assert (pins[0].left, pins[0].right) == (boundary.left, boundary.right)
+    assert pins[0].center().y == getattr(boundary, edge)
+
+
+@pytest.mark.parametrize("name", CELL_NAMES)
+@pytest.mark.parametrize("layer", list(EDGE_RULES))
+def test_shapes_keep_clear_of_side_edges(built, name, layer):
+    table = rules.load()
+    margin = template.nm(table[EDGE_RULES[layer]]) // 2
+    cell = gds(built, name)
+    boundary = cell.boundary
+    shapes = cell.region(layer)
+
+    # Drop the rails, which abut the next cell by design
+    if layer == "Metal1":
+        for y in (boundary.bottom, boundary.top):
+            shapes -= db.Region(db.Box(boundary.left, y - 220, boundary.right, y + 220))
+    if shapes.is_empty():
+        return
+    extent = shapes.bbox()
+    assert extent.left - boundary.left >= margin
+    assert boundary.right - extent.right >= margin
+
+
+# LEF
+def lef_text(built, name):
+    return (built / "lef" / f"{name}.lef").read_text()
+
+
+@pytest.mark.parametrize("name", CELL_NAMES)
+def test_lef_names_site(built, name):
+    assert re.search(r"^\s*SITE fa12t ;$", lef_text(built, name), re.M)
+
+
+@pytest.mark.parametrize("name", CELL_NAMES)
+def test_lef_size_matches_boundary(built, name):
+    found = re.search(r"^\s*SIZE (\S+) BY (\S+) ;$", lef_text(built, name), re.M)
+    boundary = gds(built, name).boundary
+    assert (template.nm(float(found[1])), template.nm(float(found[2]))) == (boundary.width(), boundary.height())
+
+
+@pytest.mark.parametrize("name", CELL_NAMES)
+def test_lef_has_one_pin_per_port(built, name):
+    pins = re.findall(r"^  PIN (\S+)$", lef_text(built, name), re.M)
+    assert sorted(pins) == sorted(cells.CELLS[name].ports)
+
+
+# Schematic
+def spice_lines(built, name):
+    return (built / "spice" / f"{name}.spice").read_text().splitlines()
+
+
+@pytest.mark.parametrize("model", [cells.PMOS, cells.NMOS])
+def test_nand2_has_three_of_each_device(built, model):
+    devices = [line.split()[5] for line in spice_lines(built, "fa_dml_nand2_af_1") if line.startswith("X")]
+    assert devices.count(model) == 3
+
+
+def test_nand2_port_order(built):
+    header = next(line for line in spice_lines(built, "fa_dml_nand2_af_1") if line.startswith(".subckt"))
+    assert header.split()[2:] == ["A", "B", "CLK", "Y", "VDD", "VSS"]

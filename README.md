@@ -1,0 +1,58 @@
+# fileadder
+
+fileadder generates a 12-track cell library for the IHP SG13G2 process. The library holds latch-array register-file cells and Dual Mode Logic (DML) gates, and it is proved in a register-file-to-adder block. A DML gate is a static CMOS gate with one clocked transistor beside one of its networks. It runs statically at low energy while its clock is held, or with precharge and evaluate while its clock toggles.
+
+Every cell is generated from a Python description in `fileadder/cells.py`. Magic 8.3 draws each transistor with the kit's device generators, in batch, from Tcl that Python writes. KLayout's Python module then places the transistors on the template, draws the poly contacts, Metal1, Via1 and the Metal2 pins, and writes the GDS. The schematic is written from the same description, never from the layout, so LVS compares the drawing with the intent.
+
+## Getting started
+
+On a fresh machine of the project's kind, run these two commands from the project root:
+
+| Command | What it does |
+|---|---|
+| `make` | Installs the Python packages that the project imports, if they are missing, and builds every cell's views under build/ |
+| `make check` | Installs the same packages, runs the unit tests, builds the library, runs `signoff run signoff/central.toml` and prints `signoff/pending` |
+
+`.ci/run` installs the system packages that these commands call and then runs `make check`.
+
+## Tools
+
+The project needs these tools on PATH and the kit under `$PDK_ROOT/ihp-sg13g2`:
+
+| Tool | Used for |
+|---|---|
+| `signoff` | The project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic and the specification rows |
+| `magic` (8.3) | The SG13G2 device generators, and extraction inside `signoff` |
+| Python 3.11 with `klayout` | Placement, wiring, GDS and LEF |
+| `netgen`, `ngspice`, `klayout` | Called by `signoff` |
+| `pytest` | The unit tests, installed from PyPI by `make` where missing |
+
+`signoff` judges what the project has built and builds nothing itself. Only its last line, `SIGNOFF PASS`, means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. The specification's limits are in `signoff/central.limits.toml`, a locked copy that you must never edit.
+
+## Make targets
+
+| Target | Result |
+|---|---|
+| `make` | Every cell's GDS, schematic, LEF and Verilog under build/ |
+| `make cell CELL=NAME` | The views of one cell |
+| `make test` | The unit tests |
+| `make signoff` | `signoff run signoff/central.toml` |
+| `make views-commit` | Copies the built views into spice/, lef/ and verilog/ for a commit |
+| `make clean` | Removes build/ |
+
+The committed views in spice/, lef/ and verilog/ are written by `fileadder.views`. The `rebuilt` check of `signoff` compares each of them with its twin under build/, so you must run `make views-commit` and commit the result after any change to a cell. CI never refreshes them.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `fileadder/` | Rule table reader, template, device generation, layout, cell descriptions and views |
+| `rules/` | `sg13g2.toml`, every layout rule that the generators use, with its section of the SG13G2 Layout Rules |
+| `spice/`, `lef/`, `verilog/` | Committed views |
+| `signoff/` | The sign-off configuration, the locked limits and the list of open items |
+| `tests/` | Unit tests, with `faults/` for planted faults |
+| `docs/` | Datasheet and review table |
+
+## Open items
+
+`signoff/pending` is the one list of what is not met or not built yet. Each row gives its reason. Rows under `central:` are items that `signoff` still fails. Rows under `plan:` are cells, benches, views, faults and blocks of the three releases that do not exist yet. A release is cut only when the list is empty.

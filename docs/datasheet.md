@@ -1,0 +1,69 @@
+# fileadder datasheet
+
+Every fileadder cell is drawn on the `fa12t` template: 5.04 um high (12 Metal1 tracks of 0.42 um), on a site 0.48 um wide. The template is taller than the kit's 3.78 um cells, so it does not abut `sg13g2_stdcell`. Rows alternate in orientation and share their rails and NWell.
+
+## Template
+
+| Item | Value |
+|---|---|
+| Site | `fa12t`, 0.48 um by 5.04 um, CLASS CORE, SYMMETRY Y |
+| Rails | VSS at y = 0 and VDD at y = 5.04, Metal1, 0.44 um wide and centred on the edge |
+| NWell | From y = 2.52 um to 5.175 um, 0.24 um past each side of the cell |
+| pSD | From y = 2.52 um to 4.605 um, over the whole width |
+| Pins | Metal2, 0.2 um wide, on x = 0.24 + 0.48 k, from y = 1.26 um to 3.78 um |
+| Devices | `sg13_lv_pmos` above y = 2.52 um, `sg13_lv_nmos` below, L = 0.13 um |
+| Ties | Only in `fa_tap_1`, inside the cell under each rail |
+
+Logic cells have no well or substrate ties. You must place `fa_tap_1` along every row. Rules LU.a and LU.b (SG13G2 Layout Rules, section 7.2.2) allow 20 um from any diffusion to its tie. `fileadder.rules.tap_pitch` derives the tap pitch from these rules in `rules/sg13g2.toml`, counting the full half height of the cell as the distance across the row. For the 0.64 um wide tie of `fa_tap_1`, `python3 -c 'from fileadder import rules; print(rules.tap_pitch(rules.load(), 0.48, 0.64, 2.52))'` gives 35.52 um (74 sites) between tap origins.
+
+The ties lie wholly inside the tap cell, 0.105 um from its top and bottom edges. A tap in the row across the rail can then sit at any offset without its diffusion or contacts merging with these.
+
+## Cells
+
+The sizes below were read from `build/signoff/central/report.json` (`CELL.area_um2`), written by `signoff run signoff/central.toml` on the layouts that `make` builds. The kit figures are the areas in `sg13g2_stdcell_typ_1p20V_25C.lib`.
+
+| Cell | Function | Sites | Size (um) | Area (um2) | Nearest kit cell | Kit area (um2) |
+|---|---|---|---|---|---|---|
+| `fa_dml_nand2_af_1` | Y = !(A & B & CLK) | 5 | 2.40 x 5.04 | 12.096 | `sg13g2_nand2_1` | 7.26 |
+| `fa_dml_inv_bu_1` | Y = !(A \| CLK) | 4 | 1.92 x 5.04 | 9.677 | `sg13g2_inv_1` | 5.44 |
+| `fa_tap_1` | NWell to VDD, substrate to VSS | 2 | 0.96 x 5.04 | 4.838 | | |
+| `fa_fill_1` | Fill | 1 | 0.48 x 5.04 | 2.419 | | |
+| `fa_fill_2` | Fill | 2 | 0.96 x 5.04 | 4.838 | | |
+| `fa_fill_4` | Fill | 4 | 1.92 x 5.04 | 9.677 | | |
+
+Both gates meet their width aims: at most 5 sites for the NAND2, the width of `sg13g2_nand3_1` for the same number of gates, and at most 4 sites for the inverter. Their areas are larger than the kit's because the template is 1.33 times taller and because each gate has one more transistor than its CMOS neighbour. The column pitch is 0.57 um, set by the kit's minimum-width devices, whose diffusion is widened at each contact.
+
+## DML gates
+
+In static mode CLK is held: high for the type A NAND2 and low for the type B inverter. The gates then work as a NAND2 and an inverter.
+
+| Cell | Device | Gate | Width (um) |
+|---|---|---|---|
+| `fa_dml_nand2_af_1` | Pull-up PMOS, in parallel | A, B | 0.15 |
+| | Precharge PMOS | CLK | 0.15 |
+| | Pull-down NMOS, in series | A, B | 0.18 |
+| | Footer NMOS, next to VSS | CLK | 0.18 |
+| `fa_dml_inv_bu_1` | Pull-up PMOS | A | 0.43 |
+| | Pull-down NMOS | A | 0.15 |
+| | Precharge NMOS, in parallel | CLK | 0.15 |
+
+The network that holds the precharge device is at the kit's minimum width (Act.a, 0.15 um). The opposite network was sized by a DC sweep of the static transfer curve at 1.2 V, tt, 25 C, with CLK held. The width chosen is the smallest within 2 mV of the largest smallest noise margin. At those sizes the sweep gave the following figures on the schematic, before extraction.
+
+| Cell | Switching threshold (V) | Smallest noise margin, tt 1.2 V 25 C (mV) | Smallest noise margin, ss 1.08 V 125 C (mV) |
+|---|---|---|---|
+| `fa_dml_nand2_af_1` | 0.593 (A), 0.590 (B) | 524 | 469 |
+| `fa_dml_inv_bu_1` | 0.599 | 526 | 466 |
+
+Note that a 0.15 um device carries more current near threshold than a 0.20 um one in the kit's PSP model. The optimum is therefore flat between 0.15 and 0.30 um, and the sweep is no simple ratio of widths. The `margins` bench will measure the noise margins after extraction. Until it exists, its rows stay in `signoff/pending`.
+
+## Planned cells
+
+These cells are not drawn yet. Their descriptions must hold the rules below, which came from a second reading of the plan.
+
+| Cell | Rule |
+|---|---|
+| `fa_dmpl_nand2_b_1` | During precharge (CLK high) A and B must be high and BN low. BN must come from a type B output, because a high BN passes through the pass transistor and fights the precharge NMOS. |
+| `fa_dmpl_xor2_au_1` | During precharge (CLK low) A must be high and AN and B low, so that the unfooted pull-down is off. |
+| `fa_wwldrv_1` | D is captured while EN is low and held while EN is high. WWL is the held D and EN, and WWLB is its complement, so WWL falls as soon as EN falls. |
+
+The block generator will check every driver against the required precharge level of the pin it feeds, and it will refuse static drivers on those pins.
