@@ -246,7 +246,7 @@ class CellLayout:
                 left, right = left - grow, right + grow
             self.add("Metal1", box(left, row_y - t.pad_half, right, row_y + t.pad_half))
             self.via(track, row_y)
-            self.pin_strip(net, track)
+            self.pin_strip(net, track, [row_y])
 
         # Rails and straps
         for kind in ("p", "n"):
@@ -274,6 +274,7 @@ class CellLayout:
             track = min(free, key=lambda k: (extra(k), k))
             free.remove(track)
             self.pin_track[net] = track
+            vias = []
             for kind, strap in (("p", t.pstrap), ("n", t.nstrap)):
                 if not spans[kind]:
                     continue
@@ -282,14 +283,16 @@ class CellLayout:
                 left = min(left, track - (VIA // 2 + 50))
                 right = max(right, track + (VIA // 2 + 50))
                 self.add("Metal1", box(left, strap[0], right, strap[1]))
-                self.via(track, (strap[0] + strap[1]) // 2)
-            self.pin_strip(net, track)
+                vias.append((strap[0] + strap[1]) // 2)
+                self.via(track, vias[-1])
+            self.pin_strip(net, track, vias)
 
     def via(self, x, y):
         self.add("Via1", box(x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2))
 
-    def pin_strip(self, net, track):
-        shape = box(track - M2_HALF, self.t.pin_span[0], track + M2_HALF, self.t.pin_span[1])
+    def pin_strip(self, net, track, vias):
+        reach = self.t.pin_reach
+        shape = box(track - M2_HALF, min(vias) - reach, track + M2_HALF, max(vias) + reach)
         self.add("Metal2", shape)
         self.pin(net, "Metal2", shape)
 

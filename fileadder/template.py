@@ -45,7 +45,7 @@ class Template:
     p_bottom: int
     p_top: int
     p_gate_top: int
-    pin_span: tuple
+    pin_reach: int
 
     def tracks(self, sites):
         return [TRACK_OFFSET_X + TRACK_PITCH_X * k for k in range(sites)]
@@ -103,8 +103,12 @@ def build(rules=None):
     n_gate_bottom = ptie_psd[1] + get("pSD.j")
 
     # Pins end well clear of any via that lands on a rail
-    pin_span = (3 * TRACK_PITCH_Y, 9 * TRACK_PITCH_Y)
-    r.at_least("M2.b", (pin_span[0] - rail_half) / 1000)
+    # Pins reach one horizontal track beyond their vias each way, so that at least two
+    # Metal3 tracks cross every pin, and keep short to hold down the input capacitance.
+    pin_reach = TRACK_PITCH_Y
+    r.at_least("M2.d", 2 * pin_reach * 200 / 1e6)
+    r.at_least("M2.b", (nstrap[0] + nstrap[1]) / 2000 - pin_reach / 1000 - rail_half / 1000)
+    r.at_least("M2.b", (HEIGHT - rail_half - (pstrap[0] + pstrap[1]) / 2 - pin_reach) / 1000)
 
     return Template(
         height=HEIGHT, site_width=SITE_WIDTH, rail_half=rail_half,
@@ -112,5 +116,5 @@ def build(rules=None):
         psd_bottom=psd_bottom, psd_top=psd_top, tie_half=tie_half, ties=ties, ptie_psd=ptie_psd,
         gate_rows=gate_rows, poly_pad_half=poly_pad_half, pad_half=pad_half,
         nstrap=nstrap, pstrap=pstrap, n_top=n_top, n_bottom=n_bottom, n_gate_bottom=n_gate_bottom,
-        p_bottom=p_bottom, p_top=p_top, p_gate_top=p_gate_top, pin_span=pin_span,
+        p_bottom=p_bottom, p_top=p_top, p_gate_top=p_gate_top, pin_reach=pin_reach,
     )

@@ -14,7 +14,7 @@ MACRO fa_dml_inv_bu_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.62 1.26 0.82 3.78 ;
+        RECT 0.62 1.865 0.82 2.705 ;
     END
   END A
   PIN CLK
@@ -22,7 +22,7 @@ MACRO fa_dml_inv_bu_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.1 1.26 1.3 3.78 ;
+        RECT 1.1 2.335 1.3 3.175 ;
     END
   END CLK
   PIN Y
@@ -30,7 +30,7 @@ MACRO fa_dml_inv_bu_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.14 1.26 0.34 3.78 ;
+        RECT 0.14 1.435 0.34 3.605 ;
     END
   END Y
   PIN VDD

@@ -10,7 +10,7 @@ Every fileadder cell is drawn on the `fa12t` template: 5.04 um high (12 Metal1 t
 | Rails | VSS at y = 0 and VDD at y = 5.04, Metal1, 0.44 um wide and centred on the edge |
 | NWell | From y = 2.52 um to 5.175 um, 0.24 um past each side of the cell |
 | pSD | From y = 2.52 um to 4.605 um, over the whole width |
-| Pins | Metal2, 0.2 um wide, on x = 0.24 + 0.48 k, from y = 1.26 um to 3.78 um |
+| Pins | Metal2, 0.2 um wide, on x = 0.24 + 0.48 k, reaching 0.42 um past their Via1 each way |
 | Devices | `sg13_lv_pmos` above y = 2.52 um, `sg13_lv_nmos` below, L = 0.13 um |
 | Ties | Only in `fa_tap_1`, inside the cell under each rail |
 

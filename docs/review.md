@@ -20,7 +20,7 @@ Each finding of the plan's design review is listed with the test or run that sho
 
 ## Second review of the plan
 
-The four cases below were raised by reading the plan. None of the parts they touch is built yet, so none could be simulated. Each case holds for the plan as written, and its rule is now part of the description of the part it touches. Each stands in `signoff/pending` under the key given.
+The four cases below were raised by reading the plan. None of the blocks or cells they touch is built yet, so no case could be simulated in its own setting. Each case holds for the plan as written, and its rule is now part of the description of the part it touches. Each stands in `signoff/pending` under the key given.
 
 | Case | What fails | Rule adopted | Pending key |
 |---|---|---|---|
@@ -28,3 +28,5 @@ The four cases below were raised by reading the plan. None of the parts they tou
 | 2 | With every read wordline of a port low, no driver holds the bitline. A bitline that leaks to mid-rail makes its NAND2 readers conduct in static mode, and no row measures that state. | Exactly one read wordline per port is high at all times, writes included, or each bitline gets a keeper. A bench holds the static supply current of that state. | `plan:review:read_bitline_float` |
 | 3 | `fa_wwldrv_1` read as a transparent-high latch keeps WWL high after EN falls, so the next write's data reaches the old word. | D is captured while EN is low and held while EN is high. WWL is the held D and EN, and WWLB is its complement. See `docs/datasheet.md`. | `plan:review:wwldrv_function` |
 | 4 | With four words written once, some COUT product term can never decide the output alone. The four terms after G3 each need a pair of words that differ in bit 3, one of them with bit 2 equal and three with bit 2 different. Four words split two and two by bit 3 give four such pairs, of which an even number differ in bit 2. A split of one and three gives only three pairs. | The `sums` operations rewrite words between groups of reads, so that every product term of every carry alone decides a compared output at least once in both modes. GOUT and POUT are compared too. | `plan:review:cout_terms` |
+
+The reader's side of case 2 was simulated. `tests/cases/bitline_midrail.sp` sweeps input A of the extracted `fa_dml_nand2_af_1` (from `signoff extract signoff/central.toml fa_dml_nand2_af_1`) with B and CLK held at 1.2 V, tt, 25 C. Run from the project root with `ngspice -b tests/cases/bitline_midrail.sp`, it gave a supply current of 2.86 uA at A = 0.59 V, against 3.7 pA at A = 0 V and 5.7 pA at A = 1.2 V. A bitline that leaks to mid-rail therefore costs close to a million times the gate's leakage for as long as it floats.
