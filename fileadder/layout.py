@@ -22,19 +22,13 @@ LAYERS = {
 }
 DEVICE_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1")
 
-# Kit values in nm that the layout uses beyond the template
-CONT = 160
-CONT_SPACE = 180
-VIA = 190
-VIA_SIDE = 10
-STRIP_HALF = 130
-PAD_MIN_WIDTH = 320
-M2_HALF = 100
-POLY_HALF = 65
-
 
 class LayoutError(Exception):
     pass
+
+
+def tuple_of(shape):
+    return (shape.left, shape.bottom, shape.right, shape.top)
 
 
 def box(x1, y1, x2, y2):
@@ -106,16 +100,18 @@ class CellLayout:
     # Tap
     def draw_ties(self):
         t, w = self.t, self.width
-        inset = (w - 2 * CONT - CONT_SPACE) // 2 - 70
-        if inset < 105:
+        cont = t.cont
+        inset = (w - 2 * cont - t.cont_space) // 2 - t.cont_enclosure
+        if inset < t.edge_clearance["Activ"]:
             raise LayoutError(f"{self.cell.name}: too narrow for two tie contacts")
+        first, last = inset + t.cont_enclosure, w - inset - t.cont_enclosure - cont
         for centre, rail in zip(t.ties, (0, t.height)):
             self.add("Activ", box(inset, centre - t.tie_half, w - inset, centre + t.tie_half))
-            for x in (inset + 70, w - inset - 70 - CONT):
-                self.add("Cont", box(x, centre - CONT // 2, x + CONT, centre + CONT // 2))
+            for x in (first, last):
+                self.add("Cont", box(x, centre - cont // 2, x + cont, centre + cont // 2))
             # Metal1 reaches from the rail over the contacts, with an end cap
-            reach = centre + (CONT // 2 + 50) * (1 if rail == 0 else -1)
-            self.add("Metal1", box(inset + 20, rail, w - inset - 20, reach))
+            reach = centre + (cont // 2 + t.endcap) * (1 if rail == 0 else -1)
+            self.add("Metal1", box(first - t.endcap, rail, last + cont + t.endcap, reach))
         self.add("pSD", box(0, t.ptie_psd[0], w, t.ptie_psd[1]))
 
     # Transistors
@@ -128,7 +124,7 @@ class CellLayout:
             for column, _, _, width in row.devices():
                 placed[kind, column] = self.devices[model, width, 1]
 
-        self.pitch = max([480] + [2 * d.contact_offset() for d in placed.values()])
+        self.pitch = max([t.column_pitch] + [2 * d.contact_offset() for d in placed.values()])
         self.pitch = -(-self.pitch // 10) * 10
         first = self.width // 2 - (columns - 1) * self.pitch // 2
         if (columns - 1) * self.pitch % 2:
@@ -150,7 +146,8 @@ class CellLayout:
                 raise LayoutError(f"{cell.name}: PMOS in column {column} is too wide for the template")
             if kind == "n" and (channel.bottom < t.n_gate_bottom or activ.bottom < t.n_bottom):
                 raise LayoutError(f"{cell.name}: NMOS in column {column} is too wide for the template")
-            if activ.left < 105 or activ.right > self.width - 105:
+            edge = t.edge_clearance["Activ"]
+            if activ.left < edge or activ.right > self.width - edge:
                 raise LayoutError(f"{cell.name}: column {column} runs past the cell edge")
 
         self.nodes = {"p": {}, "n": {}}
@@ -180,7 +177,7 @@ class CellLayout:
             boxes = [[b.transformed(shift) for b in device.contacts(side)] for (device, shift), side in sides]
             if not self.contacted(net):
                 continue
-            if len(boxes) == 1 or sorted(map(str, boxes[0])) == sorted(map(str, boxes[1])):
+            if len(boxes) == 1 or sorted(map(tuple_of, boxes[0])) == sorted(map(tuple_of, boxes[1])):
                 contacts = boxes[0]
             else:
                 contacts = self.node_contacts(node, [(d.activ.transformed(s)) for (d, s), _ in sides])
@@ -189,22 +186,23 @@ class CellLayout:
             x = contacts[0].center().x
             bottom = min(c.bottom for c in contacts)
             top = max(c.top for c in contacts)
-            self.add("Metal1", box(x - STRIP_HALF, bottom, x + STRIP_HALF, top))
+            self.add("Metal1", box(x - self.t.strip_half, bottom, x + self.t.strip_half, top))
             self.nodes[kind].setdefault(net, []).append((x, bottom, top))
 
     def node_contacts(self, node, activs):
         """A fresh column of contacts midway between two gates whose own contacts disagree."""
+        t = self.t
         x = self.column_x[node - 1] + self.pitch // 2
-        bottom = max(a.bottom for a in activs) + 70
-        top = min(a.top for a in activs) - 70
-        count = (top - bottom + CONT_SPACE) // (CONT + CONT_SPACE)
+        bottom = max(a.bottom for a in activs) + t.cont_enclosure
+        top = min(a.top for a in activs) - t.cont_enclosure
+        step = t.cont + t.cont_space
+        count = (top - bottom + t.cont_space) // step
         if count < 1:
             raise LayoutError(f"{self.cell.name}: no room for a contact at node {node}")
-        span = count * CONT + (count - 1) * CONT_SPACE
+        span = count * t.cont + (count - 1) * t.cont_space
         y = bottom + (top - bottom - span) // 2
         y -= y % 5
-        return [box(x - CONT // 2, y + i * (CONT + CONT_SPACE), x + CONT // 2, y + i * (CONT + CONT_SPACE) + CONT)
-                for i in range(count)]
+        return [box(x - t.cont // 2, y + i * step, x + t.cont // 2, y + i * step + t.cont) for i in range(count)]
 
     # Wiring
     def draw_wiring(self):
@@ -223,10 +221,10 @@ class CellLayout:
                     device, shift = self.placed[kind, column]
                     poly = device.regions["GatPoly"].bbox().transformed(shift)
                     ys += [poly.bottom, poly.top]
-            self.add("GatPoly", box(x - POLY_HALF, min(ys), x + POLY_HALF, max(ys)))
+            self.add("GatPoly", box(x - t.poly_half, min(ys), x + t.poly_half, max(ys)))
             self.add("GatPoly", box(x - t.poly_pad_half, row_y - t.poly_pad_half,
                                     x + t.poly_pad_half, row_y + t.poly_pad_half))
-            self.add("Cont", box(x - CONT // 2, row_y - CONT // 2, x + CONT // 2, row_y + CONT // 2))
+            self.add("Cont", box(x - t.cont // 2, row_y - t.cont // 2, x + t.cont // 2, row_y + t.cont // 2))
 
         # Input pins: nearest free track to each gate column, in column order
         for column, net in enumerate(cell.columns):
@@ -239,10 +237,10 @@ class CellLayout:
             free.remove(track)
             self.pin_track[net] = track
             row_y = t.gate_rows[column % 2]
-            left = min(x - STRIP_HALF, track - (VIA // 2 + 50))
-            right = max(x + STRIP_HALF, track + (VIA // 2 + 50))
-            if right - left < PAD_MIN_WIDTH:
-                grow = (PAD_MIN_WIDTH - (right - left) + 1) // 2
+            left = min(x - t.strip_half, track - t.via_reach)
+            right = max(x + t.strip_half, track + t.via_reach)
+            if right - left < t.pad_min_width:
+                grow = (t.pad_min_width - (right - left) + 1) // 2
                 left, right = left - grow, right + grow
             self.add("Metal1", box(left, row_y - t.pad_half, right, row_y + t.pad_half))
             self.via(track, row_y)
@@ -254,13 +252,13 @@ class CellLayout:
             for net, nodes in self.nodes[kind].items():
                 for x, bottom, top in nodes:
                     if net == "VDD":
-                        self.add("Metal1", box(x - STRIP_HALF, bottom, x + STRIP_HALF, t.height))
+                        self.add("Metal1", box(x - t.strip_half, bottom, x + t.strip_half, t.height))
                     elif net == "VSS":
-                        self.add("Metal1", box(x - STRIP_HALF, 0, x + STRIP_HALF, top))
+                        self.add("Metal1", box(x - t.strip_half, 0, x + t.strip_half, top))
                     elif kind == "p":
-                        self.add("Metal1", box(x - STRIP_HALF, strap[0], x + STRIP_HALF, top))
+                        self.add("Metal1", box(x - t.strip_half, strap[0], x + t.strip_half, top))
                     else:
-                        self.add("Metal1", box(x - STRIP_HALF, bottom, x + STRIP_HALF, strap[1]))
+                        self.add("Metal1", box(x - t.strip_half, bottom, x + t.strip_half, strap[1]))
 
         # Outputs: a strap in each row that holds the net, joined by the Metal2 pin
         for net in cell.outputs:
@@ -278,21 +276,23 @@ class CellLayout:
             for kind, strap in (("p", t.pstrap), ("n", t.nstrap)):
                 if not spans[kind]:
                     continue
-                left = min(spans[kind] + [track]) - STRIP_HALF
-                right = max(spans[kind] + [track]) + STRIP_HALF
-                left = min(left, track - (VIA // 2 + 50))
-                right = max(right, track + (VIA // 2 + 50))
+                left = min(spans[kind] + [track]) - t.strip_half
+                right = max(spans[kind] + [track]) + t.strip_half
+                left = min(left, track - t.via_reach)
+                right = max(right, track + t.via_reach)
                 self.add("Metal1", box(left, strap[0], right, strap[1]))
                 vias.append((strap[0] + strap[1]) // 2)
                 self.via(track, vias[-1])
             self.pin_strip(net, track, vias)
 
     def via(self, x, y):
-        self.add("Via1", box(x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2))
+        half = self.t.via // 2
+        self.add("Via1", box(x - half, y - half, x + half, y + half))
 
     def pin_strip(self, net, track, vias):
         reach = self.t.pin_reach
-        shape = box(track - M2_HALF, min(vias) - reach, track + M2_HALF, max(vias) + reach)
+        half = self.t.m2_half
+        shape = box(track - half, min(vias) - reach, track + half, max(vias) + reach)
         self.add("Metal2", shape)
         self.pin(net, "Metal2", shape)
 

@@ -1,5 +1,6 @@
 """The fa12t row template"""
 
+import math
 from dataclasses import dataclass
 
 from fileadder import rules as rule_table
@@ -46,6 +47,18 @@ class Template:
     p_top: int
     p_gate_top: int
     pin_reach: int
+    cont: int
+    cont_space: int
+    cont_enclosure: int
+    endcap: int
+    via: int
+    via_reach: int
+    strip_half: int
+    pad_min_width: int
+    poly_half: int
+    column_pitch: int
+    m2_half: int
+    edge_clearance: dict
 
     def tracks(self, sites):
         return [TRACK_OFFSET_X + TRACK_PITCH_X * k for k in range(sites)]
@@ -76,7 +89,7 @@ def build(rules=None):
     pad_half = get("V1.a") // 2 + get("V1.c1")
     stagger = pad_half + get("M1.b") // 2
     gate_rows = (middle - stagger, middle + stagger)
-    strap_height = get("V1.a") + 2 * 10
+    strap_height = get("V1.a") + 2 * get("V1.c")
     r.at_least("M1.a", strap_height / 1000)
     nstrap_top = gate_rows[0] - pad_half - get("M1.b")
     nstrap = (nstrap_top - strap_height, nstrap_top)
@@ -110,6 +123,15 @@ def build(rules=None):
     r.at_least("M2.b", (nstrap[0] + nstrap[1]) / 2000 - pin_reach / 1000 - rail_half / 1000)
     r.at_least("M2.b", (HEIGHT - rail_half - (pstrap[0] + pstrap[1]) / 2 - pin_reach) / 1000)
 
+    # Wiring sizes
+    r.at_least("Gat.a", GATE_LENGTH / 1000)
+    r.at_least("M1.c1", get("V1.c1") / 1000)
+    via_reach = get("V1.a") // 2 + get("V1.c1")
+    pad_min_width = math.ceil(r["M1.d"] * 1e6 / (2 * pad_half) / 10) * 10
+    edge_clearance = {layer: -(-get(rule) // 2 // 5) * 5 for layer, rule in (
+        ("Activ", "Act.b"), ("GatPoly", "Gat.b"), ("Cont", "Cnt.b"), ("Metal1", "M1.b"),
+        ("Via1", "V1.b"), ("Metal2", "M2.b"))}
+
     return Template(
         height=HEIGHT, site_width=SITE_WIDTH, rail_half=rail_half,
         well_bottom=well_bottom, well_top=well_top, well_side=well_side,
@@ -117,4 +139,9 @@ def build(rules=None):
         gate_rows=gate_rows, poly_pad_half=poly_pad_half, pad_half=pad_half,
         nstrap=nstrap, pstrap=pstrap, n_top=n_top, n_bottom=n_bottom, n_gate_bottom=n_gate_bottom,
         p_bottom=p_bottom, p_top=p_top, p_gate_top=p_gate_top, pin_reach=pin_reach,
+        cont=get("Cnt.a"), cont_space=get("Cnt.b"), cont_enclosure=get("Cnt.c"), endcap=get("M1.c1"),
+        via=get("V1.a"), via_reach=via_reach, strip_half=get("Cnt.a") // 2 + get("M1.c1"),
+        pad_min_width=pad_min_width, poly_half=GATE_LENGTH // 2,
+        column_pitch=2 * poly_pad_half + get("Gat.b"), m2_half=get("M2.a") // 2,
+        edge_clearance=edge_clearance,
     )
