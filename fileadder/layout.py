@@ -163,20 +163,13 @@ class CellLayout:
     def draw_nodes(self, kind, row):
         """Diffusion contacts and their Metal1, one node between each pair of columns."""
         for node, net in enumerate(row.nets):
-            if net is None:
+            if net is None or not self.contacted(net):
                 continue
-            left = self.placed.get((kind, node - 1))
-            right = self.placed.get((kind, node))
-            if left is None and right is None:
+            sides = [(self.placed[kind, column], side) for column, side in ((node - 1, 1), (node, -1))
+                     if (kind, column) in self.placed]
+            if not sides:
                 continue
-            sides = []
-            if left:
-                sides.append((left, 1))
-            if right:
-                sides.append((right, -1))
             boxes = [[b.transformed(shift) for b in device.contacts(side)] for (device, shift), side in sides]
-            if not self.contacted(net):
-                continue
             if len(boxes) == 1 or sorted(map(tuple_of, boxes[0])) == sorted(map(tuple_of, boxes[1])):
                 contacts = boxes[0]
             else:

@@ -29,8 +29,7 @@ def gencell_calls(text):
 def generator_defaults(model):
     """Parameter names of the kit's own defaults procedure for a device."""
     path = Path(os.environ.get("PDK_ROOT", "")) / devices.KIT / "libs.tech" / "magic" / f"{devices.KIT}-fet.tcl"
-    if not path.is_file():
-        pytest.skip(f"no generator source at {path}")
+    assert path.is_file(), f"no generator source at {path}"
     text = path.read_text()
     found = re.search(rf"proc sg13g2::{model}_defaults \{{\}} \{{\s*return \{{(.*?)\}}\s*\n\}}", text, re.S)
     assert found, f"no defaults for {model} in {path}"
