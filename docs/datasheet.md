@@ -47,14 +47,7 @@ In static mode CLK is held: high for the type A NAND2 and low for the type B inv
 | | Pull-down NMOS | A | 0.15 |
 | | Precharge NMOS, in parallel | CLK | 0.15 |
 
-The network that holds the precharge device is at the kit's minimum width (Act.a, 0.15 um). The opposite network was sized by a DC sweep of the static transfer curve at 1.2 V, tt, 25 C, with CLK held. The width chosen is the smallest within 2 mV of the largest smallest noise margin. At those sizes the sweep gave the following figures on the schematic, before extraction.
-
-| Cell | Switching threshold (V) | Smallest noise margin, tt 1.2 V 25 C (mV) | Smallest noise margin, ss 1.08 V 125 C (mV) |
-|---|---|---|---|
-| `fa_dml_nand2_af_1` | 0.593 (A), 0.590 (B) | 524 | 469 |
-| `fa_dml_inv_bu_1` | 0.599 | 526 | 466 |
-
-Note that a 0.15 um device carries more current near threshold than a 0.20 um one in the kit's PSP model. The optimum is therefore flat between 0.15 and 0.30 um, and the sweep is no simple ratio of widths. The `margins` bench will measure the noise margins after extraction. Until it exists, its rows stay in `signoff/pending`.
+The network that holds the precharge device is at the kit's minimum width (Act.a, 0.15 um). The opposite network was sized by a DC sweep of the schematic's static transfer curve at 1.2 V, tt, 25 C, with CLK held. The width chosen is the smallest within 2 mV of the largest smallest noise margin. That sweep was run while the cells were designed and is not in the repository. The sizing study of release 2 (`plan:study:sizing` in `signoff/pending`) will record it, and the `margins` bench will measure the noise margins after extraction.
 
 ## Planned cells
 
