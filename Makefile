@@ -35,7 +35,7 @@ signoff: cells
 
 # The CI sequence: unit tests, the library, sign-off, then the open items
 check: setup
-	$(PYTHON) -m pytest -v tests
+	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory all
 	status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
 		echo "== signoff/pending"; cat signoff/pending; \

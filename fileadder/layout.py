@@ -230,8 +230,7 @@ class CellLayout:
             free.remove(track)
             self.pin_track[net] = track
             row_y = t.gate_rows[column % 2]
-            left = min(x - t.strip_half, track - t.via_reach)
-            right = max(x + t.strip_half, track + t.via_reach)
+            left, right = self.reach([x], track)
             if right - left < t.pad_min_width:
                 grow = (t.pad_min_width - (right - left) + 1) // 2
                 left, right = left - grow, right + grow
@@ -269,14 +268,17 @@ class CellLayout:
             for kind, strap in (("p", t.pstrap), ("n", t.nstrap)):
                 if not spans[kind]:
                     continue
-                left = min(spans[kind] + [track]) - t.strip_half
-                right = max(spans[kind] + [track]) + t.strip_half
-                left = min(left, track - t.via_reach)
-                right = max(right, track + t.via_reach)
+                left, right = self.reach(spans[kind], track)
                 self.add("Metal1", box(left, strap[0], right, strap[1]))
                 vias.append((strap[0] + strap[1]) // 2)
                 self.via(track, vias[-1])
             self.pin_strip(net, track, vias)
+
+    def reach(self, strips, track):
+        """Metal1 extent that covers node strips and a Via1 landing on a track."""
+        t = self.t
+        return (min(min(strips) - t.strip_half, track - t.via_reach),
+                max(max(strips) + t.strip_half, track + t.via_reach))
 
     def via(self, x, y):
         half = self.t.via // 2

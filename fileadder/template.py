@@ -115,11 +115,10 @@ def build(rules=None):
                    rail_half + get("M1.e") - get("Cnt.c"))
     n_gate_bottom = ptie_psd[1] + get("pSD.j")
 
-    # Pins end well clear of any via that lands on a rail
     # Pins reach one horizontal track beyond their vias each way, so that at least two
     # Metal3 tracks cross every pin, and keep short to hold down the input capacitance.
     pin_reach = TRACK_PITCH_Y
-    r.at_least("M2.d", 2 * pin_reach * 200 / 1e6)
+    r.at_least("M2.d", 2 * pin_reach * get("M2.a") / 1e6)
     r.at_least("M2.b", (nstrap[0] + nstrap[1]) / 2000 - pin_reach / 1000 - rail_half / 1000)
     r.at_least("M2.b", (HEIGHT - rail_half - (pstrap[0] + pstrap[1]) / 2 - pin_reach) / 1000)
 
