@@ -10,8 +10,8 @@ all: cells
 
 # Install only what the project imports and the kit image lacks
 setup:
-	@$(PYTHON) -c "import klayout.db, pytest" 2>/dev/null || \
-		$(PYTHON) -m pip install --quiet --disable-pip-version-check klayout pytest
+	@$(PYTHON) -c "import klayout.db, pytest, docutils" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet --disable-pip-version-check klayout pytest docutils
 
 cells: setup
 	$(PYTHON) -m fileadder.build

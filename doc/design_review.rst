@@ -1,0 +1,176 @@
+Design review table
+===================
+
+Two readings of the plan raised the findings below. Each is given with the case
+that fails without its fix, its severity and the test or run that shows the fix
+holds. A finding whose fix is not built yet is marked open and names the part
+that will cover it. That part has a row in ``signoff/pending`` until it is built.
+
+Severity is blocking where sign-off can never pass or a cell or block computes a
+wrong value, major where a fault or a wasted current goes undetected or a budget
+is broken, and minor otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - A healthy ``fa_dml_inv_bu_1`` leaks about 0.44 nA at the slow corner,
+       which ``signoff`` takes for a figure without its unit's prefix against
+       a limit of 1 uA, and a deck that prints ``i(vdd)`` reports as negative,
+       so the row fails a good cell.
+     - blocking
+     - The precharge rows are in nA against 50 nA, and the deck prints the
+       current drawn from VDD as a positive number.
+     - Open. ``benches/precharge.sp`` is run on the clean cells at both
+       corners before the footer fault is added.
+   * - R2
+     - The footer fault edits the cell description while the copy keeps the
+       old GDS and schematic under build/, so the row passes and the fault is
+       never caught.
+     - blocking
+     - ``make cell CELL=NAME`` rebuilds one cell's views and is the fault's
+       ``build``, and the precharge deck lists its own input states.
+     - Open. The fault ``nand2_af_no_footer``, seen caught by
+       ``signoff run signoff/central.toml --only faults``.
+   * - R3
+     - ``[[rebuilt]]`` compared each committed view with itself, so a stale
+       commit passed.
+     - major
+     - Views are built under build/, only ``make views-commit`` refreshes the
+       committed folders, and each folder has one ``[[rebuilt]]`` entry.
+     - The fault ``stale_lef`` (``tests/faults/stale_lef.patch``), caught as
+       ``rebuilt:lef/fa_tap_1.lef`` by ``signoff run signoff/central.toml``.
+   * - R4
+     - Metal2 and Metal3 power straps over the rows land on the Metal2 pins,
+       so the routed block fails DRC and LVS.
+     - blocking
+     - No Metal2 or Metal3 power over cells. Metal1 rails reach Metal5 stripes
+       through via stacks on the rails, and every pin ends one M2.b space from
+       the rail.
+     - Open for the grid, which the ``routed`` check judges once the flow
+       exists. ``fileadder.template.build`` stops unless every pin ends one
+       M2.b space from the rail.
+   * - R5
+     - ``magic::gencell`` with only w, l, nf and m draws Via1, Metal2 and poly
+       contacts off the pin tracks.
+     - major
+     - Every generator call passes the whole parameter set with vias and gate
+       contacts off.
+     - ``tests/test_devices.py``, which generates devices with Magic and finds
+       no Via1, Metal2 or poly contact in them.
+   * - R6
+     - ``logic`` drives RWL and RWLB high together, where Z floats while the
+       model drives it, and the latch's constraints are simulated with WWLB
+       frozen.
+     - blocking
+     - ``legal`` declares each complementary pair, and the characteriser
+       switches both wires of a pair together.
+     - Open. ``legal`` on ``fa_rbldrv_1`` and ``fa_latch_1``, and a
+       characteriser test that both wires move together.
+   * - R7
+     - With 31 inputs ``logic`` samples vectors that select two words or both
+       wires of a pair, and with ``legal`` alone it finds almost none.
+     - blocking
+     - The block's ``[[cell]]`` gives its own ``vectors`` from the committed
+       sums operations and holds CLK high and CLKB low through ``bias``.
+     - Open. ``logic`` on ``rf4x4_cla4`` once the routed block exists.
+   * - R8
+     - At about 21 ms per time point a 32-operation sums bench takes about
+       35 minutes a corner, and the energy study about three hours.
+     - major
+     - The sums bench runs at the typical corner with C-only parasitics, and
+       the energy study is ``make study``, outside CI, with a four-pair slice
+       in CI.
+     - Open. The minutes of the ``sums`` bench and of ``make study`` are
+       recorded when they land.
+   * - R9
+     - 7 by 7 setup and hold tables with 20-step bisection cost about 23,500
+       transients for the latch-like cells at two corners.
+     - major
+     - 4 by 4 constraint tables on the kit's index, bisection from the
+       neighbouring point's bracket in at most 10 steps, one ngspice session a
+       table.
+     - Open. The constraint tables of ``fa_latch_1`` and their run minutes.
+   * - R10
+     - A later configuration can't add rows to the locked central limits, so
+       the central cells would never be sampled.
+     - major
+     - The central limits hold sampled rows (``samples = 200``) beside the
+       unsampled ones, and the footer fault runs only the unsampled row.
+     - Open. The sampled rows stand in ``signoff/central.limits.toml`` and
+       pass once the margins and precharge benches and the mismatch preflight
+       exist.
+   * - R11
+     - A type B NAND3 or NAND4 fed by type B outputs contends in every
+       precharge while every sum and every cell row passes.
+     - major
+     - The block generator refuses wrongly typed connections with the net's
+       name, and the ``sums`` bench reports the block's precharge current
+       against 2 uA.
+     - Open. Generator tests for each refused connection, and the row
+       ``sums_precharge_current``.
+   * - R12
+     - A high BN during precharge fights the NMOS that precharges the DMPL
+       NAND2-B low, and the unfooted DMPL XOR2-A with both operands low pulls
+       down against its precharge PMOS.
+     - major
+     - Each input pin carries a required precharge level, and the block
+       generator checks every driver against it.
+     - Open. A generator test that refuses each wrong feed by name, and the
+       ``precharge`` bench on both DMPL cells.
+   * - R13
+     - With every read wordline of a port low the bitline floats, and a NAND2
+       reading it at mid-rail draws 2.86 uA in static mode.
+     - major
+     - Exactly one read wordline per port is high at all times, writes
+       included.
+     - Open. The row ``sums_idle_current`` (100 nA), measured by the ``sums``
+       bench between a write and the next read.
+   * - R14
+     - Read as a latch transparent while EN is high, ``fa_wwldrv_1`` keeps WWL
+       high after EN falls, so the next write reaches the old word.
+     - blocking
+     - D is captured while EN is low and held while EN is high, WWL is the
+       held D and EN, and WWLB is its complement.
+     - Open. The Verilog model and the benches of ``fa_wwldrv_1``.
+   * - R15
+     - With four words written once some COUT product term never decides the
+       output alone, so a generator that drops it passes LVS, ``logic`` and
+       ``sums``.
+     - major
+     - The sums operations rewrite words between groups of reads, and GOUT
+       and POUT are compared too.
+     - Open. A reference-model test that proves the coverage from the
+       committed operations.
+
+COUT terms and four words
+-------------------------
+
+Each COUT term after G3 (G2 P3, G1 P2 P3, G0 P1 P2 P3 and C0 P0 P1 P2 P3) can
+decide COUT alone only when G3 is low and P3 high, that is for a pair of words
+whose bit 3 differs. G2 P3 also needs bit 2 equal and high in both words. The
+other three terms need bit 2 to differ, and their needs on bits 1 and 0 exclude
+each other, so each needs a pair of its own. That makes four pairs, three of which
+differ in bit 2.
+
+Four words written once give at most four pairs that differ in bit 3, when two
+words have bit 3 high and two low. Among those four pairs, an even number differ
+in bit 2, so three can't. A split of one word against three gives only three
+pairs. The ``sums`` operations therefore rewrite words between groups of reads.
+
+Bitline at mid-rail
+-------------------
+
+You can simulate the reader's side of R13 from the project root. Run
+``signoff extract signoff/central.toml fa_dml_nand2_af_1`` and then
+``ngspice -b tests/cases/bitline_midrail.sp``, which sweeps input A of the
+extracted NAND2 with B and CLK at 1.2 V (tt, 25 C). That run gave a supply
+current of 2.86 uA at A = 0.59 V, against 3.7 pA at A = 0 V and 5.7 pA at
+A = 1.2 V. A bitline left at mid-rail therefore costs close to a million times
+the gate's leakage for as long as it floats.

@@ -26,6 +26,7 @@ The project needs these tools on PATH and the kit under `$PDK_ROOT/ihp-sg13g2`:
 | Python 3.11 with `klayout` | Placement, wiring, GDS and LEF |
 | `netgen`, `ngspice`, `klayout` | Called by `signoff` |
 | `pytest` | The unit tests, installed from PyPI by `make` where missing |
+| `docutils` | The test that reads `doc/design_review.rst`, installed from PyPI by `make` where missing |
 
 `signoff` judges what the project has built and builds nothing itself. Only its last line, `SIGNOFF PASS`, means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. The specification's limits are in `signoff/central.limits.toml`, a locked copy that you must never edit.
 
@@ -51,7 +52,7 @@ The committed views in spice/, lef/ and verilog/ are written by `fileadder.views
 | `spice/`, `lef/`, `verilog/` | Committed views |
 | `signoff/` | The sign-off configuration, the locked limits and the list of open items |
 | `tests/` | Unit tests, with `faults/` for planted faults |
-| `docs/` | Datasheet and review table |
+| `doc/` | Datasheet and the design review table, `design_review.rst` |
 
 ## Open items
 
