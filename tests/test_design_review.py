@@ -45,8 +45,7 @@ def read_table(path):
     return rows
 
 
-def missing_findings(path):
-    rows = read_table(path)
+def missing_findings(rows):
     return [name for name in FINDINGS if name not in rows]
 
 
@@ -56,8 +55,8 @@ def table():
     return read_table(REVIEW)
 
 
-def test_review_has_every_finding():
-    assert missing_findings(REVIEW) == []
+def test_review_has_every_finding(table):
+    assert missing_findings(table) == []
 
 
 def test_review_names_no_other_finding(table):
@@ -83,7 +82,7 @@ def test_garbled_table_fails():
 
 
 def test_short_table_misses_findings():
-    assert missing_findings(CASES / "design_review_short.rst") == FINDINGS[3:]
+    assert missing_findings(read_table(CASES / "design_review_short.rst")) == FINDINGS[3:]
 
 
 def test_duplicate_row_fails(tmp_path):
