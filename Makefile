@@ -2,11 +2,12 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/central.toml
-VIEWS := spice lef verilog
+VIEWS := spice lef verilog lib
+LOGIC = $(shell $(PYTHON) -c 'from fileadder.cells import CELLS; print(*(c.name for c in CELLS.values() if c.kind == "logic"))')
 
-.PHONY: all cells cell views-commit setup test signoff check clean
+.PHONY: all cells cell lib views-commit setup test signoff check clean
 
-all: cells
+all: cells lib
 
 # Install only what the project imports and the kit image lacks
 setup:
@@ -20,9 +21,16 @@ cell: setup
 	@test -n "$(CELL)" || { echo "usage: make cell CELL=NAME" >&2; exit 2; }
 	$(PYTHON) -m fileadder.build $(CELL)
 
+# Extract the logic cells, characterise them at every corner, then add specify delays
+lib: cells
+	$(SIGNOFF) extract $(CONFIG) $(LOGIC)
+	$(PYTHON) -m fileadder.characterise
+	$(PYTHON) -m fileadder.specify
+
 # Refresh the committed views from build/; CI never runs this
-views-commit: cells
+views-commit: all
 	for view in $(VIEWS); do \
+		mkdir -p $$view; \
 		rm -f $$view/*; \
 		cp build/$$view/* $$view/; \
 	done
@@ -30,7 +38,7 @@ views-commit: cells
 test: setup
 	$(PYTHON) -m pytest -v tests
 
-signoff: cells
+signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
 # The CI sequence: unit tests, the library, sign-off, then the open items

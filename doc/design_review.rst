@@ -27,8 +27,10 @@ is broken, and minor otherwise.
      - blocking
      - The precharge rows are in nA against 50 nA, and the deck prints the
        current drawn from VDD as a positive number.
-     - Open. ``benches/precharge.sp`` is run on the clean cells at both
-       corners before the footer fault is added.
+     - ``benches/precharge.sp`` in ``signoff run signoff/central.toml``.
+       The clean cells pass all three precharge rows at both corners, with
+       at most 0.656 nA. ``tests/test_precharge.py`` plants 10 uA on each
+       state's supply in turn and expects 10000 nA.
    * - R2
      - The footer fault edits the cell description while the copy keeps the
        old GDS and schematic under build/, so the row passes and the fault is
@@ -36,8 +38,9 @@ is broken, and minor otherwise.
      - blocking
      - ``make cell CELL=NAME`` rebuilds one cell's views and is the fault's
        ``build``, and the precharge deck lists its own input states.
-     - Open. The fault ``nand2_af_no_footer``, seen caught by
-       ``signoff run signoff/central.toml --only faults``.
+     - The fault ``nand2_af_no_footer``, caught by
+       ``spec:precharge_nand2_af`` at 40924 nA in
+       ``signoff run signoff/central.toml``.
    * - R3
      - ``[[rebuilt]]`` compared each committed view with itself, so a stale
        commit passed.
@@ -96,16 +99,19 @@ is broken, and minor otherwise.
      - 4 by 4 constraint tables on the kit's index, bisection from the
        neighbouring point's bracket in at most 10 steps, one ngspice session a
        table.
-     - Open. The constraint tables of ``fa_latch_1`` and their run minutes.
+     - Partly covered. ``make lib`` runs one ngspice session a table and
+       characterised both gates in 9 s (typical) and 8 s (slow) on 8 cores.
+       Open for the constraint tables of ``fa_latch_1`` and their minutes.
    * - R10
      - A later configuration can't add rows to the locked central limits, so
        the central cells would never be sampled.
      - major
      - The central limits hold sampled rows (``samples = 200``) beside the
        unsampled ones, and the footer fault runs only the unsampled row.
-     - Open. The sampled rows stand in ``signoff/central.limits.toml`` and
-       pass once the margins and precharge benches and the mismatch preflight
-       exist.
+     - Partly covered. The three sampled precharge rows pass over 200
+       samples in ``signoff run signoff/central.toml``, and the footer fault
+       ran one simulation a corner. Open for the margins rows and the
+       mismatch preflight.
    * - R11
      - A type B NAND3 or NAND4 fed by type B outputs contends in every
        precharge while every sum and every cell row passes.

@@ -26,10 +26,12 @@ def spice(cell):
 
 
 # Verilog
-def verilog(cell):
+def verilog(cell, delays=None, source=""):
+    """Function from the cell description; delays, (related, output) to (rise, fall) in ns, give a specify block."""
     ports = cell.inputs + cell.outputs
+    origin = f" and {source}" if source else ""
     lines = [
-        f"// {cell.name}: written by {GENERATOR} from fileadder/cells.py",
+        f"// {cell.name}: written by {GENERATOR} from fileadder/cells.py{origin}",
         "`timescale 1ns / 1ps",
         f"module {cell.name} ({', '.join(ports)});",
     ]
@@ -39,6 +41,11 @@ def verilog(cell):
         lines.append(f"  output {', '.join(cell.outputs)};")
     for output, expression in cell.function.items():
         lines.append(f"  assign {output} = {expression};")
+    if delays:
+        lines.append("  specify")
+        for (related, output), (rise, fall) in delays.items():
+            lines.append(f"    ({related} => {output}) = ({rise:.3f}, {fall:.3f});")
+        lines.append("  endspecify")
     lines += ["endmodule", ""]
     return "\n".join(lines)
 

@@ -10,7 +10,7 @@ On a fresh machine of the project's kind, run these two commands from the projec
 
 | Command | What it does |
 |---|---|
-| `make` | Installs the Python packages that the project imports, if they are missing, and builds every cell's views under build/ |
+| `make` | Installs the Python packages that the project imports, if they are missing, builds every cell's views under build/ and characterises the logic cells into the Liberty files |
 | `make check` | Installs the same packages, runs the unit tests, builds the library, runs `signoff run signoff/central.toml` and prints `signoff/pending` |
 
 `.ci/run` installs the system packages that these commands call and then runs `make check`.
@@ -24,7 +24,8 @@ The project needs these tools on PATH and the kit under `$PDK_ROOT/ihp-sg13g2`:
 | `signoff` | The project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic and the specification rows |
 | `magic` (8.3) | The SG13G2 device generators, and extraction inside `signoff` |
 | Python 3.11 with `klayout` | Placement, wiring, GDS and LEF |
-| `netgen`, `ngspice`, `klayout` | Called by `signoff` |
+| `ngspice` (45) | The characteriser, and the benches inside `signoff` |
+| `netgen`, `klayout` | Called by `signoff` |
 | `pytest` | The unit tests, installed from PyPI by `make` where missing |
 | `docutils` | The test that reads `doc/design_review.rst`, installed from PyPI by `make` where missing |
 
@@ -34,24 +35,26 @@ The project needs these tools on PATH and the kit under `$PDK_ROOT/ihp-sg13g2`:
 
 | Target | Result |
 |---|---|
-| `make` | Every cell's GDS, schematic, LEF and Verilog under build/ |
-| `make cell CELL=NAME` | The views of one cell |
+| `make` | Every cell's GDS, schematic, LEF and Verilog, then the Liberty files, under build/ |
+| `make cell CELL=NAME` | The GDS, schematic, LEF and Verilog of one cell |
+| `make lib` | Extracts the logic cells with `signoff extract`, characterises them at both corners and writes the `specify` delays |
 | `make test` | The unit tests |
 | `make signoff` | `signoff run signoff/central.toml` |
-| `make views-commit` | Copies the built views into spice/, lef/ and verilog/ for a commit |
+| `make views-commit` | Copies the built views into spice/, lef/, verilog/ and lib/ for a commit |
 | `make clean` | Removes build/ |
 
-The committed views in spice/, lef/ and verilog/ are written by `fileadder.views`. The `rebuilt` check of `signoff` compares each of them with its twin under build/, so you must run `make views-commit` and commit the result after any change to a cell. CI never refreshes them.
+The committed views in spice/, lef/ and verilog/ are written by `fileadder.views`, and those in lib/ by `fileadder.characterise`. The `rebuilt` check of `signoff` compares each of them with its twin under build/, so you must run `make views-commit` and commit the result after any change to a cell. CI never refreshes them.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `fileadder/` | Rule table reader, template, device generation, layout, cell descriptions and views |
+| `fileadder/` | Rule table reader, template, device generation, layout, cell descriptions, views, characteriser and Liberty reader |
 | `rules/` | `sg13g2.toml`, every layout rule that the generators use, with its section of the SG13G2 Layout Rules |
-| `spice/`, `lef/`, `verilog/` | Committed views |
+| `spice/`, `lef/`, `verilog/`, `lib/` | Committed views |
+| `benches/` | ngspice decks that `signoff` runs for the specification rows |
 | `signoff/` | The sign-off configuration, the locked limits and the list of open items |
-| `tests/` | Unit tests, with `faults/` for planted faults |
+| `tests/` | Unit tests, with `cases/` for their inputs and `faults/` for planted faults |
 | `doc/` | Datasheet and the design review table, `design_review.rst` |
 
 ## Open items

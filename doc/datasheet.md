@@ -49,6 +49,53 @@ In static mode CLK is held: high for the type A NAND2 and low for the type B inv
 
 The network that holds the precharge device is at the kit's minimum width (Act.a, 0.15 um). The opposite network was sized by a DC sweep of the schematic's static transfer curve at 1.2 V, tt, 25 C, with CLK held. The width chosen is the smallest within 2 mV of the largest smallest noise margin. That sweep was run while the cells were designed and is not in the repository. The sizing study of release 2 (`plan:study:sizing` in `signoff/pending`) will record it, and the `margins` bench will measure the noise margins after extraction.
 
+## Timing and power
+
+The Liberty files describe static mode, with CLK held high for `fa_dml_nand2_af_1` and low for `fa_dml_inv_bu_1`. The CLK pin has a capacitance but no timing arc, and the function keeps CLK so that it matches the Verilog model. You must tie CLK to its level in a static design.
+
+| Corner | Process | VDD | Temperature | Liberty file |
+|---|---|---|---|---|
+| `typ_1p20V_25C` | tt | 1.20 V | 25 C | `lib/fileadder_typ_1p20V_25C.lib` |
+| `slow_1p08V_125C` | ss | 1.08 V | 125 C | `lib/fileadder_slow_1p08V_125C.lib` |
+
+`make lib` writes both files. It extracts each logic cell with `signoff extract signoff/central.toml CELL` and runs `fileadder.characterise` on that netlist with the kit's `mos_tt` or `mos_ss` section of `cornerMOSlv.lib`. Units and thresholds are those of the kit's files (ns, pF, pW, delay at 50 %, slew from 20 % to 80 %). The input is a straight ramp. The tables are 7 by 7 on the kit's index of input slew (0.0186 to 2.5074 ns) and load (0.001 to 0.3 pF). The figures are defined as follows:
+
+| Figure | Definition |
+|---|---|
+| Delay and slew | Slowest side state at each table point |
+| Internal energy | Energy drawn from VDD over the edge, less the settled leakage, and less the load's CV2 on a rising output |
+| Pin capacitance | Charge drawn from the input source over the swing, median over the table. For CLK it is taken at 0.0966 ns and 1 fF in a state where the output does not move |
+| Leakage | Static power from every source, the inputs included, in each input state. `cell_leakage_power` is the mean of the states |
+
+The `specify` delays of the Verilog models are read from the typical file at 0.0966 ns and 0.0234 pF by `fileadder.specify`.
+
+The table below compares each gate with its kit neighbour at the typical corner for the arc from A to Y, at an input slew of 0.0966 ns and a load of 0.0234 pF. The fileadder figures were read from `lib/fileadder_typ_1p20V_25C.lib` and the kit's from `sg13g2_stdcell_typ_1p20V_25C.lib`, with `python3 -m fileadder.liberty FILE CELL A Y`, after `make lib` on the commit that added the characteriser. Energy is the sum of `rise_power` and `fall_power`, because the kit splits it between the two edges in another way.
+
+| Cell | Rise delay (ns) | Fall delay (ns) | Energy (fJ) | Capacitance of A (fF) | Leakage (pW) |
+|---|---|---|---|---|---|
+| `fa_dml_nand2_af_1` | 0.384 | 0.538 | 2.59 | 1.30 | 7.96 |
+| `sg13g2_nand2_1` | 0.130 | 0.166 | 4.41 | 2.89 | 81.2 |
+| `fa_dml_inv_bu_1` | 0.225 | 0.238 | 2.54 | 1.72 | 19.4 |
+| `sg13g2_inv_1` | 0.127 | 0.118 | 3.46 | 2.87 | 63.0 |
+
+The DML gates are two to three times slower than their neighbours at this point. Their pull-up networks use PMOS devices at or near the kit's minimum width, and the NAND2 has a third NMOS (the footer) in its stack. In return they have about half the input capacitance and less than a third of the leakage.
+
+Characterisation took 9 s for the typical corner and 8 s for the slow corner on 8 cores, with each corner timed on its own (`python3 -m fileadder.characterise --corner NAME`).
+
+## Precharge
+
+`benches/precharge.sp` clocks every legal input state of both gates through precharge, evaluate and precharge again. Every A and B state is legal for the footed NAND2. The unheaded inverter is legal only with A high during precharge, so its A is either held high or falls during evaluate. The bench prints the worst current drawn from VDD near the end of each precharge phase and counts the output levels that miss their rail by more than 10 % of VDD.
+
+| Figure | typ_1p20V_25C | slow_1p08V_125C | Limit |
+|---|---|---|---|
+| `nand2_af_na` | 0.521 nA | 0.656 nA | 50 nA |
+| `inv_bu_na` | 0.020 nA | 0.161 nA | 50 nA |
+| `missed_levels` | 0 | 0 | 0 |
+
+These figures come from `signoff run signoff/central.toml` on the extracted cells. The same run sampled mismatch 200 times at the typical corner. The worst samples drew 0.536 nA (NAND2) and 0.040 nA (inverter), and no level was missed. The NAND2 figure is about 0.5 nA above its leakage because the stack nodes of a gate that evaluated low recharge slowly after the next precharge starts.
+
+With its footer removed (`tests/faults/nand2_af_no_footer.patch`), the NAND2 draws 40924 nA at the typical corner and 20755 nA at the slow corner in the A and B high state.
+
 ## Planned cells
 
 These cells are not drawn yet. Their descriptions must hold the rules below, which came from a second reading of the plan.
