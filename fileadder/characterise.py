@@ -476,8 +476,7 @@ def area(cell):
     return cell.sites * tpl.SITE_WIDTH * tpl.HEIGHT / 1e6
 
 
-def characterise(names, config_path, out, jobs, corner_names=None):
-    config = load_config(config_path)
+def characterise(names, config, out, jobs, corner_names=None):
     chosen = [corner for corner in corners(config) if not corner_names or corner.name in corner_names]
     if corner_names and len(chosen) != len(set(corner_names)):
         raise CharacteriseError(f"unknown corner among {', '.join(corner_names)}")
@@ -617,7 +616,7 @@ def main(argv=None):
     try:
         config = load_config(args.config)
         names = args.cells or config.get("library", {}).get("cells", [])
-        chosen, logic, results = characterise(names, args.config, args.out, args.jobs, args.corner)
+        chosen, logic, results = characterise(names, config, args.out, args.jobs, args.corner)
         folder = Path(args.out) / "characterise"
         (Path(args.out) / "lib").mkdir(parents=True, exist_ok=True)
         for corner in chosen:

@@ -1,6 +1,8 @@
 """Liberty reading and writing"""
 
+import argparse
 import re
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -187,29 +189,30 @@ def expression(function):
     return function.replace("&", "*").replace("|", "+").replace(" ", "")
 
 
+def value(group, kind, index, where):
+    """One entry of a lookup table of a timing or power group."""
+    found = group.find(kind)
+    if found is None:
+        raise LibertyError(f"{where} has no {kind}")
+    return table(found)[2][index[0]][index[1]]
+
+
 def point(library, cell_name, related, output, index):
     """Delays, slews and energies of one arc at one table point: {'cell_rise': ..., 'rise_power': ...}."""
-    found = {}
+    where = f"{cell_name} arc {related} to {output}"
     timing = arc(library, cell_name, output, related)
-    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        group = timing.find(kind)
-        if group is None:
-            raise LibertyError(f"{cell_name} arc {related} to {output} has no {kind}")
-        found[kind] = table(group)[2][index[0]][index[1]]
+    found = {kind: value(timing, kind, index, where)
+             for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
     pin = library.find("cell", cell_name).find("pin", output)
     for power in pin.all("internal_power"):
         if power.attributes.get("related_pin") == related:
-            for kind in ("rise_power", "fall_power"):
-                found[kind] = table(power.find(kind))[2][index[0]][index[1]]
+            found.update({kind: value(power, kind, index, where) for kind in ("rise_power", "fall_power")})
     if "rise_power" not in found:
         raise LibertyError(f"{cell_name} has no internal power from {related} to {output}")
     return found
 
 
 def main(argv=None):
-    import argparse
-    import sys
-
     parser = argparse.ArgumentParser(prog="python3 -m fileadder.liberty",
                                      description="Print one arc's delays, slews and energies at one table point")
     parser.add_argument("liberty")

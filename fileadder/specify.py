@@ -17,20 +17,16 @@ POINT = (1, 1)
 def delays(library, cell):
     """(related, output) to (rise, fall) delay in ns at POINT, for every arc of the cell in the Liberty."""
     found = {}
+    group = library.find("cell", cell.name)
     for output in cell.outputs:
-        group = library.find("cell", cell.name)
         pin = group.find("pin", output) if group else None
         if pin is None:
             raise liberty.LibertyError(f"the Liberty has no pin {output} of {cell.name}")
         for timing in pin.all("timing"):
             related = timing.attributes.get("related_pin")
-            values = []
-            for kind in ("cell_rise", "cell_fall"):
-                table = timing.find(kind)
-                if table is None:
-                    raise liberty.LibertyError(f"{cell.name} arc {related} to {output} has no {kind}")
-                values.append(liberty.table(table)[2][POINT[0]][POINT[1]])
-            found[(related, output)] = tuple(values)
+            where = f"{cell.name} arc {related} to {output}"
+            found[(related, output)] = tuple(liberty.value(timing, kind, POINT, where)
+                                             for kind in ("cell_rise", "cell_fall"))
     return found
 
 

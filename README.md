@@ -36,7 +36,7 @@ The project needs these tools on PATH and the kit under `$PDK_ROOT/ihp-sg13g2`:
 | Target | Result |
 |---|---|
 | `make` | Every cell's GDS, schematic, LEF and Verilog, then the Liberty files, under build/ |
-| `make cell CELL=NAME` | The GDS, schematic, LEF and Verilog of one cell |
+| `make cell CELL=NAME` | The GDS, schematic, LEF and Verilog of one cell. The Verilog has no `specify` block until you run `make lib` |
 | `make lib` | Extracts the logic cells with `signoff extract`, characterises them at both corners and writes the `specify` delays |
 | `make test` | The unit tests |
 | `make signoff` | `signoff run signoff/central.toml` |
