@@ -2,7 +2,6 @@
 
 import argparse
 import itertools
-import json
 import os
 import re
 import statistics
@@ -506,7 +505,7 @@ def characterise(names, config, out, jobs, corner_names=None):
             done = [(key, future.result()) for key, future in arcs]
             results[corner.name][cell.name] = gather(cell, corner, done, leak.result())
             print(f"characterise: {cell.name} at {corner.name} done")
-    return chosen, logic, results
+    return chosen, results
 
 
 # Liberty
@@ -616,11 +615,9 @@ def main(argv=None):
     try:
         config = load_config(args.config)
         names = args.cells or config.get("library", {}).get("cells", [])
-        chosen, logic, results = characterise(names, config, args.out, args.jobs, args.corner)
-        folder = Path(args.out) / "characterise"
+        chosen, results = characterise(names, config, args.out, args.jobs, args.corner)
         (Path(args.out) / "lib").mkdir(parents=True, exist_ok=True)
         for corner in chosen:
-            (folder / f"{corner.name}.json").write_text(json.dumps(results[corner.name], indent=1) + "\n")
             name = f"fileadder_{corner.name}"
             entries = [(cell, area(cell), results[corner.name].get(cell.name)) for cell in
                        map(cell_table.get, names)]
