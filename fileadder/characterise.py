@@ -22,6 +22,7 @@ CONFIG = "signoff/central.toml"
 # Kit index values, ns and pF
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+TABLE = {f"{i}.{j}": (slew, load) for i, slew in enumerate(SLEWS) for j, load in enumerate(LOADS)}
 DELAY_LEVEL = 0.5
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 
@@ -392,7 +393,9 @@ def sessions(cell, corner, bias):
     held = {pin: bias_level(value, corner.vdd) for pin, value in bias.items()}
     held_logic = {pin: int(level > corner.vdd / 2) for pin, level in held.items()}
     signal_pins = [pin for pin in cell.inputs if pin not in held]
-    expression = cell.function["Y"]
+    if len(cell.outputs) != 1:
+        raise CharacteriseError(f"{cell.name} has outputs {', '.join(cell.outputs)}; only one output is handled")
+    expression = cell.function[cell.outputs[0]]
     runs = []
 
     # Arc tables
@@ -412,9 +415,6 @@ def sessions(cell, corner, bias):
                 runs.append((Session(cell.name, corner, "held", pin, tuple(state.items())), others, "",
                              {f"{i}.{j}": (SLEWS[i], LOADS[j])}))
     return held, signal_pins, runs
-
-
-TABLE = {f"{i}.{j}": (slew, load) for i, slew in enumerate(SLEWS) for j, load in enumerate(LOADS)}
 
 
 def run_folder(out, session):

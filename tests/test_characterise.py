@@ -55,6 +55,13 @@ def test_non_unate_pin_fails():
         ch.side_states("(A & !B) | (!A & B)", "A", ["B"], {})
 
 
+def test_cell_with_two_outputs_fails():
+    cell = cells.Cell(name="case_two_outputs", kind="logic", sites=1, inputs=("A",), outputs=("Q", "QN"),
+                      function={"Q": "A", "QN": "!A"})
+    with pytest.raises(ch.CharacteriseError, match="only one output"):
+        ch.sessions(cell, TYPICAL, {})
+
+
 def test_pin_that_never_acts_fails():
     with pytest.raises(ch.CharacteriseError, match="no side state"):
         ch.side_states("!(A & B & CLK)", "A", ["B"], {"CLK": 0})
