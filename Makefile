@@ -5,7 +5,7 @@ CONFIG := signoff/central.toml
 VIEWS := spice lef verilog lib
 LOGIC = $(shell $(PYTHON) -c 'from fileadder.cells import CELLS; print(*(c.name for c in CELLS.values() if c.kind == "logic"))')
 
-.PHONY: all cells cell lib views-commit setup test signoff check clean
+.PHONY: all cells cell extract lib views-commit setup test signoff check clean
 
 all: cells lib
 
@@ -21,9 +21,12 @@ cell: setup
 	@test -n "$(CELL)" || { echo "usage: make cell CELL=NAME" >&2; exit 2; }
 	$(PYTHON) -m fileadder.build $(CELL)
 
-# Extract the logic cells, characterise them at every corner, then add specify delays
-lib: cells
+# Extract the logic cells
+extract: cells
 	$(SIGNOFF) extract $(CONFIG) $(LOGIC)
+
+# Characterise the extracted cells at every corner, then add specify delays
+lib: extract
 	$(PYTHON) -m fileadder.characterise
 	$(PYTHON) -m fileadder.specify
 
@@ -35,7 +38,8 @@ views-commit: all
 		cp build/$$view/* $$view/; \
 	done
 
-test: setup
+# Some tests read the extracted netlists
+test: extract
 	$(PYTHON) -m pytest -v tests
 
 signoff: all

@@ -1,7 +1,8 @@
 Design review table
 ===================
 
-Two readings of the plan raised the findings below. Each is given with the case
+Two readings of the plan raised findings R1 to R15. Findings starting with P
+were found while the cells were built. Each is given with the case
 that fails without its fix, its severity and the test or run that shows the fix
 holds. A finding whose fix is not built yet is marked open and names the part
 that will cover it. That part has a row in ``signoff/pending`` until it is built.
@@ -74,8 +75,11 @@ is broken, and minor otherwise.
      - blocking
      - ``legal`` declares each complementary pair, and the characteriser
        switches both wires of a pair together.
-     - Open. ``legal`` on ``fa_rbldrv_1`` and ``fa_latch_1``, and a
-       characteriser test that both wires move together.
+     - Covered for ``fa_rbldrv_1``. ``legal = "RWL ^ RWLB"`` is on the cell,
+       ``logic`` and ``arcs`` pass in ``signoff run signoff/central.toml``, and
+       ``tests/test_three_state.py`` shows that RWL and RWLB stay complements
+       through a characterisation run and that RWLB is frozen without the
+       pair. Open for ``fa_latch_1``.
    * - R7
      - With 31 inputs ``logic`` samples vectors that select two words or both
        wires of a pair, and with ``legal`` alone it finds almost none.
@@ -154,6 +158,18 @@ is broken, and minor otherwise.
        and POUT are compared too.
      - Open. A reference-model test that proves the coverage from the
        committed operations.
+
+   * - P1
+     - With ``fa_rbldrv_1`` in the library, the abutment sample placed two
+       ``fa_tap_1`` on either side of a VSS rail, offset by exactly their
+       width, and their substrate-tie pSD met corner to corner (pSD.a and
+       pSD.b).
+     - blocking
+     - The tie's pSD reaches 0.435 um past the VSS edge, as far as into the
+       cell, so the pSD of taps across the rail always merges along an edge.
+     - ``abutment`` in ``signoff run signoff/central.toml``, and
+       ``tests/test_template.py``, which checks that the tie's pSD is
+       symmetric about the rail.
 
 COUT terms and four words
 -------------------------

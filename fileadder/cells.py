@@ -11,6 +11,10 @@ MIN_WIDTH = 0.15
 NAND2_AF_NMOS = 0.18
 INV_BU_PMOS = 0.43
 
+# Read driver stacks at the template's widest single finger, P over N as in the kit's inverters
+RBLDRV_PMOS = 0.90
+RBLDRV_NMOS = 0.60
+
 
 class CellError(Exception):
     pass
@@ -40,6 +44,7 @@ class Cell:
     pmos: Row = None
     nmos: Row = None
     function: dict = field(default_factory=dict)
+    three_state: dict = field(default_factory=dict)
     neighbour: str = ""
     clock_hold: str = ""
 
@@ -47,13 +52,20 @@ class Cell:
     def ports(self):
         return self.inputs + self.outputs + RAILS
 
+    def gate(self, kind, column):
+        """Gate net of one row in a column; a split column holds a (P, N) pair of nets."""
+        net = self.columns[column]
+        if isinstance(net, tuple):
+            return net[0] if kind == "p" else net[1]
+        return net
+
     def transistors(self):
         """(name, model, drain, gate, source, bulk, width) for every device, P row first."""
-        for prefix, model, row, bulk in (("XP", PMOS, self.pmos, "VDD"), ("XN", NMOS, self.nmos, "VSS")):
+        for kind, model, row, bulk in (("p", PMOS, self.pmos, "VDD"), ("n", NMOS, self.nmos, "VSS")):
             if row is None:
                 continue
             for column, left, right, width in row.devices():
-                yield f"{prefix}{column}", model, left, self.columns[column], right, bulk, width
+                yield f"X{kind.upper()}{column}", model, left, self.gate(kind, column), right, bulk, width
 
 
 CELLS = {
@@ -85,6 +97,20 @@ CELLS = {
         function={"Y": "!(A | CLK)"},
         neighbour="sg13g2_inv_1",
         clock_hold="0",
+    ),
+    "fa_rbldrv_1": Cell(
+        name="fa_rbldrv_1",
+        kind="logic",
+        sites=4,
+        inputs=("A", "RWL", "RWLB"),
+        outputs=("Z",),
+        # Enable devices next to Z, their gates split in the second column
+        columns=("A", ("RWLB", "RWL")),
+        pmos=Row(("VDD", "p1", "Z"), (RBLDRV_PMOS, RBLDRV_PMOS)),
+        nmos=Row(("VSS", "n1", "Z"), (RBLDRV_NMOS, RBLDRV_NMOS)),
+        function={"Z": "!A"},
+        three_state={"Z": "!RWL | RWLB"},
+        neighbour="sg13g2_ebufn_2",
     ),
     "fa_tap_1": Cell(name="fa_tap_1", kind="tap", sites=2),
     "fa_fill_1": Cell(name="fa_fill_1", kind="fill", sites=1),

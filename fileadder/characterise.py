@@ -35,6 +35,9 @@ RAMP_STEPS = 40
 # Output within 1 % of its rail when a window ends
 SETTLED = 0.01
 
+# A disabled driver gives at most this share of its on current
+OFF_CURRENT = 0.1
+
 MODELS = "libs.tech/ngspice/models/cornerMOSlv.lib"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi")
 
@@ -53,13 +56,19 @@ class Corner:
 
 @dataclass(frozen=True)
 class Session:
-    """One ngspice run: one arc table, one held-pin capacitance or the leakage states of a cell."""
+    """One ngspice run of one cell at one corner.
+
+    kind is arc, enable, disable (three-state arcs), held (a biased pin's capacitance),
+    off (a three-state output's capacitance) or leakage. partner is the pin that switches
+    as the complement of pin; level is the enabled output level of a three-state arc."""
 
     cell: str
     corner: Corner
     kind: str
     pin: str = ""
     side: tuple = ()
+    partner: str = ""
+    level: int = 0
 
 
 # Configuration
@@ -101,6 +110,35 @@ def biases(config):
     return {entry["name"]: entry.get("bias", {}) for entry in config.get("cell", [])}
 
 
+def legals(config):
+    default = config.get("library", {}).get("legal", "")
+    found = {}
+    for entry in config.get("cell", []):
+        if entry.get("legal", default):
+            found[entry["name"]] = entry.get("legal", default)
+    return found
+
+
+PAIR = re.compile(r"\(?\s*([A-Za-z]\w*)\s*\^\s*([A-Za-z]\w*)\s*\)?")
+
+
+def pairs(legal):
+    """(leader, follower) for each complementary pair of a legal expression such as (A ^ AN) & (B ^ BN)."""
+    if not legal.strip():
+        return []
+    terms = [term.strip() for term in legal.split("&")]
+    found = []
+    for term in terms:
+        match = PAIR.fullmatch(term)
+        if not match:
+            raise CharacteriseError(f"legal {legal!r}: {term!r} is not a pair such as (A ^ AN)")
+        found.append(match.groups())
+    names = [name for pair in found for name in pair]
+    if len(names) != len(set(names)):
+        raise CharacteriseError(f"legal {legal!r}: a pin is in two pairs")
+    return found
+
+
 def bias_level(value, vdd):
     if value == "vdd":
         return vdd
@@ -122,25 +160,54 @@ def states(pins):
         yield dict(zip(pins, levels))
 
 
+def complete(values, followers):
+    """Levels with every follower set to the complement of its leader."""
+    return {**values, **{follower: 1 - values[leader] for follower, leader in followers.items() if leader in values}}
+
+
 def when(state):
     return "&".join(pin if level else f"!{pin}" for pin, level in state.items())
 
 
-def side_states(expression, pin, others, held):
-    """Levels of the other signal pins for which the output follows pin, with its sense."""
-    found = []
+def output_level(expression, off, values):
+    """1 or 0, or None while a three-state output is off."""
+    if off and evaluate(off, values):
+        return None
+    return int(evaluate(expression, values))
+
+
+def classify(expression, pin, others, held, off="", followers=None):
+    """Side states in which the output follows pin, with its sense, and side states in which pin
+    turns a three-state output on, as (side, enabling level, driven level)."""
+    followers = followers or {}
+    follows, switches = [], []
     for state in states(others):
         values = {**held, **state}
-        low = evaluate(expression, {**values, pin: 0})
-        high = evaluate(expression, {**values, pin: 1})
-        if low != high:
-            found.append((tuple(state.items()), "negative" if low else "positive"))
-    if not found:
-        raise CharacteriseError(f"no side state makes the output follow {pin} in {expression}")
-    senses = {sense for _, sense in found}
+        low = output_level(expression, off, complete({**values, pin: 0}, followers))
+        high = output_level(expression, off, complete({**values, pin: 1}, followers))
+        side = tuple(complete(state, followers).items())
+        if low == high:
+            continue
+        if low is None or high is None:
+            switches.append((side, 1, high) if low is None else (side, 0, low))
+        else:
+            follows.append((side, "negative" if low else "positive"))
+    senses = {sense for _, sense in follows}
     if len(senses) > 1:
         raise CharacteriseError(f"{pin} is not unate in {expression}")
-    return [side for side, _ in found], senses.pop()
+    if follows and switches:
+        raise CharacteriseError(f"{pin} both drives and enables the output; such a cell is not handled")
+    if not follows and not switches:
+        raise CharacteriseError(f"no side state makes the output follow {pin} in {expression}")
+    return [side for side, _ in follows], (senses.pop() if senses else ""), switches
+
+
+def side_states(expression, pin, others, held):
+    """Levels of the other signal pins for which the output follows pin, with its sense."""
+    sides, sense, _ = classify(expression, pin, others, held)
+    if not sides:
+        raise CharacteriseError(f"no side state makes the output follow {pin} in {expression}")
+    return sides, sense
 
 
 def slowest(by_side):
@@ -209,31 +276,51 @@ def edge_times(slew, load):
 RAMP_START = 0.1e-9
 
 
-def ramp_points(ramp, window, vdd):
-    """PWL pairs of a rising ramp at RAMP_START and a falling one a window later."""
+def ramp_points(ramp, window, vdd, inverted=False):
+    """PWL pairs of a rising ramp at RAMP_START and a falling one a window later, or the reverse."""
     points = [(0.0, 0.0)]
     points += [(RAMP_START + ramp * k / RAMP_STEPS, vdd * k / RAMP_STEPS) for k in range(RAMP_STEPS + 1)]
     points += [(RAMP_START + window + ramp * k / RAMP_STEPS, vdd * (1 - k / RAMP_STEPS))
                for k in range(RAMP_STEPS + 1)]
+    if inverted:
+        points = [(time, vdd - level) for time, level in points]
     return " ".join(f"{time:.6e} {level:.6g}" for time, level in points)
 
 
+def input_edges(session, sense):
+    """The switching pin's two edges; a three-state arc starts with the edge that turns the output on."""
+    if session.kind in ("enable", "disable") and sense == "negative":
+        return ("fall", "rise")
+    return ("rise", "fall")
+
+
 def output_edges(session, sense):
-    """Output edge after the input's rise and after its fall; none for a held pin."""
-    if session.kind != "arc":
-        return ()
-    return ("fall", "rise") if sense == "negative" else ("rise", "fall")
+    """Output edge after each input edge (None where the output stays); none for a capacitance run."""
+    if session.kind == "arc":
+        return ("fall", "rise") if sense == "negative" else ("rise", "fall")
+    if session.kind == "enable":
+        return ("rise" if session.level else "fall", None)
+    if session.kind == "disable":
+        return (None, None)
+    return ()
 
 
-def point_lines(session, output, slew, load, label, outputs):
+def point_lines(session, output, slew, load, label, outputs, edges=("rise", "fall")):
     """Control lines for one point: both input edges, each output edge, energy and input charge."""
     vdd = session.corner.vdd
     pin = session.pin.lower()
+    partner = session.partner.lower()
+    inverted = edges[0] == "fall"
     ramp, window, step = edge_times(slew, load)
-    lines = [f"alter @v{pin}[pwl] = [ {ramp_points(ramp, window, vdd)} ]", f"alter cload = {load * 1e-12:.6e}",
-             f"tran {step / 5:.4e} {RAMP_START + 2.01 * window:.6e} 0 {step:.4e}"]
+    lines = [f"alter @v{pin}[pwl] = [ {ramp_points(ramp, window, vdd, inverted)} ]"]
+    if partner:
+        lines.append(f"alter @v{partner}[pwl] = [ {ramp_points(ramp, window, vdd, not inverted)} ]")
+    if session.kind in ("arc", "enable"):
+        lines.append(f"alter cload = {load * 1e-12:.6e}")
+    lines.append(f"tran {step / 5:.4e} {RAMP_START + 2.01 * window:.6e} 0 {step:.4e}")
     names = []
-    for edge, (in_dir, begin) in enumerate((("rise", RAMP_START), ("fall", RAMP_START + window))):
+    for edge, begin in enumerate((RAMP_START, RAMP_START + window)):
+        in_dir = edges[edge]
         end = begin + window
         tail = end - 0.05 * window
         lines += [
@@ -243,8 +330,11 @@ def point_lines(session, output, slew, load, label, outputs):
             f"meas tran v{edge} find v({output}) at={end:.6e}",
         ]
         names += [f"q{edge}", f"l{edge}", f"c{edge}", f"v{edge}"]
-        if outputs:
-            out_dir = outputs[edge]
+        if partner:
+            lines.append(f"meas tran k{edge} integ i(v{partner}) from={begin:.6e} to={end:.6e}")
+            names.append(f"k{edge}")
+        out_dir = outputs[edge] if outputs else None
+        if out_dir:
             first, second = (SLEW_LOW, SLEW_HIGH) if out_dir == "rise" else (SLEW_HIGH, SLEW_LOW)
             lines += [
                 f"meas tran d{edge} trig v({pin}) val={DELAY_LEVEL * vdd:.6g} {in_dir}=1 "
@@ -253,6 +343,20 @@ def point_lines(session, output, slew, load, label, outputs):
                 f"targ v({output}) val={second * vdd:.6g} {out_dir}=1",
             ]
             names += [f"d{edge}", f"s{edge}"]
+
+    # Disable: the driver has let go when the clamp current is down to a tenth of its on value
+    if session.kind == "disable":
+        start = RAMP_START + window
+        lines += [
+            f"meas tran on find i(vclamp) at={start - 0.05 * window:.6e}",
+            f"let upper = {1 - OFF_CURRENT:g} * on",
+            f"let lower = {OFF_CURRENT:g} * on",
+            f"meas tran x1 trig v({pin}) val={DELAY_LEVEL * vdd:.6g} {edges[1]}=1 "
+            f"targ i(vclamp) val=$&lower cross=1 from={start:.6e}",
+            f"meas tran y1 trig i(vclamp) val=$&upper cross=1 from={start:.6e} "
+            f"targ i(vclamp) val=$&lower cross=1 from={start:.6e}",
+        ]
+        names += ["on", "x1", "y1"]
     lines.append(f"echo \"point {label} {' '.join(f'{name}=$&{name}' for name in names)}\"")
     lines.append("destroy all")
     return lines, names
@@ -261,27 +365,46 @@ def point_lines(session, output, slew, load, label, outputs):
 def arc_deck(session, cell, ports, netlist, held, sense, points):
     vdd = session.corner.vdd
     pin, output = session.pin.lower(), cell.outputs[0].lower()
+    partner = session.partner.lower()
+    edges = input_edges(session, sense)
     levels = {"VDD": vdd, **held, **{side: vdd * level for side, level in session.side}}
-    # Each point alters this source, which must start with as many PWL pairs
-    first_ramp, first_window, _ = edge_times(*next(iter(points.values())))
     lines = header(session, netlist) + instance(cell, ports, levels)
-    lines += [f"v{pin} {pin} 0 pwl({ramp_points(first_ramp, first_window, vdd)})", f"cload {output} 0 1f", ".control"]
+
+    # Each point alters these sources, which must start with as many PWL pairs
+    first_ramp, first_window, _ = edge_times(*next(iter(points.values())))
+    inverted = edges[0] == "fall"
+    lines.append(f"v{pin} {pin} 0 pwl({ramp_points(first_ramp, first_window, vdd, inverted)})")
+    if partner:
+        lines.append(f"v{partner} {partner} 0 pwl({ramp_points(first_ramp, first_window, vdd, not inverted)})")
+
+    # Output: a load, the other rail before an enable, or a clamp one tenth of the swing off the driven level
+    if session.kind in ("arc", "enable"):
+        lines.append(f"cload {output} 0 1f")
+    if session.kind == "enable":
+        lines.append(f".ic v({output})={vdd * (1 - session.level):g}")
+    if session.kind == "disable":
+        lines.append(f"vclamp {output} 0 {vdd * (0.9 if session.level else 0.1):g}")
+    lines.append(".control")
     names = []
+    outputs = output_edges(session, sense)
     for label, (slew, load) in points.items():
-        block, names = point_lines(session, output, slew, load, label, output_edges(session, sense))
+        block, names = point_lines(session, output, slew, load, label, outputs, edges)
         lines += block
     lines += [".endc", ".end", ""]
     return "\n".join(lines), names
 
 
-def leakage_deck(session, cell, ports, netlist, held, signal_pins):
+def leakage_deck(session, cell, ports, netlist, held, signal_pins, followers=None):
     """Static power from every source, the inputs' too, because gate leakage flows through them."""
+    followers = followers or {}
     vdd = session.corner.vdd
+    leaders = [pin for pin in signal_pins if pin not in followers]
     lines = header(session, netlist)
     lines += instance(cell, ports, {"VDD": vdd, **held, **{pin: 0.0 for pin in signal_pins}})
     sources = " + ".join(f"v({node})*i(v{node})" for node in ["vdd"] + [pin.lower() for pin in [*held, *signal_pins]])
     lines.append(".control")
-    for state in states(signal_pins):
+    for state in states(leaders):
+        state = complete(state, followers)
         for pin, level in state.items():
             lines.append(f"alter v{pin.lower()} dc = {vdd * level:g}")
         lines += ["op", f"let power = -({sources})", f"echo \"state {when(state) or '-'} power $&power\"",
@@ -366,10 +489,12 @@ def parse_states(log, count, label):
 
 
 # Figures
-def point_figures(values, vdd, load, window, outputs):
-    """Per input edge: input charge over swing (pF), energy (pJ), and the output's delay and slew (ns)."""
+def point_figures(values, vdd, load, window, outputs, edges=("rise", "fall")):
+    """Per input edge: input charge over swing (pF), energy (pJ), and the output's delay and slew (ns).
+
+    A partner's charge is given as partner_capacitance, and a disable run's delay under the second edge."""
     figures = {}
-    for edge, input_edge in enumerate(("rise", "fall")):
+    for edge, input_edge in enumerate(edges):
         output = outputs[edge] if outputs else None
         settled = values[f"v{edge}"] / vdd
         if output and abs(settled - (output == "rise")) > SETTLED:
@@ -382,39 +507,75 @@ def point_figures(values, vdd, load, window, outputs):
         charge = -values[f"c{edge}"] if input_edge == "rise" else values[f"c{edge}"]
 
         entry = {"capacitance": charge / vdd * 1e12, "energy": internal * 1e12}
+        if f"k{edge}" in values:
+            partner_charge = values[f"k{edge}"] if input_edge == "rise" else -values[f"k{edge}"]
+            entry["partner_capacitance"] = partner_charge / vdd * 1e12
         if output:
             entry.update(output=output, delay=values[f"d{edge}"] * 1e9, slew=values[f"s{edge}"] * 1e9)
+        if edge == 1 and "x1" in values:
+            if abs(values["on"]) < 1e-9:
+                raise CharacteriseError(f"the clamp carries {values['on']:.3g} A while the driver is on")
+            entry.update(delay=values["x1"] * 1e9, slew=values["y1"] * 1e9)
         figures[input_edge] = entry
     return figures
 
 
-def sessions(cell, corner, bias):
-    """Every run of one cell at one corner: an arc table per pin and side state, held pins, leakage."""
+# Disable runs clamp the output, so only the input slew matters
+DISABLE_POINTS = {f"{i}.0": (slew, LOADS[0]) for i, slew in enumerate(SLEWS)}
+
+
+def sessions(cell, corner, bias, legal=""):
+    """Every run of one cell at one corner: arc tables per pin and side state, held pins, off outputs."""
     held = {pin: bias_level(value, corner.vdd) for pin, value in bias.items()}
     held_logic = {pin: int(level > corner.vdd / 2) for pin, level in held.items()}
     signal_pins = [pin for pin in cell.inputs if pin not in held]
     if len(cell.outputs) != 1:
         raise CharacteriseError(f"{cell.name} has outputs {', '.join(cell.outputs)}; only one output is handled")
-    expression = cell.function[cell.outputs[0]]
+    output = cell.outputs[0]
+    expression = cell.function[output]
+    off = cell.three_state.get(output, "")
+    followers = {}
+    for leader, follower in pairs(legal):
+        if leader not in signal_pins or follower not in signal_pins:
+            raise CharacteriseError(f"{cell.name}: legal pair {leader} ^ {follower} is not two signal inputs")
+        followers[follower] = leader
+    partner_of = {leader: follower for follower, leader in followers.items()}
+    leaders = [pin for pin in signal_pins if pin not in followers]
     runs = []
 
-    # Arc tables
-    for pin in signal_pins:
-        others = [other for other in signal_pins if other != pin]
-        sides, sense = side_states(expression, pin, others, held_logic)
+    # Arc tables, and enable and disable tables of a three-state output
+    for pin in leaders:
+        others = [other for other in leaders if other != pin]
+        sides, sense, switches = classify(expression, pin, others, held_logic, off, followers)
+        partner = partner_of.get(pin, "")
         for side in sides:
-            runs.append((Session(cell.name, corner, "arc", pin, side), held, sense, TABLE))
+            runs.append((Session(cell.name, corner, "arc", pin, side, partner), held, sense, TABLE))
+        for side, enabling, level in switches:
+            sense = "positive" if enabling else "negative"
+            runs.append((Session(cell.name, corner, "enable", pin, side, partner, level), held, sense, TABLE))
+            runs.append((Session(cell.name, corner, "disable", pin, side, partner, level), held, sense,
+                         DISABLE_POINTS))
 
     # Held pins, at a state where the output does not move
+    i, j = HELD_POINT
     for pin in held:
-        i, j = HELD_POINT
-        for state in states(signal_pins):
-            values = {**held_logic, **state}
-            if evaluate(expression, {**values, pin: 0}) == evaluate(expression, {**values, pin: 1}):
+        for state in states(leaders):
+            values = complete({**held_logic, **state}, followers)
+            if output_level(expression, off, {**values, pin: 0}) == output_level(expression, off, {**values, pin: 1}):
                 others = {p: level for p, level in held.items() if p != pin}
-                runs.append((Session(cell.name, corner, "held", pin, tuple(state.items())), others, "",
+                side = tuple(complete(state, followers).items())
+                runs.append((Session(cell.name, corner, "held", pin, side), others, "",
                              {f"{i}.{j}": (SLEWS[i], LOADS[j])}))
-    return held, signal_pins, runs
+
+    # A three-state output driven from outside while it is off
+    if off:
+        for state in states(leaders):
+            values = complete({**held_logic, **state}, followers)
+            if output_level(expression, off, values) is None:
+                side = tuple(complete(state, followers).items())
+                runs.append((Session(cell.name, corner, "off", output, side), held, "",
+                             {f"{i}.{j}": (SLEWS[i], LOADS[j])}))
+    return held, signal_pins, followers, runs
 
 
 def run_folder(out, session):
@@ -427,46 +588,72 @@ def run_session(session, cell, ports, netlist, held, sense, points, out):
     deck, names = arc_deck(session, cell, ports, netlist, held, sense, points)
     measured = parse_points(simulate(deck, run_folder(out, session), label), names, list(points), label)
     outputs = output_edges(session, sense)
+    edges = input_edges(session, sense)
     figures = {}
     for point, (slew, load) in points.items():
         try:
             figures[point] = point_figures(measured[point], session.corner.vdd, load,
-                                           edge_times(slew, load)[1], outputs)
+                                           edge_times(slew, load)[1], outputs, edges)
         except CharacteriseError as error:
             raise CharacteriseError(f"{label}, point {point}: {error}") from None
     return figures
 
 
-def run_leakage(session, cell, ports, netlist, held, signal_pins, out):
+def run_leakage(session, cell, ports, netlist, held, signal_pins, followers, out):
     label = f"{cell.name} at {session.corner.name}, leakage"
-    deck = leakage_deck(session, cell, ports, netlist, held, signal_pins)
-    power = parse_states(simulate(deck, run_folder(out, session), label), 2 ** len(signal_pins), label)
+    deck = leakage_deck(session, cell, ports, netlist, held, signal_pins, followers)
+    count = 2 ** (len(signal_pins) - len(followers))
+    power = parse_states(simulate(deck, run_folder(out, session), label), count, label)
     return {state: watts * 1e12 for state, watts in power.items()}
 
 
+def largest(capacitance, pin, charge):
+    previous = capacitance.get(pin)
+    capacitance[pin] = charge if previous is None else {edge: max(previous[edge], charge[edge]) for edge in charge}
+
+
 def gather(cell, corner, done, leakage):
-    """Liberty figures of one cell at one corner from its finished runs."""
+    """Liberty figures of one cell at one corner from its finished runs.
+
+    tables is keyed by (related pin, timing type); each holds the sense, the partner and the
+    slowest side state's figures per output edge."""
     tables, capacitance = {}, {}
     for (session, sense), figures in done:
         points = list(figures)
+        first = next(iter(figures.values()))
         charge = {edge: statistics.median(figures[point][edge]["capacitance"] for point in points)
                   for edge in ("rise", "fall")}
-        previous = capacitance.get(session.pin)
-        capacitance[session.pin] = charge if previous is None else \
-            {edge: max(previous[edge], charge[edge]) for edge in charge}
-        if session.kind != "arc":
+        largest(capacitance, session.pin, charge)
+        if "partner_capacitance" in first["rise"]:
+            # The partner's edges are the opposite of the pin's
+            charge = {edge: statistics.median(figures[point][other]["partner_capacitance"] for point in points)
+                      for edge, other in (("rise", "fall"), ("fall", "rise"))}
+            largest(capacitance, session.partner, charge)
+        if session.kind not in ("arc", "enable", "disable"):
             continue
-        entry = tables.setdefault(session.pin, {"sense": sense, "sides": {}})
+
+        kind = {"arc": "combinational", "enable": "three_state_enable", "disable": "three_state_disable"}[session.kind]
+        second = input_edges(session, sense)[1]
+        if session.kind == "disable":
+            # The disabling edge is the opposite of the enabling one
+            sense = {"positive": "negative", "negative": "positive"}[sense]
+        entry = tables.setdefault((session.pin, kind), {"sense": sense, "partner": session.partner, "sides": {}})
         by_output = {}
         for point in points:
+            if session.kind == "disable":
+                # Going off from high is the fall entry, from low the rise entry
+                by_output.setdefault("fall" if session.level else "rise", {})[point] = figures[point][second]
+                continue
             for input_edge in ("rise", "fall"):
                 figure = figures[point][input_edge]
-                by_output.setdefault(figure["output"], {})[point] = figure
-        entry["sides"][session.side] = by_output
+                if "output" in figure:
+                    by_output.setdefault(figure["output"], {})[point] = figure
+        for edge, chosen in by_output.items():
+            entry["sides"].setdefault(edge, {})[session.side] = chosen
 
-    for pin, entry in tables.items():
+    for entry in tables.values():
         sides = entry.pop("sides")
-        entry["edges"] = {edge: slowest({side: sides[side][edge] for side in sides}) for edge in ("rise", "fall")}
+        entry["edges"] = {edge: slowest(sides[edge]) for edge in ("rise", "fall") if edge in sides}
     return {"cell": cell.name, "corner": corner.name, "tables": tables, "capacitance": capacitance,
             "leakage": leakage}
 
@@ -480,6 +667,7 @@ def characterise(names, config, out, jobs, corner_names=None):
     if corner_names and len(chosen) != len(set(corner_names)):
         raise CharacteriseError(f"unknown corner among {', '.join(corner_names)}")
     bias = biases(config)
+    legal = legals(config)
     logic = [cell_table.get(name) for name in names]
     logic = [cell for cell in logic if cell.kind == "logic"]
     results = {corner.name: {} for corner in chosen}
@@ -491,12 +679,13 @@ def characterise(names, config, out, jobs, corner_names=None):
             for cell in logic:
                 netlist = (Path(out) / "extracted" / f"{cell.name}.spice").resolve()
                 ports = read_netlist(netlist, cell)
-                held, signal_pins, runs = sessions(cell, corner, bias.get(cell.name, {}))
+                held, signal_pins, followers, runs = sessions(cell, corner, bias.get(cell.name, {}),
+                                                              legal.get(cell.name, ""))
                 arcs = [((session, sense), pool.submit(run_session, session, cell, ports, netlist, others, sense,
                                                        points, out))
                         for session, others, sense, points in runs]
                 leak = pool.submit(run_leakage, Session(cell.name, corner, "leakage"), cell, ports, netlist, held,
-                                   signal_pins, out)
+                                   signal_pins, followers, out)
                 started.append((cell, corner, arcs, leak))
                 print(f"characterise: {cell.name} at {corner.name}, {len(runs) + 1} runs started")
 
@@ -509,6 +698,22 @@ def characterise(names, config, out, jobs, corner_names=None):
 
 
 # Liberty
+def capacitance_lines(charge):
+    return [f"      capacitance : {(charge['rise'] + charge['fall']) / 2:.6g};",
+            f"      rise_capacitance : {charge['rise']:.6g};",
+            f"      fall_capacitance : {charge['fall']:.6g};"]
+
+
+def timing_entries(tables):
+    """(related pin, timing type, sense, table) of every arc; a pair's partner gets the same tables
+    with the opposite sense, because both wires switch at once."""
+    flipped = {"positive": "negative", "negative": "positive"}
+    for (pin, kind), entry in tables.items():
+        yield pin, kind, entry["sense"], entry
+        if entry.get("partner"):
+            yield entry["partner"], kind, flipped[entry["sense"]], entry
+
+
 def liberty_text(name, corner, cells, source):
     """Liberty text of one corner. cells: (cell, area, figures or None) in library order."""
     delay_template, power_template = "delay_7x7", "energy_7x7"
@@ -572,33 +777,42 @@ def liberty_text(name, corner, cells, source):
             lines += ["    leakage_power () {", f"      value : {power:.6g};", f'      when : "{state}";', "    }"]
         for output in cell.outputs:
             lines += [f"    pin ({output}) {{", '      direction : "output";',
-                      f'      function : "{liberty.expression(cell.function[output])}";',
-                      f"      max_capacitance : {LOADS[-1]:g};"]
-            for pin, arc_table in figures["tables"].items():
-                lines += ["      timing () {", f'        related_pin : "{pin}";',
-                          f"        timing_sense : {arc_table['sense']}_unate;",
-                          "        timing_type : combinational;"]
+                      f'      function : "{liberty.expression(cell.function[output])}";']
+            off = cell.three_state.get(output)
+            if off:
+                lines.append(f'      three_state : "{liberty.expression(off)}";')
+                lines += capacitance_lines(figures["capacitance"][output])
+            lines.append(f"      max_capacitance : {LOADS[-1]:g};")
+            for related, kind, sense, arc_table in timing_entries(figures["tables"]):
+                lines += ["      timing () {", f'        related_pin : "{related}";',
+                          f"        timing_sense : {sense}_unate;", f"        timing_type : {kind};"]
                 for edge in ("rise", "fall"):
-                    points = arc_table["edges"][edge]
-                    for kind, key in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew")):
-                        rows = [[points[f"{i}.{j}"][key] for j in range(len(LOADS))] for i in range(len(SLEWS))]
-                        lines += liberty.lookup(kind, delay_template, rows, SLEWS, LOADS, 8)
+                    points = arc_table["edges"].get(edge)
+                    if points is None:
+                        continue
+                    for table_kind, key in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew")):
+                        rows = [[points.get(f"{i}.{j}", points.get(f"{i}.0"))[key] for j in range(len(LOADS))]
+                                for i in range(len(SLEWS))]
+                        lines += liberty.lookup(table_kind, delay_template, rows, SLEWS, LOADS, 8)
                 lines.append("      }")
-            for pin, arc_table in figures["tables"].items():
+
+            # Energy under the pin that leads a pair only, so that one event is counted once
+            for (pin, kind), arc_table in figures["tables"].items():
+                if kind == "three_state_disable":
+                    continue
                 lines += ["      internal_power () {", f'        related_pin : "{pin}";']
                 for edge in ("rise", "fall"):
-                    points = arc_table["edges"][edge]
+                    points = arc_table["edges"].get(edge)
+                    if points is None:
+                        continue
                     rows = [[points[f"{i}.{j}"]["energy"] for j in range(len(LOADS))] for i in range(len(SLEWS))]
                     lines += liberty.lookup(f"{edge}_power", power_template, rows, SLEWS, LOADS, 8)
                 lines.append("      }")
             lines.append("    }")
         for pin in cell.inputs:
-            charge = figures["capacitance"][pin]
-            lines += [f"    pin ({pin}) {{", '      direction : "input";',
-                      f"      max_transition : {SLEWS[-1]:g};",
-                      f"      capacitance : {(charge['rise'] + charge['fall']) / 2:.6g};",
-                      f"      rise_capacitance : {charge['rise']:.6g};",
-                      f"      fall_capacitance : {charge['fall']:.6g};", "    }"]
+            lines += [f"    pin ({pin}) {{", '      direction : "input";', f"      max_transition : {SLEWS[-1]:g};"]
+            lines += capacitance_lines(figures["capacitance"][pin])
+            lines.append("    }")
         lines.append("  }")
     lines += ["}", ""]
     return "\n".join(lines)

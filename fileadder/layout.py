@@ -204,33 +204,34 @@ class CellLayout:
         free = list(tracks)
         self.pin_track = {}
 
-        # Gate columns: poly from the lower device to the upper one, through the pad
-        for column, net in enumerate(cell.columns):
+        # Gate columns: poly from each device to its pad
+        pads = [pad for column in range(len(cell.columns)) for pad in self.gate_pads(column)]
+        for column, net, kinds, row_y, pad_x in pads:
             x = self.column_x[column]
-            row_y = t.gate_rows[column % 2]
-            ys = [row_y - t.poly_pad_half, row_y + t.poly_pad_half]
-            for kind in ("p", "n"):
+            ys = [row_y - t.poly_half, row_y + t.poly_half]
+            for kind in kinds:
                 if (kind, column) in self.placed:
                     device, shift = self.placed[kind, column]
                     poly = device.regions["GatPoly"].bbox().transformed(shift)
                     ys += [poly.bottom, poly.top]
             self.add("GatPoly", box(x - t.poly_half, min(ys), x + t.poly_half, max(ys)))
-            self.add("GatPoly", box(x - t.poly_pad_half, row_y - t.poly_pad_half,
-                                    x + t.poly_pad_half, row_y + t.poly_pad_half))
-            self.add("Cont", box(x - t.cont // 2, row_y - t.cont // 2, x + t.cont // 2, row_y + t.cont // 2))
+            # A moved pad is reached by a jog flush with its outer edge, which leaves no notch
+            if pad_x != x:
+                self.add("GatPoly", box(x - t.poly_half, row_y - t.poly_half, pad_x, row_y + t.poly_pad_half))
+            self.add("GatPoly", box(pad_x - t.poly_pad_half, row_y - t.poly_pad_half,
+                                    pad_x + t.poly_pad_half, row_y + t.poly_pad_half))
+            self.add("Cont", box(pad_x - t.cont // 2, row_y - t.cont // 2, pad_x + t.cont // 2, row_y + t.cont // 2))
 
-        # Input pins: nearest free track to each gate column, in column order
-        for column, net in enumerate(cell.columns):
+        # Input pins: nearest free track to each gate pad, in column order
+        for column, net, kinds, row_y, pad_x in pads:
             if net not in cell.inputs:
                 raise LayoutError(f"{cell.name}: gate {net} is not an input")
             if net in self.pin_track:
                 raise LayoutError(f"{cell.name}: input {net} drives two columns")
-            x = self.column_x[column]
-            track = min(free, key=lambda k: (abs(k - x), k))
+            track = min(free, key=lambda k: (abs(k - pad_x), k))
             free.remove(track)
             self.pin_track[net] = track
-            row_y = t.gate_rows[column % 2]
-            left, right = self.reach([x], track)
+            left, right = self.reach([pad_x], track)
             if right - left < t.pad_min_width:
                 grow = (t.pad_min_width - (right - left) + 1) // 2
                 left, right = left - grow, right + grow
@@ -273,6 +274,26 @@ class CellLayout:
                 vias.append((strap[0] + strap[1]) // 2)
                 self.via(track, vias[-1])
             self.pin_strip(net, track, vias)
+
+    def gate_pads(self, column):
+        """(column, net, rows, pad row, pad x) for each gate contact of a column."""
+        cell, t = self.cell, self.t
+        x = self.column_x[column]
+        net = cell.columns[column]
+        last = len(cell.columns) - 1
+        split = [c for c, gate in enumerate(cell.columns) if isinstance(gate, tuple)]
+        if any(c not in (0, last) for c in split) or (split and last == 0):
+            raise LayoutError(f"{cell.name}: a split gate column must be the first or the last of several")
+
+        # Whole columns alternate rows, with the upper row beside a split column's N pad
+        if not isinstance(net, tuple):
+            offset = last % 2 if last in split else 0
+            return [(column, net, ("p", "n"), t.gate_rows[(column + offset) % 2], x)]
+
+        # Split column: N pad in the lower row, P pad in the upper row, moved towards the cell edge
+        side = 1 if column == last else -1
+        return [(column, cell.gate("n", column), ("n",), t.gate_rows[0], x),
+                (column, cell.gate("p", column), ("p",), t.gate_rows[1], x + side * t.split_shift)]
 
     def reach(self, strips, track):
         """Metal1 extent that covers node strips and a Via1 landing on a track."""

@@ -15,8 +15,11 @@ POINT = (1, 1)
 
 
 def delays(library, cell):
-    """(related, output) to (rise, fall) delay in ns at POINT, for every arc of the cell in the Liberty."""
-    found = {}
+    """(related, output) to delays in ns at POINT, for every arc of the cell in the Liberty.
+
+    A combinational arc gives (rise, fall). An enable pin gives Verilog's six transitions
+    (0-1, 1-0, 0-z, z-1, 1-z, z-0), where 0-1 and 1-0 take the enable delays."""
+    timings = {}
     group = library.find("cell", cell.name)
     for output in cell.outputs:
         pin = group.find("pin", output) if group else None
@@ -24,9 +27,22 @@ def delays(library, cell):
             raise liberty.LibertyError(f"the Liberty has no pin {output} of {cell.name}")
         for timing in pin.all("timing"):
             related = timing.attributes.get("related_pin")
-            where = f"{cell.name} arc {related} to {output}"
-            found[(related, output)] = tuple(liberty.value(timing, kind, POINT, where)
-                                             for kind in ("cell_rise", "cell_fall"))
+            kind = timing.attributes.get("timing_type", "combinational")
+            where = f"{cell.name} {kind} arc {related} to {output}"
+            timings.setdefault((related, output), {})[kind] = tuple(
+                liberty.value(timing, table, POINT, where) for table in ("cell_rise", "cell_fall"))
+
+    found = {}
+    for key, kinds in timings.items():
+        if set(kinds) == {"combinational"}:
+            found[key] = kinds["combinational"]
+        elif set(kinds) == {"three_state_enable", "three_state_disable"}:
+            (on_rise, on_fall), (off_low, off_high) = kinds["three_state_enable"], kinds["three_state_disable"]
+            found[key] = (on_rise, on_fall, off_low, on_rise, off_high, on_fall)
+        else:
+            raise liberty.LibertyError(f"{cell.name} arc {key[0]} to {key[1]} has timing types "
+                                       f"{', '.join(sorted(kinds))}; specify takes one combinational arc "
+                                       "or an enable with its disable")
     return found
 
 

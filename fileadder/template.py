@@ -57,6 +57,7 @@ class Template:
     pad_min_width: int
     poly_half: int
     column_pitch: int
+    split_shift: int
     m2_half: int
     edge_clearance: dict
 
@@ -80,7 +81,9 @@ def build(rules=None):
     well_top = max(ties[1] + tie_half + get("NW.e"), HEIGHT + 1)
     well_side = get("NW.e")
     psd_top = ties[1] - tie_half - get("pSD.d1")
-    ptie_psd = (0, ties[0] + tie_half + get("pSD.c1"))
+    # The tie's pSD reaches as far past the rail as into the cell, so that ties in the rows on
+    # both sides of a rail always merge and never meet corner to corner
+    ptie_psd = (-(ties[0] + tie_half + get("pSD.c1")), ties[0] + tie_half + get("pSD.c1"))
 
     # Gate contacts in two rows about the middle line, so that pads of neighbouring columns
     # never face each other on Metal1: the column pitch differs from the track pitch.
@@ -89,6 +92,12 @@ def build(rules=None):
     pad_half = get("V1.a") // 2 + get("V1.c1")
     stagger = pad_half + get("M1.b") // 2
     gate_rows = (middle - stagger, middle + stagger)
+    # A split column's two poly pads face each other closer than Gat.b, so the P pad
+    # moves aside until the corners clear
+    facing = gate_rows[1] - gate_rows[0] - 2 * poly_pad_half
+    corner = math.ceil(math.sqrt(max(0, get("Gat.b") ** 2 - facing ** 2)) / 5) * 5
+    split_shift = 2 * poly_pad_half + corner if corner else 0
+
     strap_height = get("V1.a") + 2 * get("V1.c")
     r.at_least("M1.a", strap_height / 1000)
     nstrap_top = gate_rows[0] - pad_half - get("M1.b")
@@ -141,6 +150,6 @@ def build(rules=None):
         cont=get("Cnt.a"), cont_space=get("Cnt.b"), cont_enclosure=get("Cnt.c"), endcap=get("M1.c1"),
         via=get("V1.a"), via_reach=via_reach, strip_half=get("Cnt.a") // 2 + get("M1.c1"),
         pad_min_width=pad_min_width, poly_half=GATE_LENGTH // 2,
-        column_pitch=2 * poly_pad_half + get("Gat.b"), m2_half=get("M2.a") // 2,
+        column_pitch=2 * poly_pad_half + get("Gat.b"), split_shift=split_shift, m2_half=get("M2.a") // 2,
         edge_clearance=edge_clearance,
     )

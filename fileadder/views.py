@@ -27,7 +27,7 @@ def spice(cell):
 
 # Verilog
 def verilog(cell, delays=None, source=""):
-    """Function from the cell description; delays, (related, output) to (rise, fall) in ns, give a specify block."""
+    """Function from the cell description; delays, (related, output) to two or six delays in ns, give a specify block."""
     ports = cell.inputs + cell.outputs
     origin = f" and {source}" if source else ""
     lines = [
@@ -40,11 +40,15 @@ def verilog(cell, delays=None, source=""):
     if cell.outputs:
         lines.append(f"  output {', '.join(cell.outputs)};")
     for output, expression in cell.function.items():
-        lines.append(f"  assign {output} = {expression};")
+        off = cell.three_state.get(output)
+        if off:
+            lines.append(f"  assign {output} = ({off}) ? 1'bz : {expression};")
+        else:
+            lines.append(f"  assign {output} = {expression};")
     if delays:
         lines.append("  specify")
-        for (related, output), (rise, fall) in delays.items():
-            lines.append(f"    ({related} => {output}) = ({rise:.3f}, {fall:.3f});")
+        for (related, output), values in delays.items():
+            lines.append(f"    ({related} => {output}) = ({', '.join(f'{value:.3f}' for value in values)});")
         lines.append("  endspecify")
     lines += ["endmodule", ""]
     return "\n".join(lines)

@@ -255,9 +255,9 @@ library (fileadder_slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.000839827;
-      rise_capacitance : 0.000844284;
-      fall_capacitance : 0.00083537;
+      capacitance : 0.000839811;
+      rise_capacitance : 0.000844274;
+      fall_capacitance : 0.000835348;
     }
   }
   cell (fa_dml_inv_bu_1) {
@@ -372,9 +372,402 @@ library (fileadder_slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.000576435;
-      rise_capacitance : 0.000576378;
-      fall_capacitance : 0.000576493;
+      capacitance : 0.000576403;
+      rise_capacitance : 0.000576344;
+      fall_capacitance : 0.000576462;
+    }
+  }
+  cell (fa_rbldrv_1) {
+    area : 9.6768;
+    cell_leakage_power : 179.295;
+    leakage_power () {
+      value : 28.2817;
+      when : "!A&!RWL&RWLB";
+    }
+    leakage_power () {
+      value : 94.1169;
+      when : "!A&RWL&!RWLB";
+    }
+    leakage_power () {
+      value : 88.6644;
+      when : "A&!RWL&RWLB";
+    }
+    leakage_power () {
+      value : 506.116;
+      when : "A&RWL&!RWLB";
+    }
+    pin (Z) {
+      direction : "output";
+      function : "!A";
+      three_state : "!RWL+RWLB";
+      capacitance : 0.00208857;
+      rise_capacitance : 0.00208844;
+      fall_capacitance : 0.0020887;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0748365, 0.328684, 0.503632, 0.792631, 1.27624, 2.08203, 3.42479", \
+            "0.102703, 0.35836, 0.533646, 0.822887, 1.30666, 2.11264, 3.45551", \
+            "0.127242, 0.385233, 0.560702, 0.850119, 1.334, 2.14, 3.48299", \
+            "0.163416, 0.43876, 0.614481, 0.904077, 1.38821, 2.1944, 3.53739", \
+            "0.212047, 0.545592, 0.722081, 1.01209, 1.49645, 2.30293, 3.64611", \
+            "0.271521, 0.72555, 0.93099, 1.22752, 1.71285, 2.51951, 3.86317", \
+            "0.343642, 0.981831, 1.2558, 1.62472, 2.14342, 2.95263, 4.29735" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0584285, 0.404074, 0.644328, 1.04146, 1.70621, 2.81409, 4.66029", \
+            "0.0599677, 0.404259, 0.644351, 1.04163, 1.70637, 2.81417, 4.66014", \
+            "0.0696844, 0.404494, 0.64462, 1.04179, 1.70629, 2.81438, 4.66003", \
+            "0.0926653, 0.406263, 0.645095, 1.04213, 1.70692, 2.81419, 4.66051", \
+            "0.136537, 0.434117, 0.655354, 1.0425, 1.70762, 2.81473, 4.66156", \
+            "0.210948, 0.53316, 0.726839, 1.07924, 1.71322, 2.81604, 4.6621", \
+            "0.324246, 0.738078, 0.940746, 1.25367, 1.81931, 2.84857, 4.66726" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0620736, 0.255985, 0.389547, 0.610184, 0.979403, 1.59463, 2.61996", \
+            "0.0928985, 0.2882, 0.421931, 0.642696, 1.012, 1.62733, 2.65258", \
+            "0.119972, 0.318694, 0.452568, 0.673417, 1.04281, 1.6582, 2.68352", \
+            "0.161304, 0.379709, 0.513877, 0.734892, 1.10451, 1.71993, 2.74539", \
+            "0.219391, 0.500324, 0.636396, 0.857981, 1.22789, 1.8436, 2.86899", \
+            "0.295914, 0.697643, 0.868141, 1.10309, 1.47428, 2.09044, 3.11611", \
+            "0.400808, 0.986513, 1.22598, 1.53803, 1.96138, 2.5829, 3.61029" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.043719, 0.297968, 0.474697, 0.766682, 1.25557, 2.07021, 3.42804", \
+            "0.0458184, 0.298149, 0.474899, 0.766926, 1.25591, 2.0708, 3.42861", \
+            "0.0552583, 0.298462, 0.475032, 0.76716, 1.25593, 2.07104, 3.42826", \
+            "0.077773, 0.302026, 0.475488, 0.767812, 1.2565, 2.07141, 3.42902", \
+            "0.120879, 0.335529, 0.491431, 0.769645, 1.25785, 2.07174, 3.42973", \
+            "0.194378, 0.440894, 0.57412, 0.820594, 1.27025, 2.07481, 3.43034", \
+            "0.307056, 0.645667, 0.79468, 1.01651, 1.40473, 2.12817, 3.43745" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RWL";
+        timing_sense : positive_unate;
+        timing_type : three_state_enable;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0425796, 0.294914, 0.469667, 0.758484, 1.24194, 2.04759, 3.39023", \
+            "0.0727088, 0.325165, 0.499902, 0.788696, 1.27211, 2.07778, 3.42035", \
+            "0.0943177, 0.355369, 0.530085, 0.81885, 1.30231, 2.10793, 3.45046", \
+            "0.120276, 0.416236, 0.590827, 0.87944, 1.36289, 2.16848, 3.51107", \
+            "0.142031, 0.538334, 0.712848, 1.00129, 1.48447, 2.28992, 3.63244", \
+            "0.133451, 0.734325, 0.952394, 1.24528, 1.72813, 2.53283, 3.87516", \
+            "0.0273942, 0.966571, 1.2926, 1.69729, 2.21596, 3.02057, 4.36187" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0575243, 0.404091, 0.644321, 1.04147, 1.70607, 2.81405, 4.66029", \
+            "0.0665361, 0.404177, 0.644409, 1.04163, 1.70638, 2.81406, 4.66026", \
+            "0.0859173, 0.404498, 0.64463, 1.04165, 1.70657, 2.81414, 4.66056", \
+            "0.122455, 0.407314, 0.64512, 1.04199, 1.7068, 2.81419, 4.66058", \
+            "0.186311, 0.450867, 0.659249, 1.04331, 1.70779, 2.81506, 4.66151", \
+            "0.297715, 0.600282, 0.768536, 1.09254, 1.71186, 2.81584, 4.66284", \
+            "0.49388, 0.899548, 1.08228, 1.34931, 1.86073, 2.8516, 4.66719" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.036336, 0.229653, 0.36317, 0.583795, 0.953023, 1.56826, 2.59356", \
+            "0.0680374, 0.261802, 0.395283, 0.615882, 0.985116, 1.60032, 2.62564", \
+            "0.0900802, 0.293844, 0.427269, 0.647853, 1.01705, 1.63219, 2.65744", \
+            "0.118288, 0.358428, 0.491654, 0.712115, 1.08119, 1.69638, 2.72158", \
+            "0.146363, 0.486538, 0.621312, 0.841226, 1.21009, 1.82501, 2.85006", \
+            "0.153112, 0.678083, 0.864268, 1.10058, 1.46855, 2.08263, 3.10704", \
+            "0.0805466, 0.917391, 1.20059, 1.54795, 1.9857, 2.59989, 3.62289" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0424254, 0.297962, 0.474708, 0.766747, 1.25583, 2.07056, 3.42828", \
+            "0.0533972, 0.298215, 0.474823, 0.767019, 1.25597, 2.07065, 3.42838", \
+            "0.0725598, 0.298515, 0.474947, 0.76709, 1.25622, 2.07084, 3.42831", \
+            "0.107386, 0.305677, 0.475767, 0.76734, 1.25667, 2.07129, 3.42862", \
+            "0.168886, 0.357282, 0.499766, 0.770803, 1.25779, 2.07157, 3.42936", \
+            "0.27692, 0.510172, 0.622879, 0.844185, 1.27523, 2.07469, 3.43001", \
+            "0.467772, 0.791961, 0.931355, 1.12479, 1.46361, 2.14591, 3.43742" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RWLB";
+        timing_sense : negative_unate;
+        timing_type : three_state_enable;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0425796, 0.294914, 0.469667, 0.758484, 1.24194, 2.04759, 3.39023", \
+            "0.0727088, 0.325165, 0.499902, 0.788696, 1.27211, 2.07778, 3.42035", \
+            "0.0943177, 0.355369, 0.530085, 0.81885, 1.30231, 2.10793, 3.45046", \
+            "0.120276, 0.416236, 0.590827, 0.87944, 1.36289, 2.16848, 3.51107", \
+            "0.142031, 0.538334, 0.712848, 1.00129, 1.48447, 2.28992, 3.63244", \
+            "0.133451, 0.734325, 0.952394, 1.24528, 1.72813, 2.53283, 3.87516", \
+            "0.0273942, 0.966571, 1.2926, 1.69729, 2.21596, 3.02057, 4.36187" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0575243, 0.404091, 0.644321, 1.04147, 1.70607, 2.81405, 4.66029", \
+            "0.0665361, 0.404177, 0.644409, 1.04163, 1.70638, 2.81406, 4.66026", \
+            "0.0859173, 0.404498, 0.64463, 1.04165, 1.70657, 2.81414, 4.66056", \
+            "0.122455, 0.407314, 0.64512, 1.04199, 1.7068, 2.81419, 4.66058", \
+            "0.186311, 0.450867, 0.659249, 1.04331, 1.70779, 2.81506, 4.66151", \
+            "0.297715, 0.600282, 0.768536, 1.09254, 1.71186, 2.81584, 4.66284", \
+            "0.49388, 0.899548, 1.08228, 1.34931, 1.86073, 2.8516, 4.66719" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.036336, 0.229653, 0.36317, 0.583795, 0.953023, 1.56826, 2.59356", \
+            "0.0680374, 0.261802, 0.395283, 0.615882, 0.985116, 1.60032, 2.62564", \
+            "0.0900802, 0.293844, 0.427269, 0.647853, 1.01705, 1.63219, 2.65744", \
+            "0.118288, 0.358428, 0.491654, 0.712115, 1.08119, 1.69638, 2.72158", \
+            "0.146363, 0.486538, 0.621312, 0.841226, 1.21009, 1.82501, 2.85006", \
+            "0.153112, 0.678083, 0.864268, 1.10058, 1.46855, 2.08263, 3.10704", \
+            "0.0805466, 0.917391, 1.20059, 1.54795, 1.9857, 2.59989, 3.62289" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0424254, 0.297962, 0.474708, 0.766747, 1.25583, 2.07056, 3.42828", \
+            "0.0533972, 0.298215, 0.474823, 0.767019, 1.25597, 2.07065, 3.42838", \
+            "0.0725598, 0.298515, 0.474947, 0.76709, 1.25622, 2.07084, 3.42831", \
+            "0.107386, 0.305677, 0.475767, 0.76734, 1.25667, 2.07129, 3.42862", \
+            "0.168886, 0.357282, 0.499766, 0.770803, 1.25779, 2.07157, 3.42936", \
+            "0.27692, 0.510172, 0.622879, 0.844185, 1.27523, 2.07469, 3.43001", \
+            "0.467772, 0.791961, 0.931355, 1.12479, 1.46361, 2.14591, 3.43742" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RWL";
+        timing_sense : negative_unate;
+        timing_type : three_state_disable;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0156454, 0.0156454, 0.0156454, 0.0156454, 0.0156454, 0.0156454, 0.0156454", \
+            "0.00356483, 0.00356483, 0.00356483, 0.00356483, 0.00356483, 0.00356483, 0.00356483", \
+            "0.00265322, 0.00265322, 0.00265322, 0.00265322, 0.00265322, 0.00265322, 0.00265322", \
+            "0.000838523, 0.000838523, 0.000838523, 0.000838523, 0.000838523, 0.000838523, 0.000838523", \
+            "-0.00267571, -0.00267571, -0.00267571, -0.00267571, -0.00267571, -0.00267571, -0.00267571", \
+            "-0.00975373, -0.00975373, -0.00975373, -0.00975373, -0.00975373, -0.00975373, -0.00975373", \
+            "-0.0241899, -0.0241899, -0.0241899, -0.0241899, -0.0241899, -0.0241899, -0.0241899" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0228454, 0.0228454, 0.0228454, 0.0228454, 0.0228454, 0.0228454, 0.0228454", \
+            "0.0632503, 0.0632503, 0.0632503, 0.0632503, 0.0632503, 0.0632503, 0.0632503", \
+            "0.1165, 0.1165, 0.1165, 0.1165, 0.1165, 0.1165, 0.1165", \
+            "0.224107, 0.224107, 0.224107, 0.224107, 0.224107, 0.224107, 0.224107", \
+            "0.440325, 0.440325, 0.440325, 0.440325, 0.440325, 0.440325, 0.440325", \
+            "0.872621, 0.872621, 0.872621, 0.872621, 0.872621, 0.872621, 0.872621", \
+            "1.73726, 1.73726, 1.73726, 1.73726, 1.73726, 1.73726, 1.73726" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00298256, 0.00298256, 0.00298256, 0.00298256, 0.00298256, 0.00298256, 0.00298256", \
+            "0.00967518, 0.00967518, 0.00967518, 0.00967518, 0.00967518, 0.00967518, 0.00967518", \
+            "0.015927, 0.015927, 0.015927, 0.015927, 0.015927, 0.015927, 0.015927", \
+            "0.0283602, 0.0283602, 0.0283602, 0.0283602, 0.0283602, 0.0283602, 0.0283602", \
+            "0.0531711, 0.0531711, 0.0531711, 0.0531711, 0.0531711, 0.0531711, 0.0531711", \
+            "0.10269, 0.10269, 0.10269, 0.10269, 0.10269, 0.10269, 0.10269", \
+            "0.201712, 0.201712, 0.201712, 0.201712, 0.201712, 0.201712, 0.201712" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00875769, 0.00875769, 0.00875769, 0.00875769, 0.00875769, 0.00875769, 0.00875769", \
+            "0.0629445, 0.0629445, 0.0629445, 0.0629445, 0.0629445, 0.0629445, 0.0629445", \
+            "0.119952, 0.119952, 0.119952, 0.119952, 0.119952, 0.119952, 0.119952", \
+            "0.235679, 0.235679, 0.235679, 0.235679, 0.235679, 0.235679, 0.235679", \
+            "0.468541, 0.468541, 0.468541, 0.468541, 0.468541, 0.468541, 0.468541", \
+            "0.934567, 0.934567, 0.934567, 0.934567, 0.934567, 0.934567, 0.934567", \
+            "1.86714, 1.86714, 1.86714, 1.86714, 1.86714, 1.86714, 1.86714" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RWLB";
+        timing_sense : positive_unate;
+        timing_type : three_state_disable;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0156454, 0.0156454, 0.0156454, 0.0156454, 0.0156454, 0.0156454, 0.0156454", \
+            "0.00356483, 0.00356483, 0.00356483, 0.00356483, 0.00356483, 0.00356483, 0.00356483", \
+            "0.00265322, 0.00265322, 0.00265322, 0.00265322, 0.00265322, 0.00265322, 0.00265322", \
+            "0.000838523, 0.000838523, 0.000838523, 0.000838523, 0.000838523, 0.000838523, 0.000838523", \
+            "-0.00267571, -0.00267571, -0.00267571, -0.00267571, -0.00267571, -0.00267571, -0.00267571", \
+            "-0.00975373, -0.00975373, -0.00975373, -0.00975373, -0.00975373, -0.00975373, -0.00975373", \
+            "-0.0241899, -0.0241899, -0.0241899, -0.0241899, -0.0241899, -0.0241899, -0.0241899" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0228454, 0.0228454, 0.0228454, 0.0228454, 0.0228454, 0.0228454, 0.0228454", \
+            "0.0632503, 0.0632503, 0.0632503, 0.0632503, 0.0632503, 0.0632503, 0.0632503", \
+            "0.1165, 0.1165, 0.1165, 0.1165, 0.1165, 0.1165, 0.1165", \
+            "0.224107, 0.224107, 0.224107, 0.224107, 0.224107, 0.224107, 0.224107", \
+            "0.440325, 0.440325, 0.440325, 0.440325, 0.440325, 0.440325, 0.440325", \
+            "0.872621, 0.872621, 0.872621, 0.872621, 0.872621, 0.872621, 0.872621", \
+            "1.73726, 1.73726, 1.73726, 1.73726, 1.73726, 1.73726, 1.73726" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00298256, 0.00298256, 0.00298256, 0.00298256, 0.00298256, 0.00298256, 0.00298256", \
+            "0.00967518, 0.00967518, 0.00967518, 0.00967518, 0.00967518, 0.00967518, 0.00967518", \
+            "0.015927, 0.015927, 0.015927, 0.015927, 0.015927, 0.015927, 0.015927", \
+            "0.0283602, 0.0283602, 0.0283602, 0.0283602, 0.0283602, 0.0283602, 0.0283602", \
+            "0.0531711, 0.0531711, 0.0531711, 0.0531711, 0.0531711, 0.0531711, 0.0531711", \
+            "0.10269, 0.10269, 0.10269, 0.10269, 0.10269, 0.10269, 0.10269", \
+            "0.201712, 0.201712, 0.201712, 0.201712, 0.201712, 0.201712, 0.201712" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00875769, 0.00875769, 0.00875769, 0.00875769, 0.00875769, 0.00875769, 0.00875769", \
+            "0.0629445, 0.0629445, 0.0629445, 0.0629445, 0.0629445, 0.0629445, 0.0629445", \
+            "0.119952, 0.119952, 0.119952, 0.119952, 0.119952, 0.119952, 0.119952", \
+            "0.235679, 0.235679, 0.235679, 0.235679, 0.235679, 0.235679, 0.235679", \
+            "0.468541, 0.468541, 0.468541, 0.468541, 0.468541, 0.468541, 0.468541", \
+            "0.934567, 0.934567, 0.934567, 0.934567, 0.934567, 0.934567, 0.934567", \
+            "1.86714, 1.86714, 1.86714, 1.86714, 1.86714, 1.86714, 1.86714" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00489457, 0.0050388, 0.00506673, 0.00509332, 0.00511922, 0.00514329, 0.00516454", \
+            "0.00475467, 0.00499328, 0.0050353, 0.0050724, 0.00510505, 0.00513349, 0.00515799", \
+            "0.00468678, 0.00495612, 0.00500768, 0.00505272, 0.0050909, 0.00512263, 0.00514932", \
+            "0.00470465, 0.00490431, 0.0049655, 0.00501978, 0.00506699, 0.00510412, 0.00513953", \
+            "0.00480043, 0.00483652, 0.00491662, 0.00497771, 0.00503199, 0.00507902, 0.00511772", \
+            "0.00519212, 0.00477998, 0.00479163, 0.00494543, 0.0050065, 0.00505375, 0.00509037", \
+            "0.00629635, 0.00553689, 0.00519197, 0.00475188, 0.00500309, 0.0050885, 0.00510915" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.000155795, 0.000216554, 0.000224417, 0.00023183, 0.000239088, 0.000245944, 0.000252404", \
+            "-4.50679e-06, 0.000164241, 0.000186906, 0.000203788, 0.000217056, 0.000227883, 0.000236712", \
+            "-6.3678e-05, 0.000132988, 0.000164172, 0.000188391, 0.000207044, 0.000221284, 0.000232355", \
+            "-7.46949e-05, 8.92287e-05, 0.000130382, 0.000164269, 0.000190745, 0.000210607, 0.000225452", \
+            "5.72887e-06, 6.49275e-05, 0.000102657, 0.00014071, 0.000172793, 0.000198084, 0.000217136", \
+            "0.000382906, 0.000185483, 0.000171977, 0.000174131, 0.000190057, 0.000206112, 0.000220793", \
+            "0.00147694, 0.000758003, 0.00060657, 0.0004823, 0.000392457, 0.000337778, 0.000304146" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "RWL";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00278355, 0.00283559, 0.00284887, 0.00286255, 0.00287607, 0.00288936, 0.00290196", \
+            "0.00277427, 0.00283371, 0.00284657, 0.00286022, 0.00287383, 0.00288714, 0.00289976", \
+            "0.00276288, 0.00283088, 0.00284427, 0.00285803, 0.00287155, 0.00288491, 0.00289756", \
+            "0.00278498, 0.00282435, 0.0028391, 0.0028533, 0.00286704, 0.00288043, 0.00289315", \
+            "0.00279132, 0.00277848, 0.00282156, 0.00284181, 0.00285802, 0.00287154, 0.00288541", \
+            "0.00279988, 0.00259792, 0.00265516, 0.00279059, 0.00283028, 0.00285055, 0.00286668", \
+            "0.00281241, 0.00282577, 0.00260011, 0.00231727, 0.00268107, 0.00279125, 0.00282172" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00103827, 0.00107518, 0.00108376, 0.0010917, 0.00109847, 0.00110457, 0.00111033", \
+            "0.00103305, 0.00106462, 0.00107092, 0.00107755, 0.00108437, 0.00109074, 0.00109691", \
+            "0.00103525, 0.00106328, 0.00106983, 0.00107652, 0.00108305, 0.00108956, 0.00109567", \
+            "0.00103911, 0.00106218, 0.00106923, 0.00107578, 0.00108233, 0.00108881, 0.00109494", \
+            "0.00104108, 0.00105852, 0.00106678, 0.001075, 0.00108171, 0.00108817, 0.00109433", \
+            "0.00104465, 0.00106079, 0.00106532, 0.00107156, 0.00108095, 0.00108757, 0.00109375", \
+            "0.00105016, 0.00106403, 0.0010687, 0.00107324, 0.00107816, 0.00108692, 0.0010931" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00289934;
+      rise_capacitance : 0.00291244;
+      fall_capacitance : 0.00288625;
+    }
+    pin (RWL) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00147766;
+      rise_capacitance : 0.00168207;
+      fall_capacitance : 0.00127325;
+    }
+    pin (RWLB) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00148467;
+      rise_capacitance : 0.00130923;
+      fall_capacitance : 0.0016601;
     }
   }
   cell (fa_tap_1) {

@@ -255,9 +255,9 @@ library (fileadder_typ_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.000862892;
-      rise_capacitance : 0.000868725;
-      fall_capacitance : 0.000857058;
+      capacitance : 0.000862871;
+      rise_capacitance : 0.000868708;
+      fall_capacitance : 0.000857033;
     }
   }
   cell (fa_dml_inv_bu_1) {
@@ -372,9 +372,402 @@ library (fileadder_typ_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.000588661;
-      rise_capacitance : 0.000588594;
-      fall_capacitance : 0.000588728;
+      capacitance : 0.000588636;
+      rise_capacitance : 0.000588573;
+      fall_capacitance : 0.000588699;
+    }
+  }
+  cell (fa_rbldrv_1) {
+    area : 9.6768;
+    cell_leakage_power : 40.4162;
+    leakage_power () {
+      value : 17.8792;
+      when : "!A&!RWL&RWLB";
+    }
+    leakage_power () {
+      value : 41.6446;
+      when : "!A&RWL&!RWLB";
+    }
+    leakage_power () {
+      value : 27.6485;
+      when : "A&!RWL&RWLB";
+    }
+    leakage_power () {
+      value : 74.4925;
+      when : "A&RWL&!RWLB";
+    }
+    pin (Z) {
+      direction : "output";
+      function : "!A";
+      three_state : "!RWL+RWLB";
+      capacitance : 0.00202336;
+      rise_capacitance : 0.00202341;
+      fall_capacitance : 0.00202331;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0496901, 0.211167, 0.32224, 0.505695, 0.812732, 1.32428, 2.17671", \
+            "0.0735315, 0.236772, 0.348147, 0.531849, 0.839008, 1.35055, 2.2032", \
+            "0.0901341, 0.261125, 0.372598, 0.55642, 0.863748, 1.37542, 2.22787", \
+            "0.113332, 0.310013, 0.4218, 0.605764, 0.913071, 1.42512, 2.27759", \
+            "0.143213, 0.397567, 0.519717, 0.704754, 1.01249, 1.52451, 2.37709", \
+            "0.181357, 0.524174, 0.679589, 0.895214, 1.21073, 1.72312, 2.57645", \
+            "0.22729, 0.695218, 0.90441, 1.18525, 1.57252, 2.11956, 2.97435" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0377506, 0.260315, 0.415079, 0.670944, 1.099, 1.8129, 3.00193", \
+            "0.04379, 0.260654, 0.41538, 0.671169, 1.09919, 1.81306, 3.00204", \
+            "0.055278, 0.261063, 0.415448, 0.671472, 1.09971, 1.8131, 3.00291", \
+            "0.0768633, 0.271814, 0.418751, 0.672107, 1.10017, 1.81363, 3.00317", \
+            "0.113351, 0.316094, 0.44801, 0.684241, 1.1017, 1.81507, 3.00385", \
+            "0.16985, 0.416849, 0.547212, 0.756808, 1.14103, 1.82273, 3.00676", \
+            "0.256312, 0.583147, 0.738373, 0.963246, 1.31129, 1.92973, 3.03816" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0400772, 0.156313, 0.236236, 0.368274, 0.589227, 0.957359, 1.57073", \
+            "0.0668383, 0.185611, 0.265723, 0.39787, 0.61882, 0.987093, 1.60061", \
+            "0.0859616, 0.214036, 0.294254, 0.42654, 0.647592, 1.01586, 1.62938", \
+            "0.113193, 0.270714, 0.351495, 0.483952, 0.705303, 1.07347, 1.68707", \
+            "0.149228, 0.366144, 0.462234, 0.598861, 0.820542, 1.18925, 1.80315", \
+            "0.19853, 0.505977, 0.636176, 0.809272, 1.05011, 1.41973, 2.03444", \
+            "0.267617, 0.700173, 0.885594, 1.12544, 1.44263, 1.87236, 2.49545" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0264367, 0.179789, 0.286373, 0.462641, 0.757737, 1.24944, 2.06863", \
+            "0.0326572, 0.179955, 0.286528, 0.462762, 0.757823, 1.24905, 2.06918", \
+            "0.043653, 0.181426, 0.287115, 0.463092, 0.758159, 1.24984, 2.06936", \
+            "0.0647888, 0.195779, 0.293315, 0.463577, 0.758943, 1.25004, 2.06948", \
+            "0.101504, 0.24581, 0.329771, 0.483359, 0.763103, 1.25213, 2.07117", \
+            "0.159237, 0.346723, 0.436129, 0.571611, 0.820308, 1.27122, 2.07406", \
+            "0.247199, 0.516543, 0.628169, 0.785158, 1.01812, 1.40522, 2.13561" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RWL";
+        timing_sense : positive_unate;
+        timing_type : three_state_enable;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0287876, 0.188967, 0.299897, 0.483237, 0.79011, 1.30153, 2.15393", \
+            "0.0534614, 0.217806, 0.328706, 0.512049, 0.818871, 1.33038, 2.18271", \
+            "0.0658133, 0.246581, 0.357481, 0.540775, 0.84765, 1.35901, 2.21142", \
+            "0.0759228, 0.304329, 0.415233, 0.598487, 0.905319, 1.41668, 2.2687", \
+            "0.0705876, 0.40589, 0.530974, 0.714229, 1.02112, 1.53221, 2.38409", \
+            "0.0168313, 0.527079, 0.710176, 0.94018, 1.25239, 1.76362, 2.61561", \
+            "-0.16398, 0.632104, 0.908154, 1.24895, 1.67751, 2.22626, 3.07786" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.036606, 0.260392, 0.415154, 0.670836, 1.09931, 1.81308, 3.00258", \
+            "0.0521014, 0.260603, 0.415321, 0.67101, 1.09935, 1.81325, 3.00276", \
+            "0.070125, 0.261071, 0.415646, 0.671455, 1.09974, 1.81317, 3.00275", \
+            "0.101984, 0.278549, 0.418882, 0.671605, 1.09994, 1.81381, 3.00297", \
+            "0.156707, 0.34701, 0.463769, 0.68772, 1.10163, 1.81507, 3.0041", \
+            "0.250736, 0.501119, 0.615449, 0.799402, 1.15357, 1.82098, 3.00578", \
+            "0.41433, 0.762865, 0.910274, 1.11247, 1.41176, 1.97119, 3.03958" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0241184, 0.139776, 0.21966, 0.35164, 0.572518, 0.940622, 1.55416", \
+            "0.0496962, 0.171071, 0.250934, 0.382882, 0.60381, 0.971916, 1.58546", \
+            "0.0630648, 0.202217, 0.282048, 0.413983, 0.634875, 1.00298, 1.61631", \
+            "0.0762992, 0.264934, 0.344602, 0.476496, 0.697299, 1.06522, 1.67861", \
+            "0.0785366, 0.363531, 0.466526, 0.602118, 0.822526, 1.19038, 1.80377", \
+            "0.04042, 0.486574, 0.640275, 0.830692, 1.07372, 1.44097, 2.05372", \
+            "-0.107862, 0.608613, 0.846397, 1.13445, 1.49161, 1.93886, 2.55556" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0254637, 0.179754, 0.286406, 0.462535, 0.757373, 1.24894, 2.06786", \
+            "0.0419154, 0.17997, 0.286762, 0.462984, 0.757716, 1.24955, 2.06911", \
+            "0.0589213, 0.182836, 0.287053, 0.463143, 0.757697, 1.25003, 2.0695", \
+            "0.0890091, 0.205766, 0.295981, 0.463786, 0.759126, 1.2496, 2.06971", \
+            "0.141718, 0.279226, 0.350646, 0.492232, 0.763471, 1.2521, 2.07118", \
+            "0.233597, 0.420793, 0.502994, 0.619085, 0.842463, 1.27535, 2.07462", \
+            "0.395909, 0.66336, 0.773735, 0.921279, 1.12576, 1.47032, 2.15217" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RWLB";
+        timing_sense : negative_unate;
+        timing_type : three_state_enable;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0287876, 0.188967, 0.299897, 0.483237, 0.79011, 1.30153, 2.15393", \
+            "0.0534614, 0.217806, 0.328706, 0.512049, 0.818871, 1.33038, 2.18271", \
+            "0.0658133, 0.246581, 0.357481, 0.540775, 0.84765, 1.35901, 2.21142", \
+            "0.0759228, 0.304329, 0.415233, 0.598487, 0.905319, 1.41668, 2.2687", \
+            "0.0705876, 0.40589, 0.530974, 0.714229, 1.02112, 1.53221, 2.38409", \
+            "0.0168313, 0.527079, 0.710176, 0.94018, 1.25239, 1.76362, 2.61561", \
+            "-0.16398, 0.632104, 0.908154, 1.24895, 1.67751, 2.22626, 3.07786" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.036606, 0.260392, 0.415154, 0.670836, 1.09931, 1.81308, 3.00258", \
+            "0.0521014, 0.260603, 0.415321, 0.67101, 1.09935, 1.81325, 3.00276", \
+            "0.070125, 0.261071, 0.415646, 0.671455, 1.09974, 1.81317, 3.00275", \
+            "0.101984, 0.278549, 0.418882, 0.671605, 1.09994, 1.81381, 3.00297", \
+            "0.156707, 0.34701, 0.463769, 0.68772, 1.10163, 1.81507, 3.0041", \
+            "0.250736, 0.501119, 0.615449, 0.799402, 1.15357, 1.82098, 3.00578", \
+            "0.41433, 0.762865, 0.910274, 1.11247, 1.41176, 1.97119, 3.03958" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0241184, 0.139776, 0.21966, 0.35164, 0.572518, 0.940622, 1.55416", \
+            "0.0496962, 0.171071, 0.250934, 0.382882, 0.60381, 0.971916, 1.58546", \
+            "0.0630648, 0.202217, 0.282048, 0.413983, 0.634875, 1.00298, 1.61631", \
+            "0.0762992, 0.264934, 0.344602, 0.476496, 0.697299, 1.06522, 1.67861", \
+            "0.0785366, 0.363531, 0.466526, 0.602118, 0.822526, 1.19038, 1.80377", \
+            "0.04042, 0.486574, 0.640275, 0.830692, 1.07372, 1.44097, 2.05372", \
+            "-0.107862, 0.608613, 0.846397, 1.13445, 1.49161, 1.93886, 2.55556" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0254637, 0.179754, 0.286406, 0.462535, 0.757373, 1.24894, 2.06786", \
+            "0.0419154, 0.17997, 0.286762, 0.462984, 0.757716, 1.24955, 2.06911", \
+            "0.0589213, 0.182836, 0.287053, 0.463143, 0.757697, 1.25003, 2.0695", \
+            "0.0890091, 0.205766, 0.295981, 0.463786, 0.759126, 1.2496, 2.06971", \
+            "0.141718, 0.279226, 0.350646, 0.492232, 0.763471, 1.2521, 2.07118", \
+            "0.233597, 0.420793, 0.502994, 0.619085, 0.842463, 1.27535, 2.07462", \
+            "0.395909, 0.66336, 0.773735, 0.921279, 1.12576, 1.47032, 2.15217" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RWL";
+        timing_sense : negative_unate;
+        timing_type : three_state_disable;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00426518, 0.00426518, 0.00426518, 0.00426518, 0.00426518, 0.00426518, 0.00426518", \
+            "0.006005, 0.006005, 0.006005, 0.006005, 0.006005, 0.006005, 0.006005", \
+            "0.00810634, 0.00810634, 0.00810634, 0.00810634, 0.00810634, 0.00810634, 0.00810634", \
+            "0.0124049, 0.0124049, 0.0124049, 0.0124049, 0.0124049, 0.0124049, 0.0124049", \
+            "0.0210094, 0.0210094, 0.0210094, 0.0210094, 0.0210094, 0.0210094, 0.0210094", \
+            "0.0383289, 0.0383289, 0.0383289, 0.0383289, 0.0383289, 0.0383289, 0.0383289", \
+            "0.0726539, 0.0726539, 0.0726539, 0.0726539, 0.0726539, 0.0726539, 0.0726539" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0120463, 0.0120463, 0.0120463, 0.0120463, 0.0120463, 0.0120463, 0.0120463", \
+            "0.065648, 0.065648, 0.065648, 0.065648, 0.065648, 0.065648, 0.065648", \
+            "0.120647, 0.120647, 0.120647, 0.120647, 0.120647, 0.120647, 0.120647", \
+            "0.231549, 0.231549, 0.231549, 0.231549, 0.231549, 0.231549, 0.231549", \
+            "0.454121, 0.454121, 0.454121, 0.454121, 0.454121, 0.454121, 0.454121", \
+            "0.899094, 0.899094, 0.899094, 0.899094, 0.899094, 0.899094, 0.899094", \
+            "1.78882, 1.78882, 1.78882, 1.78882, 1.78882, 1.78882, 1.78882" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00364032, 0.00364032, 0.00364032, 0.00364032, 0.00364032, 0.00364032, 0.00364032", \
+            "0.0125583, 0.0125583, 0.0125583, 0.0125583, 0.0125583, 0.0125583, 0.0125583", \
+            "0.0211342, 0.0211342, 0.0211342, 0.0211342, 0.0211342, 0.0211342, 0.0211342", \
+            "0.0382654, 0.0382654, 0.0382654, 0.0382654, 0.0382654, 0.0382654, 0.0382654", \
+            "0.0726312, 0.0726312, 0.0726312, 0.0726312, 0.0726312, 0.0726312, 0.0726312", \
+            "0.140917, 0.140917, 0.140917, 0.140917, 0.140917, 0.140917, 0.140917", \
+            "0.277756, 0.277756, 0.277756, 0.277756, 0.277756, 0.277756, 0.277756" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00939249, 0.00939249, 0.00939249, 0.00939249, 0.00939249, 0.00939249, 0.00939249", \
+            "0.0649616, 0.0649616, 0.0649616, 0.0649616, 0.0649616, 0.0649616, 0.0649616", \
+            "0.122778, 0.122778, 0.122778, 0.122778, 0.122778, 0.122778, 0.122778", \
+            "0.239767, 0.239767, 0.239767, 0.239767, 0.239767, 0.239767, 0.239767", \
+            "0.47497, 0.47497, 0.47497, 0.47497, 0.47497, 0.47497, 0.47497", \
+            "0.945173, 0.945173, 0.945173, 0.945173, 0.945173, 0.945173, 0.945173", \
+            "1.88608, 1.88608, 1.88608, 1.88608, 1.88608, 1.88608, 1.88608" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RWLB";
+        timing_sense : positive_unate;
+        timing_type : three_state_disable;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00426518, 0.00426518, 0.00426518, 0.00426518, 0.00426518, 0.00426518, 0.00426518", \
+            "0.006005, 0.006005, 0.006005, 0.006005, 0.006005, 0.006005, 0.006005", \
+            "0.00810634, 0.00810634, 0.00810634, 0.00810634, 0.00810634, 0.00810634, 0.00810634", \
+            "0.0124049, 0.0124049, 0.0124049, 0.0124049, 0.0124049, 0.0124049, 0.0124049", \
+            "0.0210094, 0.0210094, 0.0210094, 0.0210094, 0.0210094, 0.0210094, 0.0210094", \
+            "0.0383289, 0.0383289, 0.0383289, 0.0383289, 0.0383289, 0.0383289, 0.0383289", \
+            "0.0726539, 0.0726539, 0.0726539, 0.0726539, 0.0726539, 0.0726539, 0.0726539" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0120463, 0.0120463, 0.0120463, 0.0120463, 0.0120463, 0.0120463, 0.0120463", \
+            "0.065648, 0.065648, 0.065648, 0.065648, 0.065648, 0.065648, 0.065648", \
+            "0.120647, 0.120647, 0.120647, 0.120647, 0.120647, 0.120647, 0.120647", \
+            "0.231549, 0.231549, 0.231549, 0.231549, 0.231549, 0.231549, 0.231549", \
+            "0.454121, 0.454121, 0.454121, 0.454121, 0.454121, 0.454121, 0.454121", \
+            "0.899094, 0.899094, 0.899094, 0.899094, 0.899094, 0.899094, 0.899094", \
+            "1.78882, 1.78882, 1.78882, 1.78882, 1.78882, 1.78882, 1.78882" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00364032, 0.00364032, 0.00364032, 0.00364032, 0.00364032, 0.00364032, 0.00364032", \
+            "0.0125583, 0.0125583, 0.0125583, 0.0125583, 0.0125583, 0.0125583, 0.0125583", \
+            "0.0211342, 0.0211342, 0.0211342, 0.0211342, 0.0211342, 0.0211342, 0.0211342", \
+            "0.0382654, 0.0382654, 0.0382654, 0.0382654, 0.0382654, 0.0382654, 0.0382654", \
+            "0.0726312, 0.0726312, 0.0726312, 0.0726312, 0.0726312, 0.0726312, 0.0726312", \
+            "0.140917, 0.140917, 0.140917, 0.140917, 0.140917, 0.140917, 0.140917", \
+            "0.277756, 0.277756, 0.277756, 0.277756, 0.277756, 0.277756, 0.277756" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00939249, 0.00939249, 0.00939249, 0.00939249, 0.00939249, 0.00939249, 0.00939249", \
+            "0.0649616, 0.0649616, 0.0649616, 0.0649616, 0.0649616, 0.0649616, 0.0649616", \
+            "0.122778, 0.122778, 0.122778, 0.122778, 0.122778, 0.122778, 0.122778", \
+            "0.239767, 0.239767, 0.239767, 0.239767, 0.239767, 0.239767, 0.239767", \
+            "0.47497, 0.47497, 0.47497, 0.47497, 0.47497, 0.47497, 0.47497", \
+            "0.945173, 0.945173, 0.945173, 0.945173, 0.945173, 0.945173, 0.945173", \
+            "1.88608, 1.88608, 1.88608, 1.88608, 1.88608, 1.88608, 1.88608" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00614454, 0.00634371, 0.00637464, 0.00640257, 0.00642913, 0.00645143, 0.00646971", \
+            "0.00593337, 0.00625049, 0.00630797, 0.00635682, 0.00639663, 0.00642978, 0.00645406", \
+            "0.00594107, 0.00618958, 0.00625838, 0.00631914, 0.00636893, 0.00640812, 0.00643843", \
+            "0.00607265, 0.00612038, 0.00620426, 0.00627073, 0.00633039, 0.00637679, 0.00641798", \
+            "0.00657209, 0.00602915, 0.00612934, 0.00625579, 0.00630839, 0.00635375, 0.0063926", \
+            "0.00795319, 0.0069463, 0.0064419, 0.0061645, 0.00638102, 0.00642417, 0.0064187", \
+            "0.0110185, 0.00912942, 0.00854231, 0.00766096, 0.00650099, 0.00662261, 0.00671813" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "-3.35051e-06, 9.82093e-05, 0.000108229, 0.000116611, 0.00012424, 0.000131106, 0.000137515", \
+            "-0.000223932, 1.41067e-05, 4.99129e-05, 7.59305e-05, 9.53275e-05, 0.000109753, 0.000120897", \
+            "-0.000243367, -3.34383e-05, 1.32897e-05, 5.01192e-05, 7.80806e-05, 9.86213e-05, 0.00011363", \
+            "-0.000157496, -6.83467e-05, -2.04762e-05, 2.31271e-05, 5.82592e-05, 8.50297e-05, 0.0001047", \
+            "0.000284479, 5.57279e-05, 4.77994e-05, 5.51076e-05, 7.56817e-05, 9.39883e-05, 0.000109305", \
+            "0.00160393, 0.000697692, 0.00052478, 0.000390027, 0.000292981, 0.000237379, 0.000200407", \
+            "0.00464564, 0.00272789, 0.00218573, 0.00168149, 0.00124863, 0.00090532, 0.00065491" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "RWL";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00345213, 0.00350043, 0.00351225, 0.00352384, 0.00353476, 0.00354387, 0.00355135", \
+            "0.00342368, 0.00349517, 0.00350674, 0.00351863, 0.00352986, 0.00353901, 0.0035465", \
+            "0.00344528, 0.00348655, 0.00350051, 0.00351286, 0.00352496, 0.00353415, 0.00354046", \
+            "0.00345358, 0.00344692, 0.00348128, 0.00349962, 0.00351278, 0.0035232, 0.00353078", \
+            "0.00345795, 0.00320573, 0.00334051, 0.00345121, 0.00348363, 0.00350017, 0.00350903", \
+            "0.00346562, 0.00342925, 0.00304814, 0.00303256, 0.00334737, 0.00343376, 0.00346071", \
+            "0.00347882, 0.0035029, 0.00348372, 0.00303105, 0.00234776, 0.00305251, 0.00329813" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00117961, 0.00120885, 0.00121547, 0.00122159, 0.00122682, 0.00123215, 0.0012375", \
+            "0.00117546, 0.00120112, 0.00120616, 0.00121157, 0.00121721, 0.00122268, 0.00122821", \
+            "0.00117901, 0.00119898, 0.00120506, 0.0012106, 0.00121614, 0.00122177, 0.00122728", \
+            "0.00118016, 0.00119392, 0.00120245, 0.00120962, 0.00121541, 0.00122119, 0.00122675", \
+            "0.00118176, 0.00119594, 0.00120026, 0.00120525, 0.00121443, 0.00122073, 0.00122636", \
+            "0.00118446, 0.0011996, 0.00120322, 0.00120695, 0.0012107, 0.00122066, 0.00122607", \
+            "0.00118864, 0.00120094, 0.00120524, 0.00121005, 0.00121389, 0.00121769, 0.00122549" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00299312;
+      rise_capacitance : 0.00300807;
+      fall_capacitance : 0.00297817;
+    }
+    pin (RWL) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00152316;
+      rise_capacitance : 0.00172996;
+      fall_capacitance : 0.00131636;
+    }
+    pin (RWLB) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.0015307;
+      rise_capacitance : 0.00135295;
+      fall_capacitance : 0.00170845;
     }
   }
   cell (fa_tap_1) {

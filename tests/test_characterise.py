@@ -147,7 +147,7 @@ def figures_for(cell_name):
     table = {f"{i}.{j}": {"delay": 0.1 * (i + 1) + j, "slew": 0.05 * (i + 1) + j, "energy": 0.001, "output": ""}
              for i in range(len(ch.SLEWS)) for j in range(len(ch.LOADS))}
     rise = {key: {**value, "delay": value["delay"] + 0.5} for key, value in table.items()}
-    return {"tables": {"A": {"sense": "negative", "edges": {"rise": rise, "fall": table}}},
+    return {"tables": {("A", "combinational"): {"sense": "negative", "edges": {"rise": rise, "fall": table}}},
             "capacitance": {"A": {"rise": 0.0017, "fall": 0.0015}, "CLK": {"rise": 0.0006, "fall": 0.0006}},
             "leakage": {"!A": 10.0, "A": 30.0}}
 

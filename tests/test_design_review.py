@@ -10,8 +10,8 @@ from fileadder import ROOT
 REVIEW = ROOT / "doc" / "design_review.rst"
 CASES = ROOT / "tests" / "cases"
 
-# Findings of both reviews of the plan
-FINDINGS = [f"R{number}" for number in range(1, 16)]
+# Findings of both reviews of the plan, then those found while building
+FINDINGS = [f"R{number}" for number in range(1, 16)] + ["P1"]
 COLUMNS = ["Finding", "Failing case", "Severity", "Fix or reason for none", "Covered by"]
 SEVERITIES = {"blocking", "major", "minor"}
 

@@ -157,3 +157,36 @@ def test_nand2_has_three_of_each_device(built, model):
 def test_nand2_port_order(built):
     header = next(line for line in spice_lines(built, "fa_dml_nand2_af_1") if line.startswith(".subckt"))
     assert header.split()[2:] == ["A", "B", "CLK", "Y", "VDD", "VSS"]
+
+
+# Split gate columns
+def test_split_pads_clear_gat_b(shape):
+    rule = rules.load()
+    facing = shape.gate_rows[1] - shape.gate_rows[0] - 2 * shape.poly_pad_half
+    aside = shape.split_shift - 2 * shape.poly_pad_half
+    assert facing < round(rule["Gat.b"] * 1000)
+    assert (facing ** 2 + aside ** 2) ** 0.5 >= rule["Gat.b"] * 1000
+
+
+def test_split_column_in_the_middle_fails(shape):
+    driver = cells.get("fa_rbldrv_1")
+    cell = cells.Cell(name="case_split_middle", kind="logic", sites=6, inputs=("A", "B", "EN", "ENB"),
+                      outputs=("Z",), columns=("A", ("ENB", "EN"), "B"),
+                      pmos=cells.Row(("VDD", "p1", "p2", "Z"), (0.3, 0.3, 0.3)),
+                      nmos=cells.Row(("VSS", "n1", "n2", "Z"), (0.3, 0.3, 0.3)),
+                      function={"Z": "!(A & B)"}, three_state=driver.three_state)
+    devices = {(model, width, 1): None for _, model, _, _, _, _, width in cell.transistors()}
+    drawing = layout.CellLayout(cell, shape, devices)
+    drawing.column_x = [720, 1440, 2160]
+    with pytest.raises(layout.LayoutError, match="split gate column"):
+        drawing.gate_pads(1)
+
+
+def test_split_gates_reach_both_rows():
+    driver = cells.get("fa_rbldrv_1")
+    gates = {name: gate for name, _, _, gate, _, _, _ in driver.transistors()}
+    assert gates == {"XP0": "A", "XP1": "RWLB", "XN0": "A", "XN1": "RWL"}
+
+
+def test_tie_psd_reaches_past_the_rail(shape):
+    assert shape.ptie_psd[0] == -shape.ptie_psd[1]

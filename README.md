@@ -37,8 +37,9 @@ The project needs these tools on PATH and the kit under `$PDK_ROOT/ihp-sg13g2`:
 |---|---|
 | `make` | Every cell's GDS, schematic, LEF and Verilog, then the Liberty files, under build/ |
 | `make cell CELL=NAME` | The GDS, schematic, LEF and Verilog of one cell. The Verilog has no `specify` block until you run `make lib` |
-| `make lib` | Extracts the logic cells with `signoff extract`, characterises them at both corners and writes the `specify` delays |
-| `make test` | The unit tests |
+| `make extract` | Builds the cells and extracts the logic cells with `signoff extract` into build/extracted/ |
+| `make lib` | Characterises the extracted logic cells at both corners and writes the `specify` delays |
+| `make test` | The unit tests, after `make extract`, because the three-state tests read the extracted read driver |
 | `make signoff` | `signoff run signoff/central.toml` |
 | `make views-commit` | Copies the built views into spice/, lef/, verilog/ and lib/ for a commit |
 | `make clean` | Removes build/ |

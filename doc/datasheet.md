@@ -16,7 +16,7 @@ Every fileadder cell is drawn on the `fa12t` template: 5.04 um high (12 Metal1 t
 
 Logic cells have no well or substrate ties. You must place `fa_tap_1` along every row. Rules LU.a and LU.b (SG13G2 Layout Rules, section 7.2.2) allow 20 um from any diffusion to its tie. `fileadder.rules.tap_pitch` derives the tap pitch from these rules in `rules/sg13g2.toml`, counting the full half height of the cell as the distance across the row. For the 0.64 um wide tie of `fa_tap_1`, `python3 -c 'from fileadder import rules; print(rules.tap_pitch(rules.load(), 0.48, 0.64, 2.52))'` gives 35.52 um (74 sites) between tap origins.
 
-The ties lie wholly inside the tap cell, 0.105 um from its top and bottom edges. A tap in the row across the rail can then sit at any offset without its diffusion or contacts merging with these.
+The ties lie wholly inside the tap cell, 0.105 um from its top and bottom edges. A tap in the row across the rail can then sit at any offset without its diffusion or contacts merging with these. The pSD over the substrate tie reaches 0.435 um past the VSS edge, as far as it reaches into the cell. Two taps across the VSS rail therefore overlap or abut along a whole edge, and never meet corner to corner, which pSD.a and pSD.b refuse.
 
 ## Cells
 
@@ -26,6 +26,7 @@ The sizes below were read from `build/signoff/central/report.json` (`CELL.area_u
 |---|---|---|---|---|---|---|
 | `fa_dml_nand2_af_1` | Y = !(A & B & CLK) | 5 | 2.40 x 5.04 | 12.096 | `sg13g2_nand2_1` | 7.26 |
 | `fa_dml_inv_bu_1` | Y = !(A \| CLK) | 4 | 1.92 x 5.04 | 9.677 | `sg13g2_inv_1` | 5.44 |
+| `fa_rbldrv_1` | Z = !A while RWL is high and RWLB low, else off | 4 | 1.92 x 5.04 | 9.677 | `sg13g2_ebufn_2` | 18.14 |
 | `fa_tap_1` | NWell to VDD, substrate to VSS | 2 | 0.96 x 5.04 | 4.838 | | |
 | `fa_fill_1` | Fill | 1 | 0.48 x 5.04 | 2.419 | | |
 | `fa_fill_2` | Fill | 2 | 0.96 x 5.04 | 4.838 | | |
@@ -49,6 +50,30 @@ In static mode CLK is held: high for the type A NAND2 and low for the type B inv
 
 The network that holds the precharge device is at the kit's minimum width (Act.a, 0.15 um). The opposite network was sized by a DC sweep of the schematic's static transfer curve at 1.2 V, tt, 25 C, with CLK held. The width chosen is the smallest within 2 mV of the largest smallest noise margin. That sweep was run while the cells were designed and is not in the repository. The sizing study of release 2 (`plan:study:sizing` in `signoff/pending`) will record it, and the `margins` bench will measure the noise margins after extraction.
 
+## Read-bitline driver
+
+`fa_rbldrv_1` drives one read bitline of the register file. It is a clocked inverter with the enable devices next to Z. The row driver supplies both polarities of the read wordline, so the cell has no inverter of its own.
+
+| Device | Gate | Width (um) |
+|---|---|---|
+| Pull-up PMOS, next to VDD | A | 0.90 |
+| Enable PMOS, next to Z | RWLB | 0.90 |
+| Pull-down NMOS, next to VSS | A | 0.60 |
+| Enable NMOS, next to Z | RWL | 0.60 |
+
+The widths are the widest single finger that the template holds, in the ratio of the kit's inverters. The enable devices share a gate column whose poly is split. The N gate is contacted in the lower gate row. The P gate is contacted in the upper row, 0.36 um towards the cell edge, because the two pads face each other 0.17 um apart, closer than Gat.b. The cell is 4 sites wide, one site per pin, and its area is 0.53 of `sg13g2_ebufn_2`.
+
+| Pin | Direction | Function |
+|---|---|---|
+| A | Input | Data, from the bit cell |
+| RWL | Input | Read wordline, high to drive |
+| RWLB | Input | Complement of RWL |
+| Z | Three-state output | !A while RWL is high and RWLB low, off otherwise |
+
+RWL and RWLB must always be complements. With both high, or both low, Z is driven for one value of A and floats for the other. The configuration declares the pair to `signoff` as `legal = "RWL ^ RWLB"`, and the characteriser switches both wires together, with the same ramp in opposite senses. The Verilog model and the Liberty `three_state` attribute both turn Z off unless RWL is high and RWLB low.
+
+Only one driver of a bitline may be on at a time, and exactly one must be on, because a floating bitline at mid-rail makes its NAND2 readers conduct (finding R13 in `doc/design_review.rst`).
+
 ## Timing and power
 
 The Liberty files describe static mode, with CLK held high for `fa_dml_nand2_af_1` and low for `fa_dml_inv_bu_1`. The CLK pin has a capacitance but no timing arc, and the function keeps CLK so that it matches the Verilog model. You must tie CLK to its level in a static design.
@@ -67,7 +92,18 @@ The Liberty files describe static mode, with CLK held high for `fa_dml_nand2_af_
 | Pin capacitance | Charge drawn from the input source over the swing, median over the table. For CLK it is taken at 0.0966 ns and 1 fF in a state where the output does not move |
 | Leakage | Static power from every source, the inputs included, in each input state. `cell_leakage_power` is the mean of the states |
 
-The `specify` delays of the Verilog models are read from the typical file at 0.0966 ns and 0.0234 pF by `fileadder.specify`.
+The read driver has three kinds of arc. A to Z is combinational, with RWL high and RWLB low. RWL and RWLB to Z are `three_state_enable` and `three_state_disable` arcs with the same tables, because both wires switch at once. Internal energy of the enable is written under RWL only, so that a tool that toggles both pins does not count it twice.
+
+| Figure | Definition |
+|---|---|
+| Enable delay and slew | Z starts at the opposite rail and the load is the table's, as for a combinational arc |
+| Disable delay | Z is held by a source 10 % of VDD off the level it was driven to. The delay runs from RWL at 50 % to the moment when the current into that source falls to 10 % of its value while the driver was on. The tables do not depend on the load |
+| Disable transition | The time that current takes to fall from 90 % to 10 % of its on value |
+| Z capacitance | Charge drawn from a source that ramps Z over the swing with RWL low and RWLB high, the larger of the two levels of A, at 0.0966 ns |
+
+`signoff` does not simulate disable arcs. `tests/test_three_state.py` compares the disable delay at 0.0966 ns with a plain transient whose crossings are found in Python, for both driven levels, and compares the Z capacitance with a hand calculation from the extracted netlist (wire capacitors, drain junctions and gate overlaps). At the slow corner the driver lets go of a low Z before RWL reaches 50 % for input slews of 0.64 ns and more, so those entries of `cell_rise` are negative, down to -0.024 ns at 2.5 ns.
+
+The `specify` delays of the Verilog models are read from the typical file at 0.0966 ns and 0.0234 pF by `fileadder.specify`. For the read driver, RWL and RWLB get Verilog's six delays (0-1, 1-0, 0-z, z-1, 1-z, z-0), where z-1 and z-0 are the enable delays, 0-z and 1-z the disable delays, and 0-1 and 1-0 repeat the enable delays.
 
 The table below compares each gate with its kit neighbour at the typical corner for the arc from A to Y, at an input slew of 0.0966 ns and a load of 0.0234 pF. The fileadder figures were read from `lib/fileadder_typ_1p20V_25C.lib` and the kit's from `sg13g2_stdcell_typ_1p20V_25C.lib`, with `python3 -m fileadder.liberty FILE CELL A Y`, after `make lib` on the commit that added the characteriser. Energy is the sum of `rise_power` and `fall_power`, because the kit splits it between the two edges in another way.
 
@@ -78,9 +114,30 @@ The table below compares each gate with its kit neighbour at the typical corner 
 | `fa_dml_inv_bu_1` | 0.225 | 0.238 | 2.54 | 1.72 | 19.4 |
 | `sg13g2_inv_1` | 0.127 | 0.118 | 3.46 | 2.87 | 63.0 |
 
+The read driver is compared in the same way for the arc from A to Z, and for the enable and disable arcs from RWL (from TE_B for the kit cells). The kit's three-state tables are indexed by the total load, with the cell's own output capacitance added, so their entries were interpolated linearly to 0.0234 pF. `sg13g2_ebufn_2` is the plan's neighbour. `sg13g2_einvn_2` has the same inverting function, and its enable and disable tables hold only the rising edge.
+
+| Cell | A to Z rise / fall (ns) | Enable rise / fall (ns) | Disable from low / high (ns) | A to Z energy (fJ) | Z capacitance (fF) | Leakage (pW) |
+|---|---|---|---|---|---|---|
+| `fa_rbldrv_1` | 0.237 / 0.186 | 0.218 / 0.171 | 0.006 / 0.013 | 6.26 | 2.02 | 40.4 |
+| `sg13g2_ebufn_2` | 0.155 / 0.137 | 0.114 / 0.148 | 0.074 / 0.028 | 18.1 | 5.95 | 236 |
+| `sg13g2_einvn_2` | 0.106 / 0.082 | 0.113 / - | 0.081 / - | 5.77 | 6.00 | 240 |
+
+The read driver is at half the kit's drive and half its area, so it is slower into a fixed load. On a read bitline most of the load is the other drivers' Z capacitance, which is a third of the kit cells'. The kit's disable tables follow another definition, so that column only shows the size of the figures.
+
 The DML gates are two to three times slower than their neighbours at this point. Their pull-up networks use PMOS devices at or near the kit's minimum width, and the NAND2 has a third NMOS (the footer) in its stack. In return they have about half the input capacitance and less than a third of the leakage.
 
-Characterisation took 9 s for the typical corner and 8 s for the slow corner on 8 cores, with each corner timed on its own (`python3 -m fileadder.characterise --corner NAME`).
+Characterisation of the three logic cells took 9.4 s for the typical corner and 10.8 s for the slow corner on 8 cores, with each corner timed on its own (`python3 -m fileadder.characterise --corner NAME`).
+
+## Read bitline
+
+`benches/bitline.sp` models one read bitline. Four `fa_rbldrv_1` drivers share the wire, which also carries one input of each of two `fa_dml_nand2_af_1` readers (CLK high) and 2 fF for the routed wire. The drivers are enabled in turn, 0, 1, 2, 3 and 0 again, every 4 ns, and driver k holds A = k mod 2, so the bitline flips at every handover. Each handover is break-before-make. The new pair's 100 ps edges start 100 ps after the old pair's have ended.
+
+| Figure | Definition | typ_1p20V_25C | slow_1p08V_125C | Target |
+|---|---|---|---|---|
+| `swing_v` | Smallest settled high level less the largest settled low level | 1.2002 V | 1.0801 V | at least 0.97 V |
+| `flip_ns` | Longest time from the new driver's RWL at 50 % to the bitline at 50 % | 0.110 ns | 0.164 ns | at most 1.0 ns |
+
+The figures come from `signoff run signoff/central.toml` on the extracted cells. The rows `bitline_swing` and `bitline_flip` in `signoff/central.toml` are stretch rows, printed in every run without gating. The longest flip is always the bitline rising, through the stacked PMOS devices.
 
 ## Precharge
 
