@@ -38,6 +38,8 @@ SETTLED = 0.01
 # A disabled driver gives at most this share of its on current
 OFF_CURRENT = 0.1
 
+OPPOSITE = {"positive": "negative", "negative": "positive"}
+
 MODELS = "libs.tech/ngspice/models/cornerMOSlv.lib"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi")
 
@@ -114,8 +116,9 @@ def legals(config):
     default = config.get("library", {}).get("legal", "")
     found = {}
     for entry in config.get("cell", []):
-        if entry.get("legal", default):
-            found[entry["name"]] = entry.get("legal", default)
+        legal = entry.get("legal", default)
+        if legal:
+            found[entry["name"]] = legal
     return found
 
 
@@ -551,9 +554,9 @@ def sessions(cell, corner, bias, legal=""):
         for side in sides:
             runs.append((Session(cell.name, corner, "arc", pin, side, partner), held, sense, TABLE))
         for side, enabling, level in switches:
-            sense = "positive" if enabling else "negative"
-            runs.append((Session(cell.name, corner, "enable", pin, side, partner, level), held, sense, TABLE))
-            runs.append((Session(cell.name, corner, "disable", pin, side, partner, level), held, sense,
+            enable_sense = "positive" if enabling else "negative"
+            runs.append((Session(cell.name, corner, "enable", pin, side, partner, level), held, enable_sense, TABLE))
+            runs.append((Session(cell.name, corner, "disable", pin, side, partner, level), held, enable_sense,
                          DISABLE_POINTS))
 
     # Held pins, at a state where the output does not move
@@ -636,7 +639,7 @@ def gather(cell, corner, done, leakage):
         second = input_edges(session, sense)[1]
         if session.kind == "disable":
             # The disabling edge is the opposite of the enabling one
-            sense = {"positive": "negative", "negative": "positive"}[sense]
+            sense = OPPOSITE[sense]
         entry = tables.setdefault((session.pin, kind), {"sense": sense, "partner": session.partner, "sides": {}})
         by_output = {}
         for point in points:
@@ -707,11 +710,10 @@ def capacitance_lines(charge):
 def timing_entries(tables):
     """(related pin, timing type, sense, table) of every arc; a pair's partner gets the same tables
     with the opposite sense, because both wires switch at once."""
-    flipped = {"positive": "negative", "negative": "positive"}
     for (pin, kind), entry in tables.items():
         yield pin, kind, entry["sense"], entry
         if entry.get("partner"):
-            yield entry["partner"], kind, flipped[entry["sense"]], entry
+            yield entry["partner"], kind, OPPOSITE[entry["sense"]], entry
 
 
 def liberty_text(name, corner, cells, source):
