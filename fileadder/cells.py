@@ -15,6 +15,13 @@ INV_BU_PMOS = 0.43
 RBLDRV_PMOS = 0.90
 RBLDRV_NMOS = 0.60
 
+# Latch: the write gate overpowers the minimum-width feedback inverter, and the QN
+# inverter's trip point sits low because writing a 1 is the weaker direction
+LATCH_PASS_PMOS = 0.90
+LATCH_PASS_NMOS = 0.45
+LATCH_OUT_PMOS = 0.45
+LATCH_OUT_NMOS = 0.45
+
 
 class CellError(Exception):
     pass
@@ -47,6 +54,7 @@ class Cell:
     three_state: dict = field(default_factory=dict)
     neighbour: str = ""
     clock_hold: str = ""
+    latch: dict = field(default_factory=dict)
 
     @property
     def ports(self):
@@ -111,6 +119,20 @@ CELLS = {
         function={"Z": "!A"},
         three_state={"Z": "!RWL | RWLB"},
         neighbour="sg13g2_ebufn_2",
+    ),
+    "fa_latch_1": Cell(
+        name="fa_latch_1",
+        kind="logic",
+        sites=6,
+        inputs=("D", "WWL", "WWLB"),
+        outputs=("Q", "QN"),
+        # Write gate, feedback inverter onto the storage node Q, and the QN inverter
+        columns=(("WWLB", "WWL"), "QN", "Q"),
+        pmos=Row(("D", "Q", "VDD", "QN"), (LATCH_PASS_PMOS, MIN_WIDTH, LATCH_OUT_PMOS)),
+        nmos=Row(("D", "Q", "VSS", "QN"), (LATCH_PASS_NMOS, MIN_WIDTH, LATCH_OUT_NMOS)),
+        function={"Q": "IQ", "QN": "IQN"},
+        latch={"enable": "WWL", "data_in": "D"},
+        neighbour="sg13g2_dlhq_1",
     ),
     "fa_tap_1": Cell(name="fa_tap_1", kind="tap", sites=2),
     "fa_fill_1": Cell(name="fa_fill_1", kind="fill", sites=1),

@@ -39,7 +39,11 @@ def verilog(cell, delays=None, source=""):
         lines.append(f"  input {', '.join(cell.inputs)};")
     if cell.outputs:
         lines.append(f"  output {', '.join(cell.outputs)};")
+    if cell.latch:
+        enable, data = cell.latch["enable"], cell.latch["data_in"]
+        lines += ["  reg IQ;", f"  always @* if ({enable}) IQ = {data};"]
     for output, expression in cell.function.items():
+        expression = {"IQ": "IQ", "IQN": "!IQ"}.get(expression, expression)
         off = cell.three_state.get(output)
         if off:
             lines.append(f"  assign {output} = ({off}) ? 1'bz : {expression};")
