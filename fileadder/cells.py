@@ -55,6 +55,7 @@ class Cell:
     neighbour: str = ""
     clock_hold: str = ""
     latch: dict = field(default_factory=dict)
+    tracks: dict = field(default_factory=dict)
 
     @property
     def ports(self):
@@ -132,6 +133,8 @@ CELLS = {
         nmos=Row(("D", "Q", "VSS", "QN"), (LATCH_PASS_NMOS, MIN_WIDTH, LATCH_OUT_NMOS)),
         function={"Q": "IQ", "QN": "IQN"},
         latch={"enable": "WWL", "data_in": "D"},
+        # The nearest tracks would cross Q's and QN's straps and pads
+        tracks={"D": 0, "WWLB": 1, "WWL": 2, "Q": 3, "QN": 5},
         neighbour="sg13g2_dlhq_1",
     ),
     "fa_tap_1": Cell(name="fa_tap_1", kind="tap", sites=2),

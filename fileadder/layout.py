@@ -203,6 +203,15 @@ class CellLayout:
         tracks = t.tracks(cell.sites)
         free = list(tracks)
         self.pin_track = {}
+        self.pin_vias = {}
+        diffusion = [net for net in cell.inputs + cell.outputs if self.nodes["p"].get(net) or self.nodes["n"].get(net)]
+
+        # Fixed tracks first, where the nearest free track would cross another net
+        for net, index in cell.tracks.items():
+            if net not in cell.inputs + cell.outputs or index >= len(tracks) or tracks[index] not in free:
+                raise LayoutError(f"{cell.name}: track {index} for {net} is not a free track of the cell")
+            free.remove(tracks[index])
+            self.pin_track[net] = tracks[index]
 
         # Gate columns: poly from each device to its pad
         pads = [pad for column in range(len(cell.columns)) for pad in self.gate_pads(column)]
@@ -222,22 +231,20 @@ class CellLayout:
                                     pad_x + t.poly_pad_half, row_y + t.poly_pad_half))
             self.add("Cont", box(pad_x - t.cont // 2, row_y - t.cont // 2, pad_x + t.cont // 2, row_y + t.cont // 2))
 
-        # Input pins: nearest free track to each gate pad, in column order
+        # Gate pins: nearest free track to each gate pad, in column order
         for column, net, kinds, row_y, pad_x in pads:
-            if net not in cell.inputs:
-                raise LayoutError(f"{cell.name}: gate {net} is not an input")
-            if net in self.pin_track:
+            if net not in cell.inputs and net not in diffusion:
+                raise LayoutError(f"{cell.name}: gate {net} is neither an input nor a port on diffusion")
+            if net in self.pin_vias and net not in diffusion:
                 raise LayoutError(f"{cell.name}: input {net} drives two columns")
-            track = min(free, key=lambda k: (abs(k - pad_x), k))
-            free.remove(track)
-            self.pin_track[net] = track
+            track = self.track_for(net, free, lambda k: (abs(k - pad_x), k))
             left, right = self.reach([pad_x], track)
             if right - left < t.pad_min_width:
                 grow = (t.pad_min_width - (right - left) + 1) // 2
                 left, right = left - grow, right + grow
             self.add("Metal1", box(left, row_y - t.pad_half, right, row_y + t.pad_half))
             self.via(track, row_y)
-            self.pin_strip(net, track, [row_y])
+            self.pin_vias.setdefault(net, []).append(row_y)
 
         # Rails and straps
         for kind in ("p", "n"):
@@ -253,27 +260,39 @@ class CellLayout:
                     else:
                         self.add("Metal1", box(x - t.strip_half, bottom, x + t.strip_half, strap[1]))
 
-        # Outputs: a strap in each row that holds the net, joined by the Metal2 pin
-        for net in cell.outputs:
+        # Ports on diffusion: a strap in each row that holds the net, joined by the Metal2 pin
+        for net in cell.outputs + cell.inputs:
             spans = {k: [x for x, _, _ in self.nodes[k].get(net, [])] for k in ("p", "n")}
             xs = spans["p"] + spans["n"]
             if not xs:
-                raise LayoutError(f"{cell.name}: output {net} touches no diffusion")
+                if net in cell.outputs:
+                    raise LayoutError(f"{cell.name}: output {net} touches no diffusion")
+                continue
 
             def extra(track):
                 return sum(max(0, min(s) - track, track - max(s)) for s in spans.values() if s)
-            track = min(free, key=lambda k: (extra(k), k))
-            free.remove(track)
-            self.pin_track[net] = track
-            vias = []
+            track = self.track_for(net, free, lambda k: (extra(k), k))
             for kind, strap in (("p", t.pstrap), ("n", t.nstrap)):
                 if not spans[kind]:
                     continue
                 left, right = self.reach(spans[kind], track)
                 self.add("Metal1", box(left, strap[0], right, strap[1]))
-                vias.append((strap[0] + strap[1]) // 2)
-                self.via(track, vias[-1])
-            self.pin_strip(net, track, vias)
+                self.pin_vias.setdefault(net, []).append((strap[0] + strap[1]) // 2)
+                self.via(track, self.pin_vias[net][-1])
+
+        # Pins: one Metal2 strip a net over all its vias
+        for net, vias in self.pin_vias.items():
+            self.pin_strip(net, self.pin_track[net], vias)
+
+    def track_for(self, net, free, preference):
+        """The net's track: fixed, taken already, or the free track that preference ranks first."""
+        if net not in self.pin_track:
+            if not free:
+                raise LayoutError(f"{self.cell.name}: no free track left for {net}")
+            track = min(free, key=preference)
+            free.remove(track)
+            self.pin_track[net] = track
+        return self.pin_track[net]
 
     def gate_pads(self, column):
         """(column, net, rows, pad row, pad x) for each gate contact of a column."""
