@@ -1,11 +1,13 @@
 """Template and cell layout tests"""
 
+import dataclasses
 import re
 
 import klayout.db as db
 import pytest
 
 from fileadder import build, cells, layout, rules, template
+from fileadder import devices as device_generator
 
 CELL_NAMES = list(cells.CELLS)
 EDGE_RULES = {"Metal1": "M1.b", "Metal2": "M2.b", "Activ": "Act.b", "GatPoly": "Gat.b", "Cont": "Cnt.b", "Via1": "V1.b"}
@@ -190,3 +192,32 @@ def test_split_gates_reach_both_rows():
 
 def test_tie_psd_reaches_past_the_rail(shape):
     assert shape.ptie_psd[0] == -shape.ptie_psd[1]
+
+
+# Ports on diffusion and fixed tracks
+def built_devices(built, cell):
+    return {d: layout.Device(built / "devices" / f"{device_generator.key(*d)}.gds") for d in layout.device_list(cell)}
+
+
+@pytest.mark.parametrize("net, vias", [("D", 2), ("WWL", 1), ("WWLB", 1), ("Q", 3), ("QN", 3)])
+def test_latch_pins_join_straps_and_gates(built, net, vias):
+    cell = gds(built, "fa_latch_1")
+    label = cell.labels("Metal2.text")[net]
+    pin = cell.region("Metal2").interacting(db.Region(db.Box(label.x - 1, label.y - 1, label.x + 1, label.y + 1)))
+    assert (cell.region("Via1") & pin).count() == vias
+
+
+@pytest.mark.parametrize("tracks, problem", [({"D": 0, "WWLB": 0}, "track 0 for WWLB"),
+                                             ({"QN": 6}, "track 6 for QN"),
+                                             ({"nothing": 1}, "track 1 for nothing")])
+def test_fixed_track_must_be_free(built, shape, tracks, problem):
+    cell = dataclasses.replace(cells.get("fa_latch_1"), tracks=tracks)
+    with pytest.raises(layout.LayoutError, match=problem):
+        layout.draw(cell, shape, built_devices(built, cell))
+
+
+def test_gate_on_an_inner_net_fails(built, shape):
+    latch = cells.get("fa_latch_1")
+    cell = dataclasses.replace(latch, outputs=("Q",), function={"Q": "IQ"}, tracks={})
+    with pytest.raises(layout.LayoutError, match="gate QN is neither an input nor a port"):
+        layout.draw(cell, shape, built_devices(built, cell))
