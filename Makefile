@@ -5,7 +5,7 @@ CONFIG := signoff/central.toml
 VIEWS := spice lef verilog lib
 LOGIC = $(shell $(PYTHON) -c 'from fileadder.cells import CELLS; print(*(c.name for c in CELLS.values() if c.kind == "logic"))')
 
-.PHONY: all cells cell extract lib views-commit setup test signoff check clean
+.PHONY: all cells cell extract lib views-commit pictures setup test signoff check clean
 
 all: cells lib
 
@@ -37,6 +37,10 @@ views-commit: all
 		rm -f $$view/*; \
 		cp build/$$view/* $$view/; \
 	done
+
+# Layout pictures of the logic cells for doc/cells; CI never runs this
+pictures: cells
+	$(PYTHON) -m fileadder.picture $(LOGIC)
 
 # Some tests read the extracted netlists
 test: extract
