@@ -27,6 +27,7 @@ The sizes below were read from `build/signoff/central/report.json` (`CELL.area_u
 | `fa_dml_nand2_af_1` | Y = !(A & B & CLK) | 5 | 2.40 x 5.04 | 12.096 | `sg13g2_nand2_1` | 7.26 |
 | `fa_dml_inv_bu_1` | Y = !(A \| CLK) | 4 | 1.92 x 5.04 | 9.677 | `sg13g2_inv_1` | 5.44 |
 | `fa_rbldrv_1` | Z = !A while RWL is high and RWLB low, else off | 4 | 1.92 x 5.04 | 9.677 | `sg13g2_ebufn_2` | 18.14 |
+| `fa_latch_1` | Q follows D while WWL is high, QN = !Q | 6 | 2.88 x 5.04 | 14.515 | `sg13g2_dlhq_1` | 30.84 |
 | `fa_tap_1` | NWell to VDD, substrate to VSS | 2 | 0.96 x 5.04 | 4.838 | | |
 | `fa_fill_1` | Fill | 1 | 0.48 x 5.04 | 2.419 | | |
 | `fa_fill_2` | Fill | 2 | 0.96 x 5.04 | 4.838 | | |
@@ -73,6 +74,37 @@ The widths are the widest single finger that the template holds, in the ratio of
 RWL and RWLB must always be complements. With both high, or both low, Z is driven for one value of A and floats for the other. The configuration declares the pair to `signoff` as `legal = "RWL ^ RWLB"`, and the characteriser switches both wires together, with the same ramp in opposite senses. The Verilog model and the Liberty `three_state` attribute both turn Z off unless RWL is high and RWLB low.
 
 Only one driver of a bitline may be on at a time, and exactly one must be on, because a floating bitline at mid-rail makes its NAND2 readers conduct (finding R13 in `doc/design_review.rst`).
+
+## Latch bit cell
+
+`fa_latch_1` stores one bit of the register file. Q is the storage node. While WWL is high, a transmission gate writes D onto Q. While WWL is low, a minimum-width inverter from QN holds Q. QN is Q through an inverter and is the output that the read drivers take. The write is ratioed: the transmission gate overpowers the feedback inverter, which is never switched off. The cell therefore has six transistors and one split gate column, and the row driver supplies both wordline polarities.
+
+![fa_latch_1 layout](cells/fa_latch_1.png)
+
+| Pin | Direction | Function |
+|---|---|---|
+| D | Input | Write data, on the diffusion of the transmission gate |
+| WWL | Input | Write wordline, high to write |
+| WWLB | Input | Complement of WWL |
+| Q | Output | Stored bit, the storage node itself |
+| QN | Output | Complement of the stored bit, through an inverter |
+
+| Device | Gate | Width (um) |
+|---|---|---|
+| Transmission gate PMOS, D to Q | WWLB | 0.90 |
+| Transmission gate NMOS, D to Q | WWL | 0.45 |
+| Feedback PMOS, Q to VDD | QN | 0.15 |
+| Feedback NMOS, Q to VSS | QN | 0.15 |
+| Output PMOS, QN to VDD | Q | 0.45 |
+| Output NMOS, QN to VSS | Q | 0.45 |
+
+Writing a 1 is the weaker direction, because the PMOS of the transmission gate fights a feedback NMOS of higher mobility. The transmission gate PMOS is therefore the widest single finger that the template holds, and the output inverter has equal widths, so that its trip point sits below mid-rail. These widths were chosen from DC sweeps of the schematic's write trip points at both corners, run while the cell was designed and not kept in the repository. The `margins` bench measures the write and read margins on the extracted cell.
+
+Q has no buffer, so a load on Q is a load on the storage node. Noise coupled into the wire on Q acts on the stored bit, and a slow edge on D slows the write, because D drives Q through the transmission gate. Connect the read path to QN and keep Q short, or leave it open.
+
+WWL and WWLB must always be complements. With both low, the transmission gate is off and the cell holds, but with both high only the NMOS half writes, and a 1 is not written reliably. The configuration declares the pair to `signoff` as `legal = "WWL ^ WWLB"`, and the characteriser switches both wires together.
+
+The cell is 6 sites wide, 0.47 of the area of `sg13g2_dlhq_1`. Its width is set by its pins. The five pins take five of the six Metal2 tracks, and the straps of D, Q and QN each need a track of their own that keeps the Metal1 space from its neighbours. With 5 sites, D, WWL and WWLB would have only the two tracks left of the transmission gate, and the straps of Q and QN would come closer than M1.b. The three gate columns alone would fit in 5 sites.
 
 ## Timing and power
 
