@@ -50,7 +50,7 @@ The committed views in spice/, lef/ and verilog/ are written by `fileadder.views
 
 | Folder | Contents |
 |---|---|
-| `fileadder/` | Rule table reader, template, device generation, layout, cell descriptions, views, characteriser and Liberty reader |
+| `fileadder/` | Rule table reader, template, device generation, layout, cell descriptions, views, characteriser, Liberty reader and the arithmetic of the margins bench |
 | `rules/` | `sg13g2.toml`, every layout rule that the generators use, with its section of the SG13G2 Layout Rules |
 | `spice/`, `lef/`, `verilog/`, `lib/` | Committed views |
 | `benches/` | ngspice decks that `signoff` runs for the specification rows |
