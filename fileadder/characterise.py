@@ -38,7 +38,40 @@ SETTLED = 0.01
 # A disabled driver gives at most this share of its on current
 OFF_CURRENT = 0.1
 
-OPPOSITE = {"positive": "negative", "negative": "positive"}
+OPPOSITE = {"positive": "negative", "negative": "positive", "non": "non"}
+
+# Latch constraints: the kit's constraint index, in ns
+CONSTRAINT_SLEWS = (0.0186, 0.51636, 1.263, 2.5074)
+CONSTRAINT_TABLE = {f"{i}.{j}": (data, clock) for i, data in enumerate(CONSTRAINT_SLEWS)
+                    for j, clock in enumerate(CONSTRAINT_SLEWS)}
+PULSE_TABLE = {f"{i}": (slew,) for i, slew in enumerate(CONSTRAINT_SLEWS)}
+CONSTRAINTS = ("setup", "hold", "pulse")
+
+# Bisection: 1 ps, at most 10 simulations a point
+RESOLUTION = 1e-12
+MOST_STEPS = 10
+
+# A trial passes when every output sits within 10 % of its rail for the last quarter of the settling
+# time, and, where the outputs must hold, neither of them has crossed half the swing on the way
+SETTLE = 1e-9
+HELD_BAND = 0.1
+GLITCH = 0.5
+
+# Largest gap tried, beyond the two ramps
+REACH = 0.5e-9
+
+# Breakpoints along each constraint edge; the step limit then follows the slower ramp
+EDGE_BREAKS = 8
+
+# The first point of a search is bracketed around zero; a constraint moves by at most half the change
+# of a ramp and a delay, 415 ps and a margin between the first two index values. These wide brackets
+# are halved without checking their ends; the others are extrapolated and checked first.
+FIRST_GUESS = 0.0
+WIDE_SPAN = 512e-12
+NEAR_SPAN = 32e-12
+
+# Sessions with a load on every output
+LOADED = ("arc", "enable", "edge")
 
 MODELS = "libs.tech/ngspice/models/cornerMOSlv.lib"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi")
@@ -60,9 +93,11 @@ class Corner:
 class Session:
     """One ngspice run of one cell at one corner.
 
-    kind is arc, enable, disable (three-state arcs), held (a biased pin's capacitance),
-    off (a three-state output's capacitance) or leakage. partner is the pin that switches
-    as the complement of pin; level is the enabled output level of a three-state arc."""
+    kind is arc, enable, disable (three-state arcs), edge (a latch opening), held (a biased pin's
+    capacitance), off (a three-state output's capacitance), setup, hold, pulse (latch constraint
+    tables) or leakage. partner is the pin that switches as the complement of pin. level is the
+    enabled output level of a three-state arc, the level that a latch opening writes, or the data
+    edge of a constraint (1 rising). output is the output measured, empty for a cell's only one."""
 
     cell: str
     corner: Corner
@@ -71,6 +106,8 @@ class Session:
     side: tuple = ()
     partner: str = ""
     level: int = 0
+    output: str = ""
+    related: str = ""
 
 
 # Configuration
@@ -301,6 +338,8 @@ def output_edges(session, sense):
     """Output edge after each input edge (None where the output stays); none for a capacitance run."""
     if session.kind == "arc":
         return ("fall", "rise") if sense == "negative" else ("rise", "fall")
+    if session.kind == "edge":
+        return ("rise" if session.level == (sense == "positive") else "fall", None)
     if session.kind == "enable":
         return ("rise" if session.level else "fall", None)
     if session.kind == "disable":
@@ -308,8 +347,11 @@ def output_edges(session, sense):
     return ()
 
 
-def point_lines(session, output, slew, load, label, outputs, edges=("rise", "fall")):
-    """Control lines for one point: both input edges, each output edge, energy and input charge."""
+def point_lines(session, output, slew, load, label, outputs, edges=("rise", "fall"), others=(), feed=""):
+    """Control lines for one point: both input edges, each output edge, energy and input charge.
+
+    others are the cell's other outputs, loaded alike, whose swing in each window is measured;
+    feed is an input whose source can charge an output through a pass gate."""
     vdd = session.corner.vdd
     pin = session.pin.lower()
     partner = session.partner.lower()
@@ -318,8 +360,9 @@ def point_lines(session, output, slew, load, label, outputs, edges=("rise", "fal
     lines = [f"alter @v{pin}[pwl] = [ {ramp_points(ramp, window, vdd, inverted)} ]"]
     if partner:
         lines.append(f"alter @v{partner}[pwl] = [ {ramp_points(ramp, window, vdd, not inverted)} ]")
-    if session.kind in ("arc", "enable"):
+    if session.kind in LOADED:
         lines.append(f"alter cload = {load * 1e-12:.6e}")
+        lines += [f"alter cload_{other.lower()} = {load * 1e-12:.6e}" for other in others]
     lines.append(f"tran {step / 5:.4e} {RAMP_START + 2.01 * window:.6e} 0 {step:.4e}")
     names = []
     for edge, begin in enumerate((RAMP_START, RAMP_START + window)):
@@ -336,6 +379,14 @@ def point_lines(session, output, slew, load, label, outputs, edges=("rise", "fal
         if partner:
             lines.append(f"meas tran k{edge} integ i(v{partner}) from={begin:.6e} to={end:.6e}")
             names.append(f"k{edge}")
+        if feed:
+            lines.append(f"meas tran p{edge} integ i(v{feed.lower()}) from={begin:.6e} to={end:.6e}")
+            names.append(f"p{edge}")
+        for k, other in enumerate(others):
+            lines += [f"meas tran m{edge}_{k}a find v({other.lower()}) at={begin:.6e}",
+                      f"meas tran m{edge}_{k}b find v({other.lower()}) at={end:.6e}",
+                      f"let m{edge}_{k} = m{edge}_{k}b - m{edge}_{k}a"]
+            names.append(f"m{edge}_{k}")
         out_dir = outputs[edge] if outputs else None
         if out_dir:
             first, second = (SLEW_LOW, SLEW_HIGH) if out_dir == "rise" else (SLEW_HIGH, SLEW_LOW)
@@ -365,9 +416,15 @@ def point_lines(session, output, slew, load, label, outputs, edges=("rise", "fal
     return lines, names
 
 
+def feed_pin(cell, session):
+    """A latch's data input, whose source charges the storage node while the latch is open."""
+    return cell.latch.get("data_in", "") if session.kind in ("arc", "edge") else ""
+
+
 def arc_deck(session, cell, ports, netlist, held, sense, points):
     vdd = session.corner.vdd
-    pin, output = session.pin.lower(), cell.outputs[0].lower()
+    pin, output = session.pin.lower(), (session.output or cell.outputs[0]).lower()
+    others = [other for other in cell.outputs if other.lower() != output] if session.kind in LOADED else []
     partner = session.partner.lower()
     edges = input_edges(session, sense)
     levels = {"VDD": vdd, **held, **{side: vdd * level for side, level in session.side}}
@@ -381,17 +438,25 @@ def arc_deck(session, cell, ports, netlist, held, sense, points):
         lines.append(f"v{partner} {partner} 0 pwl({ramp_points(first_ramp, first_window, vdd, not inverted)})")
 
     # Output: a load, the other rail before an enable, or a clamp one tenth of the swing off the driven level
-    if session.kind in ("arc", "enable"):
+    if session.kind in LOADED:
         lines.append(f"cload {output} 0 1f")
+        lines += [f"cload_{other.lower()} {other.lower()} 0 1f" for other in others]
     if session.kind == "enable":
         lines.append(f".ic v({output})={vdd * (1 - session.level):g}")
+
+    # A latch opening starts from the other stored level
+    if session.kind == "edge":
+        stored = {name: vdd * (1 - session.level if cell.function[name] == "IQ" else session.level)
+                  for name in cell.outputs}
+        lines.append(".ic " + " ".join(f"v({name.lower()})={level:g}" for name, level in stored.items()))
     if session.kind == "disable":
         lines.append(f"vclamp {output} 0 {vdd * (0.9 if session.level else 0.1):g}")
     lines.append(".control")
     names = []
     outputs = output_edges(session, sense)
     for label, (slew, load) in points.items():
-        block, names = point_lines(session, output, slew, load, label, outputs, edges)
+        block, names = point_lines(session, output, slew, load, label, outputs, edges, others,
+                                   feed_pin(cell, session))
         lines += block
     lines += [".endc", ".end", ""]
     return "\n".join(lines), names
@@ -412,6 +477,357 @@ def leakage_deck(session, cell, ports, netlist, held, signal_pins, followers=Non
             lines.append(f"alter v{pin.lower()} dc = {vdd * level:g}")
         lines += ["op", f"let power = -({sources})", f"echo \"state {when(state) or '-'} power $&power\"",
                   "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def latch_leakage_deck(session, cell, ports, netlist, held, signal_pins, followers):
+    """Static power of a latch in every input state and each level that it can store.
+
+    Two copies of the cell share no source, so that each copy's power is its own, and a nodeset
+    starts one copy storing each level. An open latch stores its data in both, so only the copy
+    that agrees is reported."""
+    vdd = session.corner.vdd
+    enable, data = cell.latch["enable"], cell.latch["data_in"]
+    leaders = [pin for pin in signal_pins if pin not in followers]
+    shown = cell.outputs[0]
+    lines = header(session, netlist)
+    for copy in (0, 1):
+        nodes = {port: "vss" if port == "VSS" else f"{port.lower()}_{copy}" for port in ports}
+        lines.append(f"x{copy} {' '.join(nodes[port] for port in ports)} {cell.name}")
+        levels = {"VDD": vdd, **held, **{pin: 0.0 for pin in signal_pins}}
+        lines += [f"v{nodes[pin]} {nodes[pin]} 0 {level:g}" for pin, level in levels.items()]
+        nodeset = {output: vdd * (copy if cell.function[output] == "IQ" else 1 - copy) for output in cell.outputs}
+        lines.append(".nodeset " + " ".join(f"v({nodes[output]})={level:g}" for output, level in nodeset.items()))
+    lines.append("vvss vss 0 0")
+    lines.append(".control")
+    for state in states(leaders):
+        state = complete(state, followers)
+        for copy in (0, 1):
+            lines += [f"alter v{pin.lower()}_{copy} dc = {vdd * level:g}" for pin, level in state.items()]
+        lines.append("op")
+        for copy in (0, 1):
+            if state[enable] and copy != state[data]:
+                continue
+            stored = state[data] if state[enable] else copy
+            level = stored if cell.function[shown] == "IQ" else 1 - stored
+            name = f"{when(state)}&{shown if level else '!' + shown}"
+            nodes = [f"vdd_{copy}"] + [f"{pin.lower()}_{copy}" for pin in [*held, *signal_pins]]
+            sources = " + ".join(f"v({node})*i(v{node})" for node in nodes)
+            lines += [f"let power = -({sources})", f'echo "state {name} power $&power"',
+                      f'echo "stored {name} {level} $&v({shown.lower()}_{copy})"']
+        lines.append("destroy all")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def check_stored(log, vdd, label):
+    """Every latch copy holds the level that its leakage state names."""
+    found = re.findall(r"^stored (\S+) (\d) (\S+)$", log, re.M)
+    if not found:
+        raise CharacteriseError(f"{label}: no stored level was reported")
+    for name, level, volts in found:
+        try:
+            away = abs(float(volts) - vdd * int(level))
+        except ValueError:
+            raise CharacteriseError(f"{label}: state {name} has no stored level") from None
+        if away > HELD_BAND * vdd:
+            raise CharacteriseError(f"{label}: state {name} stores {volts} V, not {vdd * int(level):g} V")
+
+
+# Constraints
+def constraint_times(data_slew, clock_slew):
+    """Data ramp, enable ramp and the run's largest step, in seconds."""
+    data_ramp = data_slew / (SLEW_HIGH - SLEW_LOW) * 1e-9
+    clock_ramp = clock_slew / (SLEW_HIGH - SLEW_LOW) * 1e-9
+    step = (max(data_ramp, clock_ramp) + 20e-12) / 25
+    return data_ramp, clock_ramp, step
+
+
+def edge_pairs(start, ramp, low, high):
+    """PWL pairs of one straight edge, with a breakpoint at every EDGE_BREAKS-th of it."""
+    return " ".join(f"{start + ramp * k / EDGE_BREAKS:.6e} {low + (high - low) * k / EDGE_BREAKS:.6g}"
+                    for k in range(EDGE_BREAKS + 1))
+
+
+def moving_edge(source, ramp, low, high):
+    """Trial lines that move the edge of a source to start at the vector start."""
+    lines = [f"let edge{k} = start + {ramp * k / EDGE_BREAKS:.6e}" for k in range(EDGE_BREAKS + 1)]
+    pairs = " ".join(f"$&edge{k} {low + (high - low) * k / EDGE_BREAKS:.6g}" for k in range(EDGE_BREAKS + 1))
+    return lines + [f"alter @{source}[pwl] = [ 0 {low:g} {pairs} ]"]
+
+
+def vector(label):
+    return "r" + label.replace(".", "_")
+
+
+def bisection_lines(label, trial, guess, span, reach, verify=True):
+    """Control lines that find the smallest gap at which trial sets ok, to RESOLUTION.
+
+    The bracket is guess (a number, or an expression of earlier points' results) less and plus span,
+    taken to fail at its lower end and pass at its upper one. The first trial is its middle. With
+    verify, the second trial is the end that the first points to, so that a wrong guess shows
+    early. Whenever an end proves wrong, the bracket moves past it and doubles. The search stops
+    after MOST_STEPS trials or at a gap of reach, and leaves the smallest passing gap in vector(label)."""
+    if span <= 0:
+        raise CharacteriseError(f"point {label}: the bracket {guess} less and plus {span:g} s is reversed")
+    guess = f"{guess:.6e}" if isinstance(guess, float) else f"({guess})"
+    return [
+        f"let low = {guess} - {span:.6e}",
+        f"let high = {guess} + {span:.6e}",
+        f"let width = {2 * span:.6e}",
+        "let low_seen = 0",
+        "let high_seen = 0",
+        "let check = 0",
+        "let steps = 0",
+        "let outside = 0",
+        f"while steps lt {MOST_STEPS}",
+        "  let gap = (low + high) / 2",
+        f"  if check | (high - low lt {RESOLUTION * 1.001:.6e})",
+        "    if low_seen & high_seen",
+        "      break",
+        "    end",
+        "    if high_seen",
+        "      let gap = low",
+        "    else",
+        "      let gap = high",
+        "    end",
+        "  end",
+        f"  if abs(gap) ge {reach:.6e}",
+        "    let outside = 1",
+        "    break",
+        "  end",
+        "  let steps = steps + 1",
+        *(f"  {line}" for line in trial),
+        f"  let check = {int(verify)} & (steps eq 1)",
+        "  if ok",
+        "    if gap le low",
+        "      let low = gap - width",
+        "      let low_seen = 0",
+        "      let width = 2 * width",
+        "      let check = 1",
+        "    end",
+        "    let high = gap",
+        "    let high_seen = 1",
+        "  else",
+        "    if gap ge high",
+        "      let high = gap + width",
+        "      let high_seen = 0",
+        "      let width = 2 * width",
+        "      let check = 1",
+        "    end",
+        "    let low = gap",
+        "    let low_seen = 1",
+        "  end",
+        "  destroy all",
+        "end",
+        f"let {vector(label)} = high",
+        f'echo "bound {label} steps=$&steps failed=$&low_seen passed=$&high_seen outside=$&outside '
+        f'pass=$&high fail=$&low"',
+    ]
+
+
+def bisection_vectors(labels):
+    """Declarations in the constant plot, so that the search state outlives each run's destroy."""
+    names = ["low", "high", "width", "low_seen", "high_seen", "check", "steps", "outside", "gap", "ok", "start"]
+    names += [f"edge{k}" for k in range(EDGE_BREAKS + 1)]
+    return [f"let {name} = 0" for name in names + [vector(label) for label in labels]]
+
+
+BOUND = re.compile(r"^bound (\S+) steps=(\S+) failed=(\S+) passed=(\S+) outside=(\S+) pass=(\S+) fail=(\S+)\s*$",
+                   re.M)
+
+
+def parse_bounds(log, labels, label):
+    """The smallest passing gap of every point, in seconds; a point left unresolved fails with its bracket."""
+    found = {}
+    for match in BOUND.finditer(log):
+        point, *words = match.groups()
+        where = f"{label}, point {point}"
+        try:
+            steps, failed, passed, outside = (round(float(word)) for word in words[:4])
+            pass_at, fail_at = (float(word) for word in words[4:])
+        except ValueError:
+            raise CharacteriseError(f"{where}: cannot read {match.group(0)!r}") from None
+        if outside:
+            raise CharacteriseError(f"{where}: the search left the run's reach after {steps} trials")
+        if not failed:
+            raise CharacteriseError(f"{where}: no trial failed in {steps}, down to {pass_at * 1e12:.1f} ps; "
+                                    "the bound lies below the bracket")
+        if not passed:
+            raise CharacteriseError(f"{where}: no trial passed in {steps}, up to {fail_at * 1e12:.1f} ps; "
+                                    "the bound lies above the bracket")
+        if pass_at - fail_at > RESOLUTION * 1.001:
+            raise CharacteriseError(f"{where}: not resolved to {RESOLUTION * 1e12:g} ps in {steps} trials "
+                                    f"(passes at {pass_at * 1e12:.1f} ps, fails at {fail_at * 1e12:.1f} ps)")
+        found[point] = pass_at
+    missing = [point for point in labels if point not in found]
+    if missing:
+        raise CharacteriseError(f"{label}: no bound for point {', '.join(missing)}")
+    return found
+
+
+def extrapolated(near, far, factor):
+    """A guess straight on from two earlier results."""
+    return f"{vector(near)} + ({vector(near)} - {vector(far)}) * {factor:.6g}"
+
+
+def step_factor(index):
+    slews = CONSTRAINT_SLEWS
+    return (slews[index] - slews[index - 1]) / (slews[index - 1] - slews[index - 2])
+
+
+# The first step along each axis, from the point before it
+FIRST_STEPS = {"0.1": "0.0", "1.0": "0.0", "1.1": "0.1"}
+
+
+def table_guesses():
+    """(label, guess, span, verify) of a setup or hold table in search order. The first point and the
+    first step along each axis take a wide bracket; the rest are extrapolated from their neighbours:
+    along an edge of the table, along its diagonal, or across the square that they close."""
+    found = []
+    for i, j in itertools.product(range(len(CONSTRAINT_SLEWS)), repeat=2):
+        label = f"{i}.{j}"
+        if i == j == 0:
+            found.append((label, FIRST_GUESS, WIDE_SPAN, False))
+        elif label in FIRST_STEPS:
+            found.append((label, vector(FIRST_STEPS[label]), WIDE_SPAN, False))
+        elif i == 0:
+            found.append((label, extrapolated(f"0.{j - 1}", f"0.{j - 2}", step_factor(j)), NEAR_SPAN, True))
+        elif j == 0:
+            found.append((label, extrapolated(f"{i - 1}.0", f"{i - 2}.0", step_factor(i)), NEAR_SPAN, True))
+        elif i == j:
+            found.append((label, extrapolated(f"{i - 1}.{j - 1}", f"{i - 2}.{j - 2}", step_factor(i)), NEAR_SPAN,
+                          True))
+        else:
+            guess = f"{vector(f'{i - 1}.{j}')} + {vector(f'{i}.{j - 1}')} - {vector(f'{i - 1}.{j - 1}')}"
+            found.append((label, guess, NEAR_SPAN, True))
+    return found
+
+
+def pulse_guesses():
+    """(label, guess, span, verify) of the pulse table, labelled by written level and slew. The first two
+    slews that write a 0 start from the 1 at the same slew, and each level goes on straight from its
+    last two. A pulse shorter than its ramps never reaches the rail, so the first step along the
+    slews takes the ramp's change as its guess."""
+    found = []
+    for i in range(len(CONSTRAINT_SLEWS)):
+        if i == 0:
+            found.append(("1.0", FIRST_GUESS, WIDE_SPAN, False))
+        elif i == 1:
+            longer = (CONSTRAINT_SLEWS[1] - CONSTRAINT_SLEWS[0]) / (SLEW_HIGH - SLEW_LOW) * 1e-9
+            found.append(("1.1", f"{vector('1.0')} + {longer:.6e}", WIDE_SPAN, False))
+        else:
+            found.append((f"1.{i}", extrapolated(f"1.{i - 1}", f"1.{i - 2}", step_factor(i)), NEAR_SPAN, True))
+        if i < 2:
+            found.append((f"0.{i}", vector(f"1.{i}"), NEAR_SPAN, True))
+        else:
+            found.append((f"0.{i}", extrapolated(f"0.{i - 1}", f"0.{i - 2}", step_factor(i)), NEAR_SPAN, True))
+    return found
+
+
+def judge_lines(cell, vdd, end, stored, standing):
+    """Trial lines that set ok when every output settles at the level that stored gives it, and, for a
+    hold, when no output has crossed half the swing on the way."""
+    lines, terms = [], []
+    for k, output in enumerate(cell.outputs):
+        level = vdd * (stored if cell.function[output] == "IQ" else 1 - stored)
+        farthest = "min" if level else "max"
+        lines.append(f"meas tran e{k} {farthest} v({output.lower()}) from={end - SETTLE / 4:.6e} to={end:.6e}")
+        terms.append(f"(abs(e{k} - {level:g}) lt {HELD_BAND * vdd:g})")
+        if standing:
+            lines.append(f"meas tran g{k} {farthest} v({output.lower()}) from=0 to={end:.6e}")
+            terms.append(f"(abs(g{k} - {level:g}) lt {GLITCH * vdd:g})")
+    lines.append(f"let ok = {' & '.join(terms)}")
+    return lines
+
+
+def constraint_header(session, netlist):
+    # Tighten the truncation error, so that a bound stays within a few ps while the step follows the slower ramp
+    return header(session, netlist) + [".option trtol=1"]
+
+
+def constraint_deck(session, cell, ports, netlist, held, points):
+    """One run that searches every point of a setup or hold table.
+
+    The enable closes at a fixed time and the data edge moves by the gap, before the closing edge
+    for a setup and after it for a hold, both gaps taken between the 50 % crossings."""
+    vdd = session.corner.vdd
+    data, enable, partner = session.pin.lower(), session.related.lower(), session.partner.lower()
+    before, after = (0.0, vdd) if session.level else (vdd, 0.0)
+    sign = "-" if session.kind == "setup" else "+"
+    lines = constraint_header(session, netlist) + instance(cell, ports, {"VDD": vdd, **held})
+    lines += [f"cload_{output.lower()} {output.lower()} 0 {LOADS[0] * 1e-12:.6e}" for output in cell.outputs]
+
+    # Every point alters these sources, so they start with as many PWL pairs
+    lines.append(f"v{data} {data} 0 pwl(0 {before:g} {edge_pairs(1e-9, 1e-9, before, after)})")
+    lines.append(f"v{enable} {enable} 0 pwl(0 {vdd:g} {edge_pairs(1e-9, 1e-9, vdd, 0)})")
+    if partner:
+        lines.append(f"v{partner} {partner} 0 pwl(0 0 {edge_pairs(1e-9, 1e-9, 0, vdd)})")
+    lines.append(".control")
+    lines += bisection_vectors(points)
+
+    for label, guess, span, verify in table_guesses():
+        data_ramp, clock_ramp, step = constraint_times(*points[label])
+        reach = REACH + (data_ramp + clock_ramp) / 2
+        closing = RAMP_START + reach + (data_ramp + clock_ramp) / 2
+        end = closing + reach + data_ramp + clock_ramp + SETTLE
+        opened, shut = closing - clock_ramp / 2, closing + clock_ramp / 2
+        lines.append(f"alter @v{enable}[pwl] = [ 0 {vdd:g} {edge_pairs(opened, clock_ramp, vdd, 0)} ]")
+        if partner:
+            lines.append(f"alter @v{partner}[pwl] = [ 0 0 {edge_pairs(opened, clock_ramp, 0, vdd)} ]")
+        stored = session.level if session.kind == "setup" else 1 - session.level
+        trial = [f"let start = {closing - data_ramp / 2:.6e} {sign} gap",
+                 *moving_edge(f"v{data}", data_ramp, before, after),
+                 f"tran {step / 5:.4e} {end:.6e} 0 {step:.4e}"]
+        trial += judge_lines(cell, vdd, end, stored, session.kind == "hold")
+        lines += bisection_lines(label, trial, guess, span, reach, verify)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def pulse_deck(session, cell, ports, netlist, held, points):
+    """One run that searches the shortest enable pulse that writes each level, at every enable slew.
+
+    The latch first stores the other level. The pulse is the sum of a rising and a falling ramp a
+    gap apart between their 50 % crossings, so a pulse shorter than its ramps never reaches the rail."""
+    vdd = session.corner.vdd
+    data, enable, partner = cell.latch["data_in"].lower(), session.related.lower(), session.partner.lower()
+    data_ramp = CONSTRAINT_SLEWS[0] / (SLEW_HIGH - SLEW_LOW) * 1e-9
+    lines = constraint_header(session, netlist) + instance(cell, ports, {"VDD": vdd, **held})
+    lines += [f"cload_{output.lower()} {output.lower()} 0 {LOADS[0] * 1e-12:.6e}" for output in cell.outputs]
+
+    # The closing ramp is a source in series, so that a trial moves one source per wire
+    lines.append(f"v{data} {data} 0 pwl(0 0 {edge_pairs(1e-9, 1e-9, 0, vdd)})")
+    wires = [(enable, vdd)] + ([(partner, 0.0)] if partner else [])
+    for wire, high in wires:
+        low = vdd - high
+        lines.append(f"v{wire} {wire} {wire}_closing pwl(0 {high:g} {edge_pairs(1e-9, 1e-9, high, low)} "
+                     f"{edge_pairs(3e-9, 1e-9, low, high)})")
+        lines.append(f"v{wire}_closing {wire}_closing 0 pwl(0 0 {edge_pairs(5e-9, 1e-9, 0, vdd - 2 * high)})")
+    guesses = pulse_guesses()
+    lines.append(".control")
+    lines += bisection_vectors(label for label, *_ in guesses)
+
+    for label, guess, span, verify in guesses:
+        level, index = (int(part) for part in label.split("."))
+        _, clock_ramp, step = constraint_times(CONSTRAINT_SLEWS[0], *points[str(index)])
+        reach = REACH + clock_ramp
+        switched = RAMP_START + clock_ramp + 0.1e-9
+        opening = switched + data_ramp + reach + 0.2e-9
+        end = opening + reach + 2 * clock_ramp + SETTLE
+        lines.append(f"alter @v{data}[pwl] = [ 0 {vdd * (1 - level):g} "
+                     f"{edge_pairs(switched, data_ramp, vdd * (1 - level), vdd * level)} ]")
+        for wire, high in wires:
+            low = vdd - high
+            lines.append(f"alter @v{wire}[pwl] = [ 0 {high:g} {edge_pairs(RAMP_START, clock_ramp, high, low)} "
+                         f"{edge_pairs(opening, clock_ramp, low, high)} ]")
+        trial = [f"let start = {opening:.6e} + gap"]
+        for wire, high in wires:
+            trial += moving_edge(f"v{wire}_closing", clock_ramp, 0.0, vdd - 2 * high)
+        trial.append(f"tran {step / 5:.4e} {end:.6e} 0 {step:.4e}")
+        trial += judge_lines(cell, vdd, end, level, False)
+        lines += bisection_lines(label, trial, guess, span, reach, verify)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -492,10 +908,12 @@ def parse_states(log, count, label):
 
 
 # Figures
-def point_figures(values, vdd, load, window, outputs, edges=("rise", "fall")):
+def point_figures(values, vdd, load, window, outputs, edges=("rise", "fall"), others=0, feeds=None):
     """Per input edge: input charge over swing (pF), energy (pJ), and the output's delay and slew (ns).
 
-    A partner's charge is given as partner_capacitance, and a disable run's delay under the second edge."""
+    A partner's charge is given as partner_capacitance, and a disable run's delay under the second edge.
+    others counts the cell's other loaded outputs; feeds gives the level of a latch's data input after
+    each edge, at which its source delivers the charge that it passes on."""
     figures = {}
     for edge, input_edge in enumerate(edges):
         output = outputs[edge] if outputs else None
@@ -503,10 +921,13 @@ def point_figures(values, vdd, load, window, outputs, edges=("rise", "fall")):
         if output and abs(settled - (output == "rise")) > SETTLED:
             raise CharacteriseError(f"the output is at {settled:.3f} of VDD when the window ends")
 
-        # Subtract the settled leakage and, on a rising output, the load's CV2
+        # Subtract the settled leakage and the CV2 of every load that rises
         supply = -values[f"q{edge}"] * vdd
+        if feeds:
+            supply -= feeds[edge] * vdd * values[f"p{edge}"]
         leak = -values[f"l{edge}"] * vdd * window
-        internal = supply - leak - (load * 1e-12 * vdd ** 2 if output == "rise" else 0.0)
+        rising = (output == "rise") + sum(values[f"m{edge}_{k}"] > vdd / 2 for k in range(others))
+        internal = supply - leak - load * 1e-12 * vdd ** 2 * rising
         charge = -values[f"c{edge}"] if input_edge == "rise" else values[f"c{edge}"]
 
         entry = {"capacitance": charge / vdd * 1e12, "energy": internal * 1e12}
@@ -528,15 +949,10 @@ DISABLE_POINTS = {f"{i}.0": (slew, LOADS[0]) for i, slew in enumerate(SLEWS)}
 
 
 def sessions(cell, corner, bias, legal=""):
-    """Every run of one cell at one corner: arc tables per pin and side state, held pins, off outputs."""
+    """Every run of one cell at one corner: arc tables per pin, side state and output, held pins, off outputs."""
     held = {pin: bias_level(value, corner.vdd) for pin, value in bias.items()}
     held_logic = {pin: int(level > corner.vdd / 2) for pin, level in held.items()}
     signal_pins = [pin for pin in cell.inputs if pin not in held]
-    if len(cell.outputs) != 1:
-        raise CharacteriseError(f"{cell.name} has outputs {', '.join(cell.outputs)}; only one output is handled")
-    output = cell.outputs[0]
-    expression = cell.function[output]
-    off = cell.three_state.get(output, "")
     followers = {}
     for leader, follower in pairs(legal):
         if leader not in signal_pins or follower not in signal_pins:
@@ -544,69 +960,142 @@ def sessions(cell, corner, bias, legal=""):
         followers[follower] = leader
     partner_of = {leader: follower for follower, leader in followers.items()}
     leaders = [pin for pin in signal_pins if pin not in followers]
+    if cell.latch:
+        return held, signal_pins, followers, latch_runs(cell, corner, held, leaders, partner_of)
     runs = []
 
     # Arc tables, and enable and disable tables of a three-state output
-    for pin in leaders:
-        others = [other for other in leaders if other != pin]
-        sides, sense, switches = classify(expression, pin, others, held_logic, off, followers)
-        partner = partner_of.get(pin, "")
-        for side in sides:
-            runs.append((Session(cell.name, corner, "arc", pin, side, partner), held, sense, TABLE))
-        for side, enabling, level in switches:
-            enable_sense = "positive" if enabling else "negative"
-            runs.append((Session(cell.name, corner, "enable", pin, side, partner, level), held, enable_sense, TABLE))
-            runs.append((Session(cell.name, corner, "disable", pin, side, partner, level), held, enable_sense,
-                         DISABLE_POINTS))
+    for output in cell.outputs:
+        expression = cell.function[output]
+        off = cell.three_state.get(output, "")
+        named = output if len(cell.outputs) > 1 else ""
+        for pin in leaders:
+            others = [other for other in leaders if other != pin]
+            sides, sense, switches = classify(expression, pin, others, held_logic, off, followers)
+            partner = partner_of.get(pin, "")
+            for side in sides:
+                runs.append((Session(cell.name, corner, "arc", pin, side, partner, output=named), held, sense, TABLE))
+            for side, enabling, level in switches:
+                enable_sense = "positive" if enabling else "negative"
+                runs.append((Session(cell.name, corner, "enable", pin, side, partner, level, named), held,
+                             enable_sense, TABLE))
+                runs.append((Session(cell.name, corner, "disable", pin, side, partner, level, named), held,
+                             enable_sense, DISABLE_POINTS))
 
-    # Held pins, at a state where the output does not move
+    # Held pins, at a state where no output moves
     i, j = HELD_POINT
     for pin in held:
         for state in states(leaders):
             values = complete({**held_logic, **state}, followers)
-            if output_level(expression, off, {**values, pin: 0}) == output_level(expression, off, {**values, pin: 1}):
+            if all(output_level(cell.function[output], cell.three_state.get(output, ""), {**values, pin: 0}) ==
+                   output_level(cell.function[output], cell.three_state.get(output, ""), {**values, pin: 1})
+                   for output in cell.outputs):
                 others = {p: level for p, level in held.items() if p != pin}
                 side = tuple(complete(state, followers).items())
                 runs.append((Session(cell.name, corner, "held", pin, side), others, "",
                              {f"{i}.{j}": (SLEWS[i], LOADS[j])}))
 
-    # A three-state output driven from outside while it is off
-    if off:
+    # Three-state outputs driven from outside while they are off
+    for output, off in cell.three_state.items():
         for state in states(leaders):
             values = complete({**held_logic, **state}, followers)
-            if output_level(expression, off, values) is None:
+            if output_level(cell.function[output], off, values) is None:
                 side = tuple(complete(state, followers).items())
                 runs.append((Session(cell.name, corner, "off", output, side), held, "",
                              {f"{i}.{j}": (SLEWS[i], LOADS[j])}))
     return held, signal_pins, followers, runs
 
 
+LATCH_SENSES = {"IQ": "positive", "IQN": "negative"}
+
+
+def latch_runs(cell, corner, held, leaders, partner_of):
+    """Constraint tables first, because they run longest, then the data and opening arcs of each output."""
+    enable, data = cell.latch["enable"], cell.latch["data_in"]
+    if sorted(leaders) != sorted([enable, data]):
+        raise CharacteriseError(f"{cell.name}: a latch takes exactly {data} and {enable} (with its complement), "
+                                f"not {', '.join(leaders)}")
+    senses = {}
+    for output in cell.outputs:
+        if cell.function.get(output) not in LATCH_SENSES:
+            raise CharacteriseError(f"{cell.name}: {output} is {cell.function.get(output)!r}, neither IQ nor IQN")
+        senses[output] = LATCH_SENSES[cell.function[output]]
+    partner = partner_of.get(enable, "")
+    transparent = ((enable, 1),) + (((partner, 0),) if partner else ())
+    runs = [(Session(cell.name, corner, kind, data, (), partner, level, related=enable), held, "", CONSTRAINT_TABLE)
+            for kind in ("setup", "hold") for level in (1, 0)]
+    runs.append((Session(cell.name, corner, "pulse", enable, (), partner, related=enable), held, "", PULSE_TABLE))
+    for output, sense in senses.items():
+        named = output if len(cell.outputs) > 1 else ""
+        runs.append((Session(cell.name, corner, "arc", data, transparent, output=named), held, sense, TABLE))
+        for level in (1, 0):
+            runs.append((Session(cell.name, corner, "edge", enable, ((data, level),), partner, level, named), held,
+                         sense, TABLE))
+    return runs
+
+
 def run_folder(out, session):
-    tag = "_".join([session.kind, session.pin] + [f"{pin}{level}" for pin, level in session.side]).strip("_")
+    words = [session.kind, session.pin] + [f"{pin}{level}" for pin, level in session.side]
+    if session.kind in ("setup", "hold"):
+        words.append("rise" if session.level else "fall")
+    if session.output:
+        words.append(f"to{session.output}")
+    tag = "_".join(words).strip("_")
     return Path(out) / "characterise" / session.corner.name / session.cell / tag
 
 
-def run_session(session, cell, ports, netlist, held, sense, points, out):
+def session_label(cell, session):
     label = f"{cell.name} at {session.corner.name}, {session.kind} {session.pin}".rstrip()
+    return f"{label} to {session.output}" if session.output else label
+
+
+def run_session(session, cell, ports, netlist, held, sense, points, out):
+    label = session_label(cell, session)
     deck, names = arc_deck(session, cell, ports, netlist, held, sense, points)
     measured = parse_points(simulate(deck, run_folder(out, session), label), names, list(points), label)
     outputs = output_edges(session, sense)
     edges = input_edges(session, sense)
+    others = len(cell.outputs) - 1 if session.kind in LOADED else 0
+    feeds = None
+    if feed_pin(cell, session) == session.pin:
+        feeds = tuple(int(edge == "rise") for edge in edges)
+    elif feed_pin(cell, session):
+        feeds = (dict(session.side)[feed_pin(cell, session)],) * 2
     figures = {}
     for point, (slew, load) in points.items():
         try:
             figures[point] = point_figures(measured[point], session.corner.vdd, load,
-                                           edge_times(slew, load)[1], outputs, edges)
+                                           edge_times(slew, load)[1], outputs, edges, others, feeds)
         except CharacteriseError as error:
             raise CharacteriseError(f"{label}, point {point}: {error}") from None
     return figures
 
 
+def run_constraint(session, cell, ports, netlist, held, points, out):
+    """Smallest passing gap per point, in seconds; a pulse table's points are labelled by level and slew."""
+    label = session_label(cell, session)
+    if session.kind == "pulse":
+        deck = pulse_deck(session, cell, ports, netlist, held, points)
+        labels = [label for label, *_ in pulse_guesses()]
+    else:
+        deck = constraint_deck(session, cell, ports, netlist, held, points)
+        labels = list(points)
+    return parse_bounds(simulate(deck, run_folder(out, session), label), labels, label)
+
+
 def run_leakage(session, cell, ports, netlist, held, signal_pins, followers, out):
     label = f"{cell.name} at {session.corner.name}, leakage"
-    deck = leakage_deck(session, cell, ports, netlist, held, signal_pins, followers)
     count = 2 ** (len(signal_pins) - len(followers))
-    power = parse_states(simulate(deck, run_folder(out, session), label), count, label)
+    if cell.latch:
+        # An open latch has one state per data level, a closed one two
+        deck = latch_leakage_deck(session, cell, ports, netlist, held, signal_pins, followers)
+        count = count // 2 * 3
+    else:
+        deck = leakage_deck(session, cell, ports, netlist, held, signal_pins, followers)
+    log = simulate(deck, run_folder(out, session), label)
+    if cell.latch:
+        check_stored(log, session.corner.vdd, label)
+    power = parse_states(log, count, label)
     return {state: watts * 1e12 for state, watts in power.items()}
 
 
@@ -615,32 +1104,52 @@ def largest(capacitance, pin, charge):
     capacitance[pin] = charge if previous is None else {edge: max(previous[edge], charge[edge]) for edge in charge}
 
 
+TIMING_TYPES = {"arc": "combinational", "edge": "rising_edge", "enable": "three_state_enable",
+                "disable": "three_state_disable"}
+
+# A partner pin takes its leader's timing with the other edge
+PARTNER_TYPES = {"rising_edge": "falling_edge", "setup_falling": "setup_rising", "hold_falling": "hold_rising"}
+
+
 def gather(cell, corner, done, leakage):
     """Liberty figures of one cell at one corner from its finished runs.
 
-    tables is keyed by (related pin, timing type); each holds the sense, the partner and the
-    slowest side state's figures per output edge."""
-    tables, capacitance = {}, {}
+    tables is keyed by (related pin, timing type, output); each holds the sense, the partner and the
+    slowest side state's figures per output edge. constraints is keyed by (constrained pin, timing type,
+    related pin); each holds the partner and a table in ns per edge of the constrained pin."""
+    tables, capacitance, constraints = {}, {}, {}
     for (session, sense), figures in done:
+        if session.kind in CONSTRAINTS:
+            gather_constraint(constraints, session, figures)
+            continue
         points = list(figures)
         first = next(iter(figures.values()))
-        charge = {edge: statistics.median(figures[point][edge]["capacitance"] for point in points)
+
+        # A latch's data input charges the load and fights the storage loop while the latch is open, so its
+        # own charge is taken at the held-pin point only
+        charged = points
+        if session.kind == "arc" and session.pin == cell.latch.get("data_in"):
+            charged = ["{}.{}".format(*HELD_POINT)]
+        charge = {edge: statistics.median(figures[point][edge]["capacitance"] for point in charged)
                   for edge in ("rise", "fall")}
         largest(capacitance, session.pin, charge)
         if "partner_capacitance" in first["rise"]:
             # The partner's edges are the opposite of the pin's
-            charge = {edge: statistics.median(figures[point][other]["partner_capacitance"] for point in points)
+            charge = {edge: statistics.median(figures[point][other]["partner_capacitance"] for point in charged)
                       for edge, other in (("rise", "fall"), ("fall", "rise"))}
             largest(capacitance, session.partner, charge)
-        if session.kind not in ("arc", "enable", "disable"):
+        if session.kind not in TIMING_TYPES:
             continue
 
-        kind = {"arc": "combinational", "enable": "three_state_enable", "disable": "three_state_disable"}[session.kind]
+        kind = TIMING_TYPES[session.kind]
         second = input_edges(session, sense)[1]
         if session.kind == "disable":
             # The disabling edge is the opposite of the enabling one
             sense = OPPOSITE[sense]
-        entry = tables.setdefault((session.pin, kind), {"sense": sense, "partner": session.partner, "sides": {}})
+        if session.kind == "edge":
+            sense = "non"
+        key = (session.pin, kind, session.output or cell.outputs[0])
+        entry = tables.setdefault(key, {"sense": sense, "partner": session.partner, "sides": {}})
         by_output = {}
         for point in points:
             if session.kind == "disable":
@@ -658,7 +1167,20 @@ def gather(cell, corner, done, leakage):
         sides = entry.pop("sides")
         entry["edges"] = {edge: slowest(sides[edge]) for edge in ("rise", "fall") if edge in sides}
     return {"cell": cell.name, "corner": corner.name, "tables": tables, "capacitance": capacitance,
-            "leakage": leakage}
+            "leakage": leakage, "constraints": constraints}
+
+
+def gather_constraint(constraints, session, bounds):
+    """One constraint table in ns. A setup or hold run covers one data edge; a pulse takes the longer
+    of writing either level."""
+    size = range(len(CONSTRAINT_SLEWS))
+    if session.kind == "pulse":
+        key, edge = (session.pin, "min_pulse_width", session.related), "rise"
+        rows = [[max(bounds[f"1.{i}"], bounds[f"0.{i}"]) * 1e9 for i in size]]
+    else:
+        key, edge = (session.pin, f"{session.kind}_falling", session.related), "rise" if session.level else "fall"
+        rows = [[bounds[f"{i}.{j}"] * 1e9 for j in size] for i in size]
+    constraints.setdefault(key, {"partner": session.partner})[edge] = rows
 
 
 def area(cell):
@@ -684,9 +1206,13 @@ def characterise(names, config, out, jobs, corner_names=None):
                 ports = read_netlist(netlist, cell)
                 held, signal_pins, followers, runs = sessions(cell, corner, bias.get(cell.name, {}),
                                                               legal.get(cell.name, ""))
-                arcs = [((session, sense), pool.submit(run_session, session, cell, ports, netlist, others, sense,
-                                                       points, out))
-                        for session, others, sense, points in runs]
+                arcs = []
+                for session, others, sense, points in runs:
+                    if session.kind in CONSTRAINTS:
+                        future = pool.submit(run_constraint, session, cell, ports, netlist, others, points, out)
+                    else:
+                        future = pool.submit(run_session, session, cell, ports, netlist, others, sense, points, out)
+                    arcs.append(((session, sense), future))
                 leak = pool.submit(run_leakage, Session(cell.name, corner, "leakage"), cell, ports, netlist, held,
                                    signal_pins, followers, out)
                 started.append((cell, corner, arcs, leak))
@@ -707,13 +1233,47 @@ def capacitance_lines(charge):
             f"      fall_capacitance : {charge['fall']:.6g};"]
 
 
-def timing_entries(tables):
-    """(related pin, timing type, sense, table) of every arc; a pair's partner gets the same tables
-    with the opposite sense, because both wires switch at once."""
-    for (pin, kind), entry in tables.items():
+def timing_entries(tables, output):
+    """(related pin, timing type, sense, table) of every arc to output; a pair's partner gets the same
+    tables with the opposite sense, or the other edge, because both wires switch at once."""
+    for (pin, kind, to), entry in tables.items():
+        if to != output:
+            continue
         yield pin, kind, entry["sense"], entry
         if entry.get("partner"):
-            yield entry["partner"], kind, OPPOSITE[entry["sense"]], entry
+            yield entry["partner"], PARTNER_TYPES.get(kind, kind), OPPOSITE[entry["sense"]], entry
+
+
+def constraint_entries(constraints, pin):
+    """(related pin, timing type, tables per edge) of the constraints on pin. A partner gets its leader's
+    setup and hold on the other edge, and its own pulse on the other level."""
+    for (constrained, kind, related), entry in constraints.items():
+        edges = {edge: rows for edge, rows in entry.items() if edge != "partner"}
+        partner = entry["partner"]
+        if constrained == pin:
+            yield related, kind, edges
+        if partner and kind in PARTNER_TYPES and constrained == pin:
+            yield partner, PARTNER_TYPES[kind], edges
+        if partner and kind == "min_pulse_width" and partner == pin:
+            yield partner, kind, {OPPOSITE_EDGE[edge]: rows for edge, rows in edges.items()}
+
+
+OPPOSITE_EDGE = {"rise": "fall", "fall": "rise"}
+
+
+def constraint_templates():
+    return [
+        "  lu_table_template (constraint_4x4) {",
+        "    variable_1 : constrained_pin_transition;",
+        "    variable_2 : related_pin_transition;",
+        f'    index_1 ("{liberty.format_list(CONSTRAINT_SLEWS)}");',
+        f'    index_2 ("{liberty.format_list(CONSTRAINT_SLEWS)}");',
+        "  }",
+        "  lu_table_template (width_4) {",
+        "    variable_1 : constrained_pin_transition;",
+        f'    index_1 ("{liberty.format_list(CONSTRAINT_SLEWS)}");',
+        "  }",
+    ]
 
 
 def liberty_text(name, corner, cells, source):
@@ -765,6 +1325,8 @@ def liberty_text(name, corner, cells, source):
         f'    index_2 ("{liberty.format_list(LOADS)}");',
         "  }",
     ]
+    if any(figures and figures.get("constraints") for _, _, figures in cells):
+        lines += constraint_templates()
     for cell, area, figures in cells:
         lines += [f"  cell ({cell.name}) {{", f"    area : {area:.6g};"]
         if figures is None:
@@ -785,7 +1347,7 @@ def liberty_text(name, corner, cells, source):
                 lines.append(f'      three_state : "{liberty.expression(off)}";')
                 lines += capacitance_lines(figures["capacitance"][output])
             lines.append(f"      max_capacitance : {LOADS[-1]:g};")
-            for related, kind, sense, arc_table in timing_entries(figures["tables"]):
+            for related, kind, sense, arc_table in timing_entries(figures["tables"], output):
                 lines += ["      timing () {", f'        related_pin : "{related}";',
                           f"        timing_sense : {sense}_unate;", f"        timing_type : {kind};"]
                 for edge in ("rise", "fall"):
@@ -798,9 +1360,9 @@ def liberty_text(name, corner, cells, source):
                         lines += liberty.lookup(table_kind, delay_template, rows, SLEWS, LOADS, 8)
                 lines.append("      }")
 
-            # Energy under the pin that leads a pair only, so that one event is counted once
-            for (pin, kind), arc_table in figures["tables"].items():
-                if kind == "three_state_disable":
+            # Energy under the pin that leads a pair and the first output only, so that one event is counted once
+            for (pin, kind, to), arc_table in figures["tables"].items():
+                if kind == "three_state_disable" or to != output or output != cell.outputs[0]:
                     continue
                 lines += ["      internal_power () {", f'        related_pin : "{pin}";']
                 for edge in ("rise", "fall"):
@@ -813,8 +1375,22 @@ def liberty_text(name, corner, cells, source):
             lines.append("    }")
         for pin in cell.inputs:
             lines += [f"    pin ({pin}) {{", '      direction : "input";', f"      max_transition : {SLEWS[-1]:g};"]
+            if pin == cell.latch.get("enable"):
+                lines.append("      clock : true;")
             lines += capacitance_lines(figures["capacitance"][pin])
+            for related, kind, edges in constraint_entries(figures.get("constraints", {}), pin):
+                lines += ["      timing () {", f'        related_pin : "{related}";', f"        timing_type : {kind};"]
+                for edge, rows in edges.items():
+                    if kind == "min_pulse_width":
+                        lines += liberty.lookup(f"{edge}_constraint", "width_4", rows, CONSTRAINT_SLEWS, None, 8)
+                    else:
+                        lines += liberty.lookup(f"{edge}_constraint", "constraint_4x4", rows, CONSTRAINT_SLEWS,
+                                                CONSTRAINT_SLEWS, 8)
+                lines.append("      }")
             lines.append("    }")
+        if cell.latch:
+            lines += ['    latch ("IQ","IQN") {', f'      enable : "{cell.latch["enable"]}";',
+                      f'      data_in : "{cell.latch["data_in"]}";', "    }"]
         lines.append("  }")
     lines += ["}", ""]
     return "\n".join(lines)

@@ -142,13 +142,15 @@ def numbers(text):
 
 
 def table(group):
-    """(index_1, index_2, rows) of a lookup table group."""
+    """(index_1, index_2, rows) of a lookup table group; a table of one index has one column."""
     try:
         first = numbers(group.complex["index_1"][0][0])
         second = numbers(group.complex["index_2"][0][0]) if "index_2" in group.complex else [0.0]
         rows = [numbers(row) for row in group.complex["values"][0]]
     except KeyError as missing:
         raise LibertyError(f"table {group.kind} has no {missing}") from None
+    if "index_2" not in group.complex and len(rows) == 1:
+        rows = [[value] for value in rows[0]]
     if len(rows) != len(first) or any(len(row) != len(second) for row in rows):
         raise LibertyError(f"table {group.kind} is not {len(first)} by {len(second)}")
     return first, second, rows
@@ -174,11 +176,12 @@ def format_list(values):
 
 
 def lookup(kind, template, rows, first, second, indent):
+    """A lookup table group; with no second index, rows is one row along the first."""
     pad = " " * indent
-    lines = [f"{pad}{kind} ({template}) {{",
-             f'{pad}  index_1 ("{format_list(first)}");',
-             f'{pad}  index_2 ("{format_list(second)}");',
-             f"{pad}  values ( \\"]
+    lines = [f"{pad}{kind} ({template}) {{", f'{pad}  index_1 ("{format_list(first)}");']
+    if second is not None:
+        lines.append(f'{pad}  index_2 ("{format_list(second)}");')
+    lines.append(f"{pad}  values ( \\")
     endings = [", \\"] * (len(rows) - 1) + [" \\"]
     lines += [f'{pad}    "{format_list(row)}"{ending}' for row, ending in zip(rows, endings)]
     lines += [f"{pad}  );", f"{pad}}}"]

@@ -6,18 +6,23 @@ from pathlib import Path
 
 from fileadder import ROOT
 from fileadder import cells as cell_table
-from fileadder import liberty, views
+from fileadder import characterise, liberty, views
 
 TYPICAL = "fileadder_typ_1p20V_25C.lib"
 
 # Table point of every specify delay: second input slew, second load
 POINT = (1, 1)
 
+# Table point of every timing check: the constraint index's first slew, the nearest to POINT's
+CHECK_POINT = (0, 0)
+
+EDGES = {"rising": "posedge", "falling": "negedge"}
+
 
 def delays(library, cell):
     """(related, output) to delays in ns at POINT, for every arc of the cell in the Liberty.
 
-    A combinational arc gives (rise, fall). An enable pin gives Verilog's six transitions
+    A combinational or edge arc gives (rise, fall). An enable pin gives Verilog's six transitions
     (0-1, 1-0, 0-z, z-1, 1-z, z-0), where 0-1 and 1-0 take the enable delays."""
     timings = {}
     group = library.find("cell", cell.name)
@@ -34,15 +39,50 @@ def delays(library, cell):
 
     found = {}
     for key, kinds in timings.items():
-        if set(kinds) == {"combinational"}:
-            found[key] = kinds["combinational"]
+        if len(kinds) == 1 and set(kinds) <= {"combinational", "rising_edge", "falling_edge"}:
+            found[key] = next(iter(kinds.values()))
         elif set(kinds) == {"three_state_enable", "three_state_disable"}:
             (on_rise, on_fall), (off_low, off_high) = kinds["three_state_enable"], kinds["three_state_disable"]
             found[key] = (on_rise, on_fall, off_low, on_rise, off_high, on_fall)
         else:
             raise liberty.LibertyError(f"{cell.name} arc {key[0]} to {key[1]} has timing types "
-                                       f"{', '.join(sorted(kinds))}; specify takes one combinational arc "
-                                       "or an enable with its disable")
+                                       f"{', '.join(sorted(kinds))}; specify takes one combinational or edge "
+                                       "arc, or an enable with its disable")
+    return found
+
+
+def edges(library, cell):
+    """(related, output) to posedge or negedge, for every edge arc of the cell in the Liberty."""
+    found = {}
+    for output in cell.outputs:
+        for timing in library.find("cell", cell.name).find("pin", output).all("timing"):
+            kind = timing.attributes.get("timing_type", "")
+            if kind in ("rising_edge", "falling_edge"):
+                found[(timing.attributes.get("related_pin"), output)] = EDGES[kind.split("_")[0]]
+    return found
+
+
+def checks(library, cell):
+    """Timing checks of the cell at CHECK_POINT, each the larger of its rise and fall tables, in ns:
+    (kind, edge, reference pin, data pin or "", limit) for setup, hold and width."""
+    group = library.find("cell", cell.name)
+    found = []
+    for pin in cell.inputs:
+        pin_group = group.find("pin", pin)
+        if pin_group is None:
+            raise liberty.LibertyError(f"the Liberty has no pin {pin} of {cell.name}")
+        for timing in pin_group.all("timing"):
+            kind = timing.attributes.get("timing_type", "")
+            related = timing.attributes.get("related_pin")
+            where = f"{cell.name} {kind} of {pin} to {related}"
+            tables = [table for table in ("rise_constraint", "fall_constraint") if timing.find(table)]
+            if kind == "min_pulse_width":
+                for table in tables:
+                    edge = "posedge" if table == "rise_constraint" else "negedge"
+                    found.append(("width", edge, pin, "", liberty.value(timing, table, (CHECK_POINT[0], 0), where)))
+            elif kind.startswith(("setup_", "hold_")) and tables:
+                limit = max(liberty.value(timing, table, CHECK_POINT, where) for table in tables)
+                found.append((kind.split("_")[0], EDGES[kind.split("_")[1]], related, pin, limit))
     return found
 
 
@@ -54,18 +94,21 @@ def write(names, out):
         if cell.kind != "logic":
             continue
         target = Path(out) / "verilog" / f"{cell.name}.v"
-        target.write_text(views.verilog(cell, delays(library, cell), f"build/lib/{TYPICAL}"))
+        target.write_text(views.verilog(cell, delays(library, cell), f"build/lib/{TYPICAL}", edges(library, cell),
+                                        checks(library, cell)))
         print(f"specify: {target}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m fileadder.specify")
-    parser.add_argument("cells", nargs="*", help="cell names (default: every cell)")
+    parser.add_argument("cells", nargs="*", help="cell names (default: every cell of the configuration)")
+    parser.add_argument("--config", default=characterise.CONFIG)
     parser.add_argument("--out", default=str(ROOT / "build"))
     args = parser.parse_args(argv)
     try:
-        write(args.cells or list(cell_table.CELLS), args.out)
-    except (liberty.LibertyError, cell_table.CellError) as error:
+        names = args.cells or characterise.load_config(args.config).get("library", {}).get("cells", [])
+        write(names, args.out)
+    except (liberty.LibertyError, cell_table.CellError, characterise.CharacteriseError) as error:
         print(f"specify: {error}", file=sys.stderr)
         return 1
     return 0

@@ -26,8 +26,11 @@ def spice(cell):
 
 
 # Verilog
-def verilog(cell, delays=None, source=""):
-    """Function from the cell description; delays, (related, output) to two or six delays in ns, give a specify block."""
+def verilog(cell, delays=None, source="", edges=None, checks=()):
+    """Function from the cell description; delays, (related, output) to two or six delays in ns, give a specify block.
+
+    edges makes a path edge-sensitive: (related, output) to posedge or negedge, with the latch's data
+    as its source. checks are (kind, edge, reference, data, limit in ns) for setup, hold and width."""
     ports = cell.inputs + cell.outputs
     origin = f" and {source}" if source else ""
     lines = [
@@ -50,12 +53,41 @@ def verilog(cell, delays=None, source=""):
         else:
             lines.append(f"  assign {output} = {expression};")
     if delays:
+        edges = edges or {}
         lines.append("  specify")
         for (related, output), values in delays.items():
-            lines.append(f"    ({related} => {output}) = ({', '.join(f'{value:.3f}' for value in values)});")
+            path = f"{related} => {output}"
+            if (related, output) in edges:
+                # No polarity, because Yosys reads -: as an indexed part-select
+                path = f"{edges[related, output]} {related} => ({output} : {cell.latch['data_in']})"
+            lines.append(f"    ({path}) = ({', '.join(f'{value:.3f}' for value in values)});")
+        lines += timing_checks(checks)
         lines.append("  endspecify")
     lines += ["endmodule", ""]
     return "\n".join(lines)
+
+
+def timing_checks(checks):
+    """Setup and hold pairs of one data pin and reference edge, then widths. Verilog takes a negative
+    limit only in $setuphold, so a pair with one is written that way."""
+    limits = {}
+    lines = []
+    for kind, edge, reference, data, limit in checks:
+        if kind == "width":
+            lines.append(f"    $width({edge} {reference}, {limit:.3f});")
+        else:
+            limits.setdefault((edge, reference, data), {})[kind] = limit
+    pairs = []
+    for (edge, reference, data), pair in limits.items():
+        setup, hold = pair.get("setup"), pair.get("hold")
+        if setup is not None and hold is not None and min(setup, hold) < 0:
+            pairs.append(f"    $setuphold({edge} {reference}, {data}, {setup:.3f}, {hold:.3f});")
+            continue
+        if setup is not None:
+            pairs.append(f"    $setup({data}, {edge} {reference}, {setup:.3f});")
+        if hold is not None:
+            pairs.append(f"    $hold({edge} {reference}, {data}, {hold:.3f});")
+    return pairs + lines
 
 
 # LEF

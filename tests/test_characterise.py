@@ -55,11 +55,11 @@ def test_non_unate_pin_fails():
         ch.side_states("(A & !B) | (!A & B)", "A", ["B"], {})
 
 
-def test_cell_with_two_outputs_fails():
+def test_cell_with_two_outputs_measures_each():
     cell = cells.Cell(name="case_two_outputs", kind="logic", sites=1, inputs=("A",), outputs=("Q", "QN"),
                       function={"Q": "A", "QN": "!A"})
-    with pytest.raises(ch.CharacteriseError, match="only one output"):
-        ch.sessions(cell, TYPICAL, {})
+    _, _, _, runs = ch.sessions(cell, TYPICAL, {})
+    assert sorted((session.output, sense) for session, _, sense, _ in runs) == [("Q", "positive"), ("QN", "negative")]
 
 
 def test_pin_that_never_acts_fails():
@@ -147,7 +147,7 @@ def figures_for(cell_name):
     table = {f"{i}.{j}": {"delay": 0.1 * (i + 1) + j, "slew": 0.05 * (i + 1) + j, "energy": 0.001, "output": ""}
              for i in range(len(ch.SLEWS)) for j in range(len(ch.LOADS))}
     rise = {key: {**value, "delay": value["delay"] + 0.5} for key, value in table.items()}
-    return {"tables": {("A", "combinational"): {"sense": "negative", "edges": {"rise": rise, "fall": table}}},
+    return {"tables": {("A", "combinational", "Y"): {"sense": "negative", "edges": {"rise": rise, "fall": table}}},
             "capacitance": {"A": {"rise": 0.0017, "fall": 0.0015}, "CLK": {"rise": 0.0006, "fall": 0.0006}},
             "leakage": {"!A": 10.0, "A": 30.0}}
 

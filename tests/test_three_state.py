@@ -202,9 +202,9 @@ def three_state_figures():
         return {"sense": sense, "partner": partner, "edges": {"rise": table(rise), "fall": table(fall)}}
 
     charge = {"rise": 0.0015, "fall": 0.0014}
-    return {"tables": {("A", "combinational"): entry("negative", 0.2, 0.3, ""),
-                       ("RWL", "three_state_enable"): entry("positive", 0.4, 0.5),
-                       ("RWL", "three_state_disable"): entry("negative", 0.06, 0.07)},
+    return {"tables": {("A", "combinational", "Z"): entry("negative", 0.2, 0.3, ""),
+                       ("RWL", "three_state_enable", "Z"): entry("positive", 0.4, 0.5),
+                       ("RWL", "three_state_disable", "Z"): entry("negative", 0.06, 0.07)},
             "capacitance": {pin: charge for pin in ("A", "RWL", "RWLB", "Z")},
             "leakage": {"!A&RWL&!RWLB": 10.0, "A&RWL&!RWLB": 30.0}}
 
@@ -229,7 +229,7 @@ def test_three_state_liberty_and_specify():
 
 def test_enable_without_disable_fails():
     figures = three_state_figures()
-    del figures["tables"][("RWL", "three_state_disable")]
+    del figures["tables"][("RWL", "three_state_disable", "Z")]
     library = liberty.parse(ch.liberty_text("case", TYPICAL, [(CELL, ch.area(CELL), figures)], "a test"))
     with pytest.raises(liberty.LibertyError, match="three_state_enable"):
         specify.delays(library, CELL)

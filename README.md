@@ -38,13 +38,21 @@ The project needs these tools on PATH and the kit under `$PDK_ROOT/ihp-sg13g2`:
 | `make` | Every cell's GDS, schematic, LEF and Verilog, then the Liberty files, under build/ |
 | `make cell CELL=NAME` | The GDS, schematic, LEF and Verilog of one cell. The Verilog has no `specify` block until you run `make lib` |
 | `make extract` | Builds the cells and extracts the logic cells with `signoff extract` into build/extracted/ |
-| `make lib` | Characterises the extracted logic cells at both corners and writes the `specify` delays |
+| `make lib` | Characterises the extracted logic cells at both corners and writes the `specify` blocks |
 | `make test` | The unit tests, after `make extract`, because the three-state tests read the extracted read driver |
 | `make signoff` | `signoff run signoff/central.toml` |
 | `make views-commit` | Copies the built views into spice/, lef/, verilog/ and lib/ for a commit |
 | `make clean` | Removes build/ |
 
 The committed views in spice/, lef/ and verilog/ are written by `fileadder.views`, and those in lib/ by `fileadder.characterise`. The `rebuilt` check of `signoff` compares each of them with its twin under build/, so you must run `make views-commit` and commit the result after any change to a cell. CI never refreshes them.
+
+## Characterisation
+
+`python3 -m fileadder.characterise` simulates each logic cell of the configuration in static mode, from its netlist in build/extracted, at every corner. Each ngspice run uses one thread and its own folder under build/characterise, and you can set the number of parallel runs with `--jobs`. A pin that the configuration pairs through `legal` switches together with its complement, and the complement gets the same tables with the opposite sense or edge.
+
+A latch also gets setup and hold tables against the closing edge of its enable and a minimum pulse width of the enable. The setup and hold tables are 4 by 4 on the kit's constraint index (one row per data slew and one column per enable slew), and the pulse width has one value per enable slew. Each point is a bisection to 1 ps in at most 10 simulations, and every point of one table is searched in one ngspice session. A trial passes when every output settles within 10 % of the rail that the written level gives it, and, for a hold, when no output crosses half the swing on the way. A point that is not resolved within its 10 simulations stops the characterisation with the point and its bracket.
+
+`python3 -m fileadder.specify` then writes the `specify` block of each Verilog model from the typical Liberty file: path delays at the second slew and load of the delay tables, and the latch's `$setup`, `$hold` (or `$setuphold` where a limit is negative) and `$width` at the first point of its constraint tables.
 
 ## Layout of the repository
 
