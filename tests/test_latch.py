@@ -169,7 +169,8 @@ def latch_figures(rise=0.05, fall=0.04):
         return [[first + 0.1 * i + 0.01 * j for j in range(4)] for i in range(4)]
 
     def entry(sense, delay, partner=""):
-        return {"sense": sense, "partner": partner, "edges": {"rise": arc_table(delay), "fall": arc_table(delay + 0.02)}}
+        edges = {"rise": arc_table(delay), "fall": arc_table(delay + 0.02)}
+        return {"sense": sense, "partner": partner, "edges": edges}
 
     return {"tables": {("D", "combinational", "Q"): entry("positive", 0.1),
                        ("WWL", "rising_edge", "Q"): entry("non", 0.2, "WWLB"),
@@ -239,8 +240,8 @@ def test_latch_specify_block():
 
 
 def test_positive_limits_are_separate_checks():
-    text = "\n".join(views.timing_checks([("setup", "negedge", "WWL", "D", 0.05), ("hold", "negedge", "WWL", "D", 0.01)]))
-    assert text.split("\n") == ["    $setup(D, negedge WWL, 0.050);", "    $hold(negedge WWL, D, 0.010);"]
+    lines = views.timing_checks([("setup", "negedge", "WWL", "D", 0.05), ("hold", "negedge", "WWL", "D", 0.01)])
+    assert lines == ["    $setup(D, negedge WWL, 0.050);", "    $hold(negedge WWL, D, 0.010);"]
 
 
 # Second simulation
