@@ -57,18 +57,19 @@ SETTLE = 1e-9
 HELD_BAND = 0.1
 GLITCH = 0.5
 
-# Largest gap tried, beyond the two ramps
+# Largest gap tried, beyond half of both ramps
 REACH = 0.5e-9
 
 # Breakpoints along each constraint edge; the step limit then follows the slower ramp
 EDGE_BREAKS = 8
 
-# The first point of a search is bracketed around zero; a constraint moves by at most half the change
-# of a ramp and a delay, 415 ps and a margin between the first two index values. These wide brackets
-# are halved without checking their ends; the others are extrapolated and checked first.
+# The first point is bracketed around zero and the first step along each axis around its neighbour,
+# 512 ps either way, because a constraint moves by at most half the change of a ramp (415 ps between
+# the first two index values) and a delay. These brackets are halved without checking their ends.
+# Later points are extrapolated from their neighbours, and their brackets are checked first.
 FIRST_GUESS = 0.0
 WIDE_SPAN = 512e-12
-NEAR_SPAN = 32e-12
+NEAR_SPAN = 64e-12
 
 # Sessions with a load on every output
 LOADED = ("arc", "enable", "edge")
@@ -1046,6 +1047,8 @@ def run_folder(out, session):
 
 def session_label(cell, session):
     label = f"{cell.name} at {session.corner.name}, {session.kind} {session.pin}".rstrip()
+    if session.kind in ("setup", "hold"):
+        label += " rising" if session.level else " falling"
     return f"{label} to {session.output}" if session.output else label
 
 

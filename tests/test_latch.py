@@ -16,13 +16,20 @@ CASES = Path(__file__).parent / "cases"
 TYPICAL = ch.Corner("typ_1p20V_25C", "tt", 1.2, 25)
 CELL = cells.get("fa_latch_1")
 LEGAL = "WWL ^ WWLB"
+EXTRACTED = ROOT / "build" / "extracted" / "fa_latch_1.spice"
 
 
 def schematic(folder):
-    """The latch's schematic, which stands in until its layout is drawn and extracted."""
+    """The latch's schematic, for tests that need a circuit but not its parasitics."""
     path = folder / "fa_latch_1.spice"
     path.write_text(views.spice(CELL))
     return path
+
+
+def extracted():
+    if not EXTRACTED.is_file():
+        pytest.fail(f"{EXTRACTED} is missing; run make extract")
+    return EXTRACTED
 
 
 def find(runs, kind, **fields):
@@ -278,16 +285,16 @@ def plain_sweep(folder, netlist, arrivals):
 
 
 def test_setup_against_a_plain_sweep(tmp_path):
-    netlist = schematic(tmp_path)
+    netlist = extracted()
     ports = ch.read_netlist(netlist, CELL)
     _, _, _, runs = ch.sessions(CELL, TYPICAL, {}, LEGAL)
     found = {}
     for level, edge in ((1, "rise"), (0, "fall")):
         session, held, _, points = find(runs, "setup", level=level)
-        print(f"running the setup table of D {edge} on the schematic")
+        print(f"running the setup table of D {edge} on the extracted latch")
         found[edge] = ch.run_constraint(session, CELL, ports, netlist, held, points, tmp_path / edge)["0.0"] * 1e12
-    print("running a plain sweep of D's arrival, 30 to 70 ps")
-    swept = plain_sweep(tmp_path / "sweep", netlist, list(range(30, 71)))
+    print("running a plain sweep of D's arrival, 30 to 90 ps")
+    swept = plain_sweep(tmp_path / "sweep", netlist, list(range(30, 91)))
     for edge in found:
         print(f"  D {edge}: characteriser {found[edge]:.1f} ps, plain sweep {swept[edge]} ps")
         assert found[edge] == pytest.approx(swept[edge], abs=2)

@@ -39,7 +39,7 @@ The project needs these tools on PATH and the kit under `$PDK_ROOT/ihp-sg13g2`:
 | `make cell CELL=NAME` | The GDS, schematic, LEF and Verilog of one cell. The Verilog has no `specify` block until you run `make lib` |
 | `make extract` | Builds the cells and extracts the logic cells with `signoff extract` into build/extracted/ |
 | `make lib` | Characterises the extracted logic cells at both corners and writes the `specify` blocks |
-| `make test` | The unit tests, after `make extract`, because the three-state tests read the extracted read driver |
+| `make test` | The unit tests, after `make extract`, because the three-state and latch tests read the extracted read driver and latch |
 | `make signoff` | `signoff run signoff/central.toml` |
 | `make views-commit` | Copies the built views into spice/, lef/, verilog/ and lib/ for a commit |
 | `make clean` | Removes build/ |
