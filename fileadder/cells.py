@@ -15,12 +15,11 @@ INV_BU_PMOS = 0.43
 RBLDRV_PMOS = 0.90
 RBLDRV_NMOS = 0.60
 
-# Latch: the write gate overpowers the minimum-width feedback inverter, and the QN
-# inverter's trip point sits low because writing a 1 is the weaker direction
-LATCH_PASS_PMOS = 0.90
-LATCH_PASS_NMOS = 0.45
+# Latch write gate and QN inverter; the clocked feedback inverter is at minimum width
+LATCH_PASS_PMOS = 0.45
+LATCH_PASS_NMOS = 0.30
 LATCH_OUT_PMOS = 0.45
-LATCH_OUT_NMOS = 0.45
+LATCH_OUT_NMOS = 0.30
 
 
 class CellError(Exception):
@@ -56,6 +55,7 @@ class Cell:
     clock_hold: str = ""
     latch: dict = field(default_factory=dict)
     tracks: dict = field(default_factory=dict)
+    bridges: dict = field(default_factory=dict)
 
     @property
     def ports(self):
@@ -124,17 +124,21 @@ CELLS = {
     "fa_latch_1": Cell(
         name="fa_latch_1",
         kind="logic",
-        sites=6,
+        sites=7,
         inputs=("D", "WWL", "WWLB"),
         outputs=("Q", "QN"),
-        # Write gate, feedback inverter onto the storage node Q, and the QN inverter
-        columns=(("WWLB", "WWL"), "QN", "Q"),
-        pmos=Row(("D", "Q", "VDD", "QN"), (LATCH_PASS_PMOS, MIN_WIDTH, LATCH_OUT_PMOS)),
-        nmos=Row(("D", "Q", "VSS", "QN"), (LATCH_PASS_NMOS, MIN_WIDTH, LATCH_OUT_NMOS)),
+        # QN inverter, clocked feedback inverter onto the storage node Q, a diffusion break,
+        # and the write gate. The break carries the poly that joins the two WWLB gates.
+        columns=("Q", "QN", ("WWL", "WWLB"), None, ("WWLB", "WWL")),
+        pmos=Row(("QN", "VDD", "p1", "Q", "Q", "D"),
+                 (LATCH_OUT_PMOS, MIN_WIDTH, MIN_WIDTH, None, LATCH_PASS_PMOS)),
+        nmos=Row(("QN", "VSS", "n1", "Q", "Q", "D"),
+                 (LATCH_OUT_NMOS, MIN_WIDTH, MIN_WIDTH, None, LATCH_PASS_NMOS)),
         function={"Q": "IQ", "QN": "IQN"},
         latch={"enable": "WWL", "data_in": "D"},
-        # The nearest tracks would cross Q's and QN's straps and pads
-        tracks={"D": 0, "WWLB": 1, "WWL": 2, "Q": 3, "QN": 5},
+        bridges={"WWLB": (2, 4)},
+        # Q's strap runs left to its track, clear of the wordline pads
+        tracks={"QN": 0, "Q": 2, "WWL": 3, "WWLB": 5, "D": 6},
         neighbour="sg13g2_dlhq_1",
     ),
     "fa_tap_1": Cell(name="fa_tap_1", kind="tap", sites=2),

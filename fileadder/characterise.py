@@ -63,10 +63,13 @@ REACH = 0.5e-9
 # Breakpoints along each constraint edge; the step limit then follows the slower ramp
 EDGE_BREAKS = 8
 
-# The first point is bracketed around zero and the first step along each axis around its neighbour,
-# 512 ps either way, because a constraint moves by at most half the change of a ramp (415 ps between
-# the first two index values) and a delay. These brackets are halved without checking their ends.
-# Later points are extrapolated from their neighbours, and their brackets are checked first.
+# Setup and hold points are bracketed 512 ps either way, so that ten halvings reach 1 ps: the first
+# around zero, the first step along each axis around its neighbour, because a constraint moves by at
+# most half the change of a ramp (415 ps between the first two index values) and a delay, and the rest
+# around a guess extrapolated from their neighbours. The latch's hold bends sharply between the
+# middle slews, where an extrapolated guess missed by 200 ps. These brackets are halved without
+# checking their ends, and a bound outside one fails the run. Pulse widths are smoother, so their
+# later points take a narrow bracket whose ends are checked first.
 FIRST_GUESS = 0.0
 WIDE_SPAN = 512e-12
 NEAR_SPAN = 64e-12
@@ -683,9 +686,9 @@ FIRST_STEPS = {"0.1": "0.0", "1.0": "0.0", "1.1": "0.1"}
 
 
 def table_guesses():
-    """(label, guess, span, verify) of a setup or hold table in search order. The first point and the
-    first step along each axis take a wide bracket; the rest are extrapolated from their neighbours:
-    along an edge of the table, along its diagonal, or across the square that they close."""
+    """(label, guess, span, verify) of a setup or hold table in search order. Every point takes a wide
+    bracket, around zero, around the point before it, or around a guess extrapolated from its
+    neighbours: along an edge of the table, along its diagonal, or across the square that they close."""
     found = []
     for i, j in itertools.product(range(len(CONSTRAINT_SLEWS)), repeat=2):
         label = f"{i}.{j}"
@@ -694,15 +697,15 @@ def table_guesses():
         elif label in FIRST_STEPS:
             found.append((label, vector(FIRST_STEPS[label]), WIDE_SPAN, False))
         elif i == 0:
-            found.append((label, extrapolated(f"0.{j - 1}", f"0.{j - 2}", step_factor(j)), NEAR_SPAN, True))
+            found.append((label, extrapolated(f"0.{j - 1}", f"0.{j - 2}", step_factor(j)), WIDE_SPAN, False))
         elif j == 0:
-            found.append((label, extrapolated(f"{i - 1}.0", f"{i - 2}.0", step_factor(i)), NEAR_SPAN, True))
+            found.append((label, extrapolated(f"{i - 1}.0", f"{i - 2}.0", step_factor(i)), WIDE_SPAN, False))
         elif i == j:
-            found.append((label, extrapolated(f"{i - 1}.{j - 1}", f"{i - 2}.{j - 2}", step_factor(i)), NEAR_SPAN,
-                          True))
+            found.append((label, extrapolated(f"{i - 1}.{j - 1}", f"{i - 2}.{j - 2}", step_factor(i)), WIDE_SPAN,
+                          False))
         else:
             guess = f"{vector(f'{i - 1}.{j}')} + {vector(f'{i}.{j - 1}')} - {vector(f'{i - 1}.{j - 1}')}"
-            found.append((label, guess, NEAR_SPAN, True))
+            found.append((label, guess, WIDE_SPAN, False))
     return found
 
 
@@ -1128,8 +1131,8 @@ def gather(cell, corner, done, leakage):
         points = list(figures)
         first = next(iter(figures.values()))
 
-        # A latch's data input charges the load and fights the storage loop while the latch is open, so its
-        # own charge is taken at the held-pin point only
+        # A latch's data input charges the output load through the open write gate, so its charge is
+        # taken at the held-pin point only, where that load is smallest
         charged = points
         if session.kind == "arc" and session.pin == cell.latch.get("data_in"):
             charged = ["{}.{}".format(*HELD_POINT)]

@@ -214,7 +214,12 @@ class CellLayout:
             self.pin_track[net] = tracks[index]
 
         # Gate columns: poly from each device to its pad
+        whole = [net for net in cell.columns if isinstance(net, str)]
+        for net in whole:
+            if whole.count(net) > 1:
+                raise LayoutError(f"{cell.name}: input {net} drives two columns")
         pads = [pad for column in range(len(cell.columns)) for pad in self.gate_pads(column)]
+        pads += self.draw_bridges()
         for column, net, kinds, row_y, pad_x in pads:
             x = self.column_x[column]
             ys = [row_y - t.poly_half, row_y + t.poly_half]
@@ -235,8 +240,6 @@ class CellLayout:
         for column, net, kinds, row_y, pad_x in pads:
             if net not in cell.inputs and net not in diffusion:
                 raise LayoutError(f"{cell.name}: gate {net} is neither an input nor a port on diffusion")
-            if net in self.pin_vias and net not in diffusion:
-                raise LayoutError(f"{cell.name}: input {net} drives two columns")
             track = self.track_for(net, free, lambda k: (abs(k - pad_x), k))
             left, right = self.reach([pad_x], track)
             if right - left < t.pad_min_width:
@@ -299,20 +302,77 @@ class CellLayout:
         cell, t = self.cell, self.t
         x = self.column_x[column]
         net = cell.columns[column]
-        last = len(cell.columns) - 1
-        split = [c for c, gate in enumerate(cell.columns) if isinstance(gate, tuple)]
-        if any(c not in (0, last) for c in split) or (split and last == 0):
-            raise LayoutError(f"{cell.name}: a split gate column must be the first or the last of several")
-
-        # Whole columns alternate rows, with the upper row beside a split column's N pad
+        if net is None:
+            return []
         if not isinstance(net, tuple):
-            offset = last % 2 if last in split else 0
-            return [(column, net, ("p", "n"), t.gate_rows[(column + offset) % 2], x)]
+            return [(column, net, ("p", "n"), t.gate_rows[self.whole_row(column)], x)]
+
+        # Split column with one gate bridged: a pad for the other gate, in its own row
+        kinds = self.padded(column)
+        if len(kinds) == 1:
+            kind = kinds[0]
+            return [(column, cell.gate(kind, column), (kind,), t.gate_rows[kind == "p"], x)]
 
         # Split column: N pad in the lower row, P pad in the upper row, moved towards the cell edge
+        last = len(cell.columns) - 1
+        if column not in (0, last) or last == 0:
+            raise LayoutError(f"{cell.name}: a split gate column with two pads must be the first or the last of several")
         side = 1 if column == last else -1
         return [(column, cell.gate("n", column), ("n",), t.gate_rows[0], x),
                 (column, cell.gate("p", column), ("p",), t.gate_rows[1], x + side * t.split_shift)]
+
+    def padded(self, column):
+        """Gates of a split column that no bridge reaches, N first."""
+        bridged = {(column, kind) for net, ends in self.cell.bridges.items() for column, kind in self.bridge_ends(net)}
+        return [kind for kind in ("n", "p") if (column, kind) not in bridged]
+
+    def bridge_ends(self, net):
+        """((left column, kind), (right column, kind)) of a bridge, which crosses one empty column."""
+        cell = self.cell
+        left, right = cell.bridges[net]
+        ends = ((left, "n"), (right, "p"))
+        if right != left + 2 or not 0 <= left or right >= len(cell.columns) or cell.columns[left + 1] is not None:
+            raise LayoutError(f"{cell.name}: the bridge of {net} must cross exactly one empty column")
+        if any(not isinstance(cell.columns[c], tuple) or cell.gate(kind, c) != net for c, kind in ends):
+            raise LayoutError(f"{cell.name}: the bridge of {net} must join the N gate of column {left} "
+                              f"and the P gate of column {right}, both split and both {net}")
+        return ends
+
+    def whole_row(self, column):
+        """Pad row of a whole column: rows alternate, and a neighbour of a split column with two
+        pads takes the upper row, beside the unmoved N pad."""
+        cell = self.cell
+        offsets = set()
+        for split, gate in enumerate(cell.columns):
+            if not isinstance(gate, tuple) or len(self.padded(split)) < 2:
+                continue
+            for neighbour in (split - 1, split + 1):
+                if 0 <= neighbour < len(cell.columns) and isinstance(cell.columns[neighbour], str):
+                    offsets.add((1 - neighbour) % 2)
+        if len(offsets) > 1:
+            raise LayoutError(f"{cell.name}: the split columns ask for both phases of the pad rows")
+        return (column + (offsets.pop() if offsets else 0)) % 2
+
+    def draw_bridges(self):
+        """Poly from each bridged N gate up through the empty column to the P gate beyond, and its pad."""
+        t = self.t
+        half = t.poly_half
+        low, high = t.gate_rows
+        pads = []
+        for net in self.cell.bridges:
+            (left, _), (right, _) = self.bridge_ends(net)
+            x_left, x_middle, x_right = (self.column_x[c] for c in (left, left + 1, right))
+            device, shift = self.placed["n", left]
+            bottom = device.regions["GatPoly"].bbox().transformed(shift).bottom
+            device, shift = self.placed["p", right]
+            top = device.regions["GatPoly"].bbox().transformed(shift).top
+            self.add("GatPoly", box(x_left - half, bottom, x_left + half, low + half))
+            self.add("GatPoly", box(x_left - half, low - half, x_middle + half, low + half))
+            self.add("GatPoly", box(x_middle - half, low - half, x_middle + half, high + half))
+            self.add("GatPoly", box(x_middle - half, high - half, x_right + half, high + half))
+            self.add("GatPoly", box(x_right - half, high - half, x_right + half, top))
+            pads.append((left + 1, net, (), high, x_middle))
+        return pads
 
     def reach(self, strips, track):
         """Metal1 extent that covers node strips and a Via1 landing on a track."""

@@ -6,7 +6,7 @@ MACRO fa_latch_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN fa_latch_1 0 0 ;
-  SIZE 2.88 BY 5.04 ;
+  SIZE 3.36 BY 5.04 ;
   SYMMETRY X Y ;
   SITE fa12t ;
   PIN D
@@ -14,7 +14,7 @@ MACRO fa_latch_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.14 1.435 0.34 3.605 ;
+        RECT 3.02 1.435 3.22 3.605 ;
     END
   END D
   PIN WWL
@@ -22,7 +22,7 @@ MACRO fa_latch_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.1 1.865 1.3 2.705 ;
+        RECT 1.58 1.865 1.78 3.175 ;
     END
   END WWL
   PIN WWLB
@@ -30,7 +30,7 @@ MACRO fa_latch_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.62 2.335 0.82 3.175 ;
+        RECT 2.54 2.335 2.74 3.175 ;
     END
   END WWLB
   PIN Q
@@ -38,7 +38,7 @@ MACRO fa_latch_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.58 1.435 1.78 3.605 ;
+        RECT 1.1 1.435 1.3 3.605 ;
     END
   END Q
   PIN QN
@@ -46,7 +46,7 @@ MACRO fa_latch_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.54 1.435 2.74 3.605 ;
+        RECT 0.14 1.435 0.34 3.605 ;
     END
   END QN
   PIN VDD
@@ -55,8 +55,8 @@ MACRO fa_latch_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 1.595 3.47 1.855 4.82 ;
-        RECT 0 4.82 2.88 5.26 ;
+        RECT 0.695 3.47 0.955 4.82 ;
+        RECT 0 4.82 3.36 5.26 ;
     END
   END VDD
   PIN VSS
@@ -65,28 +65,31 @@ MACRO fa_latch_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 2.88 0.22 ;
-        RECT 1.595 0.22 1.855 1.57 ;
+        RECT 0 -0.22 3.36 0.22 ;
+        RECT 0.695 0.22 0.955 1.57 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.485 1.335 0.745 1.75 ;
-      RECT 2.135 1.335 2.395 1.75 ;
-      RECT 1.025 1.41 1.285 1.96 ;
-      RECT 0.095 1.75 0.745 1.96 ;
-      RECT 1.285 1.75 1.825 1.96 ;
-      RECT 2.135 1.75 2.785 1.96 ;
-      RECT 0.74 2.14 1.345 2.43 ;
-      RECT 1.535 2.14 2.14 2.43 ;
-      RECT 0.38 2.61 0.865 2.9 ;
-      RECT 1.31 2.61 2.785 2.9 ;
-      RECT 0.095 3.08 0.745 3.29 ;
-      RECT 1.025 3.08 1.285 3.63 ;
-      RECT 1.285 3.08 1.825 3.29 ;
-      RECT 2.135 3.08 2.785 3.29 ;
-      RECT 0.485 3.29 0.745 4.1 ;
-      RECT 2.135 3.29 2.395 3.705 ;
+      RECT 0.155 1.41 0.415 1.75 ;
+      RECT 1.835 1.41 2.095 1.75 ;
+      RECT 2.435 1.41 2.695 1.96 ;
+      RECT 2.945 1.41 3.205 1.75 ;
+      RECT 0.095 1.75 0.415 1.96 ;
+      RECT 1.055 1.75 2.435 1.96 ;
+      RECT 2.945 1.75 3.265 1.96 ;
+      RECT 0.41 2.14 1.345 2.43 ;
+      RECT 1.535 2.14 2.95 2.43 ;
+      RECT 0.095 2.61 1.24 2.9 ;
+      RECT 1.52 2.61 1.84 2.9 ;
+      RECT 2.12 2.61 2.785 2.9 ;
+      RECT 0.095 3.08 0.415 3.29 ;
+      RECT 1.055 3.08 2.435 3.29 ;
+      RECT 2.435 3.08 2.695 3.705 ;
+      RECT 2.945 3.08 3.265 3.29 ;
+      RECT 0.155 3.29 0.415 3.705 ;
+      RECT 1.835 3.29 2.095 3.63 ;
+      RECT 2.945 3.29 3.205 3.705 ;
   END
 END fa_latch_1
 

@@ -8,7 +8,7 @@ import sys
 
 import pytest
 
-from fileadder import ROOT, cells, views
+from fileadder import ROOT
 from fileadder import characterise as ch
 from fileadder import margins
 
@@ -20,16 +20,11 @@ FIGURES = ("latch_read_v", "latch_write_v", "nand2_af_nm_v", "inv_bu_nm_v")
 
 
 def run_deck(deck, folder, extra=()):
-    """A deck at tt, 1.2 V, 25 C with the lines that signoff would supply and a planted extra.
-
-    The latch has no committed view yet, so its schematic is written from the cell description.
-    """
-    folder.mkdir(parents=True, exist_ok=True)
-    latch = folder / "fa_latch_1.spice"
-    latch.write_text(views.spice(cells.get("fa_latch_1")))
-    includes = [ROOT / "spice" / f"{name}.spice" for name in ("fa_dml_nand2_af_1", "fa_dml_inv_bu_1", "fa_rbldrv_1")]
+    """A deck at tt, 1.2 V, 25 C with the lines that signoff would supply and a planted extra."""
+    includes = [ROOT / "spice" / f"{name}.spice"
+                for name in ("fa_dml_nand2_af_1", "fa_dml_inv_bu_1", "fa_rbldrv_1", "fa_latch_1")]
     supplied = [f".lib {ch.kit_root() / ch.MODELS} mos_tt", ".temp 25", f".param vdd={VDD}",
-                *(f".include {path}" for path in includes + [latch]), *extra]
+                *(f".include {path}" for path in includes), *extra]
     title, body = deck.read_text().split("\n", 1)
     print(f"running {deck.relative_to(ROOT)} with", " ".join(extra) or "nothing planted")
     log = ch.simulate("\n".join([title, *supplied, body]), folder, deck.stem)
@@ -177,15 +172,14 @@ def test_read_margin_against_series_noise_sources(bench, tmp_path):
     assert figures["latch_read_v"] == pytest.approx(min(noise.values()), abs=3e-3)
 
 
-def test_write_margin_is_the_weaker_direction_in_either_order(bench, tmp_path):
-    # 20 kOhm to VDD on Q of the latch that is written to 1 helps that direction past the other
-    _, clean, clean_log = bench
-    planted, planted_log = run_deck(BENCH, tmp_path, ["Rplanted q_one vdd 20k"])
-    for figures, log, weaker in ((clean, clean_log, "1"), (planted, planted_log, "0")):
-        zero, one = write_levels(log)
-        print(f"weakest 0 at {zero} V, weakest 1 at {one} V, expecting direction {weaker} to be the weaker")
-        assert (zero < VDD - one) == (weaker == "0")
-        assert figures["latch_write_v"] == pytest.approx(min(zero, VDD - one), abs=1e-5)
+@pytest.mark.parametrize("planted, weaker", [("Rplanted q_one vdd 50k", "0"), ("Rplanted q_zero 0 50k", "1")])
+def test_write_margin_is_the_weaker_direction_in_either_order(tmp_path, planted, weaker):
+    # 50 kOhm towards the written level helps that direction well past the other
+    figures, log = run_deck(BENCH, tmp_path, [planted])
+    zero, one = write_levels(log)
+    print(f"weakest 0 at {zero} V, weakest 1 at {one} V, expecting direction {weaker} to be the weaker")
+    assert (zero < VDD - one) == (weaker == "0")
+    assert figures["latch_write_v"] == pytest.approx(min(zero, VDD - one), abs=1e-5)
 
 
 def test_unwritable_latch_prints_no_write_margin(tmp_path):

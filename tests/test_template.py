@@ -199,7 +199,7 @@ def built_devices(built, cell):
     return {d: layout.Device(built / "devices" / f"{device_generator.key(*d)}.gds") for d in layout.device_list(cell)}
 
 
-@pytest.mark.parametrize("net, vias", [("D", 2), ("WWL", 1), ("WWLB", 1), ("Q", 3), ("QN", 3)])
+@pytest.mark.parametrize("net, vias", [("D", 2), ("WWL", 2), ("WWLB", 1), ("Q", 3), ("QN", 3)])
 def test_latch_pins_join_straps_and_gates(built, net, vias):
     cell = gds(built, "fa_latch_1")
     label = cell.labels("Metal2.text")[net]
@@ -208,7 +208,7 @@ def test_latch_pins_join_straps_and_gates(built, net, vias):
 
 
 @pytest.mark.parametrize("tracks, problem", [({"D": 0, "WWLB": 0}, "track 0 for WWLB"),
-                                             ({"QN": 6}, "track 6 for QN"),
+                                             ({"QN": 7}, "track 7 for QN"),
                                              ({"nothing": 1}, "track 1 for nothing")])
 def test_fixed_track_must_be_free(built, shape, tracks, problem):
     cell = dataclasses.replace(cells.get("fa_latch_1"), tracks=tracks)
@@ -220,4 +220,28 @@ def test_gate_on_an_inner_net_fails(built, shape):
     latch = cells.get("fa_latch_1")
     cell = dataclasses.replace(latch, outputs=("Q",), function={"Q": "IQ"}, tracks={})
     with pytest.raises(layout.LayoutError, match="gate QN is neither an input nor a port"):
+        layout.draw(cell, shape, built_devices(built, cell))
+
+
+# Poly bridge between split columns
+def test_latch_wwlb_gates_share_one_poly(built):
+    cell = gds(built, "fa_latch_1")
+
+    def touches(piece, x, y):
+        return not piece.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))).is_empty()
+
+    # N gate of the feedback column and P gate of the write gate, away from the WWL gates
+    bridge = cell.region("GatPoly").interacting(db.Region(db.Box(1679, 1549, 1681, 1551)))
+    print("poly of the feedback N gate spans", bridge.bbox())
+    assert touches(bridge, 2820, 3500)
+    assert not touches(bridge, 1680, 3500)
+    assert not touches(bridge, 2820, 1550)
+
+
+@pytest.mark.parametrize("bridges, problem", [({"WWLB": (1, 3)}, "cross exactly one empty column"),
+                                              ({"WWLB": (2, 5)}, "cross exactly one empty column"),
+                                              ({"WWL": (2, 4)}, "N gate of column 2")])
+def test_bridge_must_join_its_own_gates_over_an_empty_column(built, shape, bridges, problem):
+    cell = dataclasses.replace(cells.get("fa_latch_1"), bridges=bridges)
+    with pytest.raises(layout.LayoutError, match=problem):
         layout.draw(cell, shape, built_devices(built, cell))

@@ -8,15 +8,15 @@ module fa_latch_1 (D, WWL, WWLB, Q, QN);
   assign Q = IQ;
   assign QN = !IQ;
   specify
-    (D => Q) = (0.134, 0.114);
-    (posedge WWL => (Q : D)) = (0.150, 0.135);
-    (negedge WWLB => (Q : D)) = (0.150, 0.135);
-    (D => QN) = (0.420, 0.385);
-    (posedge WWL => (QN : D)) = (0.442, 0.403);
-    (negedge WWLB => (QN : D)) = (0.442, 0.403);
-    $setuphold(negedge WWL, D, 0.066, -0.031);
-    $setuphold(posedge WWLB, D, 0.066, -0.031);
-    $width(posedge WWL, 0.069);
-    $width(negedge WWLB, 0.069);
+    (D => Q) = (0.145, 0.137);
+    (posedge WWL => (Q : D)) = (0.176, 0.164);
+    (negedge WWLB => (Q : D)) = (0.176, 0.164);
+    (D => QN) = (0.437, 0.448);
+    (posedge WWL => (QN : D)) = (0.465, 0.479);
+    (negedge WWLB => (QN : D)) = (0.465, 0.479);
+    $setuphold(negedge WWL, D, 0.061, -0.028);
+    $setuphold(posedge WWLB, D, 0.061, -0.028);
+    $width(posedge WWL, 0.067);
+    $width(negedge WWLB, 0.067);
   endspecify
 endmodule

@@ -27,7 +27,7 @@ The sizes below were read from `build/signoff/central/report.json` (`CELL.area_u
 | `fa_dml_nand2_af_1` | Y = !(A & B & CLK) | 5 | 2.40 x 5.04 | 12.096 | `sg13g2_nand2_1` | 7.26 |
 | `fa_dml_inv_bu_1` | Y = !(A \| CLK) | 4 | 1.92 x 5.04 | 9.677 | `sg13g2_inv_1` | 5.44 |
 | `fa_rbldrv_1` | Z = !A while RWL is high and RWLB low, else off | 4 | 1.92 x 5.04 | 9.677 | `sg13g2_ebufn_2` | 18.14 |
-| `fa_latch_1` | Q follows D while WWL is high, QN = !Q | 6 | 2.88 x 5.04 | 14.515 | `sg13g2_dlhq_1` | 30.84 |
+| `fa_latch_1` | Q follows D while WWL is high, QN = !Q | 7 | 3.36 x 5.04 | 16.934 | `sg13g2_dlhq_1` | 30.84 |
 | `fa_tap_1` | NWell to VDD, substrate to VSS | 2 | 0.96 x 5.04 | 4.838 | | |
 | `fa_fill_1` | Fill | 1 | 0.48 x 5.04 | 2.419 | | |
 | `fa_fill_2` | Fill | 2 | 0.96 x 5.04 | 4.838 | | |
@@ -77,7 +77,7 @@ Only one driver of a bitline may be on at a time, and exactly one must be on, be
 
 ## Latch bit cell
 
-`fa_latch_1` stores one bit of the register file. Q is the storage node. While WWL is high, a transmission gate writes D onto Q. While WWL is low, a minimum-width inverter from QN holds Q. QN is Q through an inverter and is the output that the read drivers take. The write is ratioed: the transmission gate overpowers the feedback inverter, which is never switched off. The cell therefore has six transistors and one split gate column, and the row driver supplies both wordline polarities.
+`fa_latch_1` stores one bit of the register file. Q is the storage node. While WWL is high, a transmission gate writes D onto Q and the feedback inverter is off. While WWL is low, the transmission gate is off and a clocked inverter from QN holds Q. QN is Q through an inverter and is the output that the read drivers take. The row driver supplies both wordline polarities, so the cell has no inverter for them.
 
 ![fa_latch_1 layout](cells/fa_latch_1.png)
 
@@ -91,20 +91,50 @@ Only one driver of a bitline may be on at a time, and exactly one must be on, be
 
 | Device | Gate | Width (um) |
 |---|---|---|
-| Transmission gate PMOS, D to Q | WWLB | 0.90 |
-| Transmission gate NMOS, D to Q | WWL | 0.45 |
-| Feedback PMOS, Q to VDD | QN | 0.15 |
-| Feedback NMOS, Q to VSS | QN | 0.15 |
+| Transmission gate PMOS, D to Q | WWLB | 0.45 |
+| Transmission gate NMOS, D to Q | WWL | 0.30 |
+| Feedback PMOS, clock next to Q | WWL | 0.15 |
+| Feedback PMOS, next to VDD | QN | 0.15 |
+| Feedback NMOS, clock next to Q | WWLB | 0.15 |
+| Feedback NMOS, next to VSS | QN | 0.15 |
 | Output PMOS, QN to VDD | Q | 0.45 |
-| Output NMOS, QN to VSS | Q | 0.45 |
+| Output NMOS, QN to VSS | Q | 0.30 |
 
-Writing a 1 is the weaker direction, because the PMOS of the transmission gate fights a feedback NMOS of higher mobility. The transmission gate PMOS is therefore the widest single finger that the template holds, and the output inverter has equal widths, so that its trip point sits below mid-rail. These widths were chosen from DC sweeps of the schematic's write trip points at both corners, run while the cell was designed and not kept in the repository. The `margins` bench measures the write and read margins on the extracted cell.
+The feedback is switched off while the latch is open, so a write never fights the storage loop and the transmission gate can stay small. The feedback inverter holds only the storage node and is at the kit's minimum width.
 
-Q has no buffer, so a load on Q is a load on the storage node. Noise coupled into the wire on Q acts on the stored bit, and a slow edge on D slows the write, because D drives Q through the transmission gate. Connect the read path to QN and keep Q short, or leave it open.
+From left to right the cell holds the QN inverter, the feedback inverter and the transmission gate. A diffusion break lies between the feedback clock column and the transmission gate. Both columns carry split poly, and WWL and WWLB cross between them: the P gate of one and the N gate of the other are WWLB. One poly bridge joins the two WWLB gates through the break, and WWLB has its single contact on that bridge. The two WWL gates are contacted apart and joined by the WWL pin.
 
-WWL and WWLB must always be complements. With both low, the transmission gate is off and the cell holds, but with both high only the NMOS half writes, and a 1 is not written reliably. The configuration declares the pair to `signoff` as `legal = "WWL ^ WWLB"`, and the characteriser switches both wires together.
+Q has no buffer, so a load on Q is a load on the storage node. While the latch is open, D drives that load through the transmission gate, and D's capacitance in the Liberty files (6.4 fF) includes 1 fF on Q. Connect the read path to QN and keep Q short, or leave it open. The Liberty tables give Q and QN the same load in every run, as `signoff` does when it checks them, so a QN arc with Q left open is faster than its table.
 
-The cell is 6 sites wide, 0.47 of the area of `sg13g2_dlhq_1`. Its width is set by its pins. The five pins take five of the six Metal2 tracks, and the straps of D, Q and QN each need a track of their own that keeps the Metal1 space from its neighbours. With 5 sites, D, WWL and WWLB would have only the two tracks left of the transmission gate, and the straps of Q and QN would come closer than M1.b. The three gate columns alone would fit in 5 sites.
+WWL and WWLB must always be complements. With both high, the transmission gate writes through its NMOS only while the feedback PMOS fights it, and with both low the feedback NMOS does. The configuration declares the pair to `signoff` as `legal = "WWL ^ WWLB"`, and the characteriser switches both wires together.
+
+The cell is 7 sites wide, 0.55 of the area of `sg13g2_dlhq_1`. Its width is set by the diffusion break. Five gate columns at the template's pitch of 0.57 um need 3.30 um with their diffusion ends, and the break is needed because the two split columns must not face each other, since their gates cross. Without the break the two WWLB gates would need contacts in both pad rows of neighbouring columns, which the template's rows can't hold. The pins take five of the seven Metal2 tracks.
+
+| Figure | typ_1p20V_25C | slow_1p08V_125C | Limit |
+|---|---|---|---|
+| Write margin (`latch_write_v`) | 0.564 V | 0.464 V | at least 0.1 V |
+| Read margin (`latch_read_v`), QN driving `fa_rbldrv_1` | 0.472 V | 0.432 V | at least 0.1 V |
+| Write margin, worst of 200 mismatch samples | 0.530 V | | at least 0.1 V |
+| Read margin, worst of 200 mismatch samples | 0.414 V | | at least 0.1 V |
+
+These figures come from `benches/margins.sp` in `signoff run signoff/central.toml` on the extracted cells. The read margin is the side of the largest square in the smaller lobe of the storage loop's butterfly, with WWL low and the read driver on. The write margin is the distance from its rail of the weakest D level that still leaves the opposite value written 1 ns after WWL falls, the smaller of the two directions, found by bisection to 1 mV.
+
+The table below compares the latch with `sg13g2_dlhq_1` at the typical corner, at an input slew of 0.0966 ns and a load of 0.0234 pF for the delays. Setup, hold and pulse width are the first entries of the constraint tables (both slews 0.0186 ns). The figures were read from `lib/fileadder_typ_1p20V_25C.lib` and the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`. The kit cell's enable pin is GATE.
+
+| Figure | `fa_latch_1` | `sg13g2_dlhq_1` |
+|---|---|---|
+| Area (um2) | 16.93 | 30.84 |
+| D to Q rise / fall (ns) | 0.145 / 0.137 | 0.277 / 0.246 |
+| WWL (GATE) to Q rise / fall (ns) | 0.176 / 0.164 | 0.251 / 0.252 |
+| Q rise / fall transition from D (ns) | 0.259 / 0.202 | 0.103 / 0.078 |
+| Setup of D rising / falling (ns) | 0.061 / 0.043 | 0.103 / 0.046 |
+| Hold of D rising / falling (ns) | -0.036 / -0.028 | -0.095 / -0.037 |
+| Minimum WWL (GATE) pulse (ns) | 0.067 | 0.080 |
+| D capacitance (fF) | 6.44 | 2.28 |
+| WWL (GATE) capacitance (fF) | 2.54 | 2.28 |
+| Leakage (pW) | 38.4 | 369 |
+
+The latch is faster to Q than the kit cell at this load because Q is its storage node, with no output stage, but Q's edges are slower, because Q is driven through the transmission gate. The setup and hold tables at large slews, and the `specify` checks written from them, are in the Liberty files and the Verilog model.
 
 ## Timing and power
 
