@@ -75,11 +75,14 @@ is broken, and minor otherwise.
      - blocking
      - ``legal`` declares each complementary pair, and the characteriser
        switches both wires of a pair together.
-     - Covered for ``fa_rbldrv_1``. ``legal = "RWL ^ RWLB"`` is on the cell,
-       ``logic`` and ``arcs`` pass in ``signoff run signoff/central.toml``, and
+     - ``legal = "RWL ^ RWLB"`` is on ``fa_rbldrv_1`` and
+       ``legal = "WWL ^ WWLB"`` on ``fa_latch_1``, and ``logic`` and ``arcs``
+       pass for both in ``signoff run signoff/central.toml``.
        ``tests/test_three_state.py`` shows that RWL and RWLB stay complements
        through a characterisation run and that RWLB is frozen without the
-       pair. Open for ``fa_latch_1``.
+       pair. ``tests/test_latch.py`` checks that every latch session switches
+       WWLB as the complement of WWL and that the latch is refused without
+       its pair.
    * - R7
      - With 31 inputs ``logic`` samples vectors that select two words or both
        wires of a pair, and with ``legal`` alone it finds almost none.
@@ -103,19 +106,23 @@ is broken, and minor otherwise.
      - 4 by 4 constraint tables on the kit's index, bisection from the
        neighbouring point's bracket in at most 10 steps, one ngspice session a
        table.
-     - Partly covered. ``make lib`` runs one ngspice session a table and
-       characterised both gates in 9 s (typical) and 8 s (slow) on 8 cores.
-       Open for the constraint tables of ``fa_latch_1`` and their minutes.
+     - ``make lib`` writes 4 by 4 setup and hold tables and a pulse-width
+       table for ``fa_latch_1``, each in one ngspice session, every point in
+       at most 10 trials. ``tests/test_latch.py`` runs the search on bounds
+       just past a bracket and on a reversed bracket, which fail, and compares
+       one setup with a plain sweep. ``arcs`` finds the cell working at each
+       checked setup, hold and pulse width and disturbed 30 % short of it. The
+       four logic cells characterise in about 25 s a corner on 8 cores.
    * - R10
      - A later configuration can't add rows to the locked central limits, so
        the central cells would never be sampled.
      - major
      - The central limits hold sampled rows (``samples = 200``) beside the
        unsampled ones, and the footer fault runs only the unsampled row.
-     - Partly covered. The three sampled precharge rows pass over 200
-       samples in ``signoff run signoff/central.toml``, and the footer fault
-       ran one simulation a corner. Open for the margins rows and the
-       mismatch preflight.
+     - Partly covered. The three sampled precharge rows and the four sampled
+       margins rows pass over 200 samples in
+       ``signoff run signoff/central.toml``, and the footer fault ran one
+       simulation a corner. Open for the mismatch preflight.
    * - R11
      - A type B NAND3 or NAND4 fed by type B outputs contends in every
        precharge while every sum and every cell row passes.
@@ -170,6 +177,22 @@ is broken, and minor otherwise.
      - ``abutment`` in ``signoff run signoff/central.toml``, and
        ``tests/test_template.py``, which checks that the tie's pSD is
        symmetric about the rail.
+   * - P2
+     - A first ``fa_latch_1`` with six transistors held Q through a feedback
+       inverter that was never switched off, so every write fought it. With
+       a 2.5 ns edge on D, Q flipped only once D reached about 80 % of VDD,
+       and the setup grew to 3.1 ns, D to Q to 1.25 ns and D's capacitance to
+       12 to 14 fF.
+     - major
+     - The feedback inverter is clocked by WWL and WWLB and off while the
+       latch is open. Its clock column and the write gate are split columns
+       whose gates cross, so a diffusion break between them carries one poly
+       bridge for WWLB. The cell grew from 6 to 7 sites.
+     - ``liberty`` and ``arcs`` in ``signoff run signoff/central.toml``. At
+       2.5 ns slews the typical setup is now 1.8 ns and D to Q at 0.0234 pF
+       0.48 ns, and D's capacitance is 6.4 fF with 1 fF on Q.
+       ``tests/test_template.py`` checks that one poly joins the two WWLB
+       gates and no WWL gate.
 
 COUT terms and four words
 -------------------------

@@ -42,6 +42,7 @@ The project needs these tools on PATH and the kit under `$PDK_ROOT/ihp-sg13g2`:
 | `make test` | The unit tests, after `make extract`, because the three-state and latch tests read the extracted read driver and latch |
 | `make signoff` | `signoff run signoff/central.toml` |
 | `make views-commit` | Copies the built views into spice/, lef/, verilog/ and lib/ for a commit |
+| `make pictures` | Draws the layout of each logic cell into doc/cells/ with KLayout, for the datasheet |
 | `make clean` | Removes build/ |
 
 The committed views in spice/, lef/ and verilog/ are written by `fileadder.views`, and those in lib/ by `fileadder.characterise`. The `rebuilt` check of `signoff` compares each of them with its twin under build/, so you must run `make views-commit` and commit the result after any change to a cell. CI never refreshes them.
@@ -58,13 +59,13 @@ A latch also gets setup and hold tables against the closing edge of its enable a
 
 | Folder | Contents |
 |---|---|
-| `fileadder/` | Rule table reader, template, device generation, layout, cell descriptions, views, characteriser, Liberty reader and the arithmetic of the margins bench |
+| `fileadder/` | Rule table reader, template, device generation, layout, cell descriptions, views, characteriser, Liberty reader, the arithmetic of the margins bench and the layout pictures |
 | `rules/` | `sg13g2.toml`, every layout rule that the generators use, with its section of the SG13G2 Layout Rules |
 | `spice/`, `lef/`, `verilog/`, `lib/` | Committed views |
 | `benches/` | ngspice decks that `signoff` runs for the specification rows |
 | `signoff/` | The sign-off configuration, the locked limits and the list of open items |
 | `tests/` | Unit tests, with `cases/` for their inputs and `faults/` for planted faults |
-| `doc/` | Datasheet and the design review table, `design_review.rst` |
+| `doc/` | Datasheet, its layout pictures in `cells/` (written by `fileadder.picture`), and the design review table, `design_review.rst` |
 
 ## Open items
 
