@@ -188,7 +188,9 @@ The read driver is at half the kit's drive and half its area, so it is slower in
 
 The DML gates are two to three times slower than their neighbours at this point. Their pull-up networks use PMOS devices at or near the kit's minimum width, and the NAND2 has a third NMOS (the footer) in its stack. In return they have about half the input capacitance and less than a third of the leakage.
 
-Characterisation of the three logic cells took 9.4 s for the typical corner and 10.8 s for the slow corner on 8 cores, with each corner timed on its own (`python3 -m fileadder.characterise --corner NAME`).
+The latch has delay arcs from D to Q and QN while WWL is high, and from the opening edge of WWL to Q and QN (`rising_edge`, from WWLB `falling_edge`). D has `setup_falling` and `hold_falling` tables against WWL (`setup_rising` and `hold_rising` against WWLB), and WWL has a `min_pulse_width` table. A setup, hold or pulse-width trial passes when Q and QN settle within 10 % of the rails that the written level gives them, 1 ns after the closing edge, and, for a hold, when neither output crosses half the swing on the way. Each point is the smallest passing gap, found by bisection to 1 ps.
+
+Characterisation of the four logic cells took 26.3 s for the typical corner and 23.2 s for the slow corner on 8 cores, with each corner timed on its own (`python3 -m fileadder.characterise --corner NAME`).
 
 ## Read bitline
 
