@@ -323,7 +323,7 @@ class CellLayout:
 
     def padded(self, column):
         """Gates of a split column that no bridge reaches, N first."""
-        bridged = {(column, kind) for net, ends in self.cell.bridges.items() for column, kind in self.bridge_ends(net)}
+        bridged = {end for net in self.cell.bridges for end in self.bridge_ends(net)}
         return [kind for kind in ("n", "p") if (column, kind) not in bridged]
 
     def bridge_ends(self, net):
@@ -331,7 +331,7 @@ class CellLayout:
         cell = self.cell
         left, right = cell.bridges[net]
         ends = ((left, "n"), (right, "p"))
-        if right != left + 2 or not 0 <= left or right >= len(cell.columns) or cell.columns[left + 1] is not None:
+        if right != left + 2 or left < 0 or right >= len(cell.columns) or cell.columns[left + 1] is not None:
             raise LayoutError(f"{cell.name}: the bridge of {net} must cross exactly one empty column")
         if any(not isinstance(cell.columns[c], tuple) or cell.gate(kind, c) != net for c, kind in ends):
             raise LayoutError(f"{cell.name}: the bridge of {net} must join the N gate of column {left} "
