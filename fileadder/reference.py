@@ -1,0 +1,147 @@
+"""Adder reference and block operations"""
+
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from fileadder import ROOT
+
+BITS = 4
+WORDS = 4
+FIELDS = {"WWL": WORDS, "WBL": BITS, "RWLA": WORDS, "RWLB": WORDS, "CIN": 1}
+OUTPUTS = ("S", "COUT", "GOUT", "POUT")
+OPERATIONS = ROOT / "tests" / "cases" / "rf4x4_cla4_operations.txt"
+
+
+class OperationsError(Exception):
+    pass
+
+
+# Reference model
+def reference(a, b, carry, bits=BITS):
+    """S, COUT, GOUT and POUT of a + b + carry, by integer arithmetic."""
+    top = 1 << bits
+    total = a + b + carry
+    return {"S": total % top, "COUT": total // top, "GOUT": (a + b) // top, "POUT": int(a | b == top - 1)}
+
+
+# Operations file
+@dataclass
+class Step:
+    where: str
+    WWL: int
+    WBL: int
+    RWLA: int
+    RWLB: int
+    CIN: int
+
+    @property
+    def write(self):
+        return self.WWL != 0
+
+
+@dataclass
+class Read:
+    where: str
+    word_a: int
+    word_b: int
+    a: int
+    b: int
+    carry: int
+    expected: dict
+
+
+def ones(value):
+    return [index for index in range(WORDS) if value >> index & 1]
+
+
+def parse_step(text, where):
+    # Read the named fields
+    values = {}
+    for item in text.split():
+        name, equals, bits = item.partition("=")
+        if not equals or name not in FIELDS:
+            raise OperationsError(f"{where}: {item!r} is not NAME=BITS with NAME one of {', '.join(FIELDS)}")
+        if name in values:
+            raise OperationsError(f"{where}: {name} is given twice")
+        if len(bits) != FIELDS[name] or set(bits) - {"0", "1"}:
+            raise OperationsError(f"{where}: {name}={bits} is not {FIELDS[name]} bits of 0 and 1")
+        values[name] = int(bits, 2)
+    missing = [name for name in FIELDS if name not in values]
+    if missing:
+        raise OperationsError(f"{where}: {', '.join(missing)} missing")
+
+    # Check the wordlines
+    for port in ("RWLA", "RWLB"):
+        selected = ones(values[port])
+        if len(selected) != 1:
+            raise OperationsError(f"{where}: {port}={values[port]:0{WORDS}b} selects {len(selected)} words, "
+                                  "and exactly one read wordline of a port must be high")
+    if len(ones(values["WWL"])) > 1:
+        raise OperationsError(f"{where}: WWL={values['WWL']:0{WORDS}b} writes {len(ones(values['WWL']))} words, "
+                              "and at most one write wordline may be high")
+    return Step(where, **values)
+
+
+def read_operations(path=OPERATIONS):
+    """Steps of an operations file, one a line, with # starting a comment."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise OperationsError(f"{path}: cannot read the operations ({error.strerror})") from None
+
+    # Drop comments and blank lines
+    steps = []
+    for number, line in enumerate(lines, 1):
+        text = line.partition("#")[0]
+        if text.strip():
+            steps.append(parse_step(text, f"{path}:{number}"))
+    if not steps:
+        raise OperationsError(f"{path}: no steps")
+    return steps
+
+
+# Stored words and expected outputs
+def expected_reads(steps):
+    """Every read step with its operands and the reference outputs; writes only update the words."""
+    words = [None] * WORDS
+    reads = []
+    for step in steps:
+        # Store a write
+        if step.write:
+            words[ones(step.WWL)[0]] = step.WBL
+            continue
+
+        # Look up both operands
+        word_a, word_b = ones(step.RWLA)[0], ones(step.RWLB)[0]
+        for port, word in (("RWLA", word_a), ("RWLB", word_b)):
+            if words[word] is None:
+                raise OperationsError(f"{step.where}: {port} reads word {word}, which was never written")
+        a, b = words[word_a], words[word_b]
+        reads.append(Read(step.where, word_a, word_b, a, b, step.CIN, reference(a, b, step.CIN)))
+    return reads
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m fileadder.reference")
+    parser.add_argument("operations", nargs="?", default=str(OPERATIONS))
+    args = parser.parse_args(argv)
+    try:
+        reads = expected_reads(read_operations(args.operations))
+    except OperationsError as error:
+        print(f"reference: {error}", file=sys.stderr)
+        return 1
+    print("line   A  B  a     b     CIN  S     COUT GOUT POUT")
+    for read in reads:
+        line = read.where.rpartition(":")[2]
+        expected = read.expected
+        print(f"{line:>4}   {read.word_a}  {read.word_b}  {read.a:04b}  {read.b:04b}  {read.carry}    "
+              f"{expected['S']:04b}  {expected['COUT']}    {expected['GOUT']}    {expected['POUT']}")
+    print(f"{len(reads)} reads")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
