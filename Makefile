@@ -5,9 +5,9 @@ CONFIG := signoff/central.toml
 VIEWS := spice lef verilog lib
 LOGIC = $(shell $(PYTHON) -c 'from fileadder.cells import CELLS; print(*(c.name for c in CELLS.values() if c.kind == "logic"))')
 
-.PHONY: all cells cell extract lib views-commit pictures setup test signoff check clean
+.PHONY: all cells cell extract lib block views-commit pictures setup test signoff check clean
 
-all: cells lib
+all: cells lib block
 
 # Install only what the project imports and the kit image lacks
 setup:
@@ -29,6 +29,10 @@ extract: cells
 lib: extract
 	$(PYTHON) -m fileadder.characterise
 	$(PYTHON) -m fileadder.specify
+
+# Structural Verilog and schematic of the first block
+block: setup
+	$(PYTHON) -m fileadder.block rf4x4_cla4
 
 # Refresh the committed views from build/; CI never runs this
 views-commit: all

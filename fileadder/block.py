@@ -121,16 +121,17 @@ def check_levels(netlist, levels):
         entry = levels.get(instance.cell)
         if entry is None:
             raise BlockError(f"{instance.cell} has no entry in the precharge levels")
-        described = cell_table.get(instance.cell)
-        for pin in described.inputs:
+        clocks, needs = entry.get("clock", {}), entry.get("inputs", {})
+        drawn = cell_table.CELLS.get(instance.cell)
+        inputs = drawn.inputs if drawn else [*needs, *clocks]
+        for pin in inputs:
             net = instance.pins[pin]
             where = f"net {net} into {instance.name}.{pin} ({instance.cell})"
-            if pin in entry.get("clock", {}):
-                if net != entry["clock"][pin]:
-                    raise BlockError(f"{where}: the clock pin takes {entry['clock'][pin]}")
+            if pin in clocks:
+                if net != clocks[pin]:
+                    raise BlockError(f"{where}: the clock pin takes {clocks[pin]}")
                 continue
-            needed = entry.get("inputs", {}).get(pin)
-            if needed is None:
+            if pin not in needs:
                 raise BlockError(f"{instance.cell} pin {pin} has no precharge level")
             if net not in netlist.drivers:
                 raise BlockError(f"{where}: the net has no driver")
@@ -142,8 +143,8 @@ def check_levels(netlist, levels):
             else:
                 held = levels[cells[driver[0]]]["output"]
                 source = f"{driver[0]}.{driver[1]} ({cells[driver[0]]})"
-            if needed != "any" and held != needed:
-                raise BlockError(f"{where}: the pin needs a {needed} level in precharge, "
+            if needs[pin] != "any" and held != needs[pin]:
+                raise BlockError(f"{where}: the pin needs a {needs[pin]} level in precharge, "
                                  f"but {source} holds a {held} one")
 
 
