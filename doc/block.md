@@ -1,0 +1,74 @@
+# rf4x4_cla4
+
+`rf4x4_cla4` is the first block built from the library. It is a register file of 4 words by 4 bits, made of `fa_latch_1` bit cells, with two read ports of `fa_rbldrv_1` drivers. The two words that the ports read are the operands of a 4-bit carry look-ahead adder built from Block A and Block B of "Design of 32-bit Carry Look-Ahead adders in DML and DMPL" (sections "Block A" and "Block B"). In release 1 the adder uses only `fa_dml_nand2_af_1` and `fa_dml_inv_bu_1`.
+
+`python3 -m fileadder.block rf4x4_cla4` (or `make block`) writes the structural Verilog, `build/block/rf4x4_cla4.v`, and the schematic, `build/block/rf4x4_cla4.spice`. The Verilog holds instances of library cells only and is the netlist that the flow places. The schematic is one subcircuit whose instances are the cells' own subcircuits from `spice/`, never from a layout.
+
+## Ports
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| WBL | input | 4 | Write data |
+| WWL, WWLB | input | 4 + 4 | Write wordlines, at most one high, and their complements |
+| RWLA, RWLAB | input | 4 + 4 | Read wordlines of port A, exactly one high at all times, writes included, and their complements |
+| RWLB, RWLBB | input | 4 + 4 | Read wordlines of port B, exactly one high at all times, and their complements |
+| CIN | input | 1 | Carry in, C0 |
+| CLK, CLKB | input | 1 + 1 | DML clock for type A and type B gates, held high and low in static mode |
+| S | output | 4 | Sum |
+| COUT, GOUT, POUT | output | 1 + 1 + 1 | Carry out, group generate and group propagate |
+
+## Register file
+
+Bit `i` of word `w` is the latch `latch_w{w}_b{i}`. Its D is `WBL[i]`, and it is written while `WWL[w]` is high and `WWLB[w]` low. Its QN drives one read driver a port, `reada_w{w}_b{i}` and `readb_w{w}_b{i}`, whose Z is the port's bitline for bit `i` (`rbla{i}` or `rblb{i}`). The driver inverts, so each bitline carries the stored bit. Q is left open.
+
+Exactly one read wordline of each port must be high at all times, writes included. A bitline with no driver on floats, and a NAND2 that reads it at mid-rail draws 2.86 uA (finding R13 in `doc/design_review.rst`). The wordline pairs must always be complements, and at most one write wordline may be high.
+
+## Adder
+
+Port A's bitlines carry operand a and port B's operand b. The adder computes the thesis's equations, with P as the OR of the operand bits:
+
+```
+P = a + b     G = a b     X = a xor b
+C1 = G0 + P0 C0
+C2 = G1 + G0 P1 + C0 P0 P1
+C3 = G2 + G1 P2 + G0 P1 P2 + C0 P0 P1 P2
+GOUT = G3 + G2 P3 + G1 P2 P3 + G0 P1 P2 P3
+POUT = P0 P1 P2 P3
+COUT = GOUT + POUT C0
+S(i) = X(i) xor C(i)
+```
+
+`fileadder.block.EQUATIONS` holds Block B as these sums of products, and the netlist is built from them. A NAND2-A with its inputs joined serves as a type A inverter. An AND of two signals is an INV-B after a NAND2-A, a product of more literals is a balanced tree of these, and a sum of products is a NAND2-A tree of the terms' NANDs. Identical products are built once.
+
+| Signal | Realisation | Output type | Gates from a bitline |
+|---|---|---|---|
+| !a, !b | NAND2-A with both inputs on the bitline | A | 1 |
+| P | NAND2-A of !a and !b | A | 2 |
+| !G | NAND2-A of a and b | A | 1 |
+| G | INV-B of !G | B | 2 |
+| X | INV-B of a NAND2-A of P and !G | B | 4 |
+| C1 | NAND2-A of !G0 and a NAND2-A of P0 and C0 | A | 4 |
+| C2, C3 | NAND2-A tree of the terms' NANDs | A | 8 |
+| GOUT | NAND2-A tree of the terms' NANDs | A | 8 |
+| POUT | INV-B of a NAND2-A of two ANDs | B | 6 |
+| COUT | NAND2-A of !GOUT (INV-B) and a NAND2-A of POUT and C0 | A | 10 |
+| S | Four NAND2-A of X and C | A | 7 (S0, S1) and 11 (S2, S3) |
+
+The adder has 60 `fa_dml_nand2_af_1` and 24 `fa_dml_inv_bu_1`, and the block adds 16 `fa_latch_1` and 32 `fa_rbldrv_1`. The longest path is 11 gates, from a bitline to S2 or S3, and one read driver lies before it.
+
+## Clocking
+
+Every NAND2-A takes CLK and every INV-B takes CLKB. In static mode you hold CLK high and CLKB low, and the adder is static CMOS logic. In dynamic mode you drive CLK and CLKB as complements. While CLK is low, every type A output precharges high and every type B output low, and while CLK is high the gates evaluate.
+
+## Precharge levels
+
+No gate may draw current while it precharges. `fileadder/levels.toml` gives each cell's output level at the end of precharge and the level that each input pin needs, and `fileadder.block` checks every net's driver against every pin that it feeds. It stops with the net's and the pin's names at the first mismatch.
+
+| Level | Output | Pin that needs it |
+|---|---|---|
+| high | Type A gates | Inputs of type B gates (`fa_dml_inv_bu_1`, the NAND3-B and NAND4-B, A and B of the DMPL NAND2-B) and A of the DMPL XOR2-A |
+| low | Type B gates | BN of the DMPL NAND2-B, AN and B of the DMPL XOR2-A |
+| any | | Inputs of footed type A gates and of static cells |
+| static | Ports, bitlines and the static cells | |
+
+A pin that needs a high or low level takes only a gate output of that type, so ports, bitlines and latch outputs feed only footed type A gates. The unheaded INV-B therefore follows a type A gate. The release-2 cells are in the same table, so that release 2 adds cells and no rules.
