@@ -5,7 +5,7 @@ CONFIG := signoff/central.toml
 VIEWS := spice lef verilog lib
 LOGIC = $(shell $(PYTHON) -c 'from fileadder.cells import CELLS; print(*(c.name for c in CELLS.values() if c.kind == "logic"))')
 
-.PHONY: all cells cell extract lib block views-commit pictures setup test signoff check clean
+.PHONY: all cells cell extract lib block sim-block views-commit pictures setup test signoff check clean
 
 all: cells lib block
 
@@ -33,6 +33,10 @@ lib: extract
 # Structural Verilog and schematic of the first block
 block: setup
 	$(PYTHON) -m fileadder.block rf4x4_cla4
+
+# The block's schematic in ngspice on the first reads, both modes; CI never runs this
+sim-block: block
+	$(PYTHON) -m fileadder.blocksim --reads 6
 
 # Refresh the committed views from build/; CI never runs this
 views-commit: all

@@ -130,8 +130,12 @@ is broken, and minor otherwise.
      - The block generator refuses wrongly typed connections with the net's
        name, and the ``sums`` bench reports the block's precharge current
        against 2 uA.
-     - Open. Generator tests for each refused connection, and the row
-       ``sums_precharge_current``.
+     - Partly covered. ``fileadder.block`` checks every pin against
+       ``fileadder/levels.toml`` and stops with the net's and the pin's
+       names. ``tests/test_block.py`` refuses an unheaded INV-B fed by a
+       port, a latch, a bitline and a type B output, accepts NAND2-A, INV-B,
+       NAND2-A, and checks that only footed gates read ports and bitlines.
+       Open for the row ``sums_precharge_current`` of the ``sums`` bench.
    * - R12
      - A high BN during precharge fights the NMOS that precharges the DMPL
        NAND2-B low, and the unfooted DMPL XOR2-A with both operands low pulls
@@ -139,16 +143,22 @@ is broken, and minor otherwise.
      - major
      - Each input pin carries a required precharge level, and the block
        generator checks every driver against it.
-     - Open. A generator test that refuses each wrong feed by name, and the
-       ``precharge`` bench on both DMPL cells.
+     - Partly covered. ``fileadder/levels.toml`` gives the DMPL pins their
+       levels, and ``tests/test_block.py`` refuses BN, A, AN and B fed at the
+       wrong level by net and pin name. Open for the ``precharge`` bench on
+       both DMPL cells, which come in release 2.
    * - R13
      - With every read wordline of a port low the bitline floats, and a NAND2
        reading it at mid-rail draws 2.86 uA in static mode.
      - major
      - Exactly one read wordline per port is high at all times, writes
        included.
-     - Open. The row ``sums_idle_current`` (100 nA), measured by the ``sums``
-       bench between a write and the next read.
+     - Partly covered. ``fileadder.reference`` refuses an operations step
+       whose read port has two wordlines high or none, and
+       ``tests/test_reference.py`` checks the committed operations and
+       planted steps with two, none and a garbled line. Open for the row
+       ``sums_idle_current`` (100 nA), measured by the ``sums`` bench between
+       a write and the next read.
    * - R14
      - Read as a latch transparent while EN is high, ``fa_wwldrv_1`` keeps WWL
        high after EN falls, so the next write reaches the old word.
@@ -163,8 +173,14 @@ is broken, and minor otherwise.
      - major
      - The sums operations rewrite words between groups of reads, and GOUT
        and POUT are compared too.
-     - Open. A reference-model test that proves the coverage from the
-       committed operations.
+     - ``tests/test_reference.py`` reads the terms from
+       ``fileadder.block.EQUATIONS`` and finds, for each term of C1, C2, C3,
+       GOUT and COUT and each of COUT's five expanded products, a committed
+       read in which it alone decides a compared output. The first 16 reads,
+       before any word is rewritten, leave G1 P2 P3 uncovered. A term dropped
+       from the equations fails the comparison with the reference, and in
+       iverilog the block then mismatches. Both modes are judged once the
+       ``sums`` bench exists.
 
    * - P1
      - With ``fa_rbldrv_1`` in the library, the abutment sample placed two

@@ -204,6 +204,8 @@ def build_adder(netlist, a, b, carry, outputs, bits=4):
     # Block B: each sum of products as a NAND of its terms' NANDs
     for name, terms in EQUATIONS.items():
         out = outputs.get(name, name.lower())
+        if len(terms) == 1 and len(terms[0]) == 1:
+            raise BlockError(f"{name} is the single signal {terms[0][0]}, which needs no gate")
         if len(terms) == 1:
             negated[name] = gates.nand_of([signals[literal] for literal in terms[0]])
             signals[name] = gates.inverter(negated[name], out)

@@ -166,3 +166,10 @@ def test_views_name_their_generator(tmp_path):
 def test_unknown_block_fails(tmp_path):
     with pytest.raises(block.BlockError, match="no block named rf9"):
         block.build("rf9", tmp_path)
+
+
+def test_single_signal_equation_is_refused(monkeypatch):
+    monkeypatch.setitem(block.EQUATIONS, "C1", (("G0",),))
+    print("C1 = G0 alone: expecting a refusal")
+    with pytest.raises(block.BlockError, match="C1 is the single signal G0"):
+        block.rf4x4_cla4()

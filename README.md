@@ -35,10 +35,12 @@ The project needs these tools on PATH and the kit under `$PDK_ROOT/ihp-sg13g2`:
 
 | Target | Result |
 |---|---|
-| `make` | Every cell's GDS, schematic, LEF and Verilog, then the Liberty files, under build/ |
+| `make` | Every cell's GDS, schematic, LEF and Verilog, then the Liberty files and the block's netlists, under build/ |
 | `make cell CELL=NAME` | The GDS, schematic, LEF and Verilog of one cell. The Verilog has no `specify` block until you run `make lib` |
 | `make extract` | Builds the cells and extracts the logic cells with `signoff extract` into build/extracted/ |
 | `make lib` | Characterises the extracted logic cells at both corners and writes the `specify` blocks |
+| `make block` | The structural Verilog and the schematic of `rf4x4_cla4` under build/block/ (`doc/block.md`) |
+| `make sim-block` | The block's schematic in ngspice over its first six reads, in static and in dynamic mode. A development aid that CI never runs |
 | `make test` | The unit tests, after `make extract`, because the three-state and latch tests read the extracted read driver and latch |
 | `make signoff` | `signoff run signoff/central.toml` |
 | `make views-commit` | Copies the built views into spice/, lef/, verilog/ and lib/ for a commit |
@@ -59,7 +61,7 @@ A latch also gets setup and hold tables against the closing edge of its enable a
 
 | Folder | Contents |
 |---|---|
-| `fileadder/` | Rule table reader, template, device generation, layout, cell descriptions, views, characteriser, Liberty reader, the arithmetic of the margins bench and the layout pictures |
+| `fileadder/` | Rule table reader, template, device generation, layout, cell descriptions, views, characteriser, Liberty reader, the arithmetic of the margins bench, the layout pictures, the block generator with its precharge levels, the reference model and the block simulation |
 | `rules/` | `sg13g2.toml`, every layout rule that the generators use, with its section of the SG13G2 Layout Rules |
 | `spice/`, `lef/`, `verilog/`, `lib/` | Committed views |
 | `benches/` | ngspice decks that `signoff` runs for the specification rows |

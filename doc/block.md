@@ -72,3 +72,11 @@ No gate may draw current while it precharges. `fileadder/levels.toml` gives each
 | static | Ports, bitlines and the static cells | |
 
 A pin that needs a high or low level takes only a gate output of that type, so ports, bitlines and latch outputs feed only footed type A gates. The unheaded INV-B therefore follows a type A gate. The release-2 cells are in the same table, so that release 2 adds cells and no rules.
+
+## Operations and reference model
+
+`tests/cases/rf4x4_cla4_operations.txt` holds the operations that the block is judged by, one step a line, for example `WWL=0000 WBL=0000 RWLA=0001 RWLB=0100 CIN=1`. Bit strings are written most significant bit first, and the complements are always derived. A step with a write wordline high writes WBL into that word, and a step with WWL=0000 is a read, whose S, COUT, GOUT and POUT are compared. `fileadder.reference` reads the file and refuses a step in which a read port has two wordlines high or none, or in which two write wordlines are high. It keeps the stored words and gives every read's expected outputs by integer arithmetic. `python3 -m fileadder.reference` prints them.
+
+The operations write four words, read all 16 port pairs, rewrite the words and read again, because four words written once can't make every COUT term decide the output alone (see `doc/design_review.rst`). The 32 reads make every product term of C1, C2, C3, GOUT and COUT decide a compared output alone at least once, and they hold the longest carry chain, from CIN through all four bits to COUT.
+
+`make sim-block` simulates the block's schematic at tt, 1.2 V and 25 C over the first writes and six reads, with 4 ns a step. In static mode CLK is held high and CLKB low. In dynamic mode the first half of every step precharges, and the second half of a read evaluates. A write keeps the clocks in precharge. Data and read wordlines change at the start of a step, and a write wordline opens 0.5 ns later and closes 1 ns before the next step, so that no latch closes while its data moves.
