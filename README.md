@@ -26,6 +26,7 @@ The project needs these tools on PATH and the kit under `$PDK_ROOT/ihp-sg13g2`:
 | Python 3.11 with `klayout` | Placement, wiring, GDS and LEF |
 | `ngspice` (45) | The characteriser, and the benches inside `signoff` |
 | `netgen`, `klayout` | Called by `signoff` |
+| `iverilog` | The test that simulates the block's Verilog over the committed operations |
 | `pytest` | The unit tests, installed from PyPI by `make` where missing |
 | `docutils` | The test that reads `doc/design_review.rst`, installed from PyPI by `make` where missing |
 
