@@ -5,7 +5,7 @@ CONFIG := signoff/central.toml
 VIEWS := spice lef verilog lib
 LOGIC = $(shell $(PYTHON) -c 'from fileadder.cells import CELLS; print(*(c.name for c in CELLS.values() if c.kind == "logic"))')
 
-.PHONY: all cells cell extract lib block sim-block views-commit pictures setup test signoff check clean
+.PHONY: all cells cell extract lib block sim-block views-commit pictures montecarlo mismatch setup test signoff check clean
 
 all: cells lib block
 
@@ -54,13 +54,24 @@ pictures: cells
 test: extract
 	$(PYTHON) -m pytest -v tests
 
-signoff: all
+# Mismatch report from the last sign-off run; CI never runs this
+montecarlo: setup
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) -m fileadder.montecarlo
+
+# The kit's mismatch sections, before any sample runs
+mismatch: setup
+	$(PYTHON) -m fileadder.mismatch --config $(CONFIG)
+
+signoff: all mismatch
 	$(SIGNOFF) run $(CONFIG)
 
 # The CI sequence: unit tests, the library, sign-off, then the open items
 check: setup
 	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory all
+	$(MAKE) --no-print-directory mismatch
 	status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
 		echo "== signoff/pending"; cat signoff/pending; \
 		exit $$status

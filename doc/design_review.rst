@@ -119,10 +119,12 @@ is broken, and minor otherwise.
      - major
      - The central limits hold sampled rows (``samples = 200``) beside the
        unsampled ones, and the footer fault runs only the unsampled row.
-     - Partly covered. The three sampled precharge rows and the four sampled
-       margins rows pass over 200 samples in
-       ``signoff run signoff/central.toml``, and the footer fault ran one
-       simulation a corner. Open for the mismatch preflight.
+     - The three sampled precharge rows and the four sampled margins rows
+       pass over 200 samples in ``signoff run signoff/central.toml``
+       (``doc/montecarlo.md``), and the footer fault ran one simulation a
+       corner. ``make check`` runs ``python3 -m fileadder.mismatch`` before
+       ``signoff``, and ``tests/test_mismatch.py`` fails it on models without
+       the section and on a section whose parameter file is missing.
    * - R11
      - A type B NAND3 or NAND4 fed by type B outputs contends in every
        precharge while every sum and every cell row passes.

@@ -1,0 +1,2 @@
+* Mismatch parameters of the preflight test models
+.param sigma_vth = 0

@@ -11,7 +11,7 @@ On a fresh machine of the project's kind, run these two commands from the projec
 | Command | What it does |
 |---|---|
 | `make` | Installs the Python packages that the project imports, if they are missing, builds every cell's views under build/ and characterises the logic cells into the Liberty files |
-| `make check` | Installs the same packages, runs the unit tests, builds the library, runs `signoff run signoff/central.toml` and prints `signoff/pending` |
+| `make check` | Installs the same packages, runs the unit tests, builds the library, checks the kit's mismatch sections, runs `signoff run signoff/central.toml` and prints `signoff/pending` |
 
 `.ci/run` installs the system packages that these commands call and then runs `make check`.
 
@@ -42,6 +42,8 @@ The project needs these tools on PATH and the kit under `$PDK_ROOT/ihp-sg13g2`:
 | `make lib` | Characterises the extracted logic cells at both corners and writes the `specify` blocks |
 | `make block` | The structural Verilog and the schematic of `rf4x4_cla4` under build/block/ (`doc/block.md`) |
 | `make sim-block` | The block's schematic in ngspice over its first six reads, in static and in dynamic mode. A development aid that CI never runs |
+| `make mismatch` | Finds the kit's mismatch sections that the sampled rows need, before any sample runs, and fails with the file and section it can't find |
+| `make montecarlo` | Writes `doc/montecarlo.md` and its histograms from the last `signoff run`, installing matplotlib where it is missing |
 | `make test` | The unit tests, after `make extract`, because the three-state and latch tests read the extracted read driver and latch |
 | `make signoff` | `signoff run signoff/central.toml` |
 | `make views-commit` | Copies the built views into spice/, lef/, verilog/ and lib/ for a commit |
@@ -62,7 +64,7 @@ A latch also gets setup and hold tables against the closing edge of its enable a
 
 | Folder | Contents |
 |---|---|
-| `fileadder/` | Rule table reader, template, device generation, layout, cell descriptions, views, characteriser, Liberty reader, the arithmetic of the margins bench, the layout pictures, the block generator with its precharge levels, the reference model and the block simulation |
+| `fileadder/` | Rule table reader, template, device generation, layout, cell descriptions, views, characteriser, Liberty reader, the arithmetic of the margins bench, the layout pictures, the block generator with its precharge levels, the reference model, the block simulation, the mismatch preflight and the mismatch report |
 | `rules/` | `sg13g2.toml`, every layout rule that the generators use, with its section of the SG13G2 Layout Rules |
 | `spice/`, `lef/`, `verilog/`, `lib/` | Committed views |
 | `benches/` | ngspice decks that `signoff` runs for the specification rows |
