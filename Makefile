@@ -30,9 +30,26 @@ lib: extract
 	$(PYTHON) -m fileadder.characterise
 	$(PYTHON) -m fileadder.specify
 
-# Structural Verilog and schematic of the first block
-block: setup
-	$(PYTHON) -m fileadder.block rf4x4_cla4
+# The first block: netlists, then place and route, then the GDS
+BLOCK := rf4x4_cla4
+BLOCK_DIR := build/block
+TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+LAYER_MAP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map
+TAP_PITCH = $(shell $(PYTHON) -c 'from fileadder import rules; print(rules.tap_pitch(rules.load(), 0.48, 0.64, 2.52))')
+
+block: cells
+	$(PYTHON) -m fileadder.block $(BLOCK)
+	$(PYTHON) -m fileadder.reference --signoff $(BLOCK_DIR)/$(BLOCK).toml
+	@start=$$(date +%s); \
+	FLOW_TOP=$(BLOCK) FLOW_TECH_LEF=$(TECH_LEF) FLOW_VERILOG=$(BLOCK_DIR)/$(BLOCK).v \
+	FLOW_LEFS="build/lef/fa12t_site.lef $$(ls build/lef/fa_*.lef | tr '\n' ' ')" \
+	FLOW_TAP_PITCH=$(TAP_PITCH) FLOW_OUT=$(BLOCK_DIR) \
+		openroad -no_init -no_splash -exit flow/flow.tcl > $(BLOCK_DIR)/flow.log 2>&1 || \
+		{ tail -20 $(BLOCK_DIR)/flow.log; exit 1; }; \
+	grep "^flow:" $(BLOCK_DIR)/flow.log; \
+	$(PYTHON) flow/stream.py $(BLOCK_DIR)/$(BLOCK).def $(BLOCK_DIR)/$(BLOCK).gds --map $(LAYER_MAP) \
+		--lef $(TECH_LEF) build/lef/*.lef --cells build/gds/fa_*.gds && \
+	echo "block: $(BLOCK) placed, routed and streamed in $$(( $$(date +%s) - start )) s"
 
 # The block's schematic in ngspice on the first reads, both modes; CI never runs this
 sim-block: block
@@ -45,6 +62,7 @@ views-commit: all
 		rm -f $$view/*; \
 		cp build/$$view/* $$view/; \
 	done
+	cp $(BLOCK_DIR)/$(BLOCK).toml signoff/$(BLOCK).toml
 
 # Layout pictures of the logic cells for doc/cells; CI never runs this
 pictures: cells

@@ -124,15 +124,73 @@ def expected_reads(steps):
     return reads
 
 
+# Vectors for the sign-off of the block cell
+def assignments(name, value, width):
+    """NAME[k]=bit for every bit of a bus, with its complement wire where it has one."""
+    words = [f"{name}[{bit}]={value >> bit & 1}" for bit in range(width)]
+    complement = COMPLEMENTS.get(name)
+    if complement:
+        words += [f"{complement}[{bit}]={1 - (value >> bit & 1)}" for bit in range(width)]
+    return words
+
+
+COMPLEMENTS = {"WWL": "WWLB", "RWLA": "RWLAB", "RWLB": "RWLBB"}
+PORTS = ([f"{name}[{index}]" for name, width in (("WBL", BITS), ("WWL", WORDS), ("WWLB", WORDS), ("RWLA", WORDS),
+                                                  ("RWLAB", WORDS), ("RWLB", WORDS), ("RWLBB", WORDS))
+          for index in range(width)]
+         + ["CIN", "CLK", "CLKB"] + [f"S[{bit}]" for bit in range(BITS)] + ["COUT", "GOUT", "POUT", "VDD", "VSS"])
+
+
+def vectors(steps):
+    """Input vectors of the operations, in static mode. A write sets its data and read selection
+    with the wordline low, opens it and closes it, so that no latch closes while its data moves.
+    Vectors are judged once every word has been written."""
+    found, written = [], set()
+    for step in steps:
+        judged = "" if len(written) == WORDS else "? "
+        inputs = (assignments("WBL", step.WBL, BITS) + assignments("RWLA", step.RWLA, WORDS)
+                  + assignments("RWLB", step.RWLB, WORDS) + [f"CIN={step.CIN}"])
+        if not step.write:
+            found.append(judged + " ".join(inputs))
+            continue
+        word = ones(step.WWL)[0]
+        found.append(judged + " ".join(assignments("WWL", 0, WORDS) + inputs))
+        found.append(judged + " ".join(assignments("WWL", step.WWL, WORDS)))
+        written.add(word)
+        judged = "" if len(written) == WORDS else "? "
+        found.append(judged + " ".join(assignments("WWL", 0, WORDS)))
+    return found
+
+
+def signoff_entry(steps, source):
+    lines = [f"# rf4x4_cla4 as a cell: written by fileadder.reference from {source}",
+             "[[cell]]", 'name = "rf4x4_cla4"', "row = false", 'parasitics = "c"',
+             'layout = "build/block/rf4x4_cla4.gds"', 'schematic = "build/block/rf4x4_cla4.spice"',
+             'lef = ["build/block/rf4x4_cla4.lef"]', f"ports = \"{' '.join(PORTS)}\"",
+             'verilog = ["build/block/rf4x4_cla4.v", "build/verilog/fa_latch_1.v", "build/verilog/fa_rbldrv_1.v",'
+             ' "build/verilog/fa_dml_nand2_af_1.v", "build/verilog/fa_dml_inv_bu_1.v"]',
+             'bias = {CLK = "vdd", CLKB = "0"}', "vectors = ["]
+    lines += [f'  "{vector}",' for vector in vectors(steps)]
+    lines += ["]", ""]
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m fileadder.reference")
     parser.add_argument("operations", nargs="?", default=str(OPERATIONS))
+    parser.add_argument("--signoff", help="write the block's [[cell]] entry with its vectors to this file")
     args = parser.parse_args(argv)
     try:
-        reads = expected_reads(read_operations(args.operations))
+        steps = read_operations(args.operations)
+        reads = expected_reads(steps)
     except OperationsError as error:
         print(f"reference: {error}", file=sys.stderr)
         return 1
+    if args.signoff:
+        source = Path(args.operations).resolve().relative_to(ROOT)
+        Path(args.signoff).write_text(signoff_entry(steps, source))
+        print(f"reference: {len(vectors(steps))} vectors written to {args.signoff}")
+        return 0
     print("line   A  B  a     b     CIN  S     COUT GOUT POUT")
     for read in reads:
         line = read.where.rpartition(":")[2]
