@@ -26,6 +26,7 @@ step taps taps.tcl
 step power pdn.tcl
 step place place.tcl
 step route route.tcl
+step report report.tcl
 
 # Write the results
 puts "flow: writing $out/$top.def, .odb and .lef"

@@ -27,7 +27,33 @@ def stream(def_path, gds_path, lefs, cells, layer_map):
     if missing:
         raise ValueError(f"no GDS for {', '.join(sorted(missing))}")
     layout.write(str(gds_path))
-    return top.name, len(list(top.each_child_cell()))
+    return top.name, len(list(top.each_child_cell())), landing_gap(layout, top)
+
+
+def landing_gap(layout, top, reach=3000):
+    """Landings of the power via stacks on Metal2, and the nearest cell pin to any of them, in um.
+
+    Signal routes start on the cells' Metal2 pins, so every Via1 in the top cell belongs to the grid."""
+    def region(layer, cells):
+        index = layout.find_layer(*layer)
+        if index is None:
+            return db.Region()
+        shapes = top.begin_shapes_rec(index)
+        if cells:
+            shapes.unselect_all_cells()
+            shapes.select_cells("fa_*")
+        else:
+            shapes.unselect_cells("fa_*")
+        return db.Region(shapes)
+
+    # Routing and its vias lie outside the library's cells
+    via1 = region((19, 0), False)
+    landings = region((10, 0), False).interacting(via1)
+    pins = region((10, 2), True)
+    pairs = landings.separation_check(pins, reach, False, db.Metrics.Euclidian)
+    gaps = [pair.distance() for pair in pairs.each()]
+    nearest = min(gaps) * layout.dbu if gaps else reach * layout.dbu
+    return landings.count(), nearest
 
 
 def main(argv=None):
@@ -40,11 +66,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
     print(f"stream: {args.def_path} to {args.gds_path}")
     try:
-        name, masters = stream(args.def_path, args.gds_path, args.lef, args.cells, args.map)
+        name, masters, (landings, nearest) = stream(args.def_path, args.gds_path, args.lef, args.cells, args.map)
     except (OSError, RuntimeError, ValueError) as error:
         print(f"stream: {error}", file=sys.stderr)
         return 1
     print(f"stream: {name} written with {masters} cell masters")
+    print(f"stream: {landings} power via landings on Metal2, the nearest cell pin {nearest:.3f} um away")
     return 0
 
 
