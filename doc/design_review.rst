@@ -57,9 +57,12 @@ is broken, and minor otherwise.
      - No Metal2 or Metal3 power over cells. Metal1 rails reach Metal5 stripes
        through via stacks on the rails, and every pin ends one M2.b space from
        the rail.
-     - Open for the grid, which the ``routed`` check judges once the flow
-       exists. ``fileadder.template.build`` stops unless every pin ends one
-       M2.b space from the rail.
+     - ``routed`` in ``signoff run signoff/central.toml`` passes the kit's
+       DRC and LVS on ``rf4x4_cla4``. ``flow/stream.py`` finds the nearest
+       cell pin 1.29 um from a power via landing on Metal2, and
+       ``tests/test_flow.py`` checks that measurement.
+       ``fileadder.template.build`` stops unless every pin ends one M2.b
+       space from the rail.
    * - R5
      - ``magic::gencell`` with only w, l, nf and m draws Via1, Metal2 and poly
        contacts off the pin tracks.
@@ -89,7 +92,9 @@ is broken, and minor otherwise.
      - blocking
      - The block's ``[[cell]]`` gives its own ``vectors`` from the committed
        sums operations and holds CLK high and CLKB low through ``bias``.
-     - Open. ``logic`` on ``rf4x4_cla4`` once the routed block exists.
+     - ``logic`` passes on the extracted ``rf4x4_cla4`` at both corners in
+       ``signoff run signoff/central.toml``, on the 59 vectors of
+       ``signoff/rf4x4_cla4.toml``, written from the committed operations.
    * - R8
      - At about 21 ms per time point a 32-operation sums bench takes about
        35 minutes a corner, and the energy study about three hours.

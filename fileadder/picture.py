@@ -25,10 +25,21 @@ STYLE = (
     ("Metal1.text", 0x000000, 0),
     ("Metal2.text", 0x000000, 0),
 )
+
+# Routing layers of a block, by GDS number
+ROUTING = (
+    ((30, 0), 0x00a0a0, 2),
+    ((49, 0), 0x004040, 0),
+    ((50, 0), 0x8040c0, 2),
+    ((66, 0), 0x201040, 0),
+    ((67, 0), 0xe06000, 3),
+    ((30, 25), 0x000000, 0),
+    ((67, 25), 0x000000, 0),
+)
 PIXELS_PER_UM = 200
 
 
-def draw(gds, png):
+def draw(gds, png, routing=False, pixels=None):
     layout = db.Layout()
     layout.read(str(gds))
     view = lay.LayoutView()
@@ -40,8 +51,10 @@ def draw(gds, png):
     view.clear_layers()
 
     # Add the layers in drawing order
-    for name, colour, stipple in STYLE:
-        layer, datatype = LAYERS[name]
+    styles = [(LAYERS[name], colour, stipple) for name, colour, stipple in STYLE]
+    if routing:
+        styles = [style for style in styles if style[0][1] != 25] + list(ROUTING)
+    for (layer, datatype), colour, stipple in styles:
         node = lay.LayerProperties()
         node.source = f"{layer}/{datatype}@{index + 1}"
         node.fill_color = node.frame_color = colour
@@ -52,16 +65,26 @@ def draw(gds, png):
     view.max_hier()
     bounds = layout.top_cell().dbbox().enlarged(0.3, 0.3)
     view.zoom_box(bounds)
-    view.save_image(str(png), round(bounds.width() * PIXELS_PER_UM), round(bounds.height() * PIXELS_PER_UM))
+    scale = pixels / bounds.width() if pixels else PIXELS_PER_UM
+    view.save_image(str(png), round(bounds.width() * scale), round(bounds.height() * scale))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m fileadder.picture")
-    parser.add_argument("cells", nargs="+", help="cell names")
+    parser.add_argument("cells", nargs="*", help="cell names")
+    parser.add_argument("--block", help="a routed block's GDS, drawn with its routing layers into --out")
     parser.add_argument("--build", default=str(ROOT / "build"))
     parser.add_argument("--out", default=str(ROOT / "doc" / "cells"))
     args = parser.parse_args(argv)
     out = Path(args.out)
+    if args.block:
+        block = Path(args.block)
+        if not block.is_file():
+            print(f"picture: {block} is missing; run make block", file=sys.stderr)
+            return 1
+        draw(block, out, routing=True, pixels=1400)
+        print(f"picture: {out}")
+        return 0
     out.mkdir(parents=True, exist_ok=True)
     for name in args.cells:
         cell = cell_table.get(name)

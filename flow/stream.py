@@ -50,6 +50,8 @@ def landing_gap(layout, top, reach=3000):
     via1 = region((19, 0), False)
     landings = region((10, 0), False).interacting(via1)
     pins = region((10, 2), True)
+    if landings.is_empty() or pins.is_empty():
+        raise ValueError("no power via landing or no cell pin on Metal2")
     pairs = landings.separation_check(pins, reach, False, db.Metrics.Euclidian)
     gaps = [pair.distance() for pair in pairs.each()]
     nearest = min(gaps) * layout.dbu if gaps else reach * layout.dbu

@@ -22,6 +22,7 @@ The project needs these tools on PATH and the kit under `$PDK_ROOT/ihp-sg13g2`:
 | Tool | Used for |
 |---|---|
 | `signoff` | The project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic and the specification rows |
+| `openroad` | Placement and routing of the block in `flow/` |
 | `magic` (8.3) | The SG13G2 device generators, and extraction inside `signoff` |
 | Python 3.11 with `klayout` | Placement, wiring, GDS and LEF |
 | `ngspice` (45) | The characteriser, and the benches inside `signoff` |
@@ -40,13 +41,13 @@ The project needs these tools on PATH and the kit under `$PDK_ROOT/ihp-sg13g2`:
 | `make cell CELL=NAME` | The GDS, schematic, LEF and Verilog of one cell. The Verilog has no `specify` block until you run `make lib` |
 | `make extract` | Builds the cells and extracts the logic cells with `signoff extract` into build/extracted/ |
 | `make lib` | Characterises the extracted logic cells at both corners and writes the `specify` blocks |
-| `make block` | The structural Verilog and the schematic of `rf4x4_cla4` under build/block/ (`doc/block.md`) |
+| `make block` | The structural Verilog and the schematic of `rf4x4_cla4`, then its placement and routing by `flow/` and its GDS, under build/block/ (`doc/block.md`), with the run time of the flow |
 | `make sim-block` | The block's schematic in ngspice over its first six reads, in static and in dynamic mode. A development aid that CI never runs |
 | `make mismatch` | Finds the kit's mismatch sections that the sampled rows need, before any sample runs, and fails with the file and section it can't find |
 | `make montecarlo` | Writes `doc/montecarlo.md` and its histograms from the last `signoff run`, installing matplotlib where it is missing |
 | `make test` | The unit tests, after `make extract`, because the three-state and latch tests read the extracted read driver and latch |
 | `make signoff` | `signoff run signoff/central.toml` |
-| `make views-commit` | Copies the built views into spice/, lef/, verilog/ and lib/ for a commit |
+| `make views-commit` | Copies the built views into spice/, lef/, verilog/ and lib/, and the block's `[[cell]]` entry into `signoff/rf4x4_cla4.toml`, for a commit |
 | `make pictures` | Draws the layout of each logic cell into doc/cells/ with KLayout, for the datasheet |
 | `make clean` | Removes build/ |
 
@@ -68,6 +69,7 @@ A latch also gets setup and hold tables against the closing edge of its enable a
 | `rules/` | `sg13g2.toml`, every layout rule that the generators use, with its section of the SG13G2 Layout Rules |
 | `spice/`, `lef/`, `verilog/`, `lib/` | Committed views |
 | `benches/` | ngspice decks that `signoff` runs for the specification rows |
+| `flow/` | The OpenROAD script that places and routes the block, and the KLayout script that streams its GDS |
 | `signoff/` | The sign-off configuration, the locked limits and the list of open items |
 | `tests/` | Unit tests, with `cases/` for their inputs and `faults/` for planted faults |
 | `doc/` | Datasheet, its layout pictures in `cells/` (written by `fileadder.picture`), and the design review table, `design_review.rst` |

@@ -2,7 +2,7 @@
 
 `rf4x4_cla4` is the first block built from the library. It is a register file of 4 words by 4 bits, made of `fa_latch_1` bit cells, with two read ports of `fa_rbldrv_1` drivers. The two words that the ports read are the operands of a 4-bit carry look-ahead adder built from Block A and Block B of "Design of 32-bit Carry Look-Ahead adders in DML and DMPL" (sections "Block A" and "Block B"). In release 1 the adder uses only `fa_dml_nand2_af_1` and `fa_dml_inv_bu_1`.
 
-`python3 -m fileadder.block rf4x4_cla4` (or `make block`) writes the structural Verilog, `build/block/rf4x4_cla4.v`, and the schematic, `build/block/rf4x4_cla4.spice`. The Verilog holds instances of library cells only and is the netlist that the flow places. The schematic is one subcircuit whose instances are the cells' own subcircuits from `spice/`, never from a layout.
+`python3 -m fileadder.block rf4x4_cla4` writes the structural Verilog, `build/block/rf4x4_cla4.v`, and the schematic, `build/block/rf4x4_cla4.spice`. The Verilog holds instances of library cells only and is the netlist that the flow places. The schematic is one subcircuit whose instances are the cells' own subcircuits from `spice/`, never from a layout. `make block` runs the generator, then places and routes the block with OpenROAD and streams its GDS with KLayout (see Layout below).
 
 ## Ports
 
@@ -80,3 +80,40 @@ A pin that needs a high or low level takes only a gate output of that type, so p
 The operations write four words, read all 16 port pairs, rewrite the words and read again, because four words written once can't make every COUT term decide the output alone (see `doc/design_review.rst`). The 32 reads make every product term of C1, C2, C3, GOUT and COUT decide a compared output alone at least once, and they hold the longest carry chain, from CIN through all four bits to COUT.
 
 `make sim-block` simulates the block's schematic at tt, 1.2 V and 25 C over the first writes and six reads, with 4 ns a step. In static mode CLK is held high and CLKB low. In dynamic mode the first half of every step precharges, and the second half of a read evaluates. A write keeps the clocks in precharge. Data and read wordlines change at the start of a step, and a write wordline opens 0.5 ns later and closes 1 ns before the next step, so that no latch closes while its data moves.
+
+## Layout
+
+`make block` places and routes the block with the OpenROAD script in `flow/` and writes `build/block/rf4x4_cla4.def`, `.odb`, `.lef` and `.gds`. Every step is deterministic, so the same sources always give the same layout.
+
+| Step | Script | What it does |
+|---|---|---|
+| floorplan | `flow/floorplan.tcl` | Reads the kit's technology LEF and the library's LEF, sets the core at half utilisation on site `fa12t`, and makes the template's tracks (Metal1, Metal3 and Metal5 every 0.42 um, Metal2 and Metal4 every 0.48 um from 0.24 um) |
+| taps | `flow/taps.tcl` | Places `fa_tap_1` at the start and end of every row and at the pitch that `fileadder.rules.tap_pitch` derives from LU.a and LU.b (35.52 um), which the Makefile passes in |
+| power | `flow/pdn.tcl` | Metal1 rails along the rows and vertical Metal5 stripes, 1.2 um wide every 14.4 um, joined by via stacks where they cross, with the stripes as the block's VDD and VSS pins |
+| place | `flow/place.tcl` | Block pins on Metal3 and Metal4 at the edges, global and detailed placement, fill with `fa_fill_4`, `fa_fill_2` and `fa_fill_1` |
+| route | `flow/route.tcl` | Global and detailed routing on Metal2 to Metal5 |
+| report | `flow/report.tcl` | Size, utilisation and cell counts into `build/block/report.txt` |
+
+The taps at the row ends also keep every logic cell away from the end of its row. A cell's pSD stops at its own edge, and at a bare row end a PMOS diffusion 0.105 um from that edge would break pSD.c. The grid has no Metal2 or Metal3 over the cells, because their pins are on Metal2. `pdngen` draws stripes only along a layer's preferred direction, and Metal5 is horizontal in the kit's LEF, so `flow/pdn.tcl` turns Metal5 vertical while the grid is drawn and back before routing. `flow/stream.py` then reads the DEF with the kit's layer map, takes every cell from its GDS, and measures the nearest Metal2 pin of a cell to a power via landing on Metal2.
+
+The figures below come from `make block` on the commit that added the flow, read from `build/block/report.txt`, the route log `build/block/flow.log` and the stream's output.
+
+| Figure | Value |
+|---|---|
+| Die | 60.27 um x 60.27 um |
+| Core | 55.20 um x 50.40 um, 10 rows |
+| Utilisation of the core by logic cells | 0.553 |
+| `fa_dml_nand2_af_1`, `fa_dml_inv_bu_1` | 60, 24 |
+| `fa_latch_1`, `fa_rbldrv_1` | 16, 32 |
+| `fa_tap_1` | 30 |
+| `fa_fill_4`, `fa_fill_2`, `fa_fill_1` | 88, 34, 34 |
+| Routed wire length | 3867 um (Metal2 1152 um, Metal3 1823 um, Metal4 889 um, Metal5 2 um) |
+| Detailed-route violations | 0 |
+| Power via landings on Metal2 | 39, the nearest cell pin 1.29 um away (M2.b is 0.21 um) |
+| Run time, 8 cores | 7.4 s to route, under 0.1 s for each other step, 9 s for `make block` with the stream |
+
+![rf4x4_cla4 routed](rf4x4_cla4.png)
+
+The picture was drawn by `python3 -m fileadder.picture --block build/block/rf4x4_cla4.gds --out doc/rf4x4_cla4.png`. Metal3 is teal, Metal4 purple and the Metal5 stripes orange.
+
+`signoff run signoff/central.toml` judges the layout twice. Its `routed` check runs the kit's DRC deck on the block, LU.a and LU.b among its rules, and compares the block with its schematic in LVS. The block is also a `[[cell]]` of its own, with `row = false` and C-only parasitics, in `signoff/rf4x4_cla4.toml`, so that `drc`, `lvs`, `pex`, `lef` and `logic` judge it. That file is written by `python3 -m fileadder.reference --signoff` from the committed operations, because `logic` with sampled vectors would select two words at once or both wires of a pair. Each write sets its data and read selection, then opens and closes its write wordline, and each read sets both read selections and CIN. The vectors are judged once all four words are written. CLK is held high and CLKB low, so `logic` judges static mode.
