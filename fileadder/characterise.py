@@ -126,13 +126,24 @@ def load_config(path):
         raise CharacteriseError(f"{path}: no such configuration")
     with path.open("rb") as stream:
         config = tomllib.load(stream)
-    included = config.get("include")
-    if included:
-        with project_path(included).open("rb") as stream:
-            limits = tomllib.load(stream)
-        merged = {}
-        for entry in limits.get("corner", []) + config.get("corner", []):
-            merged.setdefault(entry["name"], {}).update(entry)
+
+    # Included files add their tables; a corner named twice takes both entries' keys
+    included = config.get("include", [])
+    corners_seen = list(config.get("corner", []))
+    for name in [included] if isinstance(included, str) else included:
+        source = project_path(name)
+        if not source.is_file():
+            raise CharacteriseError(f"{path}: the included {source} is missing")
+        with source.open("rb") as stream:
+            part = tomllib.load(stream)
+        corners_seen = part.get("corner", []) + corners_seen
+        for key, value in part.items():
+            if key != "corner" and isinstance(value, list) and all(isinstance(entry, dict) for entry in value):
+                config[key] = config.get(key, []) + value
+    merged = {}
+    for entry in corners_seen:
+        merged.setdefault(entry["name"], {}).update(entry)
+    if merged:
         config["corner"] = list(merged.values())
     return config
 

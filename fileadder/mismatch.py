@@ -3,7 +3,6 @@
 import argparse
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 from fileadder import ROOT
@@ -20,10 +19,7 @@ class MismatchError(Exception):
 def sampled_corners(config):
     """Corners whose sampled rows run: a row's own corners, else the typical ones."""
     corners = {corner.name: corner for corner in ch.corners(config)}
-    limits = list(config.get("spec", []))
-    if config.get("include"):
-        with ch.project_path(config["include"]).open("rb") as stream:
-            limits += tomllib.load(stream).get("spec", [])
+    limits = config.get("spec", [])
     chosen = {}
     for row in limits:
         if not row.get("samples"):

@@ -6,7 +6,6 @@ import json
 import re
 import statistics
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -54,11 +53,7 @@ class Row:
 
 # Inputs
 def limit_rows(config):
-    rows = list(config.get("spec", []))
-    if config.get("include"):
-        with ch.project_path(config["include"]).open("rb") as stream:
-            rows += tomllib.load(stream).get("spec", [])
-    return rows
+    return config.get("spec", [])
 
 
 def read_report(run):
