@@ -102,8 +102,9 @@ is broken, and minor otherwise.
      - The sums bench runs at the typical corner with C-only parasitics, and
        the energy study is ``make study``, outside CI, with a four-pair slice
        in CI.
-     - Open. The minutes of the ``sums`` bench and of ``make study`` are
-       recorded when they land.
+     - Partly covered. The ``sums`` bench runs at the typical corner only,
+       with C-only parasitics, and took 13.0 minutes in one ngspice thread
+       (``doc/block.md``). Open for ``make study`` in release 3.
    * - R9
      - 7 by 7 setup and hold tables with 20-step bisection cost about 23,500
        transients for the latch-like cells at two corners.
@@ -142,7 +143,8 @@ is broken, and minor otherwise.
        names. ``tests/test_block.py`` refuses an unheaded INV-B fed by a
        port, a latch, a bitline and a type B output, accepts NAND2-A, INV-B,
        NAND2-A, and checks that only footed gates read ports and bitlines.
-       Open for the row ``sums_precharge_current`` of the ``sums`` bench.
+       The row ``sums_precharge_current`` passes at 0.384 uA against 2 uA in
+       ``signoff run signoff/central.toml``.
    * - R12
      - A high BN during precharge fights the NMOS that precharges the DMPL
        NAND2-B low, and the unfooted DMPL XOR2-A with both operands low pulls
@@ -163,9 +165,9 @@ is broken, and minor otherwise.
      - Partly covered. ``fileadder.reference`` refuses an operations step
        whose read port has two wordlines high or none, and
        ``tests/test_reference.py`` checks the committed operations and
-       planted steps with two, none and a garbled line. Open for the row
-       ``sums_idle_current`` (100 nA), measured by the ``sums`` bench between
-       a write and the next read.
+       planted steps with two, none and a garbled line. The row
+       ``sums_idle_current`` passes at 13.9 nA against 100 nA, measured by
+       the ``sums`` bench between a write and the next read.
    * - R14
      - Read as a latch transparent while EN is high, ``fa_wwldrv_1`` keeps WWL
        high after EN falls, so the next write reaches the old word.
@@ -186,8 +188,9 @@ is broken, and minor otherwise.
        read in which it alone decides a compared output. The first 16 reads,
        before any word is rewritten, leave G1 P2 P3 uncovered. A term dropped
        from the equations fails the comparison with the reference, and in
-       iverilog the block then mismatches. Both modes are judged once the
-       ``sums`` bench exists.
+       iverilog the block then mismatches. The ``sums`` bench compares all
+       32 reads on the extracted block in static and in dynamic mode with no
+       error.
 
    * - P1
      - With ``fa_rbldrv_1`` in the library, the abutment sample placed two

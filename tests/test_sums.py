@@ -1,0 +1,122 @@
+"""Sums bench deck and figure tests"""
+
+import pytest
+
+from fileadder import reference, sums
+
+VDD = 1.2
+
+
+@pytest.fixture(scope="module")
+def steps():
+    return reference.read_operations()
+
+
+@pytest.fixture(scope="module")
+def reads(steps):
+    return [read.expected for read in reference.expected_reads(steps)]
+
+
+def waves(steps, reads, supply=None, wrong=None):
+    """Ideal output waveforms: each read's expected outputs over its whole segment; supply maps a
+    time to the current into VDD's source (negative when drawn), -1 nA elsewhere."""
+    supply = supply or {}
+    columns = {name: [] for name in ["time", *sums.OUTPUTS, "supply"]}
+    for mode in ("static", "dynamic"):
+        expected = iter(reads)
+        for segment in sums.timeline(steps):
+            if segment.mode != mode:
+                continue
+            values = next(expected) if segment.kind == "read" else {"S": 0, "COUT": 0, "GOUT": 0, "POUT": 0}
+            if wrong and segment.kind == "read" and (mode, segment.start) == wrong:
+                values = {**values, "S": values["S"] ^ 1}
+            bits = {f"s{bit}": values["S"] >> bit & 1 for bit in range(4)}
+            bits.update(cout=values["COUT"], gout=values["GOUT"], pout=values["POUT"])
+            times = sorted({segment.start + 1e-12, segment.end - 1e-12, *[t for t in supply
+                                                                          if segment.start < t < segment.end]})
+            for time in times:
+                columns["time"].append(time)
+                for name in sums.OUTPUTS:
+                    columns[name].append(VDD * bits[name])
+                columns["supply"].append(supply.get(time, -1e-9))
+    return columns
+
+
+def dynamic_reads(steps):
+    return [segment for segment in sums.timeline(steps) if segment.mode == "dynamic" and segment.kind == "read"]
+
+
+def test_timeline_rests_after_the_first_writes(steps):
+    segments = sums.timeline(steps)
+    kinds = [segment.kind for segment in segments if segment.mode == "static"]
+    first_read = next(index for index, step in enumerate(steps) if not step.write)
+    print(f"static mode: {len(kinds)} segments, rest at {kinds.index('idle')}")
+    assert kinds.index("idle") == first_read
+    assert all(kind == "write" for kind in kinds[:first_read])
+    assert sum(segment.mode == "dynamic" for segment in segments) == len(steps)
+
+
+def test_clock_evaluates_only_in_dynamic_reads(steps):
+    changes = sums.levels(sums.timeline(steps))
+    rises = [time for (time, level) in changes["CLK"][1:] if level]
+    for segment in sums.timeline(steps):
+        inside = [time for time in rises if segment.start <= time < segment.end]
+        expected = [segment.start + sums.PRECHARGE] if (segment.mode, segment.kind) == ("dynamic", "read") else []
+        assert inside == pytest.approx(expected)
+
+
+def test_complements_mirror_their_wires(steps):
+    changes = sums.levels(sums.timeline(steps))
+    for wire, complement in (("RWLA", "RWLAB"), ("RWLB", "RWLBB"), ("WWL", "WWLB")):
+        for bit in range(4):
+            ours, theirs = changes[f"{wire}[{bit}]"], changes[f"{complement}[{bit}]"]
+            assert [time for time, _ in ours] == [time for time, _ in theirs]
+            assert all(level != other for (_, level), (_, other) in zip(ours, theirs))
+
+
+def test_clean_waves_give_no_error(steps, reads):
+    found = sums.figures(steps, waves(steps, reads), VDD)
+    print(found)
+    assert found["static_operations"] == found["dynamic_operations"] == len(reads) == 32
+    assert found["static_errors"] == found["dynamic_errors"] == 0
+    assert found["idle_na"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("mode", ["static", "dynamic"])
+def test_one_wrong_bit_is_one_error(steps, reads, mode):
+    segment = next(segment for segment in sums.timeline(steps) if segment.mode == mode and segment.kind == "read")
+    found = sums.figures(steps, waves(steps, reads, wrong=(mode, segment.start)), VDD)
+    print(f"S0 flipped in the first {mode} read:", found)
+    assert found[f"{mode}_errors"] == 1
+    assert found[f"{'dynamic' if mode == 'static' else 'static'}_errors"] == 0
+
+
+def test_flipped_expected_bit_is_one_error_a_mode(steps, reads):
+    # A copy of the expected outputs with one sum bit flipped, as a planted case of the comparison
+    planted = [dict(read) for read in reads]
+    planted[5]["S"] ^= 4
+    found = sums.figures(steps, waves(steps, reads), VDD, expected=planted)
+    assert (found["static_errors"], found["dynamic_errors"]) == (1, 1)
+
+
+@pytest.mark.parametrize("first, second", [(0.3e-6, 0.7e-6), (0.7e-6, 0.3e-6)])
+def test_worst_precharge_current_in_either_order(steps, reads, first, second):
+    chosen = dynamic_reads(steps)[3:5]
+    supply = {segment.start + sums.PRECHARGE - sums.SAMPLE: -current for segment, current in
+              zip(chosen, (first, second))}
+    found = sums.figures(steps, waves(steps, reads, supply), VDD)
+    print(f"{first} and {second} A at the ends of two precharges:", found["precharge_ua"])
+    assert found["precharge_ua"] == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("text, message", [("", "no waveform"), ("1e-9 0.5 1e-9\n", "not time and 8")])
+def test_garbled_waves_fail(tmp_path, text, message):
+    path = tmp_path / sums.WAVES
+    path.write_text(text)
+    with pytest.raises(sums.SumsError, match=message):
+        sums.read_waves(path)
+
+
+def test_missing_waves_fail(tmp_path):
+    with pytest.raises(sums.SumsError, match="cannot read the waveforms"):
+        sums.read_waves(tmp_path / sums.WAVES)

@@ -117,3 +117,27 @@ The figures below come from `make block` on the commit that added the flow, read
 The picture was drawn by `python3 -m fileadder.picture --block build/block/rf4x4_cla4.gds --out doc/rf4x4_cla4.png`. Metal3 is teal, Metal4 purple and the Metal5 stripes orange.
 
 `signoff run signoff/central.toml` judges the layout twice. Its `routed` check runs the kit's DRC deck on the block, LU.a and LU.b among its rules, and compares the block with its schematic in LVS. The block is also a `[[cell]]` of its own, with `row = false` and C-only parasitics, in `signoff/rf4x4_cla4.toml`, so that `drc`, `lvs`, `pex`, `lef` and `logic` judge it. That file is written by `python3 -m fileadder.reference --signoff` from the committed operations, because `logic` with sampled vectors would select two words at once or both wires of a pair. Each write sets its data and read selection, then opens and closes its write wordline, and each read sets both read selections and CIN. The vectors are judged once all four words are written. CLK is held high and CLKB low, so `logic` judges static mode.
+
+## Sums bench
+
+The `sums` bench of `signoff/central.toml` runs the extracted block over every committed operation, first in static mode and then in dynamic mode, at the typical corner (tt, 1.2 V, 25 C). `python3 -m fileadder.sums --deck build/block/sums.sp` writes its deck from the operations, and `make block` runs that. signoff supplies the models and the extracted block with C-only parasitics. After the run, `python3 -m fileadder.sums` reads the waveforms, compares each read with the reference model at 50 % of VDD and prints the figures.
+
+| Phase | Length | What happens |
+|---|---|---|
+| Static step | 4 ns | Data, read wordlines and CIN change at the start. A write wordline opens 0.5 ns later and closes 1 ns before the step ends. A read is compared 0.1 ns before the step ends |
+| Rest | 20 ns | After the first four writes, every input held, one read wordline of each port high. The supply current is averaged over the last 5 ns |
+| Dynamic precharge | 2 ns | CLK low and CLKB high, while data and read wordlines change. The supply current is read 0.1 ns before it ends. A write keeps the clocks in precharge for its whole step |
+| Dynamic evaluate | 2 ns | CLK high and CLKB low. The read is compared 0.1 ns before it ends |
+
+The phase lengths come from `make sim-block` on the schematic, where the last output crossed 50 % 0.66 ns after a static step began and 0.50 ns after CLK rose. The bench gives each phase three to four times that.
+
+| Figure | Value | Limit |
+|---|---|---|
+| `static_operations`, `static_errors` | 32, 0 | at least 32, at most 0 |
+| `dynamic_operations`, `dynamic_errors` | 32, 0 | at least 32, at most 0 |
+| `precharge_ua` | 0.384 uA (the fifth read) | at most 2 uA |
+| `idle_na` | 13.9 nA | at most 100 nA |
+
+These figures come from `signoff sim signoff/central.toml sums --corner typ_1p20V_25C`, which took 13.0 minutes in one ngspice thread on 8 cores. The deck uses the looser tolerances of signoff's own logic runs (`reltol=1e-3`, `abstol=4e-10`, gear integration), because with ngspice's defaults the extracted block stopped at 130 ns with a time step too small.
+
+The first read was compared with a second simulation. `python3 -m fileadder.blocksim --reads 1` runs the schematic over the first four writes and that read. It gave the reference's outputs in both modes, as the extracted block did, and a supply current of 0.156 uA at the end of that read's precharge against 0.071 uA on the extracted block. A hand estimate from the cells' leakage in the typical Liberty file (60 NAND2 at 7.96 pW, 24 inverters at 19.4 pW, 16 latches at 38.4 pW and 32 read drivers at 40.4 pW, 2.85 nW in all) gives 2.4 nA. The current at the end of a 2 ns precharge is 30 to 160 times that, so it is not leakage. The block's nodes are still settling then, and even 20 ns into the rest the supply current falls from 32.7 nA (after 2 ns) to 12.9 nA. `signoff/pending` lists the missed factor of 2.
