@@ -65,6 +65,25 @@ def test_clock_evaluates_only_in_dynamic_reads(steps):
         assert inside == pytest.approx(expected)
 
 
+def test_static_clocks_are_held(steps):
+    changes = sums.levels([segment for segment in sums.timeline(steps) if segment.mode == "static"])
+    assert changes["CLK"] == [(0.0, 1)]
+    assert changes["CLKB"] == [(0.0, 0)]
+
+
+def test_write_wordline_opens_after_the_data_and_closes_before_the_next_step(steps):
+    segments = sums.timeline(steps)
+    changes = sums.levels(segments)
+    for word in range(4):
+        rising = [time for time, level in changes[f"WWL[{word}]"][1:] if level]
+        falling = [time for time, level in changes[f"WWL[{word}]"][1:] if not level]
+        writes = [segment for segment in segments if segment.kind == "write" and segment.step.WWL >> word & 1]
+        print(f"WWL[{word}] rises at {rising} and falls at {falling}")
+        assert len(rising) == len(falling) == len(writes)
+        for up, down, segment in zip(rising, falling, writes):
+            assert segment.start + sums.EDGE < up < down < segment.end
+
+
 def test_complements_mirror_their_wires(steps):
     changes = sums.levels(sums.timeline(steps))
     for wire, complement in (("RWLA", "RWLAB"), ("RWLB", "RWLBB"), ("WWL", "WWLB")):

@@ -79,7 +79,7 @@ A pin that needs a high or low level takes only a gate output of that type, so p
 
 The operations write four words, read all 16 port pairs, rewrite the words and read again, because four words written once can't make every COUT term decide the output alone (see `doc/design_review.rst`). The 32 reads make every product term of C1, C2, C3, GOUT and COUT decide a compared output alone at least once, and they hold the longest carry chain, from CIN through all four bits to COUT.
 
-`make sim-block` simulates the block's schematic at tt, 1.2 V and 25 C over the first writes and six reads, with 4 ns a step. In static mode CLK is held high and CLKB low. In dynamic mode the first half of every step precharges, and the second half of a read evaluates. A write keeps the clocks in precharge. Data and read wordlines change at the start of a step, and a write wordline opens 0.5 ns later and closes 1 ns before the next step, so that no latch closes while its data moves.
+`make sim-block` runs the deck of the `sums` bench (below) on the block's schematic at tt, 1.2 V and 25 C, over the first writes and six reads, and prints the bench's figures. Data and read wordlines change at the start of a step, and a write wordline opens 0.5 ns later and closes 1 ns before the next step, so that no latch closes while its data moves.
 
 ## Layout
 
@@ -129,7 +129,7 @@ The `sums` bench of `signoff/central.toml` runs the extracted block over every c
 | Dynamic precharge | 2 ns | CLK low and CLKB high, while data and read wordlines change. The supply current is read 0.1 ns before it ends. A write keeps the clocks in precharge for its whole step |
 | Dynamic evaluate | 2 ns | CLK high and CLKB low. The read is compared 0.1 ns before it ends |
 
-The phase lengths come from `make sim-block` on the schematic, where the last output crossed 50 % 0.66 ns after a static step began and 0.50 ns after CLK rose. The bench gives each phase three to four times that.
+The phase lengths come from a simulation of the schematic over the first six reads, with the same phases, where the last output crossed 50 % 0.66 ns after a static step began and 0.50 ns after CLK rose. The bench gives each phase three to four times that.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -140,4 +140,4 @@ The phase lengths come from `make sim-block` on the schematic, where the last ou
 
 These figures come from `signoff sim signoff/central.toml sums --corner typ_1p20V_25C`, which took 13.0 minutes in one ngspice thread on 8 cores. The deck uses the looser tolerances of signoff's own logic runs (`reltol=1e-3`, `abstol=4e-10`, gear integration), because with ngspice's defaults the extracted block stopped at 130 ns with a time step too small.
 
-The first read was compared with a second simulation. `python3 -m fileadder.blocksim --reads 1` runs the schematic over the first four writes and that read. It gave the reference's outputs in both modes, as the extracted block did, and a supply current of 0.156 uA at the end of that read's precharge against 0.071 uA on the extracted block. A hand estimate from the cells' leakage in the typical Liberty file (60 NAND2 at 7.96 pW, 24 inverters at 19.4 pW, 16 latches at 38.4 pW and 32 read drivers at 40.4 pW, 2.85 nW in all) gives 2.4 nA. The current at the end of a 2 ns precharge is 30 to 160 times that, so it is not leakage. The block's nodes are still settling then, and even 20 ns into the rest the supply current falls from 32.7 nA (after 2 ns) to 12.9 nA. `signoff/pending` lists the missed factor of 2.
+The first read was compared with a second simulation. `python3 -m fileadder.blocksim --reads 1` runs the schematic over the first four writes and that read. It runs the bench's own deck with the schematic in place of the extraction. It gave the reference's outputs in both modes, as the extracted block did, and a supply current of 0.054 uA at the end of that read's precharge against 0.071 uA on the extracted block. A hand estimate from the cells' leakage in the typical Liberty file (60 NAND2 at 7.96 pW, 24 inverters at 19.4 pW, 16 latches at 38.4 pW and 32 read drivers at 40.4 pW, 2.85 nW in all) gives 2.4 nA. The current at the end of a 2 ns precharge is 22 times that on the schematic and 30 to 160 times on the extraction, so it is not leakage. The block's nodes are still settling then, and even 20 ns into the rest the supply current falls from 32.7 nA (after 2 ns) to 12.9 nA. `signoff/pending` lists the missed factor of 2.
