@@ -52,10 +52,6 @@ class Row:
 
 
 # Inputs
-def limit_rows(config):
-    return config.get("spec", [])
-
-
 def read_report(run):
     path = Path(run) / "report.json"
     try:
@@ -89,7 +85,7 @@ def rows(config, run):
     """Every sampled row of the configuration with its samples, nominal value and verdict."""
     report, status = read_report(run)
     values = read_values(run)
-    limits = limit_rows(config)
+    limits = config.get("spec", [])
     found = []
     for row in limits:
         if not row.get("samples"):
