@@ -56,6 +56,7 @@ class Cell:
     latch: dict = field(default_factory=dict)
     tracks: dict = field(default_factory=dict)
     bridges: dict = field(default_factory=dict)
+    area_um2: float = 0.0
 
     @property
     def ports(self):

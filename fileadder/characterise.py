@@ -14,6 +14,7 @@ from pathlib import Path
 
 from fileadder import ROOT
 from fileadder import cells as cell_table
+from fileadder import kit
 from fileadder import liberty
 from fileadder import template as tpl
 
@@ -280,7 +281,7 @@ def slowest(by_side):
 def read_netlist(path, cell):
     path = Path(path)
     if not path.is_file():
-        raise CharacteriseError(f"{path}: no extracted netlist; run signoff extract {CONFIG} {cell.name}")
+        raise CharacteriseError(f"{path}: no extracted netlist; run signoff extract with {cell.name}")
     text = path.read_text()
     match = re.search(rf"^\.subckt\s+{cell.name}\s+(.*)$", text, re.M | re.I)
     if not match or not re.search(rf"^\.ends\b", text[match.end():], re.M | re.I):
@@ -321,10 +322,12 @@ def kit_root():
 
 def edge_times(slew, load):
     """Input ramp, window per edge and largest time step, in seconds, for one table point."""
-    # The window lets a minimum-width PMOS settle at 0.3 pF; the step follows the fastest output edge
+    # The window lets a minimum-width PMOS settle at 0.3 pF. The step follows the input ramp and is
+    # held to a tenth of the fastest output edge at this load, because ngspice keeps a step well
+    # above a 15 ps output edge during a slow input ramp.
     ramp = slew / (SLEW_HIGH - SLEW_LOW) * 1e-9
     window = 2 * ramp + 1e-9 + 250e-9 * load
-    step = (ramp + 20e-12 + 10e-9 * load) / 25
+    step = min((ramp + 20e-12 + 10e-9 * load) / 25, 1.5e-12 + 100e-12 * load)
     return ramp, window, step
 
 
@@ -436,7 +439,7 @@ def feed_pin(cell, session):
     return cell.latch.get("data_in", "") if session.kind in ("arc", "edge") else ""
 
 
-def arc_deck(session, cell, ports, netlist, held, sense, points):
+def arc_deck(session, cell, ports, netlist, held, sense, points, written=None):
     vdd = session.corner.vdd
     pin, output = session.pin.lower(), (session.output or cell.outputs[0]).lower()
     others = [other for other in cell.outputs if other.lower() != output] if session.kind in LOADED else []
@@ -459,11 +462,9 @@ def arc_deck(session, cell, ports, netlist, held, sense, points):
     if session.kind == "enable":
         lines.append(f".ic v({output})={vdd * (1 - session.level):g}")
 
-    # A latch opening starts from the other stored level
+    # A latch opening starts from the nets of the other stored level
     if session.kind == "edge":
-        stored = {name: vdd * (1 - session.level if cell.function[name] == "IQ" else session.level)
-                  for name in cell.outputs}
-        lines.append(".ic " + " ".join(f"v({name.lower()})={level:g}" for name, level in stored.items()))
+        lines.append(".ic " + " ".join(f"v({name})={volts:g}" for name, volts in written.items()))
     if session.kind == "disable":
         lines.append(f"vclamp {output} 0 {vdd * (0.9 if session.level else 0.1):g}")
     lines.append(".control")
@@ -496,25 +497,69 @@ def leakage_deck(session, cell, ports, netlist, held, signal_pins, followers=Non
     return "\n".join(lines)
 
 
-def latch_leakage_deck(session, cell, ports, netlist, held, signal_pins, followers):
-    """Static power of a latch in every input state and each level that it can store.
+def latch_copies(session, cell, ports, netlist, held, signal_pins, followers, written=None):
+    """Two copies of a latch that share no source, so that each copy's power is its own.
 
-    Two copies of the cell share no source, so that each copy's power is its own, and a nodeset
-    starts one copy storing each level. An open latch stores its data in both, so only the copy
-    that agrees is reported."""
+    Without written, each copy is open and writes its own level. With it, each copy starts from the
+    nets that it had then, because a nodeset on the outputs alone would not reach the storage node of
+    a buffered latch."""
     vdd = session.corner.vdd
     enable, data = cell.latch["enable"], cell.latch["data_in"]
-    leaders = [pin for pin in signal_pins if pin not in followers]
-    shown = cell.outputs[0]
     lines = header(session, netlist)
     for copy in (0, 1):
         nodes = {port: "vss" if port == "VSS" else f"{port.lower()}_{copy}" for port in ports}
         lines.append(f"x{copy} {' '.join(nodes[port] for port in ports)} {cell.name}")
         levels = {"VDD": vdd, **held, **{pin: 0.0 for pin in signal_pins}}
+        if written is None:
+            levels.update({enable: vdd, data: vdd * copy})
+            levels.update({pin: vdd - levels[leader] for pin, leader in followers.items()})
         lines += [f"v{nodes[pin]} {nodes[pin]} 0 {level:g}" for pin, level in levels.items()]
-        nodeset = {output: vdd * (copy if cell.function[output] == "IQ" else 1 - copy) for output in cell.outputs}
-        lines.append(".nodeset " + " ".join(f"v({nodes[output]})={level:g}" for output, level in nodeset.items()))
+        if written:
+            lines.append(".nodeset " + " ".join(f"v({node})={volts:g}" for node, volts in written[copy].items()))
     lines.append("vvss vss 0 0")
+    return lines
+
+
+NET = re.compile(r"^([a-z][\w.]*) = (\S+)$", re.M)
+
+
+def printed_nets(log, label):
+    """Every net that print all gave after an op; device-internal nodes are left out."""
+    nets = {}
+    for name, value in NET.findall(log):
+        try:
+            nets[name] = float(value)
+        except ValueError:
+            raise CharacteriseError(f"{label}: net {name} has no level") from None
+    if not nets:
+        raise CharacteriseError(f"{label}: the written latch printed no nets")
+    return nets
+
+
+def inner_nets(nets, instance, outputs):
+    """The nets of one instance and its outputs, which a nodeset or an initial condition may set."""
+    found = {name: volts for name, volts in nets.items() if name.startswith(f"{instance}.") or name in outputs}
+    if not any(name.startswith(f"{instance}.") for name in found):
+        raise CharacteriseError(f"{instance} has no inner net among the printed ones")
+    return found
+
+
+def latch_written_deck(session, cell, ports, netlist, held, signal_pins, followers):
+    lines = latch_copies(session, cell, ports, netlist, held, signal_pins, followers)
+    lines += [".control", "op", "print all", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def latch_leakage_deck(session, cell, ports, netlist, held, signal_pins, followers, written):
+    """Static power of a latch in every input state and each level that it can store.
+
+    Each copy starts from the nets of an open latch writing its level. An open latch stores its data
+    in both, so only the copy that agrees is reported."""
+    vdd = session.corner.vdd
+    enable, data = cell.latch["enable"], cell.latch["data_in"]
+    leaders = [pin for pin in signal_pins if pin not in followers]
+    shown = cell.outputs[0]
+    lines = latch_copies(session, cell, ports, netlist, held, signal_pins, followers, written)
     lines.append(".control")
     for state in states(leaders):
         state = complete(state, followers)
@@ -1066,9 +1111,36 @@ def session_label(cell, session):
     return f"{label} to {session.output}" if session.output else label
 
 
+def opened_deck(session, cell, ports, netlist, held, level):
+    """An open latch writing level, whose nets start a closed one."""
+    vdd = session.corner.vdd
+    enable, data = cell.latch["enable"], cell.latch["data_in"]
+    levels = {"VDD": vdd, **held, **{pin: vdd * side for pin, side in session.side}, enable: vdd, data: vdd * level}
+    if session.partner:
+        levels[session.partner] = 0.0
+    lines = header(session, netlist) + instance(cell, ports, levels)
+    lines += [".control", "op", "print all", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def written_latch(session, cell, ports, netlist, held, out, label):
+    """Nets of the latch storing the other level than the one its opening writes."""
+    level = 1 - session.level
+    deck = opened_deck(session, cell, ports, netlist, held, level)
+    nets = printed_nets(simulate(deck, run_folder(out, session) / "written", label), label)
+    written = inner_nets(nets, "xdut", [output.lower() for output in cell.outputs])
+    for output in cell.outputs:
+        expected = session.corner.vdd * (level if cell.function[output] == "IQ" else 1 - level)
+        if abs(written[output.lower()] - expected) > HELD_BAND * session.corner.vdd:
+            raise CharacteriseError(f"{label}: the open latch gives {output} {written[output.lower()]:g} V, "
+                                    f"not {expected:g} V")
+    return written
+
+
 def run_session(session, cell, ports, netlist, held, sense, points, out):
     label = session_label(cell, session)
-    deck, names = arc_deck(session, cell, ports, netlist, held, sense, points)
+    written = written_latch(session, cell, ports, netlist, held, out, label) if session.kind == "edge" else None
+    deck, names = arc_deck(session, cell, ports, netlist, held, sense, points, written)
     measured = parse_points(simulate(deck, run_folder(out, session), label), names, list(points), label)
     outputs = output_edges(session, sense)
     edges = input_edges(session, sense)
@@ -1105,7 +1177,11 @@ def run_leakage(session, cell, ports, netlist, held, signal_pins, followers, out
     count = 2 ** (len(signal_pins) - len(followers))
     if cell.latch:
         # An open latch has one state per data level, a closed one two
-        deck = latch_leakage_deck(session, cell, ports, netlist, held, signal_pins, followers)
+        deck = latch_written_deck(session, cell, ports, netlist, held, signal_pins, followers)
+        nets = printed_nets(simulate(deck, run_folder(out, session) / "written", label), label)
+        written = {copy: inner_nets(nets, f"x{copy}", [f"{output.lower()}_{copy}" for output in cell.outputs])
+                   for copy in (0, 1)}
+        deck = latch_leakage_deck(session, cell, ports, netlist, held, signal_pins, followers, written)
         count = count // 2 * 3
     else:
         deck = leakage_deck(session, cell, ports, netlist, held, signal_pins, followers)
@@ -1200,7 +1276,22 @@ def gather_constraint(constraints, session, bounds):
     constraints.setdefault(key, {"partner": session.partner})[edge] = rows
 
 
+def describe(name):
+    """Our cell from its description, a kit cell from the kit's Liberty file."""
+    return kit.cell(name) if kit.is_kit(name) else cell_table.get(name)
+
+
+def library_path(config, corner):
+    """The first Liberty file that the configuration reads at one corner."""
+    for entry in config.get("corner", []):
+        if entry.get("name") == corner.name and entry.get("lib"):
+            return project_path(entry["lib"][0])
+    raise CharacteriseError(f"corner {corner.name} names no Liberty file in the configuration")
+
+
 def area(cell):
+    if cell.area_um2:
+        return cell.area_um2
     return cell.sites * tpl.SITE_WIDTH * tpl.HEIGHT / 1e6
 
 
@@ -1210,7 +1301,7 @@ def characterise(names, config, out, jobs, corner_names=None):
         raise CharacteriseError(f"unknown corner among {', '.join(corner_names)}")
     bias = biases(config)
     legal = legals(config)
-    logic = [cell_table.get(name) for name in names]
+    logic = [describe(name) for name in names]
     logic = [cell for cell in logic if cell.kind == "logic"]
     results = {corner.name: {} for corner in chosen}
 
@@ -1425,13 +1516,11 @@ def main(argv=None):
         config = load_config(args.config)
         names = args.cells or config.get("library", {}).get("cells", [])
         chosen, results = characterise(names, config, args.out, args.jobs, args.corner)
-        (Path(args.out) / "lib").mkdir(parents=True, exist_ok=True)
         for corner in chosen:
-            name = f"fileadder_{corner.name}"
-            entries = [(cell, area(cell), results[corner.name].get(cell.name)) for cell in
-                       map(cell_table.get, names)]
-            path = Path(args.out) / "lib" / f"{name}.lib"
-            path.write_text(liberty_text(name, corner, entries, "build/extracted/*.spice"))
+            path = Path(args.out) / "lib" / library_path(config, corner).name
+            entries = [(cell, area(cell), results[corner.name].get(cell.name)) for cell in map(describe, names)]
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(liberty_text(path.stem, corner, entries, "build/extracted/*.spice"))
             print(f"characterise: wrote {path}")
     except (CharacteriseError, cell_table.CellError, liberty.LibertyError, OSError) as error:
         print(f"characterise: {error}", file=sys.stderr)

@@ -299,3 +299,22 @@ def test_setup_against_a_plain_sweep(tmp_path):
         print(f"  D {edge}: characteriser {found[edge]:.1f} ps, plain sweep {swept[edge]} ps")
         assert found[edge] == pytest.approx(swept[edge], abs=2)
     assert abs(swept["rise"] - swept["fall"]) > 2
+
+
+# Written nets of the leakage and opening runs
+def test_printed_nets_leave_out_device_nodes():
+    log = "x0.qint = 1.0e-03\nx1.qint = 1.2e+00\nq_0 = 0.0e+00\nn.x0.x1.nsg13_lv_pmos#gp = 1.0\n"
+    nets = ch.printed_nets(log, "case")
+    assert nets == {"x0.qint": 1e-3, "x1.qint": 1.2, "q_0": 0.0}
+    assert ch.inner_nets(nets, "x0", ["q_0"]) == {"x0.qint": 1e-3, "q_0": 0.0}
+
+
+@pytest.mark.parametrize("log", ["", "Doing analysis at TEMP = 27.0\n", "x0.qint = nan?\n"])
+def test_missing_or_garbled_written_nets_fail(log):
+    with pytest.raises(ch.CharacteriseError, match="case"):
+        ch.printed_nets(log, "case")
+
+
+def test_instance_without_inner_nets_fails():
+    with pytest.raises(ch.CharacteriseError, match="xdut has no inner net"):
+        ch.inner_nets({"q": 1.2, "x0.qint": 0.0}, "xdut", ["q"])
