@@ -24,6 +24,9 @@ CONFIG = "signoff/central.toml"
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 TABLE = {f"{i}.{j}": (slew, load) for i, slew in enumerate(SLEWS) for j, load in enumerate(LOADS)}
+
+# Kind models is also judged between points, so its first load step is halved where delay bends most
+MODEL_LOADS = (0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 DELAY_LEVEL = 0.5
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 
@@ -1008,7 +1011,15 @@ def point_figures(values, vdd, load, window, outputs, edges=("rise", "fall"), ot
 DISABLE_POINTS = {f"{i}.0": (slew, LOADS[0]) for i, slew in enumerate(SLEWS)}
 
 
-def sessions(cell, corner, bias, legal=""):
+def loads_of(config):
+    return MODEL_LOADS if config.get("kind") == "models" else LOADS
+
+
+def table_of(loads):
+    return {f"{i}.{j}": (slew, load) for i, slew in enumerate(SLEWS) for j, load in enumerate(loads)}
+
+
+def sessions(cell, corner, bias, legal="", loads=LOADS):
     """Every run of one cell at one corner: arc tables per pin, side state and output, held pins, off outputs."""
     held = {pin: bias_level(value, corner.vdd) for pin, value in bias.items()}
     held_logic = {pin: int(level > corner.vdd / 2) for pin, level in held.items()}
@@ -1021,7 +1032,8 @@ def sessions(cell, corner, bias, legal=""):
     partner_of = {leader: follower for follower, leader in followers.items()}
     leaders = [pin for pin in signal_pins if pin not in followers]
     if cell.latch:
-        return held, signal_pins, followers, latch_runs(cell, corner, held, leaders, partner_of)
+        return held, signal_pins, followers, latch_runs(cell, corner, held, leaders, partner_of, loads)
+    table = table_of(loads)
     runs = []
 
     # Arc tables, and enable and disable tables of a three-state output
@@ -1034,11 +1046,11 @@ def sessions(cell, corner, bias, legal=""):
             sides, sense, switches = classify(expression, pin, others, held_logic, off, followers)
             partner = partner_of.get(pin, "")
             for side in sides:
-                runs.append((Session(cell.name, corner, "arc", pin, side, partner, output=named), held, sense, TABLE))
+                runs.append((Session(cell.name, corner, "arc", pin, side, partner, output=named), held, sense, table))
             for side, enabling, level in switches:
                 enable_sense = "positive" if enabling else "negative"
                 runs.append((Session(cell.name, corner, "enable", pin, side, partner, level, named), held,
-                             enable_sense, TABLE))
+                             enable_sense, table))
                 runs.append((Session(cell.name, corner, "disable", pin, side, partner, level, named), held,
                              enable_sense, DISABLE_POINTS))
 
@@ -1069,7 +1081,7 @@ def sessions(cell, corner, bias, legal=""):
 LATCH_SENSES = {"IQ": "positive", "IQN": "negative"}
 
 
-def latch_runs(cell, corner, held, leaders, partner_of):
+def latch_runs(cell, corner, held, leaders, partner_of, loads=LOADS):
     """Constraint tables first, because they run longest, then the data and opening arcs of each output."""
     enable, data = cell.latch["enable"], cell.latch["data_in"]
     if sorted(leaders) != sorted([enable, data]):
@@ -1082,15 +1094,16 @@ def latch_runs(cell, corner, held, leaders, partner_of):
         senses[output] = LATCH_SENSES[cell.function[output]]
     partner = partner_of.get(enable, "")
     transparent = ((enable, 1),) + (((partner, 0),) if partner else ())
+    table = table_of(loads)
     runs = [(Session(cell.name, corner, kind, data, (), partner, level, related=enable), held, "", CONSTRAINT_TABLE)
             for kind in ("setup", "hold") for level in (1, 0)]
     runs.append((Session(cell.name, corner, "pulse", enable, (), partner, related=enable), held, "", PULSE_TABLE))
     for output, sense in senses.items():
         named = output if len(cell.outputs) > 1 else ""
-        runs.append((Session(cell.name, corner, "arc", data, transparent, output=named), held, sense, TABLE))
+        runs.append((Session(cell.name, corner, "arc", data, transparent, output=named), held, sense, table))
         for level in (1, 0):
             runs.append((Session(cell.name, corner, "edge", enable, ((data, level),), partner, level, named), held,
-                         sense, TABLE))
+                         sense, table))
     return runs
 
 
@@ -1313,7 +1326,7 @@ def characterise(names, config, out, jobs, corner_names=None):
                 netlist = (Path(out) / "extracted" / f"{cell.name}.spice").resolve()
                 ports = read_netlist(netlist, cell)
                 held, signal_pins, followers, runs = sessions(cell, corner, bias.get(cell.name, {}),
-                                                              legal.get(cell.name, ""))
+                                                              legal.get(cell.name, ""), loads_of(config))
                 arcs = []
                 for session, others, sense, points in runs:
                     if session.kind in CONSTRAINTS:
@@ -1384,9 +1397,9 @@ def constraint_templates():
     ]
 
 
-def liberty_text(name, corner, cells, source):
+def liberty_text(name, corner, cells, source, loads=LOADS):
     """Liberty text of one corner. cells: (cell, area, figures or None) in library order."""
-    delay_template, power_template = "delay_7x7", "energy_7x7"
+    delay_template, power_template = f"delay_{len(SLEWS)}x{len(loads)}", f"energy_{len(SLEWS)}x{len(loads)}"
     lines = [
         f"/* {name}: written by fileadder.characterise from {source} */",
         f"library ({name}) {{",
@@ -1424,13 +1437,13 @@ def liberty_text(name, corner, cells, source):
         "    variable_1 : input_net_transition;",
         "    variable_2 : total_output_net_capacitance;",
         f'    index_1 ("{liberty.format_list(SLEWS)}");',
-        f'    index_2 ("{liberty.format_list(LOADS)}");',
+        f'    index_2 ("{liberty.format_list(loads)}");',
         "  }",
         f"  power_lut_template ({power_template}) {{",
         "    variable_1 : input_transition_time;",
         "    variable_2 : total_output_net_capacitance;",
         f'    index_1 ("{liberty.format_list(SLEWS)}");',
-        f'    index_2 ("{liberty.format_list(LOADS)}");',
+        f'    index_2 ("{liberty.format_list(loads)}");',
         "  }",
     ]
     if any(figures and figures.get("constraints") for _, _, figures in cells):
@@ -1454,7 +1467,7 @@ def liberty_text(name, corner, cells, source):
             if off:
                 lines.append(f'      three_state : "{liberty.expression(off)}";')
                 lines += capacitance_lines(figures["capacitance"][output])
-            lines.append(f"      max_capacitance : {LOADS[-1]:g};")
+            lines.append(f"      max_capacitance : {loads[-1]:g};")
             for related, kind, sense, arc_table in timing_entries(figures["tables"], output):
                 lines += ["      timing () {", f'        related_pin : "{related}";',
                           f"        timing_sense : {sense}_unate;", f"        timing_type : {kind};"]
@@ -1463,9 +1476,9 @@ def liberty_text(name, corner, cells, source):
                     if points is None:
                         continue
                     for table_kind, key in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew")):
-                        rows = [[points.get(f"{i}.{j}", points.get(f"{i}.0"))[key] for j in range(len(LOADS))]
+                        rows = [[points.get(f"{i}.{j}", points.get(f"{i}.0"))[key] for j in range(len(loads))]
                                 for i in range(len(SLEWS))]
-                        lines += liberty.lookup(table_kind, delay_template, rows, SLEWS, LOADS, 8)
+                        lines += liberty.lookup(table_kind, delay_template, rows, SLEWS, loads, 8)
                 lines.append("      }")
 
             # Energy under the pin that leads a pair and the first output only, so that one event is counted once
@@ -1477,8 +1490,8 @@ def liberty_text(name, corner, cells, source):
                     points = arc_table["edges"].get(edge)
                     if points is None:
                         continue
-                    rows = [[points[f"{i}.{j}"]["energy"] for j in range(len(LOADS))] for i in range(len(SLEWS))]
-                    lines += liberty.lookup(f"{edge}_power", power_template, rows, SLEWS, LOADS, 8)
+                    rows = [[points[f"{i}.{j}"]["energy"] for j in range(len(loads))] for i in range(len(SLEWS))]
+                    lines += liberty.lookup(f"{edge}_power", power_template, rows, SLEWS, loads, 8)
                 lines.append("      }")
             lines.append("    }")
         for pin in cell.inputs:
@@ -1520,7 +1533,7 @@ def main(argv=None):
             path = Path(args.out) / "lib" / library_path(config, corner).name
             entries = [(cell, area(cell), results[corner.name].get(cell.name)) for cell in map(describe, names)]
             path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(liberty_text(path.stem, corner, entries, "build/extracted/*.spice"))
+            path.write_text(liberty_text(path.stem, corner, entries, "build/extracted/*.spice", loads_of(config)))
             print(f"characterise: wrote {path}")
     except (CharacteriseError, cell_table.CellError, liberty.LibertyError, OSError) as error:
         print(f"characterise: {error}", file=sys.stderr)
