@@ -5,7 +5,6 @@ import itertools
 import os
 import re
 import statistics
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -17,6 +16,9 @@ from fileadder import cells as cell_table
 from fileadder import kit
 from fileadder import liberty
 from fileadder import template as tpl
+from fileadder.liberty import OPPOSITE
+from fileadder.ngspice import SpiceError as CharacteriseError
+from fileadder.ngspice import kit_root, parse_points, parse_states, printed_nets, simulate
 
 CONFIG = "signoff/central.toml"
 
@@ -41,8 +43,6 @@ SETTLED = 0.01
 
 # A disabled driver gives at most this share of its on current
 OFF_CURRENT = 0.1
-
-OPPOSITE = {"positive": "negative", "negative": "positive", "non": "non"}
 
 # Latch constraints: the kit's constraint index, in ns
 CONSTRAINT_SLEWS = (0.0186, 0.51636, 1.263, 2.5074)
@@ -82,11 +82,6 @@ NEAR_SPAN = 64e-12
 LOADED = ("arc", "enable", "edge")
 
 MODELS = "libs.tech/ngspice/models/cornerMOSlv.lib"
-OSDI = ("psp103.osdi", "psp103_nqs.osdi")
-
-
-class CharacteriseError(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -316,13 +311,6 @@ def instance(cell, ports, levels):
     return lines
 
 
-def kit_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CharacteriseError("PDK_ROOT is not set")
-    return Path(root) / "ihp-sg13g2"
-
-
 def edge_times(slew, load):
     """Input ramp, window per edge and largest time step, in seconds, for one table point."""
     # The window lets a minimum-width PMOS settle at 0.3 pF. The step follows the input ramp and is
@@ -521,22 +509,6 @@ def latch_copies(session, cell, ports, netlist, held, signal_pins, followers, wr
             lines.append(".nodeset " + " ".join(f"v({node})={volts:g}" for node, volts in written[copy].items()))
     lines.append("vvss vss 0 0")
     return lines
-
-
-NET = re.compile(r"^([a-z][\w.]*) = (\S+)$", re.M)
-
-
-def printed_nets(log, label):
-    """Every net that print all gave after an op; device-internal nodes are left out."""
-    nets = {}
-    for name, value in NET.findall(log):
-        try:
-            nets[name] = float(value)
-        except ValueError:
-            raise CharacteriseError(f"{label}: net {name} has no level") from None
-    if not nets:
-        raise CharacteriseError(f"{label}: the written latch printed no nets")
-    return nets
 
 
 def inner_nets(nets, instance, outputs):
@@ -895,81 +867,6 @@ def pulse_deck(session, cell, ports, netlist, held, points):
     return "\n".join(lines)
 
 
-# Runs
-def spiceinit(folder):
-    kit = kit_root() / "libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1"]
-    for name in OSDI:
-        if not (kit / name).is_file():
-            raise CharacteriseError(f"{kit / name}: the kit's compiled model is missing")
-        lines.append(f"osdi {kit / name}")
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
-                    r"unknown model type|could not find", re.I)
-
-# A failed measure is left to the parser, which names it
-MEASURE_ERRORS = re.compile(r"^\s*error: (measure\s|&\w+: no such variable)", re.I)
-
-
-def first_error(log):
-    for line in log.splitlines():
-        if ERRORS.search(line) and not MEASURE_ERRORS.match(line):
-            return line.strip()
-    return None
-
-
-def simulate(deck, folder, label):
-    folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
-    (folder / "deck.sp").write_text(deck)
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise CharacteriseError("ngspice is not on PATH") from None
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
-    problem = first_error(log)
-    if result.returncode != 0 or problem:
-        reason = problem or f"exit status {result.returncode}"
-        raise CharacteriseError(f"{label}: ngspice failed ({reason}); see {folder / 'ngspice.log'}")
-    return log
-
-
-def parse_points(log, names, labels, label):
-    """Every named figure of every point; a missing or empty one fails with its name."""
-    found = {}
-    for line in log.splitlines():
-        words = line.split()
-        if len(words) < 2 or words[0] != "point":
-            continue
-        values = found.setdefault(words[1], {})
-        for word in words[2:]:
-            name, _, value = word.partition("=")
-            try:
-                values[name] = float(value)
-            except ValueError:
-                pass
-    for point in labels:
-        missing = [name for name in names if name not in found.get(point, {})]
-        if missing:
-            raise CharacteriseError(f"{label}, point {point}: {', '.join(missing)} did not cross its level")
-    return found
-
-
-def parse_states(log, count, label):
-    leakage = {}
-    for match in re.finditer(r"^state (\S+) power (\S*)$", log, re.M):
-        try:
-            leakage[match.group(1)] = float(match.group(2))
-        except ValueError:
-            raise CharacteriseError(f"{label}: state {match.group(1)} has no static power") from None
-    if len(leakage) != count:
-        raise CharacteriseError(f"{label}: {len(leakage)} of {count} leakage states were measured")
-    return leakage
-
-
 # Figures
 def point_figures(values, vdd, load, window, outputs, edges=("rise", "fall"), others=0, feeds=None):
     """Per input edge: input charge over swing (pF), energy (pJ), and the output's delay and slew (ns).
@@ -1213,9 +1110,6 @@ def largest(capacitance, pin, charge):
 TIMING_TYPES = {"arc": "combinational", "edge": "rising_edge", "enable": "three_state_enable",
                 "disable": "three_state_disable"}
 
-# A partner pin takes its leader's timing with the other edge
-PARTNER_TYPES = {"rising_edge": "falling_edge", "setup_falling": "setup_rising", "hold_falling": "hold_rising"}
-
 
 def gather(cell, corner, done, leakage):
     """Liberty figures of one cell at one corner from its finished runs.
@@ -1348,173 +1242,10 @@ def characterise(names, config, out, jobs, corner_names=None):
 
 
 # Liberty
-def capacitance_lines(charge):
-    return [f"      capacitance : {(charge['rise'] + charge['fall']) / 2:.6g};",
-            f"      rise_capacitance : {charge['rise']:.6g};",
-            f"      fall_capacitance : {charge['fall']:.6g};"]
-
-
-def timing_entries(tables, output):
-    """(related pin, timing type, sense, table) of every arc to output; a pair's partner gets the same
-    tables with the opposite sense, or the other edge, because both wires switch at once."""
-    for (pin, kind, to), entry in tables.items():
-        if to != output:
-            continue
-        yield pin, kind, entry["sense"], entry
-        if entry.get("partner"):
-            yield entry["partner"], PARTNER_TYPES.get(kind, kind), OPPOSITE[entry["sense"]], entry
-
-
-def constraint_entries(constraints, pin):
-    """(related pin, timing type, tables per edge) of the constraints on pin. A partner gets its leader's
-    setup and hold on the other edge, and its own pulse on the other level."""
-    for (constrained, kind, related), entry in constraints.items():
-        edges = {edge: rows for edge, rows in entry.items() if edge != "partner"}
-        partner = entry["partner"]
-        if constrained == pin:
-            yield related, kind, edges
-        if partner and kind in PARTNER_TYPES and constrained == pin:
-            yield partner, PARTNER_TYPES[kind], edges
-        if partner and kind == "min_pulse_width" and partner == pin:
-            yield partner, kind, {OPPOSITE_EDGE[edge]: rows for edge, rows in edges.items()}
-
-
-OPPOSITE_EDGE = {"rise": "fall", "fall": "rise"}
-
-
-def constraint_templates():
-    return [
-        "  lu_table_template (constraint_4x4) {",
-        "    variable_1 : constrained_pin_transition;",
-        "    variable_2 : related_pin_transition;",
-        f'    index_1 ("{liberty.format_list(CONSTRAINT_SLEWS)}");',
-        f'    index_2 ("{liberty.format_list(CONSTRAINT_SLEWS)}");',
-        "  }",
-        "  lu_table_template (width_4) {",
-        "    variable_1 : constrained_pin_transition;",
-        f'    index_1 ("{liberty.format_list(CONSTRAINT_SLEWS)}");',
-        "  }",
-    ]
-
-
 def liberty_text(name, corner, cells, source, loads=LOADS):
-    """Liberty text of one corner. cells: (cell, area, figures or None) in library order."""
-    delay_template, power_template = f"delay_{len(SLEWS)}x{len(loads)}", f"energy_{len(SLEWS)}x{len(loads)}"
-    lines = [
-        f"/* {name}: written by fileadder.characterise from {source} */",
-        f"library ({name}) {{",
-        "  delay_model : table_lookup;",
-        "  capacitive_load_unit (1,pf);",
-        '  current_unit : "1uA";',
-        '  leakage_power_unit : "1pW";',
-        '  time_unit : "1ns";',
-        '  voltage_unit : "1V";',
-        "  default_cell_leakage_power : 0;",
-        "  default_fanout_load : 1;",
-        "  default_inout_pin_cap : 0.001;",
-        "  default_input_pin_cap : 0.001;",
-        "  default_output_pin_cap : 0;",
-        f"  default_max_transition : {SLEWS[-1]:g};",
-        f"  input_threshold_pct_fall : {DELAY_LEVEL * 100:g};",
-        f"  input_threshold_pct_rise : {DELAY_LEVEL * 100:g};",
-        f"  output_threshold_pct_fall : {DELAY_LEVEL * 100:g};",
-        f"  output_threshold_pct_rise : {DELAY_LEVEL * 100:g};",
-        f"  slew_lower_threshold_pct_fall : {SLEW_LOW * 100:g};",
-        f"  slew_lower_threshold_pct_rise : {SLEW_LOW * 100:g};",
-        f"  slew_upper_threshold_pct_fall : {SLEW_HIGH * 100:g};",
-        f"  slew_upper_threshold_pct_rise : {SLEW_HIGH * 100:g};",
-        "  slew_derate_from_library : 1;",
-        "  nom_process : 1;",
-        f"  nom_temperature : {corner.temp:g};",
-        f"  nom_voltage : {corner.vdd:g};",
-        f"  operating_conditions ({name}) {{",
-        "    process : 1;",
-        f"    temperature : {corner.temp:g};",
-        f"    voltage : {corner.vdd:g};",
-        "  }",
-        f"  default_operating_conditions : {name};",
-        f"  lu_table_template ({delay_template}) {{",
-        "    variable_1 : input_net_transition;",
-        "    variable_2 : total_output_net_capacitance;",
-        f'    index_1 ("{liberty.format_list(SLEWS)}");',
-        f'    index_2 ("{liberty.format_list(loads)}");',
-        "  }",
-        f"  power_lut_template ({power_template}) {{",
-        "    variable_1 : input_transition_time;",
-        "    variable_2 : total_output_net_capacitance;",
-        f'    index_1 ("{liberty.format_list(SLEWS)}");',
-        f'    index_2 ("{liberty.format_list(loads)}");',
-        "  }",
-    ]
-    if any(figures and figures.get("constraints") for _, _, figures in cells):
-        lines += constraint_templates()
-    for cell, area, figures in cells:
-        lines += [f"  cell ({cell.name}) {{", f"    area : {area:.6g};"]
-        if figures is None:
-            lines += [f"    cell_footprint : {cell.kind};", "    dont_touch : true;", "    dont_use : true;"]
-            if cell.kind == "fill":
-                lines.append("    is_filler_cell : true;")
-            lines.append("  }")
-            continue
-        leakage = figures["leakage"]
-        lines.append(f"    cell_leakage_power : {sum(leakage.values()) / len(leakage):.6g};")
-        for state, power in leakage.items():
-            lines += ["    leakage_power () {", f"      value : {power:.6g};", f'      when : "{state}";', "    }"]
-        for output in cell.outputs:
-            lines += [f"    pin ({output}) {{", '      direction : "output";',
-                      f'      function : "{liberty.expression(cell.function[output])}";']
-            off = cell.three_state.get(output)
-            if off:
-                lines.append(f'      three_state : "{liberty.expression(off)}";')
-                lines += capacitance_lines(figures["capacitance"][output])
-            lines.append(f"      max_capacitance : {loads[-1]:g};")
-            for related, kind, sense, arc_table in timing_entries(figures["tables"], output):
-                lines += ["      timing () {", f'        related_pin : "{related}";',
-                          f"        timing_sense : {sense}_unate;", f"        timing_type : {kind};"]
-                for edge in ("rise", "fall"):
-                    points = arc_table["edges"].get(edge)
-                    if points is None:
-                        continue
-                    for table_kind, key in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew")):
-                        rows = [[points.get(f"{i}.{j}", points.get(f"{i}.0"))[key] for j in range(len(loads))]
-                                for i in range(len(SLEWS))]
-                        lines += liberty.lookup(table_kind, delay_template, rows, SLEWS, loads, 8)
-                lines.append("      }")
-
-            # Energy under the pin that leads a pair and the first output only, so that one event is counted once
-            for (pin, kind, to), arc_table in figures["tables"].items():
-                if kind == "three_state_disable" or to != output or output != cell.outputs[0]:
-                    continue
-                lines += ["      internal_power () {", f'        related_pin : "{pin}";']
-                for edge in ("rise", "fall"):
-                    points = arc_table["edges"].get(edge)
-                    if points is None:
-                        continue
-                    rows = [[points[f"{i}.{j}"]["energy"] for j in range(len(loads))] for i in range(len(SLEWS))]
-                    lines += liberty.lookup(f"{edge}_power", power_template, rows, SLEWS, loads, 8)
-                lines.append("      }")
-            lines.append("    }")
-        for pin in cell.inputs:
-            lines += [f"    pin ({pin}) {{", '      direction : "input";', f"      max_transition : {SLEWS[-1]:g};"]
-            if pin == cell.latch.get("enable"):
-                lines.append("      clock : true;")
-            lines += capacitance_lines(figures["capacitance"][pin])
-            for related, kind, edges in constraint_entries(figures.get("constraints", {}), pin):
-                lines += ["      timing () {", f'        related_pin : "{related}";', f"        timing_type : {kind};"]
-                for edge, rows in edges.items():
-                    if kind == "min_pulse_width":
-                        lines += liberty.lookup(f"{edge}_constraint", "width_4", rows, CONSTRAINT_SLEWS, None, 8)
-                    else:
-                        lines += liberty.lookup(f"{edge}_constraint", "constraint_4x4", rows, CONSTRAINT_SLEWS,
-                                                CONSTRAINT_SLEWS, 8)
-                lines.append("      }")
-            lines.append("    }")
-        if cell.latch:
-            lines += ['    latch ("IQ","IQN") {', f'      enable : "{cell.latch["enable"]}";',
-                      f'      data_in : "{cell.latch["data_in"]}";', "    }"]
-        lines.append("  }")
-    lines += ["}", ""]
-    return "\n".join(lines)
+    """Liberty text of one corner at the characteriser's index values and thresholds."""
+    return liberty.liberty_text(name, corner, cells, source, SLEWS, loads, CONSTRAINT_SLEWS,
+                                (DELAY_LEVEL, SLEW_LOW, SLEW_HIGH))
 
 
 def main(argv=None):

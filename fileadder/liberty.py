@@ -215,6 +215,182 @@ def point(library, cell_name, related, output, index):
     return found
 
 
+# Library text
+OPPOSITE = {"positive": "negative", "negative": "positive", "non": "non"}
+OPPOSITE_EDGE = {"rise": "fall", "fall": "rise"}
+
+# A partner pin takes its leader's timing with the other edge
+PARTNER_TYPES = {"rising_edge": "falling_edge", "setup_falling": "setup_rising", "hold_falling": "hold_rising"}
+
+
+def capacitance_lines(charge):
+    return [f"      capacitance : {(charge['rise'] + charge['fall']) / 2:.6g};",
+            f"      rise_capacitance : {charge['rise']:.6g};",
+            f"      fall_capacitance : {charge['fall']:.6g};"]
+
+
+def timing_entries(tables, output):
+    """(related pin, timing type, sense, table) of every arc to output; a pair's partner gets the same
+    tables with the opposite sense, or the other edge, because both wires switch at once."""
+    for (pin, kind, to), entry in tables.items():
+        if to != output:
+            continue
+        yield pin, kind, entry["sense"], entry
+        if entry.get("partner"):
+            yield entry["partner"], PARTNER_TYPES.get(kind, kind), OPPOSITE[entry["sense"]], entry
+
+
+def constraint_entries(constraints, pin):
+    """(related pin, timing type, tables per edge) of the constraints on pin. A partner gets its leader's
+    setup and hold on the other edge, and its own pulse on the other level."""
+    for (constrained, kind, related), entry in constraints.items():
+        edges = {edge: rows for edge, rows in entry.items() if edge != "partner"}
+        partner = entry["partner"]
+        if constrained == pin:
+            yield related, kind, edges
+        if partner and kind in PARTNER_TYPES and constrained == pin:
+            yield partner, PARTNER_TYPES[kind], edges
+        if partner and kind == "min_pulse_width" and partner == pin:
+            yield partner, kind, {OPPOSITE_EDGE[edge]: rows for edge, rows in edges.items()}
+
+
+def constraint_templates(constraint_slews):
+    return [
+        "  lu_table_template (constraint_4x4) {",
+        "    variable_1 : constrained_pin_transition;",
+        "    variable_2 : related_pin_transition;",
+        f'    index_1 ("{format_list(constraint_slews)}");',
+        f'    index_2 ("{format_list(constraint_slews)}");',
+        "  }",
+        "  lu_table_template (width_4) {",
+        "    variable_1 : constrained_pin_transition;",
+        f'    index_1 ("{format_list(constraint_slews)}");',
+        "  }",
+    ]
+
+
+def liberty_text(name, corner, cells, source, slews, loads, constraint_slews, thresholds):
+    """Liberty text of one corner. cells: (cell, area, figures or None) in library order; thresholds:
+    the delay level and the lower and upper slew levels, as fractions of the swing."""
+    delay_level, slew_low, slew_high = thresholds
+    delay_template, power_template = f"delay_{len(slews)}x{len(loads)}", f"energy_{len(slews)}x{len(loads)}"
+    lines = [
+        f"/* {name}: written by fileadder.characterise from {source} */",
+        f"library ({name}) {{",
+        "  delay_model : table_lookup;",
+        "  capacitive_load_unit (1,pf);",
+        '  current_unit : "1uA";',
+        '  leakage_power_unit : "1pW";',
+        '  time_unit : "1ns";',
+        '  voltage_unit : "1V";',
+        "  default_cell_leakage_power : 0;",
+        "  default_fanout_load : 1;",
+        "  default_inout_pin_cap : 0.001;",
+        "  default_input_pin_cap : 0.001;",
+        "  default_output_pin_cap : 0;",
+        f"  default_max_transition : {slews[-1]:g};",
+        f"  input_threshold_pct_fall : {delay_level * 100:g};",
+        f"  input_threshold_pct_rise : {delay_level * 100:g};",
+        f"  output_threshold_pct_fall : {delay_level * 100:g};",
+        f"  output_threshold_pct_rise : {delay_level * 100:g};",
+        f"  slew_lower_threshold_pct_fall : {slew_low * 100:g};",
+        f"  slew_lower_threshold_pct_rise : {slew_low * 100:g};",
+        f"  slew_upper_threshold_pct_fall : {slew_high * 100:g};",
+        f"  slew_upper_threshold_pct_rise : {slew_high * 100:g};",
+        "  slew_derate_from_library : 1;",
+        "  nom_process : 1;",
+        f"  nom_temperature : {corner.temp:g};",
+        f"  nom_voltage : {corner.vdd:g};",
+        f"  operating_conditions ({name}) {{",
+        "    process : 1;",
+        f"    temperature : {corner.temp:g};",
+        f"    voltage : {corner.vdd:g};",
+        "  }",
+        f"  default_operating_conditions : {name};",
+        f"  lu_table_template ({delay_template}) {{",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f'    index_1 ("{format_list(slews)}");',
+        f'    index_2 ("{format_list(loads)}");',
+        "  }",
+        f"  power_lut_template ({power_template}) {{",
+        "    variable_1 : input_transition_time;",
+        "    variable_2 : total_output_net_capacitance;",
+        f'    index_1 ("{format_list(slews)}");',
+        f'    index_2 ("{format_list(loads)}");',
+        "  }",
+    ]
+    if any(figures and figures.get("constraints") for _, _, figures in cells):
+        lines += constraint_templates(constraint_slews)
+    for cell, area, figures in cells:
+        lines += [f"  cell ({cell.name}) {{", f"    area : {area:.6g};"]
+        if figures is None:
+            lines += [f"    cell_footprint : {cell.kind};", "    dont_touch : true;", "    dont_use : true;"]
+            if cell.kind == "fill":
+                lines.append("    is_filler_cell : true;")
+            lines.append("  }")
+            continue
+        leakage = figures["leakage"]
+        lines.append(f"    cell_leakage_power : {sum(leakage.values()) / len(leakage):.6g};")
+        for state, power in leakage.items():
+            lines += ["    leakage_power () {", f"      value : {power:.6g};", f'      when : "{state}";', "    }"]
+        for output in cell.outputs:
+            lines += [f"    pin ({output}) {{", '      direction : "output";',
+                      f'      function : "{expression(cell.function[output])}";']
+            off = cell.three_state.get(output)
+            if off:
+                lines.append(f'      three_state : "{expression(off)}";')
+                lines += capacitance_lines(figures["capacitance"][output])
+            lines.append(f"      max_capacitance : {loads[-1]:g};")
+            for related, kind, sense, arc_table in timing_entries(figures["tables"], output):
+                lines += ["      timing () {", f'        related_pin : "{related}";',
+                          f"        timing_sense : {sense}_unate;", f"        timing_type : {kind};"]
+                for edge in ("rise", "fall"):
+                    points = arc_table["edges"].get(edge)
+                    if points is None:
+                        continue
+                    for table_kind, key in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew")):
+                        rows = [[points.get(f"{i}.{j}", points.get(f"{i}.0"))[key] for j in range(len(loads))]
+                                for i in range(len(slews))]
+                        lines += lookup(table_kind, delay_template, rows, slews, loads, 8)
+                lines.append("      }")
+
+            # Energy under the pin that leads a pair and the first output only, so that one event is counted once
+            for (pin, kind, to), arc_table in figures["tables"].items():
+                if kind == "three_state_disable" or to != output or output != cell.outputs[0]:
+                    continue
+                lines += ["      internal_power () {", f'        related_pin : "{pin}";']
+                for edge in ("rise", "fall"):
+                    points = arc_table["edges"].get(edge)
+                    if points is None:
+                        continue
+                    rows = [[points[f"{i}.{j}"]["energy"] for j in range(len(loads))] for i in range(len(slews))]
+                    lines += lookup(f"{edge}_power", power_template, rows, slews, loads, 8)
+                lines.append("      }")
+            lines.append("    }")
+        for pin in cell.inputs:
+            lines += [f"    pin ({pin}) {{", '      direction : "input";', f"      max_transition : {slews[-1]:g};"]
+            if pin == cell.latch.get("enable"):
+                lines.append("      clock : true;")
+            lines += capacitance_lines(figures["capacitance"][pin])
+            for related, kind, edges in constraint_entries(figures.get("constraints", {}), pin):
+                lines += ["      timing () {", f'        related_pin : "{related}";', f"        timing_type : {kind};"]
+                for edge, rows in edges.items():
+                    if kind == "min_pulse_width":
+                        lines += lookup(f"{edge}_constraint", "width_4", rows, constraint_slews, None, 8)
+                    else:
+                        lines += lookup(f"{edge}_constraint", "constraint_4x4", rows, constraint_slews,
+                                        constraint_slews, 8)
+                lines.append("      }")
+            lines.append("    }")
+        if cell.latch:
+            lines += ['    latch ("IQ","IQN") {', f'      enable : "{cell.latch["enable"]}";',
+                      f'      data_in : "{cell.latch["data_in"]}";', "    }"]
+        lines.append("  }")
+    lines += ["}", ""]
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m fileadder.liberty",
                                      description="Print one arc's delays, slews and energies at one table point")

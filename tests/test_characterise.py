@@ -9,7 +9,7 @@ import pytest
 from fileadder import ROOT
 from fileadder import cells
 from fileadder import characterise as ch
-from fileadder import liberty, specify
+from fileadder import liberty, ngspice, specify
 
 CASES = Path(__file__).parent / "cases"
 TYPICAL = ch.Corner("typ_1p20V_25C", "tt", 1.2, 25)
@@ -94,18 +94,18 @@ def test_largest_held_pin_capacitance_in_either_order(order):
 # Measurements
 def test_missing_measure_fails_with_its_name():
     log = "point 0.0 d0=1e-10 s0=2e-10\npoint 0.1 d0= s0=2e-10\n"
-    with pytest.raises(ch.CharacteriseError, match="point 0.1: d0 did not cross"):
-        ch.parse_points(log, ["d0", "s0"], ["0.0", "0.1"], "case")
+    with pytest.raises(ngspice.SpiceError, match="point 0.1: d0 did not cross"):
+        ngspice.parse_points(log, ["d0", "s0"], ["0.0", "0.1"], "case")
 
 
 def test_missing_point_fails():
-    with pytest.raises(ch.CharacteriseError, match="point 0.1"):
-        ch.parse_points("point 0.0 d0=1e-10\n", ["d0"], ["0.0", "0.1"], "case")
+    with pytest.raises(ngspice.SpiceError, match="point 0.1"):
+        ngspice.parse_points("point 0.0 d0=1e-10\n", ["d0"], ["0.0", "0.1"], "case")
 
 
 def test_missing_leakage_state_fails():
-    with pytest.raises(ch.CharacteriseError, match="1 of 2"):
-        ch.parse_states("state !A power 1e-12\n", 2, "case")
+    with pytest.raises(ngspice.SpiceError, match="1 of 2"):
+        ngspice.parse_states("state !A power 1e-12\n", 2, "case")
 
 
 def measured(settled_rise=1.2, settled_fall=0.0):
@@ -198,11 +198,11 @@ def test_missing_liberty_fails(tmp_path):
 
 def test_failed_measures_are_left_to_the_parser():
     log = "Error: measure  d0  trig(TARG) : out of interval\nError: &d0: no such variable.\n"
-    assert ch.first_error(log) is None
-    assert ch.first_error(log + "Error: unknown subckt: xdut\n") == "Error: unknown subckt: xdut"
+    assert ngspice.first_error(log) is None
+    assert ngspice.first_error(log + "Error: unknown subckt: xdut\n") == "Error: unknown subckt: xdut"
 
 
 def test_unset_kit_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(ch.CharacteriseError, match="PDK_ROOT"):
-        ch.kit_root()
+    with pytest.raises(ngspice.SpiceError, match="PDK_ROOT"):
+        ngspice.kit_root()

@@ -10,7 +10,7 @@ import pytest
 from fileadder import ROOT
 from fileadder import cells, views
 from fileadder import characterise as ch
-from fileadder import liberty, specify
+from fileadder import liberty, ngspice, specify
 
 CASES = Path(__file__).parent / "cases"
 TYPICAL = ch.Corner("typ_1p20V_25C", "tt", 1.2, 25)
@@ -304,15 +304,15 @@ def test_setup_against_a_plain_sweep(tmp_path):
 # Written nets of the leakage and opening runs
 def test_printed_nets_leave_out_device_nodes():
     log = "x0.qint = 1.0e-03\nx1.qint = 1.2e+00\nq_0 = 0.0e+00\nn.x0.x1.nsg13_lv_pmos#gp = 1.0\n"
-    nets = ch.printed_nets(log, "case")
+    nets = ngspice.printed_nets(log, "case")
     assert nets == {"x0.qint": 1e-3, "x1.qint": 1.2, "q_0": 0.0}
     assert ch.inner_nets(nets, "x0", ["q_0"]) == {"x0.qint": 1e-3, "q_0": 0.0}
 
 
 @pytest.mark.parametrize("log", ["", "Doing analysis at TEMP = 27.0\n", "x0.qint = nan?\n"])
 def test_missing_or_garbled_written_nets_fail(log):
-    with pytest.raises(ch.CharacteriseError, match="case"):
-        ch.printed_nets(log, "case")
+    with pytest.raises(ngspice.SpiceError, match="case"):
+        ngspice.printed_nets(log, "case")
 
 
 def test_instance_without_inner_nets_fails():
