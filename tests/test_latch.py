@@ -130,9 +130,17 @@ def test_opening_starts_from_the_other_level(tmp_path):
     netlist = schematic(tmp_path)
     _, _, _, runs = ch.sessions(CELL, TYPICAL, {}, LEGAL)
     session, held, sense, _ = find(runs, "edge", output="Q", level=1)
-    deck, _ = ch.arc_deck(session, CELL, ch.read_netlist(netlist, CELL), netlist, held, sense,
-                          {"1.1": (ch.SLEWS[1], ch.LOADS[1])})
-    assert ".ic v(q)=0 v(qn)=1.2" in deck.splitlines()
+    ports = ch.read_netlist(netlist, CELL)
+    print("running the open latch that writes a 0")
+    written = ch.written_latch(session, CELL, ports, netlist, held, tmp_path, "opening case")
+    deck, _ = ch.arc_deck(session, CELL, ports, netlist, held, sense, {"1.1": (ch.SLEWS[1], ch.LOADS[1])}, written)
+
+    # Check that the opening starts from Q low, with the storage node set too
+    start = next(line for line in deck.splitlines() if line.startswith(".ic "))
+    levels = {name: float(volts) for name, volts in re.findall(r"v\((\S+)\)=(\S+)", start)}
+    assert levels["q"] == pytest.approx(0, abs=0.12)
+    assert levels["qn"] == pytest.approx(1.2, abs=0.12)
+    assert any(name.startswith("xdut.") for name in levels)
     assert "cload_qn qn 0 1f" in deck.splitlines()
 
 
