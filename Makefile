@@ -2,12 +2,13 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/central.toml
+NEIGHBOURS := signoff/neighbours.toml
 VIEWS := spice lef verilog lib
 LOGIC = $(shell $(PYTHON) -c 'from fileadder.cells import CELLS; print(*(c.name for c in CELLS.values() if c.kind == "logic"))')
 
-.PHONY: all cells cell extract lib block sim-block views-commit pictures montecarlo mismatch setup test signoff check clean
+.PHONY: all cells cell extract lib neighbours-lib block sim-block views-commit pictures montecarlo mismatch setup test signoff check clean
 
-all: cells lib block
+all: cells lib block neighbours-lib
 
 # Install only what the project imports and the kit image lacks
 setup:
@@ -29,6 +30,11 @@ extract: cells
 lib: extract
 	$(PYTHON) -m fileadder.characterise
 	$(PYTHON) -m fileadder.specify
+
+# The kit's nearest cells, extracted by signoff and characterised like ours
+neighbours-lib: setup
+	$(SIGNOFF) extract $(NEIGHBOURS)
+	$(PYTHON) -m fileadder.characterise --config $(NEIGHBOURS)
 
 # The first block: netlists, then place and route, then the GDS
 BLOCK := rf4x4_cla4
@@ -56,12 +62,12 @@ block: cells
 sim-block: block
 	$(PYTHON) -m fileadder.blocksim --reads 6
 
-# Refresh the committed views from build/; CI never runs this
+# Refresh the committed views from build/, leaving out the kit neighbours; CI never runs this
 views-commit: all
 	for view in $(VIEWS); do \
 		mkdir -p $$view; \
 		rm -f $$view/*; \
-		cp build/$$view/* $$view/; \
+		cp $$(ls build/$$view/* | grep -v /neighbours_) $$view/; \
 	done
 	cp $(BLOCK_DIR)/$(BLOCK).toml signoff/$(BLOCK).toml
 
@@ -92,6 +98,7 @@ check: setup
 	$(MAKE) --no-print-directory all
 	$(MAKE) --no-print-directory mismatch
 	status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+		$(SIGNOFF) run $(NEIGHBOURS) || status=$$?; \
 		echo "== signoff/pending"; cat signoff/pending; \
 		exit $$status
 

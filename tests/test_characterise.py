@@ -206,3 +206,28 @@ def test_unset_kit_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(ngspice.SpiceError, match="PDK_ROOT"):
         ngspice.kit_root()
+
+
+# Liberty files and grids of a configuration
+def test_each_corner_writes_its_first_liberty_file():
+    config = {"corner": [{"name": "typ_1p20V_25C", "lib": ["build/lib/neighbours_typ_1p20V_25C.lib", "other.lib"]}]}
+    assert ch.library_path(config, TYPICAL).name == "neighbours_typ_1p20V_25C.lib"
+
+
+def test_corner_without_liberty_file_fails_with_its_name():
+    with pytest.raises(ch.CharacteriseError, match="typ_1p20V_25C names no Liberty file"):
+        ch.library_path({"corner": [{"name": "typ_1p20V_25C"}]}, TYPICAL)
+
+
+def test_models_get_the_denser_load_index():
+    assert ch.loads_of({"kind": "models"}) == ch.MODEL_LOADS
+    assert ch.loads_of({"kind": "cells"}) == ch.LOADS
+    assert set(ch.LOADS) < set(ch.MODEL_LOADS)
+    assert list(ch.MODEL_LOADS) == sorted(ch.MODEL_LOADS)
+
+
+def test_denser_index_reaches_every_arc_run():
+    cell = cells.get("fa_dml_inv_bu_1")
+    _, _, _, runs = ch.sessions(cell, TYPICAL, {"CLK": "0"}, loads=ch.MODEL_LOADS)
+    arcs = [points for session, _, _, points in runs if session.kind == "arc"]
+    assert arcs and all(len(points) == len(ch.SLEWS) * len(ch.MODEL_LOADS) for points in arcs)
