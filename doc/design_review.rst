@@ -219,6 +219,32 @@ is broken, and minor otherwise.
        0.48 ns, and D's capacitance is 6.4 fF with 1 fF on Q.
        ``tests/test_template.py`` checks that one poly joins the two WWLB
        gates and no WWL gate.
+   * - P3
+     - The characteriser's largest time step followed the input ramp, so a
+       15 ps output edge under a 0.29 ns ramp was taken in steps of 12 ps.
+       The kit latch's D to Q slew at 0.174 ns and 1 fF came out 18 to 30 %
+       slow, and ``arcs`` failed it against ngspice.
+     - major
+     - Every characterisation deck sets ``chgtol=1e-16``, so that ngspice's
+       step control holds the fast edge. At that point the slews move from
+       23.8 and 20.0 ps to 18.6 and 16.9 ps, within 2 % of a run with a
+       2 ps step, at the same run time. A step cap of a tenth of the output
+       edge gave the same figures at four times the run time and was dropped.
+     - ``arcs`` in ``signoff run signoff/neighbours.toml`` on
+       ``sg13g2_dlhq_1``, and in ``signoff run signoff/central.toml``.
+   * - P4
+     - Latch runs started the closed latch from a nodeset or an initial
+       condition on its outputs. That reaches the storage node of
+       ``fa_latch_1``, whose Q is that node, but not the internal node of
+       ``sg13g2_dlhq_1``, whose Q is buffered. The kit latch's opening arcs
+       came out negative, and its leakage run stopped on a closed state
+       whose Q held 1.2 V instead of 0 V.
+     - major
+     - Each latch run first solves the open latch writing the level to be
+       stored and starts from all of its internal nets.
+     - ``arcs`` and ``liberty`` in ``signoff run signoff/neighbours.toml``
+       on ``sg13g2_dlhq_1``. ``tests/test_latch.py`` reads the printed nets
+       and fails on a missing or garbled one.
 
 COUT terms and four words
 -------------------------
