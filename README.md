@@ -11,7 +11,7 @@ On a fresh machine of the project's kind, run these two commands from the projec
 | Command | What it does |
 |---|---|
 | `make` | Installs the Python packages that the project imports, if they are missing, builds every cell's views under build/ and characterises the logic cells into the Liberty files |
-| `make check` | Installs the same packages, runs the unit tests, builds the library, checks the kit's mismatch sections, runs `signoff run signoff/central.toml` and prints `signoff/pending` |
+| `make check` | Installs the same packages, runs the unit tests, builds the library, checks the kit's mismatch sections, runs `signoff run signoff/central.toml` and `signoff run signoff/neighbours.toml`, and prints `signoff/pending` |
 
 `.ci/run` installs the system packages that these commands call and then runs `make check`.
 
@@ -37,10 +37,11 @@ The project needs these tools on PATH and the kit under `$PDK_ROOT/ihp-sg13g2`:
 
 | Target | Result |
 |---|---|
-| `make` | Every cell's GDS, schematic, LEF and Verilog, then the Liberty files and the block's netlists, under build/ |
+| `make` | Every cell's GDS, schematic, LEF and Verilog, then the Liberty files, the block's netlists and layout, and the kit neighbours' Liberty files, under build/ |
 | `make cell CELL=NAME` | The GDS, schematic, LEF and Verilog of one cell. The Verilog has no `specify` block until you run `make lib` |
 | `make extract` | Builds the cells and extracts the logic cells with `signoff extract` into build/extracted/ |
 | `make lib` | Characterises the extracted logic cells at both corners and writes the `specify` blocks |
+| `make neighbours-lib` | Extracts the kit's nearest cells with `signoff extract` and characterises them into `build/lib/neighbours_CORNER.lib` |
 | `make block` | The structural Verilog and the schematic of `rf4x4_cla4`, then its placement and routing by `flow/` and its GDS, under build/block/ (`doc/block.md`), with the run time of the flow |
 | `make sim-block` | The block's schematic in ngspice over its first six reads, in static and in dynamic mode. A development aid that CI never runs |
 | `make mismatch` | Finds the kit's mismatch sections that the sampled rows need, before any sample runs, and fails with the file and section it can't find |
@@ -55,7 +56,9 @@ The committed views in spice/, lef/ and verilog/ are written by `fileadder.views
 
 ## Characterisation
 
-`python3 -m fileadder.characterise` simulates each logic cell of the configuration in static mode, from its netlist in build/extracted, at every corner. Each ngspice run uses one thread and its own folder under build/characterise, and you can set the number of parallel runs with `--jobs`. A pin that the configuration pairs through `legal` switches together with its complement, and the complement gets the same tables with the opposite sense or edge.
+`python3 -m fileadder.characterise` simulates each logic cell of the configuration in static mode, from its netlist in build/extracted, at every corner, and writes the first Liberty file that the configuration names for that corner into build/lib. With `--config signoff/neighbours.toml` it takes the kit's cells `sg13g2_nand2_1`, `sg13g2_inv_1`, `sg13g2_ebufn_2` and `sg13g2_dlhq_1`, whose pins, functions, latch group and area it reads from the kit's typical Liberty file. A configuration of kind models gets one more load, 0.0122 pF, because `signoff` also judges such tables between index points. Each ngspice run uses one thread and its own folder under build/characterise, and you can set the number of parallel runs with `--jobs`. A pin that the configuration pairs through `legal` switches together with its complement, and the complement gets the same tables with the opposite sense or edge.
+
+Every deck runs with `chgtol=1e-16`. With the default charge tolerance, ngspice kept 12 ps steps through a 15 ps output edge during a slow input ramp. A latch run starts from every internal net of the open latch writing the level to be stored, because a buffered latch such as `sg13g2_dlhq_1` does not take its stored level from an initial condition on its output.
 
 A latch also gets setup and hold tables against the closing edge of its enable and a minimum pulse width of the enable. The setup and hold tables are 4 by 4 on the kit's constraint index (one row per data slew and one column per enable slew), and the pulse width has one value per enable slew. Each point is a bisection to 1 ps in at most 10 simulations, and every point of one table is searched in one ngspice session. A trial passes when every output settles within 10 % of the rail that the written level gives it, and, for a hold, when no output crosses half the swing on the way. A point that is not resolved within its 10 simulations stops the characterisation with the point and its bracket.
 
@@ -65,12 +68,12 @@ A latch also gets setup and hold tables against the closing edge of its enable a
 
 | Folder | Contents |
 |---|---|
-| `fileadder/` | Rule table reader, template, device generation, layout, cell descriptions, views, characteriser, Liberty reader, the arithmetic of the margins bench, the layout pictures, the block generator with its precharge levels, the reference model, the block simulation, the sums bench's deck and figures, the mismatch preflight and the mismatch report |
+| `fileadder/` | Rule table reader, template, device generation, layout, cell descriptions, kit cell descriptions, views, characteriser, ngspice runs, Liberty reader and writer, the arithmetic of the margins bench, the layout pictures, the block generator with its precharge levels, the reference model, the block simulation, the sums bench's deck and figures, the mismatch preflight and the mismatch report |
 | `rules/` | `sg13g2.toml`, every layout rule that the generators use, with its section of the SG13G2 Layout Rules |
 | `spice/`, `lef/`, `verilog/`, `lib/` | Committed views |
 | `benches/` | ngspice decks that `signoff` runs for the specification rows |
 | `flow/` | The OpenROAD script that places and routes the block, and the KLayout script that streams its GDS |
-| `signoff/` | The sign-off configuration, the locked limits and the list of open items |
+| `signoff/` | The sign-off configurations of our cells and of the kit neighbours, the locked limits and the list of open items |
 | `tests/` | Unit tests, with `cases/` for their inputs and `faults/` for planted faults |
 | `doc/` | Datasheet, its layout pictures in `cells/` (written by `fileadder.picture`), and the design review table, `design_review.rst` |
 
