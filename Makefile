@@ -22,9 +22,10 @@ cell: setup
 	@test -n "$(CELL)" || { echo "usage: make cell CELL=NAME" >&2; exit 2; }
 	$(PYTHON) -m fileadder.build $(CELL)
 
-# Extract the logic cells
+# Extract the logic cells and the kit neighbours
 extract: cells
 	$(SIGNOFF) extract $(CONFIG) $(LOGIC)
+	$(SIGNOFF) extract $(NEIGHBOURS)
 
 # Characterise the extracted cells at every corner, then add specify delays
 lib: extract

@@ -1,0 +1,123 @@
+* chain: eight DML stages in static and dynamic mode against the kit's NAND2 and inverter
+
+* Set the cycle, precharge while CLK is low and evaluate while it is high
+* The input rises 1 ns into evaluate and falls 1 ns into precharge. Each dynamic
+* stage then evaluates only after the stage before it, with its clock settled.
+.param period = 10n
+.param half = {period / 2}
+.param lead = 1n
+.param ramp = {0.0966n / 0.6}
+
+* Supply each chain on its own
+Vstatic vdd_static 0 {vdd}
+Vdynamic vdd_dynamic 0 {vdd}
+Vkit vdd_kit 0 {vdd}
+Vload vdd_load 0 {vdd}
+Vhigh high 0 {vdd}
+
+* Drive the clocks, the load stage from its own source
+Vclk clk 0 pulse(0 {vdd} {half} {ramp} {ramp} {half - ramp} {period})
+Vclkb clkb 0 pulse({vdd} 0 {half} {ramp} {ramp} {half - ramp} {period})
+Vclk_load clk_load 0 pulse(0 {vdd} {half} {ramp} {ramp} {half - ramp} {period})
+
+* Drive the chain input, low in precharge
+Vin chain_in 0 pulse(0 {vdd} {half + lead} {ramp} {ramp} {half - ramp} {period})
+
+* DML chain in static mode
+Xstatic1 chain_in high high static1 vdd_static 0 fa_dml_nand2_af_1
+Xstatic2 static1 0 static2 vdd_static 0 fa_dml_inv_bu_1
+Xstatic3 static2 high high static3 vdd_static 0 fa_dml_nand2_af_1
+Xstatic4 static3 0 static4 vdd_static 0 fa_dml_inv_bu_1
+Xstatic5 static4 high high static5 vdd_static 0 fa_dml_nand2_af_1
+Xstatic6 static5 0 static6 vdd_static 0 fa_dml_inv_bu_1
+Xstatic7 static6 high high static7 vdd_static 0 fa_dml_nand2_af_1
+Xstatic8 static7 0 static8 vdd_static 0 fa_dml_inv_bu_1
+Xstatic9 static8 high high static9 vdd_load 0 fa_dml_nand2_af_1
+
+* DML chain in dynamic mode
+Xdynamic1 chain_in high clk dynamic1 vdd_dynamic 0 fa_dml_nand2_af_1
+Xdynamic2 dynamic1 clkb dynamic2 vdd_dynamic 0 fa_dml_inv_bu_1
+Xdynamic3 dynamic2 high clk dynamic3 vdd_dynamic 0 fa_dml_nand2_af_1
+Xdynamic4 dynamic3 clkb dynamic4 vdd_dynamic 0 fa_dml_inv_bu_1
+Xdynamic5 dynamic4 high clk dynamic5 vdd_dynamic 0 fa_dml_nand2_af_1
+Xdynamic6 dynamic5 clkb dynamic6 vdd_dynamic 0 fa_dml_inv_bu_1
+Xdynamic7 dynamic6 high clk dynamic7 vdd_dynamic 0 fa_dml_nand2_af_1
+Xdynamic8 dynamic7 clkb dynamic8 vdd_dynamic 0 fa_dml_inv_bu_1
+Xdynamic9 dynamic8 high clk_load dynamic9 vdd_load 0 fa_dml_nand2_af_1
+
+* Kit chain
+Xkit1 kit1 chain_in high vdd_kit 0 sg13g2_nand2_1
+Xkit2 kit2 kit1 vdd_kit 0 sg13g2_inv_1
+Xkit3 kit3 kit2 high vdd_kit 0 sg13g2_nand2_1
+Xkit4 kit4 kit3 vdd_kit 0 sg13g2_inv_1
+Xkit5 kit5 kit4 high vdd_kit 0 sg13g2_nand2_1
+Xkit6 kit6 kit5 vdd_kit 0 sg13g2_inv_1
+Xkit7 kit7 kit6 high vdd_kit 0 sg13g2_nand2_1
+Xkit8 kit8 kit7 vdd_kit 0 sg13g2_inv_1
+Xkit9 kit9 kit8 high vdd_load 0 sg13g2_nand2_1
+
+.csparam rail = {vdd}
+.csparam period = {period}
+.csparam half = {half}
+.csparam lead = {lead}
+
+.control
+run
+let middle = rail / 2
+
+* Measure the second cycle, after the first evaluate has set every stack node
+let start = period + half - lead
+let stop = start + period
+let fall_from = start + half
+
+* Time each chain from the input edge to its last stage
+* With its clock already in evaluate a DML gate acts as its static self, so the
+* dynamic figure matches the static rising one.
+meas tran input_rise_at when v(chain_in)=$&middle rise=1 td=$&start
+meas tran input_fall_at when v(chain_in)=$&middle fall=1 td=$&fall_from
+meas tran static_rise_at when v(static8)=$&middle rise=1 td=$&start
+meas tran static_fall_at when v(static8)=$&middle fall=1 td=$&fall_from
+meas tran dynamic_rise_at when v(dynamic8)=$&middle rise=1 td=$&start
+meas tran kit_rise_at when v(kit8)=$&middle rise=1 td=$&start
+meas tran kit_fall_at when v(kit8)=$&middle fall=1 td=$&fall_from
+
+* Divide by the eight stages
+let dml_static_rise = 1e12 * (static_rise_at - input_rise_at) / 8
+let dml_static_fall = 1e12 * (static_fall_at - input_fall_at) / 8
+let dml_dynamic = 1e12 * (dynamic_rise_at - input_rise_at) / 8
+let kit_rise = 1e12 * (kit_rise_at - input_rise_at) / 8
+let kit_fall = 1e12 * (kit_fall_at - input_fall_at) / 8
+let dynamic_over_kit = dml_dynamic / kit_rise
+
+* Integrate each supply over one whole cycle
+meas tran static_charge integ i(vstatic) from=$&start to=$&stop
+meas tran dynamic_charge integ i(vdynamic) from=$&start to=$&stop
+meas tran kit_charge integ i(vkit) from=$&start to=$&stop
+let dml_static_energy = -1e15 * rail * static_charge
+let dml_dynamic_energy = -1e15 * rail * dynamic_charge
+let kit_energy = -1e15 * rail * kit_charge
+
+* Count the charge that both clocks deliver, at VDD
+* An ideal source gets back on the falling edge the energy that it gave on the
+* rising one, which a clock driver on VDD never does. Only delivered charge counts.
+let clock_out = -i(vclk)
+let clockb_out = -i(vclkb)
+let clock_delivered = clock_out * (clock_out gt 0) + clockb_out * (clockb_out gt 0)
+meas tran clock_charge integ clock_delivered from=$&start to=$&stop
+let dml_clock_energy = 1e15 * rail * clock_charge
+
+* Print the figures
+echo "dml_static_rise_ps = $&dml_static_rise"
+echo "dml_static_fall_ps = $&dml_static_fall"
+echo "dml_dynamic_ps = $&dml_dynamic"
+echo "kit_rise_ps = $&kit_rise"
+echo "kit_fall_ps = $&kit_fall"
+echo "dynamic_over_kit = $&dynamic_over_kit"
+echo "dml_static_fj = $&dml_static_energy"
+echo "dml_dynamic_fj = $&dml_dynamic_energy"
+echo "dml_clock_fj = $&dml_clock_energy"
+echo "kit_fj = $&kit_energy"
+.endc
+
+.tran 1p {2 * period + half} 0 5p
+.end

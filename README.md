@@ -39,14 +39,14 @@ The project needs these tools on PATH and the kit under `$PDK_ROOT/ihp-sg13g2`:
 |---|---|
 | `make` | Every cell's GDS, schematic, LEF and Verilog, then the Liberty files, the block's netlists and layout, and the kit neighbours' Liberty files, under build/ |
 | `make cell CELL=NAME` | The GDS, schematic, LEF and Verilog of one cell. The Verilog has no `specify` block until you run `make lib` |
-| `make extract` | Builds the cells and extracts the logic cells with `signoff extract` into build/extracted/ |
+| `make extract` | Builds the cells and extracts the logic cells and the kit neighbours with `signoff extract` into build/extracted/ |
 | `make lib` | Characterises the extracted logic cells at both corners and writes the `specify` blocks |
 | `make neighbours-lib` | Extracts the kit's nearest cells with `signoff extract` and characterises them into `build/lib/neighbours_CORNER.lib` |
 | `make block` | The structural Verilog and the schematic of `rf4x4_cla4`, then its placement and routing by `flow/` and its GDS, under build/block/ (`doc/block.md`), with the run time of the flow |
 | `make sim-block` | The block's schematic in ngspice over its first six reads, in static and in dynamic mode. A development aid that CI never runs |
 | `make mismatch` | Finds the kit's mismatch sections that the sampled rows need, before any sample runs, and fails with the file and section it can't find |
 | `make montecarlo` | Writes `doc/montecarlo.md` and its histograms from the last `signoff run`, installing matplotlib where it is missing |
-| `make test` | The unit tests, after `make extract`, because the three-state and latch tests read the extracted read driver and latch |
+| `make test` | The unit tests, after `make extract`, because the three-state, latch and chain tests read extracted netlists |
 | `make signoff` | `signoff run signoff/central.toml` |
 | `make views-commit` | Copies the built views into spice/, lef/, verilog/ and lib/, and the block's `[[cell]]` entry into `signoff/rf4x4_cla4.toml`, for a commit |
 | `make pictures` | Draws the layout of each logic cell into doc/cells/ with KLayout, for the datasheet |

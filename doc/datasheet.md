@@ -217,6 +217,33 @@ These figures come from `signoff run signoff/central.toml` on the extracted cell
 
 With its footer removed (`tests/faults/nand2_af_no_footer.patch`), the NAND2 draws 40924 nA at the typical corner and 20755 nA at the slow corner in the A and B high state.
 
+## DML chain
+
+`benches/chain.sp` compares eight DML stages with the same chain of kit cells. The stages alternate `fa_dml_nand2_af_1` and `fa_dml_inv_bu_1`, NAND2 first with B tied high, and each stage loads the next. The eighth stage is loaded by one more NAND2 on a supply of its own. One copy of the DML chain runs in static mode with CLK held, and a second copy runs in dynamic mode, with the NAND2 stages on CLK and the inverters on CLKB. The third chain is built from `sg13g2_nand2_1` and `sg13g2_inv_1`. The three chains share one input with 0.0966 ns edges (20 % to 80 %), and each has its own supply.
+
+The clock period is 10 ns, with CLK low (precharge) for the first half. The input rises 1 ns into evaluate and falls 1 ns into precharge, so each dynamic stage evaluates only after the stage before it, with its clock settled. At the slow corner the last dynamic stage reaches 90 % of VDD 1.04 ns after the input edge, 2.96 ns before CLK falls, and every stage has precharged 0.24 ns after CLK falls.
+
+A delay is the time from the input at 50 % to the eighth stage at 50 %, divided by eight. Energies are taken over the second cycle from each chain's own supply. In dynamic mode every stage evaluates and precharges once in that cycle. The clock energy is VDD times the charge that the CLK and CLKB sources deliver, which is what a clock driver on VDD would draw.
+
+| Figure | Definition | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|---|
+| `dml_static_rise_ps` | DML delay per stage in static mode, input rising | 71.1 ps | 122.7 ps |
+| `dml_static_fall_ps` | DML delay per stage in static mode, input falling | 58.8 ps | 104.3 ps |
+| `dml_dynamic_ps` | DML delay per stage in dynamic mode, input rising with CLK high | 71.1 ps | 122.7 ps |
+| `kit_rise_ps` | Kit delay per stage, input rising | 37.3 ps | 57.9 ps |
+| `kit_fall_ps` | Kit delay per stage, input falling | 29.8 ps | 45.4 ps |
+| `dynamic_over_kit` | `dml_dynamic_ps` over `kit_rise_ps` | 1.90 | 2.12 |
+| `dml_static_fj` | DML energy per cycle in static mode | 35.9 fJ | 29.2 fJ |
+| `dml_dynamic_fj` | DML energy per cycle in dynamic mode, clocks excluded | 47.7 fJ | 38.4 fJ |
+| `dml_clock_fj` | Clock energy per cycle of the dynamic chain | 9.4 fJ | 7.5 fJ |
+| `kit_fj` | Kit energy per cycle | 68.1 fJ | 54.7 fJ |
+
+The figures come from `signoff sim signoff/central.toml chain` at each corner, which took 16 s (typical) and 21 s (slow), and `signoff run signoff/central.toml --only spec` prints the same. Every row is a stretch row in `signoff/central.toml`. Only `chain_dynamic_over_kit` has a bound, at most 1, and it is missed at both corners.
+
+With CLK already high, a DML gate acts as the static gate, so the dynamic delay equals the static rising one. The evaluating edges are the NAND2 output falling through its three-device stack and the inverter output rising, which are also the slower pair in static mode. Dynamic mode therefore gains no speed in this chain, and the DML stages take 1.9 to 2.1 times as long as the kit's on the same edge. In return the static DML chain draws about half the kit chain's energy. The dynamic chain draws 9 to 12 fJ more than the static one, all of it during precharge, because each inverter's PMOS stays on against its precharge NMOS until the NAND2 output before it has risen through the minimum-width precharge PMOS.
+
+`tests/test_chain.py` compares `kit_fj` at the typical corner with a hand calculation from the extracted netlists. Each of the eight nodes contributes C times VDD squared, where C holds the wire capacitors, the drain junctions and overlaps of the driving cell and the gates of the receiving cell. The hand figure is 67.4 fJ against 68.1 fJ simulated.
+
 ## Planned cells
 
 These cells are not drawn yet. Their descriptions must hold the rules below, which came from a second reading of the plan.
