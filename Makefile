@@ -6,7 +6,8 @@ NEIGHBOURS := signoff/neighbours.toml
 VIEWS := spice lef verilog lib
 LOGIC = $(shell $(PYTHON) -c 'from fileadder.cells import CELLS; print(*(c.name for c in CELLS.values() if c.kind == "logic"))')
 
-.PHONY: all cells cell extract lib neighbours-lib block sim-block views-commit pictures montecarlo mismatch setup test signoff check clean
+.PHONY: all cells cell extract lib neighbours-lib block sim-block views-commit pictures montecarlo mismatch setup test signoff check clean \
+	plotting neighbours neighbours-check
 
 all: cells lib block neighbours-lib
 
@@ -81,10 +82,21 @@ test: extract
 	$(PYTHON) -m pytest -v tests
 
 # Mismatch report from the last sign-off run; CI never runs this
-montecarlo: setup
+montecarlo: plotting
+	$(PYTHON) -m fileadder.montecarlo
+
+plotting: setup
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
 		$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	$(PYTHON) -m fileadder.montecarlo
+
+# Comparison with the kit's nearest cells from the last central and neighbours runs
+neighbours: plotting
+	$(PYTHON) -m fileadder.neighbours
+
+# Rewrite the comparison under build/ and fail where it differs from the committed one
+neighbours-check: plotting
+	$(PYTHON) -m fileadder.neighbours --out build/doc/neighbours.md
+	diff -u doc/neighbours.md build/doc/neighbours.md
 
 # The kit's mismatch sections, before any sample runs
 mismatch: setup
@@ -93,13 +105,14 @@ mismatch: setup
 signoff: all mismatch
 	$(SIGNOFF) run $(CONFIG)
 
-# The CI sequence: unit tests, the library, sign-off, then the open items
+# The CI sequence: unit tests, the library, both sign-off runs, the neighbours comparison, then the open items
 check: setup
 	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory all
 	$(MAKE) --no-print-directory mismatch
 	status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
 		$(SIGNOFF) run $(NEIGHBOURS) || status=$$?; \
+		$(MAKE) --no-print-directory neighbours-check || status=$$?; \
 		echo "== signoff/pending"; cat signoff/pending; \
 		exit $$status
 

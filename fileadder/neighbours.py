@@ -1,0 +1,566 @@
+"""Comparison with the kit's nearest cells"""
+
+import argparse
+import hashlib
+import json
+import math
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from fileadder import ROOT, liberty
+from fileadder.cells import CELLS
+
+CORNERS = (("typ_1p20V_25C", "Typical"), ("slow_1p08V_125C", "Slow"))
+OURS = "build/lib/fileadder_{corner}.lib"
+KIT = "build/lib/neighbours_{corner}.lib"
+CENTRAL = "build/signoff/central/report.json"
+NEIGHBOURS = "build/signoff/neighbours/report.json"
+OUT = "doc/neighbours.md"
+SLEW = 0.0966
+LOAD = 0.0234
+EDGES = ("rise", "fall")
+POINTS = ("first", "middle", "fanout")
+
+# Internal energy has no unit of its own in Liberty: it is the capacitance unit times the voltage unit
+# squared, so these units fix it at pJ
+UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "leakage_power_unit": "1pW"}
+CAPACITANCE_UNIT = ["1", "pf"]
+
+
+class NeighboursError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Pair:
+    ours: str
+    output: str
+    data: tuple
+    drive: str
+    counterparts: dict = field(default_factory=dict)
+
+    @property
+    def kit(self):
+        return CELLS[self.ours].neighbour
+
+
+PAIRS = (
+    Pair("fa_dml_nand2_af_1", "Y", ("A", "B"), "A"),
+    Pair("fa_dml_inv_bu_1", "Y", ("A",), "A"),
+    Pair("fa_rbldrv_1", "Z", ("A",), "A", {"RWLB": "TE_B"}),
+    Pair("fa_latch_1", "Q", ("D",), "D", {"WWL": "GATE"}),
+)
+
+
+@dataclass(frozen=True)
+class Sources:
+    ours: dict
+    kit: dict
+    central: Path
+    neighbours: Path
+
+    @classmethod
+    def default(cls, corners=CORNERS):
+        return cls({name: ROOT / OURS.format(corner=name) for name, _ in corners},
+                   {name: ROOT / KIT.format(corner=name) for name, _ in corners},
+                   ROOT / CENTRAL, ROOT / NEIGHBOURS)
+
+
+@dataclass
+class Side:
+    """One cell at one corner, in Liberty units (ns, pF, pJ, pW, um2)."""
+
+    cell: str
+    area: float
+    leakage: float
+    capacitance: dict
+    fanout: float
+    timing: dict
+    energy: float
+    constraints: dict
+    curves: dict
+    firsts: set
+    enable: str = ""
+
+
+# Picks
+def largest(figures):
+    """(key, value) of the largest value; among equal values, the lowest key."""
+    if not figures:
+        raise NeighboursError("nothing to pick the largest from")
+    key = min(figures, key=lambda name: (-figures[name], name))
+    return key, figures[key]
+
+
+# Tables
+def bracket(index, value, where):
+    """Lower and upper positions on an index around value, and the weight of the upper one."""
+    if len(index) == 1 and value == index[0]:
+        return 0, 0, 0.0
+    if not index[0] <= value <= index[-1]:
+        raise NeighboursError(f"{where}: {value:g} is outside the index, {index[0]:g} to {index[-1]:g}")
+    lower = 0
+    while value > index[lower + 1]:
+        lower += 1
+    return lower, lower + 1, (value - index[lower]) / (index[lower + 1] - index[lower])
+
+
+def lookup(group, slew, load, where):
+    """A delay, slew or energy table at one slew and load, linear in each between index points."""
+    first, second, rows = liberty.table(group)
+    row, next_row, across = bracket(first, slew, f"{where} slew")
+    column, next_column, along = bracket(second, load, f"{where} load")
+
+    def at(position):
+        values = rows[position]
+        return values[column] + along * (values[next_column] - values[column])
+
+    return at(row) + across * (at(next_row) - at(row))
+
+
+def first_point(group):
+    first, second, _ = liberty.table(group)
+    return first[0], second[0]
+
+
+# Liberty
+def read_library(path):
+    try:
+        library = liberty.read(path)
+    except liberty.LibertyError as error:
+        raise NeighboursError(str(error)) from None
+    for name, unit in UNITS.items():
+        if library.attributes.get(name) != unit:
+            raise NeighboursError(f"{path}: {name} is {library.attributes.get(name)!r}, {unit} expected")
+    if [value.lower() for value in library.complex.get("capacitive_load_unit", [[]])[0]] != CAPACITANCE_UNIT:
+        raise NeighboursError(f"{path}: capacitive_load_unit is not 1 pF")
+    return library
+
+
+def find_cell(library, name, path):
+    cell = library.find("cell", name)
+    if cell is None:
+        raise NeighboursError(f"{path}: no cell {name}")
+    return cell
+
+
+def timing_group(cell, pin_name, related, types, path):
+    """The timing group of one arc whose type is one of types; a group without a type is combinational."""
+    pin = cell.find("pin", pin_name)
+    if pin is not None:
+        for timing in pin.all("timing"):
+            if (timing.attributes.get("related_pin") == related
+                    and timing.attributes.get("timing_type", "combinational") in types):
+                return timing
+    raise NeighboursError(f"{path}: {cell.name} has no {' or '.join(types)} arc {related} to {pin_name}")
+
+
+def table_group(group, kind, where):
+    found = group.find(kind)
+    if found is None:
+        raise NeighboursError(f"{where} has no {kind} table")
+    return found
+
+
+def power_group(cell, output, related, path):
+    pin = cell.find("pin", output)
+    for power in pin.all("internal_power") if pin is not None else []:
+        if power.attributes.get("related_pin") == related:
+            return power
+    raise NeighboursError(f"{path}: {cell.name} has no internal power {related} to {output}")
+
+
+def number(group, name, where):
+    try:
+        return float(group.attributes[name])
+    except KeyError:
+        raise NeighboursError(f"{where} has no {name}") from None
+    except ValueError:
+        raise NeighboursError(f"{where}: {name} is not a number") from None
+
+
+def input_capacitances(cell, path):
+    pins = [pin for pin in cell.all("pin") if pin.attributes.get("direction") == "input"]
+    return {pin.name: number(pin, "capacitance", f"{path}: {cell.name} pin {pin.name}") for pin in pins}
+
+
+def delays(cell, pair, path, fanout):
+    """Worst delay and transition over the data arcs by output edge and point, and the tables' first points."""
+    loads = {"middle": (SLEW, LOAD), "fanout": (SLEW, fanout)}
+    found = {}
+    firsts = set()
+    for edge in EDGES:
+        for quantity, kind in (("delay", f"cell_{edge}"), ("transition", f"{edge}_transition")):
+            for point in POINTS:
+                figures = {}
+                for related in pair.data:
+                    where = f"{path}: {cell.name} arc {related} to {pair.output}"
+                    group = table_group(timing_group(cell, pair.output, related, ("combinational",), path), kind, where)
+                    firsts.add(first_point(group))
+                    slew, load = first_point(group) if point == "first" else loads[point]
+                    figures[related] = lookup(group, slew, load, f"{where} {kind}")
+                found[edge, quantity, point] = largest(figures)[1]
+    return found, firsts
+
+
+def curves(cell, pair, path):
+    """Delay against each load of the cell's own index at SLEW, worst over the data arcs."""
+    found = {}
+    for edge in EDGES:
+        kind = f"cell_{edge}"
+        groups = {}
+        for related in pair.data:
+            where = f"{path}: {cell.name} arc {related} to {pair.output}"
+            groups[related] = (table_group(timing_group(cell, pair.output, related, ("combinational",), path),
+                                           kind, where), where)
+        loads = liberty.table(next(iter(groups.values()))[0])[1]
+        found[edge] = [(load, largest({related: lookup(group, SLEW, load, f"{where} {kind}")
+                                       for related, (group, where) in groups.items()})[1]) for load in loads]
+    return found
+
+
+def switching_energy(cell, pair, path):
+    """Rise plus fall internal energy at SLEW and LOAD, the largest over the data arcs."""
+    figures = {}
+    for related in pair.data:
+        power = power_group(cell, pair.output, related, path)
+        where = f"{path}: {cell.name} internal power {related} to {pair.output}"
+        figures[related] = sum(lookup(table_group(power, f"{edge}_power", where), SLEW, LOAD, where)
+                               for edge in EDGES)
+    return largest(figures)[1]
+
+
+def constraints(cell, pair, path):
+    """Setup and hold of the data pin at the enable's closing edge, by data edge: first point and worst."""
+    latch = cell.find("latch")
+    if latch is None:
+        return "", {}
+    enable = latch.attributes.get("enable", "")
+    data = pair.data[0]
+    found = {}
+    for check in ("setup", "hold"):
+        timing = timing_group(cell, data, enable, (f"{check}_falling", f"{check}_rising"), path)
+        for edge in EDGES:
+            where = f"{path}: {cell.name} {check} {data} to {enable}"
+            rows = liberty.table(table_group(timing, f"{edge}_constraint", where))[2]
+            found[check, edge, "first"] = rows[0][0]
+            found[check, edge, "worst"] = largest({(row, column): value for row, values in enumerate(rows)
+                                                   for column, value in enumerate(values)})[1]
+    return enable, found
+
+
+def measure(library, path, name, pair):
+    cell = find_cell(library, name, path)
+    where = f"{path}: {name}"
+    capacitance = input_capacitances(cell, path)
+    if pair.drive not in capacitance:
+        raise NeighboursError(f"{where} has no input pin {pair.drive}")
+    fanout = 4 * capacitance[pair.drive]
+    enable, checks = constraints(cell, pair, path)
+    timing, firsts = delays(cell, pair, path, fanout)
+    return Side(name, number(cell, "area", where), number(cell, "cell_leakage_power", where), capacitance,
+                fanout, timing, switching_energy(cell, pair, path), checks, curves(cell, pair, path), firsts,
+                enable)
+
+
+# Sign-off reports
+def read_report(path):
+    path = Path(path)
+    try:
+        report = json.loads(path.read_text())
+    except OSError as error:
+        raise NeighboursError(f"{path}: cannot read the report ({error.strerror})") from None
+    except json.JSONDecodeError as error:
+        raise NeighboursError(f"{path}: not a sign-off report ({error})") from None
+    if not (isinstance(report, dict) and isinstance(report.get("verdict"), str)
+            and isinstance(report.get("checks"), dict) and isinstance(report.get("figures", {}), dict)
+            and isinstance(report.get("inputs", {}), dict)):
+        raise NeighboursError(f"{path}: not a sign-off report with a verdict and checks")
+    return report
+
+
+def verdict(report):
+    """The run's verdict, with the checks that failed in parentheses."""
+    failed = sorted(name for name, check in report["checks"].items()
+                    if isinstance(check, dict) and check.get("status") == "fail")
+    return f"{report['verdict']} ({', '.join(failed)})" if failed else report["verdict"]
+
+
+def relative(path):
+    try:
+        return str(Path(path).resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def check_signed(library_path, report, report_path):
+    """Fail on a Liberty file that differs from the one the run read."""
+    recorded = report.get("inputs", {}).get(relative(library_path))
+    if recorded is None:
+        raise NeighboursError(f"{report_path}: the run did not read {relative(library_path)}")
+    if hashlib.sha256(Path(library_path).read_bytes()).hexdigest() != recorded:
+        raise NeighboursError(f"{library_path}: changed since the run of {report_path}; run signoff again")
+
+
+def median_error(report, corner, path):
+    name = f"kit_median_error_{corner}_extracted_pct"
+    value = report.get("figures", {}).get(name)
+    if isinstance(value, dict):
+        value = value.get("value")
+    if not isinstance(value, (int, float)):
+        raise NeighboursError(f"{path}: no figure {name}")
+    return float(value)
+
+
+# Collection
+def collect(sources, pairs=PAIRS, corners=CORNERS):
+    """Both cells of every pair at every corner, and the two sign-off reports."""
+    central = read_report(sources.central)
+    kit_report = read_report(sources.neighbours)
+    sides = {}
+    errors = {}
+    for corner, _ in corners:
+        ours_path, kit_path = sources.ours[corner], sources.kit[corner]
+        ours, kit = read_library(ours_path), read_library(kit_path)
+
+        # Refuse Liberty files that the runs did not sign off
+        check_signed(ours_path, central, sources.central)
+        check_signed(kit_path, kit_report, sources.neighbours)
+        errors[corner] = median_error(kit_report, corner, sources.neighbours)
+
+        # Measure both cells of each pair
+        for pair in pairs:
+            sides[pair.ours, corner] = (measure(ours, relative(ours_path), pair.ours, pair),
+                                        measure(kit, relative(kit_path), pair.kit, pair))
+    return central, kit_report, errors, sides
+
+
+# Report
+def significant(value, digits=3):
+    """value to a fixed number of significant figures, without an exponent."""
+    if value == 0:
+        return "0"
+    places = digits - 1 - math.floor(math.log10(abs(value)))
+    rounded = round(value, places)
+
+    # Drop a place where rounding carries into the next decade (0.09996 is 0.100, not 0.1000)
+    if abs(rounded) >= 10 ** (digits - places):
+        places -= 1
+        rounded = round(value, places)
+    return f"{rounded:.{max(places, 0)}f}"
+
+
+def ratio(ours, kit):
+    if ours is None or kit is None or ours <= 0 or kit <= 0:
+        return "–"
+    return significant(ours / kit)
+
+
+def pin_pairs(pair, ours, kit):
+    """(our pin, the kit's pin) for every input of either cell; None where a cell lacks it."""
+    matched = []
+    for pin in ours.capacitance:
+        other = pair.counterparts.get(pin, pin)
+        matched.append((pin, other if other in kit.capacitance else None))
+    taken = {other for _, other in matched}
+    return matched + [(None, pin) for pin in kit.capacitance if pin not in taken]
+
+
+def pin_label(ours_pin, kit_pin):
+    if ours_pin and kit_pin and ours_pin != kit_pin:
+        return f"{ours_pin} / {kit_pin}"
+    return ours_pin or kit_pin
+
+
+def rows(pair, corners, sides):
+    """(label, [(ours, kit) at each corner]) in ps, fF, fJ, pW and um2."""
+    both = [sides[pair.ours, corner] for corner, _ in corners]
+    found = []
+
+    def add(label, ours, kit=None):
+        kit = kit or ours
+        found.append((label, [(ours(first), kit(second)) for first, second in both]))
+
+    def capacitance(pin):
+        return lambda side: None if pin is None or pin not in side.capacitance else 1000 * side.capacitance[pin]
+
+    add("Area (um2)", lambda side: side.area)
+    for ours_pin, kit_pin in pin_pairs(pair, *both[0]):
+        add(f"{pin_label(ours_pin, kit_pin)} capacitance (fF)", capacitance(ours_pin), capacitance(kit_pin))
+    add("Fanout-of-4 load (fF)", lambda side: 1000 * side.fanout)
+
+    # Timing by output edge at the three points
+    names = {"first": "first point", "middle": f"{1000 * SLEW:g} ps and {1000 * LOAD:g} fF",
+             "fanout": "fanout of 4"}
+    for quantity in ("delay", "transition"):
+        for edge in EDGES:
+            for point in POINTS:
+                add(f"{pair.output} {edge} {quantity}, {names[point]} (ps)",
+                    lambda side, key=(edge, quantity, point): 1000 * side.timing[key])
+    add("Internal energy, rise plus fall (fJ)", lambda side: 1000 * side.energy)
+    add("Leakage (pW)", lambda side: side.leakage)
+
+    # Latch constraints
+    if all(ours.constraints and kit.constraints for ours, kit in both):
+        for check in ("setup", "hold"):
+            for edge in EDGES:
+                for point, name in (("first", "first point"), ("worst", "worst")):
+                    add(f"{check.capitalize()}, {pair.data[0]} {edge}, {name} (ps)",
+                        lambda side, key=(check, edge, point): 1000 * side.constraints[key])
+    return found
+
+
+def cell_text(value):
+    return "–" if value is None else significant(value)
+
+
+def first_points(sides):
+    """Every distinct first slew and load among the delay tables, in ps and fF."""
+    return sorted({(1000 * slew, 1000 * load) for both in sides.values() for side in both
+                   for slew, load in side.firsts})
+
+
+def markdown(sources, central, kit_report, errors, sides, pairs=PAIRS, corners=CORNERS, plots=True):
+    corner_names = ", ".join(f"{label.lower()} is {name}" for name, label in corners)
+    ours_files = " and ".join(f"`{relative(sources.ours[name])}`" for name, _ in corners)
+    kit_files = " and ".join(f"`{relative(sources.kit[name])}`" for name, _ in corners)
+    inputs = [relative(files[name]) for files in (sources.ours, sources.kit) for name, _ in corners]
+    inputs = ", ".join(inputs + [relative(sources.central)]) + f" and {relative(sources.neighbours)}"
+    lines = [f"<!-- written by make neighbours (python3 -m fileadder.neighbours) from {inputs} -->",
+             "# Kit neighbours", "",
+             "Each central cell is compared here with the nearest cell of the kit's standard-cell library "
+             "(`sg13g2_stdcell`). Both cells of a pair were characterised by `fileadder.characterise` from their "
+             "extracted layouts, with the same testbenches, thresholds and slew index, so the differences below "
+             "come from the cells and not from the method.", "",
+             "| Our cell | Kit's cell | Output compared | Data arcs | Fanout-of-4 pin |",
+             "|---|---|---|---|---|"]
+    lines += [f"| `{pair.ours}` | `{pair.kit}` | {pair.output} | {', '.join(pair.data)} | {pair.drive} |"
+              for pair in pairs]
+
+    # Describe the points and loads from the tables themselves
+    points = first_points(sides)
+    first = (f" ({significant(points[0][0])} ps and {significant(points[0][1])} fF in every table)"
+             if len(points) == 1 else "")
+    load_counts = {position: sorted({len(both[position].curves["rise"]) for both in sides.values()})
+                   for position in (0, 1)}
+    if load_counts[0] == load_counts[1]:
+        indexes = "Each table is read on its own load index."
+    else:
+        counts = [" or ".join(str(count) for count in load_counts[position]) for position in (0, 1)]
+        indexes = (f"Our tables have {counts[0]} loads and the kit cells' have {counts[1]}, so each table is read "
+                   "on its own load index.")
+    lines += ["", "## Reading the tables", "",
+              f"Every figure was read from the cell's own Liberty file at its corner ({corner_names}). Our files "
+              f"are {ours_files}, and the kit cells' are {kit_files}. The ratio is ours over the kit's, and every "
+              "figure is rounded to three significant figures.", "",
+              "Delays and output transitions are given at three points of each cell's own table:", "",
+              f"- the first point, which is the first slew with the first load{first},",
+              f"- a slew of {1000 * SLEW:g} ps with a load of {1000 * LOAD:g} fF,",
+              f"- the fanout-of-4 load at a slew of {1000 * SLEW:g} ps.", "",
+              "The fanout-of-4 load is four times the capacitance of the cell's own pin named in the table above, "
+              "and the table is interpolated linearly in load between the two index points around it. "
+              f"{indexes}", "",
+              "Where a cell has more than one data arc, as the NAND2 has from A and B, the larger figure of the arcs "
+              "is given. Edges are named by the output, because our read driver inverts and the kit's "
+              "`sg13g2_ebufn_2` does not. CLK of the NAND2 and the inverter is held in static mode and has no arc, "
+              "and our latch's QN has no counterpart, so neither is compared.", "",
+              f"The internal energy is the rise plus the fall energy of the data arc at {1000 * SLEW:g} ps and "
+              f"{1000 * LOAD:g} fF. Liberty gives it in pJ (its capacitance unit of 1 pF times its voltage unit of "
+              "1 V squared), and the tables give it in fJ. Leakage is the cell's `cell_leakage_power`."]
+    latches = [sides[pair.ours, corners[0][0]] for pair in pairs if sides[pair.ours, corners[0][0]][0].enable]
+    if latches:
+        ours, kit = latches[0]
+        lines += ["", f"Setup and hold are those of the data pin against the closing edge of the enable ({ours.enable} "
+                  f"falling for `{ours.cell}`, {kit.enable} falling for `{kit.cell}`), for a rising and a falling "
+                  "data edge. The first point is the first data slew with the first enable slew, and the worst is "
+                  "the largest value over the whole table."]
+    lines += ["", "A dash stands for a pin that the other cell does not have, or for a ratio of two figures that "
+              "are not both positive."]
+
+    # Sign-off of both runs
+    lines += ["", "## Sign-off", "",
+              f"The central run is `signoff run signoff/central.toml` and the neighbours run is `signoff run "
+              f"signoff/neighbours.toml` (signoff {central.get('version', '?')}). The kit's median error is the "
+              "reference check of the neighbours run, the median difference between the kit cells' characterised "
+              "delays and slews and the kit's own Liberty tables at that corner. A failed run names its failed "
+              "checks in parentheses. After you rebuild either library, run both sign-offs again before `make "
+              "neighbours`, because it refuses a Liberty file whose digest differs from the one that its run "
+              "recorded.", "",
+              "| Corner | Central run | Neighbours run | Kit's median error (%) |", "|---|---|---|---|"]
+    lines += [f"| {name} | {verdict(central)} | {verdict(kit_report)} | {significant(errors[name])} |"
+              for name, _ in corners]
+
+    # One table per pair
+    header = "| Figure | " + " | ".join(f"{label} ours | {label} kit | {label} ratio" for _, label in corners) + " |"
+    for pair in pairs:
+        lines += ["", f"## {pair.ours} and {pair.kit}", "", header, "|---" * (1 + 3 * len(corners)) + "|"]
+        for label, values in rows(pair, corners, sides):
+            cells = [f"{cell_text(ours)} | {cell_text(kit)} | {ratio(ours, kit)}" for ours, kit in values]
+            lines.append(f"| {label} | " + " | ".join(cells) + " |")
+
+    # Figures
+    if plots:
+        lines += ["", "## Delay against load", "",
+                  f"Each figure shows the delay of both output edges of both cells against load at a slew of "
+                  f"{1000 * SLEW:g} ps and the {corners[0][0]} corner, at the load points of each cell's own index. "
+                  "Both axes are logarithmic, and the dotted lines mark the two fanout-of-4 loads.", ""]
+        for pair in pairs:
+            lines += [f"![{pair.ours} and {pair.kit}](neighbours/{pair.ours}.png)", ""]
+    else:
+        lines.append("")
+    return "\n".join(lines)
+
+
+def draw(sides, folder, pairs=PAIRS, corners=CORNERS):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plot
+
+    folder.mkdir(parents=True, exist_ok=True)
+    corner = corners[0][0]
+    for pair in pairs:
+        ours, kit = sides[pair.ours, corner]
+        figure, axes = plot.subplots(figsize=(6, 4), dpi=100)
+        for side, style, colour in ((ours, "-", "#4a78c0"), (kit, "--", "#c05a4a")):
+            for edge, marker in (("rise", "o"), ("fall", "s")):
+                loads, values = zip(*side.curves[edge])
+                axes.plot([1000 * load for load in loads], [1000 * value for value in values], linestyle=style,
+                          marker=marker, markersize=4, color=colour, label=f"{side.cell} {pair.output} {edge}")
+            axes.axvline(1000 * side.fanout, color=colour, linestyle=":", linewidth=1)
+        axes.set_xscale("log")
+        axes.set_yscale("log")
+        axes.set_xlabel("load (fF)")
+        axes.set_ylabel("delay (ps)")
+        axes.set_title(f"{pair.ours} and {pair.kit}, {corner}, slew {1000 * SLEW:g} ps", fontsize=10)
+        axes.legend(fontsize=8)
+        axes.grid(alpha=0.3)
+        figure.tight_layout()
+        figure.savefig(folder / f"{pair.ours}.png", metadata={"Software": None})
+        plot.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m fileadder.neighbours")
+    parser.add_argument("--out", default=str(ROOT / OUT), help="the markdown file; figures go beside it")
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    sources = Sources.default()
+    try:
+        central, kit_report, errors, sides = collect(sources)
+        text = markdown(sources, central, kit_report, errors, sides)
+    except NeighboursError as error:
+        print(f"neighbours: {error}", file=sys.stderr)
+        return 1
+
+    # Write the figures beside the markdown, in a folder of its name
+    out.parent.mkdir(parents=True, exist_ok=True)
+    draw(sides, out.parent / out.stem)
+    out.write_text(text)
+    print(f"neighbours: {len(PAIRS)} pairs at {len(CORNERS)} corners written to {out}, "
+          f"figures in {out.parent / out.stem}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,155 @@
+<!-- written by make neighbours (python3 -m fileadder.neighbours) from build/lib/fileadder_typ_1p20V_25C.lib, build/lib/fileadder_slow_1p08V_125C.lib, build/lib/neighbours_typ_1p20V_25C.lib, build/lib/neighbours_slow_1p08V_125C.lib, build/signoff/central/report.json and build/signoff/neighbours/report.json -->
+# Kit neighbours
+
+Each central cell is compared here with the nearest cell of the kit's standard-cell library (`sg13g2_stdcell`). Both cells of a pair were characterised by `fileadder.characterise` from their extracted layouts, with the same testbenches, thresholds and slew index, so the differences below come from the cells and not from the method.
+
+| Our cell | Kit's cell | Output compared | Data arcs | Fanout-of-4 pin |
+|---|---|---|---|---|
+| `fa_dml_nand2_af_1` | `sg13g2_nand2_1` | Y | A, B | A |
+| `fa_dml_inv_bu_1` | `sg13g2_inv_1` | Y | A | A |
+| `fa_rbldrv_1` | `sg13g2_ebufn_2` | Z | A | A |
+| `fa_latch_1` | `sg13g2_dlhq_1` | Q | D | D |
+
+## Reading the tables
+
+Every figure was read from the cell's own Liberty file at its corner (typical is typ_1p20V_25C, slow is slow_1p08V_125C). Our files are `build/lib/fileadder_typ_1p20V_25C.lib` and `build/lib/fileadder_slow_1p08V_125C.lib`, and the kit cells' are `build/lib/neighbours_typ_1p20V_25C.lib` and `build/lib/neighbours_slow_1p08V_125C.lib`. The ratio is ours over the kit's, and every figure is rounded to three significant figures.
+
+Delays and output transitions are given at three points of each cell's own table:
+
+- the first point, which is the first slew with the first load (18.6 ps and 1.00 fF in every table),
+- a slew of 96.6 ps with a load of 23.4 fF,
+- the fanout-of-4 load at a slew of 96.6 ps.
+
+The fanout-of-4 load is four times the capacitance of the cell's own pin named in the table above, and the table is interpolated linearly in load between the two index points around it. Our tables have 7 loads and the kit cells' have 8, so each table is read on its own load index.
+
+Where a cell has more than one data arc, as the NAND2 has from A and B, the larger figure of the arcs is given. Edges are named by the output, because our read driver inverts and the kit's `sg13g2_ebufn_2` does not. CLK of the NAND2 and the inverter is held in static mode and has no arc, and our latch's QN has no counterpart, so neither is compared.
+
+The internal energy is the rise plus the fall energy of the data arc at 96.6 ps and 23.4 fF. Liberty gives it in pJ (its capacitance unit of 1 pF times its voltage unit of 1 V squared), and the tables give it in fJ. Leakage is the cell's `cell_leakage_power`.
+
+Setup and hold are those of the data pin against the closing edge of the enable (WWL falling for `fa_latch_1`, GATE falling for `sg13g2_dlhq_1`), for a rising and a falling data edge. The first point is the first data slew with the first enable slew, and the worst is the largest value over the whole table.
+
+A dash stands for a pin that the other cell does not have, or for a ratio of two figures that are not both positive.
+
+## Sign-off
+
+The central run is `signoff run signoff/central.toml` and the neighbours run is `signoff run signoff/neighbours.toml` (signoff 1.6c). The kit's median error is the reference check of the neighbours run, the median difference between the kit cells' characterised delays and slews and the kit's own Liberty tables at that corner. A failed run names its failed checks in parentheses. After you rebuild either library, run both sign-offs again before `make neighbours`, because it refuses a Liberty file whose digest differs from the one that its run recorded.
+
+| Corner | Central run | Neighbours run | Kit's median error (%) |
+|---|---|---|---|
+| typ_1p20V_25C | PASS | PASS | 3.07 |
+| slow_1p08V_125C | PASS | PASS | 2.72 |
+
+## fa_dml_nand2_af_1 and sg13g2_nand2_1
+
+| Figure | Typical ours | Typical kit | Typical ratio | Slow ours | Slow kit | Slow ratio |
+|---|---|---|---|---|---|---|
+| Area (um2) | 12.1 | 7.26 | 1.67 | 12.1 | 7.26 | 1.67 |
+| A capacitance (fF) | 1.30 | 3.31 | 0.392 | 1.27 | 3.19 | 0.399 |
+| B capacitance (fF) | 1.20 | 3.13 | 0.384 | 1.18 | 3.01 | 0.391 |
+| CLK capacitance (fF) | 0.863 | – | – | 0.840 | – | – |
+| Fanout-of-4 load (fF) | 5.18 | 13.2 | 0.392 | 5.09 | 12.8 | 0.399 |
+| Y rise delay, first point (ps) | 52.1 | 24.4 | 2.14 | 89.6 | 34.3 | 2.62 |
+| Y rise delay, 96.6 ps and 23.4 fF (ps) | 387 | 121 | 3.20 | 672 | 168 | 4.00 |
+| Y rise delay, fanout of 4 (ps) | 142 | 92.6 | 1.53 | 225 | 121 | 1.86 |
+| Y fall delay, first point (ps) | 72.0 | 32.1 | 2.24 | 124 | 48.5 | 2.56 |
+| Y fall delay, 96.6 ps and 23.4 fF (ps) | 544 | 153 | 3.55 | 945 | 233 | 4.06 |
+| Y fall delay, fanout of 4 (ps) | 181 | 111 | 1.63 | 298 | 160 | 1.86 |
+| Y rise transition, first point (ps) | 50.1 | 17.3 | 2.90 | 90.7 | 26.6 | 3.41 |
+| Y rise transition, 96.6 ps and 23.4 fF (ps) | 471 | 108 | 4.37 | 845 | 166 | 5.10 |
+| Y rise transition, fanout of 4 (ps) | 133 | 70.6 | 1.88 | 229 | 100 | 2.28 |
+| Y fall transition, first point (ps) | 66.5 | 19.8 | 3.35 | 118 | 33.0 | 3.58 |
+| Y fall transition, 96.6 ps and 23.4 fF (ps) | 656 | 142 | 4.63 | 1160 | 233 | 4.95 |
+| Y fall transition, fanout of 4 (ps) | 180 | 88.4 | 2.04 | 308 | 138 | 2.23 |
+| Internal energy, rise plus fall (fJ) | 2.85 | 5.80 | 0.491 | 2.35 | 4.89 | 0.482 |
+| Leakage (pW) | 7.96 | 73.7 | 0.108 | 36.6 | 312 | 0.117 |
+
+## fa_dml_inv_bu_1 and sg13g2_inv_1
+
+| Figure | Typical ours | Typical kit | Typical ratio | Slow ours | Slow kit | Slow ratio |
+|---|---|---|---|---|---|---|
+| Area (um2) | 9.68 | 5.44 | 1.78 | 9.68 | 5.44 | 1.78 |
+| A capacitance (fF) | 1.72 | 3.09 | 0.556 | 1.68 | 2.98 | 0.565 |
+| CLK capacitance (fF) | 0.589 | – | – | 0.577 | – | – |
+| Fanout-of-4 load (fF) | 6.87 | 12.4 | 0.556 | 6.73 | 11.9 | 0.565 |
+| Y rise delay, first point (ps) | 30.3 | 19.2 | 1.58 | 44.4 | 26.3 | 1.69 |
+| Y rise delay, 96.6 ps and 23.4 fF (ps) | 225 | 116 | 1.94 | 334 | 160 | 2.09 |
+| Y rise delay, fanout of 4 (ps) | 103 | 84.8 | 1.22 | 145 | 109 | 1.32 |
+| Y fall delay, first point (ps) | 32.1 | 17.8 | 1.81 | 49.3 | 24.5 | 2.02 |
+| Y fall delay, 96.6 ps and 23.4 fF (ps) | 238 | 103 | 2.31 | 370 | 144 | 2.57 |
+| Y fall delay, fanout of 4 (ps) | 106 | 78.5 | 1.35 | 156 | 101 | 1.55 |
+| Y rise transition, first point (ps) | 23.9 | 11.9 | 2.01 | 37.8 | 18.1 | 2.08 |
+| Y rise transition, 96.6 ps and 23.4 fF (ps) | 251 | 102 | 2.45 | 394 | 157 | 2.51 |
+| Y rise transition, fanout of 4 (ps) | 94.2 | 63.2 | 1.49 | 134 | 87.4 | 1.53 |
+| Y fall transition, first point (ps) | 24.2 | 9.04 | 2.68 | 40.5 | 14.5 | 2.80 |
+| Y fall transition, 96.6 ps and 23.4 fF (ps) | 256 | 77.7 | 3.30 | 424 | 125 | 3.39 |
+| Y fall transition, fanout of 4 (ps) | 95.3 | 49.5 | 1.92 | 143 | 70.5 | 2.03 |
+| Internal energy, rise plus fall (fJ) | 2.54 | 3.45 | 0.734 | 2.12 | 2.98 | 0.712 |
+| Leakage (pW) | 19.4 | 58.0 | 0.334 | 111 | 303 | 0.366 |
+
+## fa_rbldrv_1 and sg13g2_ebufn_2
+
+| Figure | Typical ours | Typical kit | Typical ratio | Slow ours | Slow kit | Slow ratio |
+|---|---|---|---|---|---|---|
+| Area (um2) | 9.68 | 18.1 | 0.533 | 9.68 | 18.1 | 0.533 |
+| A capacitance (fF) | 2.99 | 2.90 | 1.03 | 2.90 | 2.80 | 1.04 |
+| RWL capacitance (fF) | 1.52 | – | – | 1.48 | – | – |
+| RWLB / TE_B capacitance (fF) | 1.53 | 5.73 | 0.267 | 1.48 | 5.50 | 0.270 |
+| Fanout-of-4 load (fF) | 12.0 | 11.6 | 1.03 | 11.6 | 11.2 | 1.04 |
+| Z rise delay, first point (ps) | 49.7 | 56.2 | 0.884 | 74.8 | 86.7 | 0.863 |
+| Z rise delay, 96.6 ps and 23.4 fF (ps) | 237 | 158 | 1.49 | 358 | 230 | 1.56 |
+| Z rise delay, fanout of 4 (ps) | 154 | 123 | 1.24 | 224 | 173 | 1.29 |
+| Z fall delay, first point (ps) | 40.1 | 58.8 | 0.682 | 62.0 | 88.9 | 0.698 |
+| Z fall delay, 96.6 ps and 23.4 fF (ps) | 186 | 143 | 1.30 | 288 | 208 | 1.38 |
+| Z fall delay, fanout of 4 (ps) | 125 | 118 | 1.06 | 185 | 165 | 1.12 |
+| Z rise transition, first point (ps) | 37.8 | 19.7 | 1.92 | 58.4 | 30.6 | 1.91 |
+| Z rise transition, 96.6 ps and 23.4 fF (ps) | 261 | 109 | 2.40 | 404 | 168 | 2.41 |
+| Z rise transition, fanout of 4 (ps) | 150 | 61.6 | 2.44 | 223 | 92.4 | 2.41 |
+| Z fall transition, first point (ps) | 26.4 | 17.5 | 1.51 | 43.7 | 27.7 | 1.58 |
+| Z fall transition, 96.6 ps and 23.4 fF (ps) | 180 | 76.5 | 2.35 | 298 | 125 | 2.39 |
+| Z fall transition, fanout of 4 (ps) | 105 | 45.2 | 2.32 | 165 | 71.0 | 2.33 |
+| Internal energy, rise plus fall (fJ) | 6.27 | 18.6 | 0.336 | 5.16 | 15.1 | 0.342 |
+| Leakage (pW) | 40.4 | 217 | 0.187 | 179 | 919 | 0.195 |
+
+## fa_latch_1 and sg13g2_dlhq_1
+
+| Figure | Typical ours | Typical kit | Typical ratio | Slow ours | Slow kit | Slow ratio |
+|---|---|---|---|---|---|---|
+| Area (um2) | 16.9 | 30.8 | 0.549 | 16.9 | 30.8 | 0.549 |
+| D capacitance (fF) | 6.46 | 2.68 | 2.41 | 6.47 | 2.59 | 2.50 |
+| WWL / GATE capacitance (fF) | 2.53 | 2.95 | 0.858 | 2.51 | 2.80 | 0.895 |
+| WWLB capacitance (fF) | 2.05 | – | – | 2.02 | – | – |
+| Fanout-of-4 load (fF) | 25.8 | 10.7 | 2.41 | 25.9 | 10.4 | 2.50 |
+| Q rise delay, first point (ps) | 24.4 | 176 | 0.139 | 38.0 | 278 | 0.136 |
+| Q rise delay, 96.6 ps and 23.4 fF (ps) | 145 | 274 | 0.528 | 227 | 416 | 0.545 |
+| Q rise delay, fanout of 4 (ps) | 156 | 238 | 0.655 | 247 | 358 | 0.688 |
+| Q fall delay, first point (ps) | 23.5 | 152 | 0.155 | 36.4 | 241 | 0.151 |
+| Q fall delay, 96.6 ps and 23.4 fF (ps) | 137 | 239 | 0.571 | 216 | 369 | 0.585 |
+| Q fall delay, fanout of 4 (ps) | 147 | 210 | 0.699 | 234 | 318 | 0.735 |
+| Q rise transition, first point (ps) | 49.3 | 18.5 | 2.66 | 71.6 | 28.8 | 2.49 |
+| Q rise transition, 96.6 ps and 23.4 fF (ps) | 259 | 104 | 2.49 | 391 | 161 | 2.43 |
+| Q rise transition, fanout of 4 (ps) | 279 | 54.3 | 5.14 | 426 | 82.2 | 5.18 |
+| Q fall transition, first point (ps) | 37.1 | 16.7 | 2.21 | 59.1 | 26.8 | 2.21 |
+| Q fall transition, 96.6 ps and 23.4 fF (ps) | 202 | 80.0 | 2.52 | 330 | 132 | 2.51 |
+| Q fall transition, fanout of 4 (ps) | 218 | 43.8 | 4.97 | 360 | 70.0 | 5.15 |
+| Internal energy, rise plus fall (fJ) | 11.5 | 42.0 | 0.275 | 9.38 | 33.8 | 0.278 |
+| Leakage (pW) | 38.4 | 334 | 0.115 | 244 | 1680 | 0.146 |
+| Setup, D rise, first point (ps) | 61.0 | 92.0 | 0.663 | 95.0 | 145 | 0.655 |
+| Setup, D rise, worst (ps) | 1800 | 383 | 4.69 | 1910 | 559 | 3.41 |
+| Setup, D fall, first point (ps) | 43.0 | 30.0 | 1.43 | 64.0 | 50.0 | 1.28 |
+| Setup, D fall, worst (ps) | 1700 | 275 | 6.20 | 1790 | 413 | 4.33 |
+| Hold, D rise, first point (ps) | -36.0 | -91.0 | – | -50.0 | -144 | – |
+| Hold, D rise, worst (ps) | -36.0 | 8.67 | – | -50.0 | -4.00 | – |
+| Hold, D fall, first point (ps) | -28.0 | -29.0 | – | -37.0 | -49.0 | – |
+| Hold, D fall, worst (ps) | 186 | 267 | 0.695 | 208 | 364 | 0.570 |
+
+## Delay against load
+
+Each figure shows the delay of both output edges of both cells against load at a slew of 96.6 ps and the typ_1p20V_25C corner, at the load points of each cell's own index. Both axes are logarithmic, and the dotted lines mark the two fanout-of-4 loads.
+
+![fa_dml_nand2_af_1 and sg13g2_nand2_1](neighbours/fa_dml_nand2_af_1.png)
+
+![fa_dml_inv_bu_1 and sg13g2_inv_1](neighbours/fa_dml_inv_bu_1.png)
+
+![fa_rbldrv_1 and sg13g2_ebufn_2](neighbours/fa_rbldrv_1.png)
+
+![fa_latch_1 and sg13g2_dlhq_1](neighbours/fa_latch_1.png)
