@@ -33,9 +33,8 @@ lib: extract
 	$(PYTHON) -m fileadder.characterise
 	$(PYTHON) -m fileadder.specify
 
-# The kit's nearest cells, extracted by signoff and characterised like ours
-neighbours-lib: setup
-	$(SIGNOFF) extract $(NEIGHBOURS)
+# The kit's nearest cells, characterised like ours
+neighbours-lib: extract
 	$(PYTHON) -m fileadder.characterise --config $(NEIGHBOURS)
 
 # The first block: netlists, then place and route, then the GDS
