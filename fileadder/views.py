@@ -2,6 +2,7 @@
 
 import klayout.db as db
 
+from fileadder import antenna
 from fileadder import template as tpl
 from fileadder.layout import LAYERS
 
@@ -11,6 +12,10 @@ GENERATOR = "fileadder.views"
 def um(value):
     text = f"{value / 1000:.3f}".rstrip("0").rstrip(".")
     return text if text != "-0" else "0"
+
+
+def um2(value):
+    return f"{value:.6f}".rstrip("0").rstrip(".")
 
 
 # Schematic
@@ -115,13 +120,24 @@ def rectangles(region):
     return sorted(boxes, key=lambda b: (b.bottom, b.left))
 
 
+def antenna_lines(net, direction, areas, layers, gds_path):
+    """Antenna statements of one signal pin. Outputs give diffusion only, as in the kit's LEF,
+    because their own diffusion protects any gate that they reach inside the cell."""
+    if not areas.diffusion and (direction == "OUTPUT" or not areas.gate):
+        raise ValueError(f"{gds_path}: {direction.lower()} {net} reaches no "
+                         f"{'diffusion' if direction == 'OUTPUT' else 'gate or diffusion'}")
+    lines = []
+    if areas.diffusion:
+        lines += [f"    ANTENNADIFFAREA {um2(areas.diffusion)} LAYER {layer} ;" for layer in layers]
+    if direction == "INPUT" and areas.gate:
+        lines.append("    ANTENNAMODEL OXIDE1 ;")
+        lines += [f"      ANTENNAGATEAREA {um2(areas.gate)} LAYER {layer} ;" for layer in layers]
+    return lines
+
+
 def lef(cell, gds_path):
-    """Abstract read back from the cell's GDS: size, pins by label, and the rest as obstruction."""
-    layout = db.Layout()
-    layout.read(str(gds_path))
-    top = layout.cell(cell.name)
-    if top is None:
-        raise ValueError(f"{gds_path}: no cell {cell.name}")
+    """Abstract read back from the cell's GDS: size, pins by label, antenna areas, and the rest as obstruction."""
+    layout, top = antenna.read(gds_path, cell.name)
 
     def region(name):
         index = layout.find_layer(*LAYERS[name])
@@ -156,6 +172,7 @@ def lef(cell, gds_path):
         "  SYMMETRY X Y ;",
         f"  SITE {tpl.SITE} ;",
     ]
+    areas = antenna.trace(layout, top) if cell.inputs or cell.outputs else {}
     covered = {name: db.Region() for name in metal}
     for net in cell.ports:
         if net not in pins:
@@ -169,6 +186,8 @@ def lef(cell, gds_path):
         lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if use != "SIGNAL":
             lines.append("    SHAPE ABUTMENT ;")
+        else:
+            lines += antenna_lines(net, direction, areas.get(net, antenna.Areas()), sorted(pins[net]), gds_path)
         lines.append("    PORT")
         for layer, shapes in sorted(pins[net].items()):
             covered[layer] += shapes

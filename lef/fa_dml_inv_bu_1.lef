@@ -12,6 +12,8 @@ MACRO fa_dml_inv_bu_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0754 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 0.62 1.865 0.82 2.705 ;
@@ -20,6 +22,8 @@ MACRO fa_dml_inv_bu_1
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0195 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 2.335 1.3 3.175 ;
@@ -28,6 +32,7 @@ MACRO fa_dml_inv_bu_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.2572 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 0.14 1.435 0.34 3.605 ;

@@ -12,6 +12,8 @@ MACRO fa_dml_nand2_af_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0429 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 0.62 1.865 0.82 2.705 ;
@@ -20,6 +22,8 @@ MACRO fa_dml_nand2_af_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0429 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 2.335 1.3 3.175 ;
@@ -28,6 +32,8 @@ MACRO fa_dml_nand2_af_1
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0429 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 1.58 1.865 1.78 2.705 ;
@@ -36,6 +42,7 @@ MACRO fa_dml_nand2_af_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.3141 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 0.14 1.435 0.34 3.605 ;

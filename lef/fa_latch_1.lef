@@ -12,6 +12,7 @@ MACRO fa_latch_1
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.255 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 3.02 1.435 3.22 3.605 ;
@@ -20,6 +21,8 @@ MACRO fa_latch_1
   PIN WWL
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0585 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 1.58 1.865 1.78 3.175 ;
@@ -28,6 +31,8 @@ MACRO fa_latch_1
   PIN WWLB
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.078 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 2.54 2.335 2.74 3.175 ;
@@ -36,6 +41,7 @@ MACRO fa_latch_1
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.456 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 1.435 1.3 3.605 ;
@@ -44,6 +50,7 @@ MACRO fa_latch_1
   PIN QN
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.255 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 0.14 1.435 0.34 3.605 ;

@@ -12,6 +12,8 @@ MACRO fa_rbldrv_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.195 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 0.62 2.335 0.82 3.175 ;
@@ -20,6 +22,8 @@ MACRO fa_rbldrv_1
   PIN RWL
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.078 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 1.865 1.3 2.705 ;
@@ -28,6 +32,8 @@ MACRO fa_rbldrv_1
   PIN RWLB
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.117 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 1.58 2.335 1.78 3.175 ;
@@ -36,6 +42,7 @@ MACRO fa_rbldrv_1
   PIN Z
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.51 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 0.14 1.435 0.34 3.605 ;

@@ -70,7 +70,7 @@ A latch also gets setup and hold tables against the closing edge of its enable a
 
 | Folder | Contents |
 |---|---|
-| `fileadder/` | Rule table reader, template, device generation, layout, cell descriptions, kit cell descriptions, views, characteriser, ngspice runs, Liberty reader and writer, the arithmetic of the margins bench, the layout pictures, the block generator with its precharge levels, the reference model, the block simulation, the sums bench's deck and figures, the mismatch preflight, the mismatch report and the comparison with the kit's nearest cells |
+| `fileadder/` | Rule table reader, template, device generation, layout, cell descriptions, kit cell descriptions, views and their antenna areas, characteriser, ngspice runs, Liberty reader and writer, the arithmetic of the margins bench, the layout pictures, the block generator with its precharge levels, the reference model, the block simulation, the sums bench's deck and figures, the mismatch preflight, the mismatch report and the comparison with the kit's nearest cells |
 | `rules/` | `sg13g2.toml`, every layout rule that the generators use, with its section of the SG13G2 Layout Rules |
 | `spice/`, `lef/`, `verilog/`, `lib/` | Committed views |
 | `benches/` | ngspice decks that `signoff` runs for the specification rows |

@@ -136,6 +136,29 @@ The table below compares the latch with `sg13g2_dlhq_1` at the typical corner, a
 
 The latch is faster to Q than the kit cell at this load because Q is its storage node, with no output stage, but Q's edges are slower, because Q is driven through the transmission gate. The setup and hold tables at large slews, and the `specify` checks written from them, are in the Liberty files and the Verilog model.
 
+## Antenna areas
+
+Every signal pin in the LEF carries the antenna areas that OpenROAD needs to check and repair antennas in a routed block. `fileadder.antenna` measures them on the cell's GDS while the LEF is written. It traces each net from its pin label through Metal2, Via1, Metal1 and the contacts, and takes GatPoly over Activ as the net's gate area and Activ outside the gates as its diffusion area. An input gives `ANTENNAGATEAREA` under `ANTENNAMODEL OXIDE1`, and an output gives `ANTENNADIFFAREA`, both on the pin's layer, Metal2. The same tracing gives the kit's LEF figures for `sg13g2_nand2_1`, `sg13g2_ebufn_2` and `sg13g2_dlhq_1`.
+
+| Cell | Pin | Direction | Gate area (um2) | Diffusion area (um2) |
+|---|---|---|---|---|
+| `fa_dml_nand2_af_1` | A, B, CLK | Input | 0.0429 each | |
+| | Y | Output | | 0.3141 |
+| `fa_dml_inv_bu_1` | A | Input | 0.0754 | |
+| | CLK | Input | 0.0195 | |
+| | Y | Output | | 0.2572 |
+| `fa_rbldrv_1` | A | Input | 0.195 | |
+| | RWL | Input | 0.078 | |
+| | RWLB | Input | 0.117 | |
+| | Z | Output | | 0.51 |
+| `fa_latch_1` | D | Input | | 0.255 |
+| | WWL | Input | 0.0585 | |
+| | WWLB | Input | 0.078 | |
+| | Q | Output | | 0.456 |
+| | QN | Output | | 0.255 |
+
+A diffusion shared by two devices is one piece of Activ, so it counts once (Y of the NAND2 shares one drain between the A and B pull-ups). An output gives no gate area even where it reaches gates inside the cell, as Q and QN of the latch do, because its own diffusion on the same Metal1 protects those gates. The kit's LEF treats its outputs the same way. D of the latch reaches only the diffusion of the transmission gate, so it gives a diffusion area and no gate area, as the input of the kit's `sg13g2_antennanp` does.
+
 ## Timing and power
 
 The Liberty files describe static mode, with CLK held high for `fa_dml_nand2_af_1` and low for `fa_dml_inv_bu_1`. The CLK pin has a capacitance but no timing arc, and the function keeps CLK so that it matches the Verilog model. You must tie CLK to its level in a static design.
