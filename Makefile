@@ -7,7 +7,7 @@ VIEWS := spice lef verilog lib
 LOGIC = $(shell $(PYTHON) -c 'from fileadder.cells import CELLS; print(*(c.name for c in CELLS.values() if c.kind == "logic"))')
 
 .PHONY: all cells cell extract lib neighbours-lib block sim-block views-commit pictures montecarlo mismatch setup test signoff check clean \
-	plotting neighbours neighbours-check
+	plotting neighbours neighbours-check dynamic dynamic-check
 
 all: cells lib block neighbours-lib
 
@@ -92,6 +92,15 @@ plotting: setup
 neighbours: plotting
 	$(PYTHON) -m fileadder.neighbours
 
+# Dynamic-mode table of the DML cells from their extracted netlists and both libraries
+dynamic: setup
+	$(PYTHON) -m fileadder.dynamic
+
+# Rewrite the table under build/ and fail where it differs from the committed one
+dynamic-check: setup
+	$(PYTHON) -m fileadder.dynamic --doc build/doc/dynamic.md
+	diff -u doc/dynamic.md build/doc/dynamic.md
+
 # Rewrite the comparison under build/ and fail where it differs from the committed one
 neighbours-check: plotting
 	$(PYTHON) -m fileadder.neighbours --out build/doc/neighbours.md
@@ -104,11 +113,12 @@ mismatch: setup
 signoff: all mismatch
 	$(SIGNOFF) run $(CONFIG)
 
-# The CI sequence: unit tests, the library, both sign-off runs, the neighbours comparison, then the open items
+# The CI sequence: unit tests, the library, the dynamic table, both sign-off runs, the neighbours comparison, then the open items
 check: setup
 	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory all
 	$(MAKE) --no-print-directory mismatch
+	$(MAKE) --no-print-directory dynamic-check
 	status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
 		$(SIGNOFF) run $(NEIGHBOURS) || status=$$?; \
 		$(MAKE) --no-print-directory neighbours-check || status=$$?; \

@@ -245,6 +245,18 @@ is broken, and minor otherwise.
      - ``arcs`` and ``liberty`` in ``signoff run signoff/neighbours.toml``
        on ``sg13g2_dlhq_1``. ``tests/test_latch.py`` reads the printed nets
        and fails on a missing or garbled one.
+   * - P5
+     - Once the LEF carries antenna areas, ``check_antennas`` on the routed
+       ``rf4x4_cla4`` finds net CLKB at ``inv0/CLK`` (``fa_dml_inv_bu_1``)
+       with a cumulative Metal4 area ratio of 206 against 200. That CLK
+       gate is 0.15 by 0.13 um, the library's smallest.
+     - minor
+     - None yet. The library has no antenna diode cell, and
+       ``repair_antennas -jumper_only`` inserted no jumper. The miss is
+       listed in ``signoff/pending`` as ``plan:check:block_antenna``.
+     - ``make block`` prints the violation count from ``check_antennas``
+       in ``flow/route.tcl``. ``tests/test_antenna.py`` compares the areas
+       of ``fa_dml_nand2_af_1`` pins A and Y with a hand calculation.
 
 COUT terms and four words
 -------------------------

@@ -11,7 +11,7 @@ On a fresh machine of the project's kind, run these two commands from the projec
 | Command | What it does |
 |---|---|
 | `make` | Installs the Python packages that the project imports, if they are missing, builds every cell's views under build/ and characterises the logic cells into the Liberty files |
-| `make check` | Installs the same packages, runs the unit tests, builds the library, checks the kit's mismatch sections, runs `signoff run signoff/central.toml` and `signoff run signoff/neighbours.toml`, compares a fresh `doc/neighbours.md` with the committed one and prints `signoff/pending` |
+| `make check` | Installs the same packages, runs the unit tests, builds the library, checks the kit's mismatch sections, compares a fresh `doc/dynamic.md` with the committed one, runs `signoff run signoff/central.toml` and `signoff run signoff/neighbours.toml`, compares a fresh `doc/neighbours.md` with the committed one and prints `signoff/pending` |
 
 `.ci/run` installs the system packages that these commands call and then runs `make check`.
 
@@ -46,6 +46,8 @@ The project needs these tools on PATH and the kit under `$PDK_ROOT/ihp-sg13g2`:
 | `make sim-block` | The block's schematic in ngspice over its first six reads, in static and in dynamic mode. A development aid that CI never runs |
 | `make mismatch` | Finds the kit's mismatch sections that the sampled rows need, before any sample runs, and fails with the file and section it can't find |
 | `make montecarlo` | Writes `doc/montecarlo.md` and its histograms from the last `signoff run`, installing matplotlib where it is missing |
+| `make dynamic` | Writes `doc/dynamic.md`, the precharge and evaluate times and the energy per cycle of every DML cell in dynamic mode, from the extracted netlists and both libraries' Liberty files |
+| `make dynamic-check` | Writes the same table to `build/doc/dynamic.md` and fails where it differs from the committed one |
 | `make neighbours` | Writes `doc/neighbours.md` and its delay plots in `doc/neighbours/` from both corners' Liberty files and the last central and neighbours runs, installing matplotlib where it is missing |
 | `make neighbours-check` | Writes the same comparison to `build/doc/neighbours.md` and fails where it differs from the committed one |
 | `make test` | The unit tests, after `make extract`, because the three-state, latch, chain and neighbour-delay tests read extracted netlists |
@@ -70,14 +72,14 @@ A latch also gets setup and hold tables against the closing edge of its enable a
 
 | Folder | Contents |
 |---|---|
-| `fileadder/` | Rule table reader, template, device generation, layout, cell descriptions, kit cell descriptions, views and their antenna areas, characteriser, ngspice runs, Liberty reader and writer, the arithmetic of the margins bench, the layout pictures, the block generator with its precharge levels, the reference model, the block simulation, the sums bench's deck and figures, the mismatch preflight, the mismatch report and the comparison with the kit's nearest cells |
+| `fileadder/` | Rule table reader, template, device generation, layout, cell descriptions, kit cell descriptions, views and their antenna areas, characteriser, ngspice runs, Liberty reader and writer, the arithmetic of the margins bench, the layout pictures, the block generator with its precharge levels, the reference model, the block simulation, the sums bench's deck and figures, the mismatch preflight, the mismatch report, the comparison with the kit's nearest cells and the dynamic-mode table |
 | `rules/` | `sg13g2.toml`, every layout rule that the generators use, with its section of the SG13G2 Layout Rules |
 | `spice/`, `lef/`, `verilog/`, `lib/` | Committed views |
 | `benches/` | ngspice decks that `signoff` runs for the specification rows |
 | `flow/` | The OpenROAD script that places and routes the block, and the KLayout script that streams its GDS |
 | `signoff/` | The sign-off configurations of our cells and of the kit neighbours, the locked limits and the list of open items |
 | `tests/` | Unit tests, with `cases/` for their inputs and `faults/` for planted faults |
-| `doc/` | Datasheet, its layout pictures in `cells/` (written by `fileadder.picture`), the design review table, `design_review.rst`, and the comparison with the kit's nearest cells, `neighbours.md` (written by `fileadder.neighbours`, with its plots in `neighbours/`) |
+| `doc/` | Datasheet, its layout pictures in `cells/` (written by `fileadder.picture`), the design review table, `design_review.rst`, the comparison with the kit's nearest cells, `neighbours.md` (written by `fileadder.neighbours`, with its plots in `neighbours/`), and the dynamic-mode table, `dynamic.md` (written by `fileadder.dynamic`) |
 
 ## Open items
 
