@@ -196,19 +196,7 @@ def deck(cell, precharged, levels, corner, netlist, load):
 
 def parse(log, names, label):
     """Figures of every run; a missing one means an edge that never came."""
-    found = {}
-    for line in log.splitlines():
-        words = line.split()
-        if len(words) < 2 or words[0] != "run":
-            continue
-        values = {}
-        for word in words[2:]:
-            name, _, value = word.partition("=")
-            try:
-                values[name] = float(value)
-            except ValueError:
-                pass
-        found[words[1]] = values
+    found = ngspice.labelled(log, "run")
     for name, (run, figures) in names.items():
         missing = [figure for figure in figures if figure not in found.get(name, {})]
         if missing:

@@ -79,12 +79,13 @@ def printed_nets(log, label):
     return nets
 
 
-def parse_points(log, names, labels, label):
-    """Every named figure of every point; a missing or empty one fails with its name."""
+def labelled(log, keyword):
+    """The name=value words of every line that starts with keyword and a label, by label; an empty
+    value is left out, so that the caller names it as missing."""
     found = {}
     for line in log.splitlines():
         words = line.split()
-        if len(words) < 2 or words[0] != "point":
+        if len(words) < 2 or words[0] != keyword:
             continue
         values = found.setdefault(words[1], {})
         for word in words[2:]:
@@ -93,6 +94,12 @@ def parse_points(log, names, labels, label):
                 values[name] = float(value)
             except ValueError:
                 pass
+    return found
+
+
+def parse_points(log, names, labels, label):
+    """Every named figure of every point; a missing or empty one fails with its name."""
+    found = labelled(log, "point")
     for point in labels:
         missing = [name for name in names if name not in found.get(point, {})]
         if missing:
