@@ -37,14 +37,15 @@ lib: extract
 neighbours-lib: extract
 	$(PYTHON) -m fileadder.characterise --config $(NEIGHBOURS)
 
-# The first block: netlists, then place and route, then the GDS
+# The first block: netlists, then place and route, then the GDS. It follows the Liberty files,
+# because rebuilding the cells rewrites the Verilog models without their specify blocks
 BLOCK := rf4x4_cla4
 BLOCK_DIR := build/block
 TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 LAYER_MAP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map
 TAP_PITCH = $(shell $(PYTHON) -c 'from fileadder import rules; print(rules.tap_pitch(rules.load(), 0.48, 0.64, 2.52))')
 
-block: cells
+block: lib
 	$(PYTHON) -m fileadder.block $(BLOCK)
 	$(PYTHON) -m fileadder.reference --signoff $(BLOCK_DIR)/$(BLOCK).toml
 	$(PYTHON) -m fileadder.sums --deck $(BLOCK_DIR)/sums.sp
