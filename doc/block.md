@@ -91,7 +91,7 @@ The operations write four words, read all 16 port pairs, rewrite the words and r
 | taps | `flow/taps.tcl` | Places `fa_tap_1` at the start and end of every row and at the pitch that `fileadder.rules.tap_pitch` derives from LU.a and LU.b (35.52 um), which the Makefile passes in |
 | power | `flow/pdn.tcl` | Metal1 rails along the rows and vertical Metal5 stripes, 1.2 um wide every 14.4 um, joined by via stacks where they cross, with the stripes as the block's VDD and VSS pins |
 | place | `flow/place.tcl` | Block pins on Metal3 and Metal4 at the edges, global and detailed placement, fill with `fa_fill_4`, `fa_fill_2` and `fa_fill_1` |
-| route | `flow/route.tcl` | Global and detailed routing on Metal2 to Metal5 |
+| route | `flow/route.tcl` | Global and detailed routing on Metal2 to Metal5, then an antenna check of every routed net against the areas in the cells' LEF |
 | report | `flow/report.tcl` | Size, utilisation and cell counts into `build/block/report.txt` |
 
 The taps at the row ends also keep every logic cell away from the end of its row. A cell's pSD stops at its own edge, and at a bare row end a PMOS diffusion 0.105 um from that edge would break pSD.c. The grid has no Metal2 or Metal3 over the cells, because their pins are on Metal2. `pdngen` draws stripes only along a layer's preferred direction, and Metal5 is horizontal in the kit's LEF, so `flow/pdn.tcl` turns Metal5 vertical while the grid is drawn and back before routing. `flow/stream.py` then reads the DEF with the kit's layer map, takes every cell from its GDS, and measures the nearest Metal2 pin of a cell to a power via landing on Metal2.
@@ -109,6 +109,7 @@ The figures below come from `make block` on the commit that added the flow, read
 | `fa_fill_4`, `fa_fill_2`, `fa_fill_1` | 88, 34, 34 |
 | Routed wire length | 3867 um (Metal2 1152 um, Metal3 1823 um, Metal4 889 um, Metal5 2 um) |
 | Detailed-route violations | 0 |
+| Antenna violations | 1, net CLKB at `inv0/CLK`, cumulative Metal4 area ratio 206 against 200 (`make block` after the LEF gained antenna areas, `build/block/antenna.rpt`) |
 | Power via landings on Metal2 | 39, the nearest cell pin 1.29 um away (M2.b is 0.21 um) |
 | Run time, 8 cores | 7.4 s to route, under 0.1 s for each other step, 9 s for `make block` with the stream |
 
