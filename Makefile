@@ -7,7 +7,7 @@ VIEWS := spice lef verilog lib
 LOGIC = $(shell $(PYTHON) -c 'from fileadder.cells import CELLS; print(*(c.name for c in CELLS.values() if c.kind == "logic"))')
 
 .PHONY: all cells cell extract lib neighbours-lib block sim-block views-commit pictures montecarlo mismatch setup test signoff check clean \
-	plotting neighbours neighbours-check dynamic dynamic-check
+	plotting neighbours neighbours-check dynamic dynamic-check sizing sizing-check
 
 all: cells lib block neighbours-lib
 
@@ -107,6 +107,15 @@ neighbours-check: plotting
 	$(PYTHON) -m fileadder.neighbours --out build/doc/neighbours.md
 	diff -u doc/neighbours.md build/doc/neighbours.md
 
+# DC sizing study of the DML gates' CMOS counterparts, with its plots
+sizing: plotting
+	$(PYTHON) -m fileadder.sizing
+
+# Rewrite the study under build/ and fail where it differs from the committed one
+sizing-check: plotting
+	$(PYTHON) -m fileadder.sizing --out build/doc/sizing.md
+	diff -u doc/sizing.md build/doc/sizing.md
+
 # The kit's mismatch sections, before any sample runs
 mismatch: setup
 	$(PYTHON) -m fileadder.mismatch --config $(CONFIG)
@@ -114,12 +123,13 @@ mismatch: setup
 signoff: all mismatch
 	$(SIGNOFF) run $(CONFIG)
 
-# The CI sequence: unit tests, the library, the dynamic table, both sign-off runs, the neighbours comparison, then the open items
+# The CI sequence: unit tests, the library, the dynamic table, the sizing study, both sign-off runs, the neighbours comparison, then the open items
 check: setup
 	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory all
 	$(MAKE) --no-print-directory mismatch
 	$(MAKE) --no-print-directory dynamic-check
+	$(MAKE) --no-print-directory sizing-check
 	status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
 		$(SIGNOFF) run $(NEIGHBOURS) || status=$$?; \
 		$(MAKE) --no-print-directory neighbours-check || status=$$?; \

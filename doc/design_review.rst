@@ -1,7 +1,8 @@
 Design review table
 ===================
 
-Two readings of the plan raised findings R1 to R15. Findings starting with P
+Two readings of the plan raised findings R1 to R15, and a review of the
+two-drive sizing raised R16 to R20. Findings starting with P
 were found while the cells were built. Each is given with the case
 that fails without its fix, its severity and the test or run that shows the fix
 holds. A finding whose fix is not built yet is marked open and names the part
@@ -191,6 +192,84 @@ is broken, and minor otherwise.
        iverilog the block then mismatches. The ``sums`` bench compares all
        32 reads on the extracted block in static and in dynamic mode with no
        error.
+
+   * - R16
+     - The template leaves 0.905 um between the P row's lower edge and the
+       upper gate row, and every device is one finger. The kit's 1.12 um PMOS
+       in a ``_2`` INV-B, NAND3-B, NAND4-B or DMPL NAND2-B would stop the
+       layout with "too wide for the template", and two fingers would make a
+       ``_2`` NAND4-B about 10 sites wide.
+     - blocking
+     - Both ``_2`` networks are capped at 0.90 um, the widest single finger
+       (``WIDEST_FINGER`` in ``fileadder/sizing.py``). The study gives the
+       ``_2`` INV-B 0.90 um PMOS and 0.31 um NMOS, and the ``_2`` NAND2-A
+       0.74 um NMOS and 0.56 um PMOS.
+     - ``tests/test_sizing.py`` checks the capped ``_2`` widths. The drc and
+       lvs of every ``_2`` cell are not built yet, because no ``_2`` cell is
+       drawn. They come with the cells of ``plan:cell:fa_dml_nand2_af_2``,
+       ``plan:cell:fa_dml_inv_bu_2`` and the other ``plan:cell:*_2`` rows in
+       ``signoff/pending``.
+   * - R17
+     - A footed ``_2`` NAND2-A with both inputs high driving a ``_2`` INV-B
+       takes 182 ps to precharge to 90 % at tt and 316 ps at ss through a
+       minimum-width precharge device, against 59 ps to evaluate. The
+       precharge bench counts both outputs as misses.
+     - major
+     - The ``_2`` precharge device is sized with the network it precharges,
+       so that precharge takes no longer than evaluate at tt, and dynamic-mode
+       speed is stated per cycle, precharge included. The sizing study draws
+       it at the ``_2`` beside width, which does not move the DC curves
+       because the device is off while CLK is held.
+     - Not built yet. The dynamic table and the chain bench will give the
+       precharge time of both drives once the ``_2`` cells exist, under
+       ``plan:check:dynamic_second_drive`` in ``signoff/pending``.
+   * - R18
+     - With the network beside the precharge device held at 0.15 um and the
+       opposite network set by the ``_1`` study, a wider ``_2`` DML gate sits
+       off centre (INV-B ``_2`` midpoint 0.650 V, smaller margin 0.470 V
+       against 0.527 V at ``_1`` widths).
+     - minor
+     - The study centres the CMOS gate, not the DML gate, and the ``_2``
+       drive scales both networks of that CMOS gate by one factor. The
+       noise-margin rows judge the DML gate's own curve. Note that the
+       scaled CMOS gate is not exactly centred in this kit: at tt its
+       smaller margin falls from 527.3 to 484.5 mV for the INV and from
+       519.3 to 493.9 mV for the NAND2.
+     - ``make sizing-check`` in ``make check`` rebuilds ``doc/sizing.md``,
+       which gives the DML gate's VIL, VIH, NML and NMH at both drives at tt.
+       The ``_2`` DML gates have 484.5 mV (INV-B) and 499.1 mV (NAND2-A).
+       The noise-margin rows of the ``_2`` cells at both corners are not
+       built yet and come with ``plan:cell:fa_dml_nand2_af_2`` and
+       ``plan:cell:fa_dml_inv_bu_2``.
+   * - R19
+     - For the CMOS inverter with NMOS at 0.15 um, the smaller margin changes
+       by less than 2 mV between PMOS widths of 0.425 and 0.455 um, so the
+       best width is 0.44, 0.45 or 0.425 um with a sweep step of 1, 2 or
+       5 mV, and a check on a 0.01 um width passes or fails on the step
+       alone.
+     - major
+     - ``fileadder/sizing.py`` fixes the step at 1 mV and the grid at
+       0.01 um, holds the network beside the precharge device at 0.15 um,
+       and fails a drawn ``_1`` width whose CMOS smaller margin is more than
+       5 mV below the best, naming the cell, its width, its margin and the
+       best.
+     - ``make sizing-check`` in ``make check``. The drawn ``_1`` widths pass,
+       PMOS 0.43 um in ``fa_dml_inv_bu_1`` 1.3 mV below the best at 0.44 um,
+       and NMOS 0.18 um in ``fa_dml_nand2_af_1`` 0.9 mV below the best at
+       0.20 um. ``tests/test_sizing.py`` fails a width 5.1 mV short, passes
+       one 4.9 mV short, and holds the margins against a 0.25 mV step.
+   * - R20
+     - At 23.4 fF and 0.0966 ns, a ``_2`` NAND4-B falls in 0.703 ns at tt
+       against 0.608 ns with minimum-width PMOS, because the wide PMOS drains
+       load the same minimum-width NMOS stack. A static resizer that swaps
+       ``_1`` for ``_2`` makes the path slower.
+     - major
+     - ``_2`` cells will have a Liberty footprint of their own, never shared
+       with ``_1``. A block is built at one drive, chosen for the mode that
+       it runs in most, and its figures in the other mode are stated as such.
+     - Not built yet. The footprints in both Liberty files are held by
+       ``plan:lib:drive_footprints``, and the block generator's drive
+       parameter by ``plan:block:drive_parameter``, in ``signoff/pending``.
 
    * - P1
      - With ``fa_rbldrv_1`` in the library, the abutment sample placed two

@@ -11,7 +11,7 @@ On a fresh machine of the project's kind, run these two commands from the projec
 | Command | What it does |
 |---|---|
 | `make` | Installs the Python packages that the project imports, if they are missing, builds every cell's views under build/ and characterises the logic cells into the Liberty files |
-| `make check` | Installs the same packages, runs the unit tests, builds the library, checks the kit's mismatch sections, compares a fresh `doc/dynamic.md` with the committed one, runs `signoff run signoff/central.toml` and `signoff run signoff/neighbours.toml`, compares a fresh `doc/neighbours.md` with the committed one and prints `signoff/pending` |
+| `make check` | Installs the same packages, runs the unit tests, builds the library, checks the kit's mismatch sections, compares a fresh `doc/dynamic.md` and a fresh `doc/sizing.md` with the committed ones, runs `signoff run signoff/central.toml` and `signoff run signoff/neighbours.toml`, compares a fresh `doc/neighbours.md` with the committed one and prints `signoff/pending` |
 
 `.ci/run` installs the system packages that these commands call and then runs `make check`.
 
@@ -48,6 +48,8 @@ The project needs these tools on PATH and the kit under `$PDK_ROOT/ihp-sg13g2`:
 | `make montecarlo` | Writes `doc/montecarlo.md` and its histograms from the last `signoff run`, installing matplotlib where it is missing |
 | `make dynamic` | Writes `doc/dynamic.md`, the precharge and evaluate times and the energy per cycle of every DML cell in dynamic mode, from the extracted netlists and both libraries' Liberty files |
 | `make dynamic-check` | Writes the same table to `build/doc/dynamic.md` and fails where it differs from the committed one |
+| `make sizing` | Writes `doc/sizing.md` and its transfer-curve plots in `doc/sizing/`: the DC sweep of each DML gate's CMOS counterpart at tt, 1.2 V and 25 C, the best width, the `_2` widths and the DML gates' own margins. It fails when a drawn `_1` width is more than 5 mV short of the best margin |
+| `make sizing-check` | Writes the same study to `build/doc/sizing.md` and fails where it differs from the committed one |
 | `make neighbours` | Writes `doc/neighbours.md` and its delay plots in `doc/neighbours/` from both corners' Liberty files and the last central and neighbours runs, installing matplotlib where it is missing |
 | `make neighbours-check` | Writes the same comparison to `build/doc/neighbours.md` and fails where it differs from the committed one |
 | `make test` | The unit tests, after `make extract`, because the three-state, latch, chain and neighbour-delay tests read extracted netlists |
@@ -79,7 +81,7 @@ A latch also gets setup and hold tables against the closing edge of its enable a
 | `flow/` | The OpenROAD script that places and routes the block, and the KLayout script that streams its GDS |
 | `signoff/` | The sign-off configurations of our cells and of the kit neighbours, the locked limits and the list of open items |
 | `tests/` | Unit tests, with `cases/` for their inputs and `faults/` for planted faults |
-| `doc/` | Datasheet, its layout pictures in `cells/` (written by `fileadder.picture`), the design review table, `design_review.rst`, the comparison with the kit's nearest cells, `neighbours.md` (written by `fileadder.neighbours`, with its plots in `neighbours/`), and the dynamic-mode table, `dynamic.md` (written by `fileadder.dynamic`) |
+| `doc/` | Datasheet, its layout pictures in `cells/` (written by `fileadder.picture`), the design review table, `design_review.rst`, the comparison with the kit's nearest cells, `neighbours.md` (written by `fileadder.neighbours`, with its plots in `neighbours/`), the dynamic-mode table, `dynamic.md` (written by `fileadder.dynamic`), and the sizing study, `sizing.md` (written by `fileadder.sizing`, with its plots in `sizing/`) |
 
 ## Open items
 
