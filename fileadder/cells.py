@@ -54,6 +54,7 @@ class Cell:
     neighbour: str = ""
     clock_hold: str = ""
     latch: dict = field(default_factory=dict)
+    pass_gate: dict = field(default_factory=dict)
     tracks: dict = field(default_factory=dict)
     bridges: dict = field(default_factory=dict)
     area_um2: float = 0.0
@@ -137,6 +138,9 @@ CELLS = {
                  (LATCH_OUT_NMOS, MIN_WIDTH, MIN_WIDTH, None, LATCH_PASS_NMOS)),
         function={"Q": "IQ", "QN": "IQN"},
         latch={"enable": "WWL", "data_in": "D"},
+        # D reaches Q through the write gate alone, so Q's edge from D carries D's own ramp and Q's load
+        # limit comes from the WWL edges
+        pass_gate={"Q": "D"},
         bridges={"WWLB": (2, 4)},
         # Q's strap runs left to its track, clear of the wordline pads
         tracks={"QN": 0, "Q": 2, "WWL": 3, "WWLB": 5, "D": 6},

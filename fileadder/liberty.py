@@ -170,6 +170,54 @@ def arc(library, cell_name, output, related):
     raise LibertyError(f"{cell_name} has no arc from {related} to {output}")
 
 
+# Load limits
+def transition_tables(cell, pin, left_out=()):
+    """(index_1, index_2, rows) of the rise and fall transition of every arc to an output pin, except
+    three-state disable arcs and arcs from the pins in left_out."""
+    where = f"{cell.name} pin {pin.name}"
+    found = []
+    for timing in pin.all("timing"):
+        related = timing.attributes.get("related_pin", "")
+        if timing.attributes.get("timing_type") == "three_state_disable" or related in left_out:
+            continue
+        for kind in ("rise_transition", "fall_transition"):
+            group = timing.find(kind)
+            if group is None:
+                raise LibertyError(f"{where}: the arc from {related or '?'} has no {kind}")
+            try:
+                found.append(table(group))
+            except LibertyError as error:
+                raise LibertyError(f"{where}: the arc from {related or '?'}: {error}") from None
+    return found
+
+
+def max_capacitance(tables, limit, where):
+    """Smallest load, over (index_1, index_2, rows) tables, at which the transition at the largest input
+    slew reaches limit. A table that stays below limit gives its last load."""
+    if not tables:
+        raise LibertyError(f"{where} has no transition table")
+    reached = []
+    for _, loads, rows in tables:
+        row = rows[-1]
+        if len(row) != len(loads) or len(loads) < 2:
+            raise LibertyError(f"{where}: a transition table's last row does not match its {len(loads)} loads")
+        if row[0] > limit:
+            raise LibertyError(f"{where}: transition {row[0]:g} at the largest input slew and the first load "
+                               f"is already above {limit:g}")
+
+        # Interpolate between the two loads around the first crossing
+        crossing = next((j for j, value in enumerate(row) if value >= limit), None)
+        if crossing is None:
+            reached.append(loads[-1])
+        elif crossing == 0:
+            reached.append(loads[0])
+        else:
+            low, high = row[crossing - 1], row[crossing]
+            share = (limit - low) / (high - low)
+            reached.append(loads[crossing - 1] + share * (loads[crossing] - loads[crossing - 1]))
+    return min(reached)
+
+
 # Writing
 def format_list(values):
     return ", ".join(f"{value:.6g}" for value in values)
@@ -341,10 +389,11 @@ def liberty_text(name, corner, cells, source, slews, loads, constraint_slews, th
             if off:
                 lines.append(f'      three_state : "{expression(off)}";')
                 lines += capacitance_lines(figures["capacitance"][output])
-            lines.append(f"      max_capacitance : {loads[-1]:g};")
+            timing, transitions = [], []
             for related, kind, sense, arc_table in timing_entries(figures["tables"], output):
-                lines += ["      timing () {", f'        related_pin : "{related}";',
-                          f"        timing_sense : {sense}_unate;", f"        timing_type : {kind};"]
+                timing += ["      timing () {", f'        related_pin : "{related}";',
+                           f"        timing_sense : {sense}_unate;", f"        timing_type : {kind};"]
+                limited = kind != "three_state_disable" and related != cell.pass_gate.get(output)
                 for edge in ("rise", "fall"):
                     points = arc_table["edges"].get(edge)
                     if points is None:
@@ -352,8 +401,16 @@ def liberty_text(name, corner, cells, source, slews, loads, constraint_slews, th
                     for table_kind, key in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew")):
                         rows = [[points.get(f"{i}.{j}", points.get(f"{i}.0"))[key] for j in range(len(loads))]
                                 for i in range(len(slews))]
-                        lines += lookup(table_kind, delay_template, rows, slews, loads, 8)
-                lines.append("      }")
+                        timing += lookup(table_kind, delay_template, rows, slews, loads, 8)
+                        if key == "slew" and limited:
+                            written = [[float(f"{value:.6g}") for value in row] for row in rows]
+                            transitions.append((slews, loads, written))
+                timing.append("      }")
+
+            # Limit the load to where the first edge reaches max_transition. The rounded figures are used,
+            # so that the written tables give back the same limit.
+            limit = max_capacitance(transitions, slews[-1], f"{cell.name} pin {output}")
+            lines += [f"      max_capacitance : {limit:.6g};", *timing]
 
             # Energy under the pin that leads a pair and the first output only, so that one event is counted once
             for (pin, kind, to), arc_table in figures["tables"].items():

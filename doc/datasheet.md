@@ -177,6 +177,18 @@ The Liberty files describe static mode, with CLK held high for `fa_dml_nand2_af_
 | Pin capacitance | Charge drawn from the input source over the swing, median over the table. For CLK it is taken at 0.0966 ns and 1 fF in a state where the output does not move |
 | Leakage | Static power from every source, the inputs included, in each input state. `cell_leakage_power` is the mean of the states |
 
+Every output has a `max_capacitance` at which its transition reaches the library's `max_transition` (2.5074 ns, the last slew index point) for the largest input slew. It is read from the output's own `rise_transition` and `fall_transition` tables, on the row of the largest input slew, by linear interpolation between the two loads around the crossing. The smallest load over all arcs and both edges is written. A table that stays below 2.5074 ns gives the last load point (0.3 pF), and one that is already above it at the first load point stops `fileadder.characterise` with the cell and pin. Three-state disable arcs are left out, so Z of the read driver is limited by its A to Z and enable arcs. The arc from D to Q of the latch is also left out, because Q is written through the transmission gate alone and its transition from D follows D's own ramp, which is already 2.5 ns at 1 fF. Q is then limited by the WWL and WWLB arcs, where the same gate drives Q from a settled D. QN keeps every arc.
+
+| Output | typ_1p20V_25C (pF) | slow_1p08V_125C (pF) |
+|---|---|---|
+| `fa_dml_nand2_af_1` Y | 0.0909246 | 0.0513418 |
+| `fa_dml_inv_bu_1` Y | 0.234978 | 0.142909 |
+| `fa_rbldrv_1` Z | 0.240525 | 0.155097 |
+| `fa_latch_1` Q | 0.253562 | 0.161735 |
+| `fa_latch_1` QN | 0.238639 | 0.150925 |
+
+The NAND2 is limited by its A to Y fall at both corners. The kit neighbours get the same rule, and only `sg13g2_nand2_1` at the slow corner (0.272363 pF) reaches 2.5074 ns inside its tables.
+
 The read driver has three kinds of arc. A to Z is combinational, with RWL high and RWLB low. RWL and RWLB to Z are `three_state_enable` and `three_state_disable` arcs with the same tables, because both wires switch at once. Internal energy of the enable is written under RWL only, so that a tool that toggles both pins does not count it twice.
 
 | Figure | Definition |
