@@ -336,6 +336,19 @@ is broken, and minor otherwise.
      - ``make block`` prints the violation count from ``check_antennas``
        in ``flow/route.tcl``. ``tests/test_antenna.py`` compares the areas
        of ``fa_dml_nand2_af_1`` pins A and Y with a hand calculation.
+   * - P6
+     - ``arcs`` in kind models also judges points between index values, at
+       points drawn from a seed. With one extra load (0.0122 pF) the kit
+       neighbours passed the default draw only, and a lower
+       ``max_capacitance`` moved the draw onto a failing point between
+       0.001 and 0.0122 pF at large slews (``sg13g2_nand2_1`` B to Y rise,
+       6.8 % short).
+     - major
+     - The models' load index gets 0.0061 and 0.0122 pF. Seeds 0, 1, 3 and
+       4 then pass. Seed 2 still fails 3 items, listed in
+       ``signoff/pending`` as ``plan:check:neighbours_arcs_seed``.
+     - ``signoff run signoff/neighbours.toml`` in ``make check``, and
+       ``--seed 1`` to ``4`` by hand.
 
 COUT terms and four words
 -------------------------
