@@ -11,6 +11,14 @@ MIN_WIDTH = 0.15
 NAND2_AF_NMOS = 0.18
 INV_BU_PMOS = 0.43
 
+# Second drive, the CMOS gate scaled to the kit's _1 cell and capped at one finger
+NAND2_AF_2_NMOS = 0.74
+NAND2_AF_2_PMOS = 0.56
+NAND2_AF_2_PRECHARGE = 0.56
+INV_BU_2_PMOS = 0.90
+INV_BU_2_NMOS = 0.31
+INV_BU_2_PRECHARGE = 0.31
+
 # Read driver stacks at the template's widest single finger, P over N as in the kit's inverters
 RBLDRV_PMOS = 0.90
 RBLDRV_NMOS = 0.60
@@ -105,6 +113,32 @@ CELLS = {
         pmos=Row(("VDD", "Y", None), (INV_BU_PMOS, None)),
         # Pull-down and precharge in parallel, at the kit's minimum width
         nmos=Row(("VSS", "Y", "VSS"), (MIN_WIDTH, MIN_WIDTH)),
+        function={"Y": "!(A | CLK)"},
+        neighbour="sg13g2_inv_1",
+        clock_hold="0",
+    ),
+    "fa_dml_nand2_af_2": Cell(
+        name="fa_dml_nand2_af_2",
+        kind="logic",
+        sites=5,
+        inputs=("A", "B", "CLK"),
+        outputs=("Y",),
+        columns=("A", "B", "CLK"),
+        pmos=Row(("VDD", "Y", "VDD", "Y"), (NAND2_AF_2_PMOS, NAND2_AF_2_PMOS, NAND2_AF_2_PRECHARGE)),
+        nmos=Row(("Y", "n1", "n2", "VSS"), (NAND2_AF_2_NMOS, NAND2_AF_2_NMOS, NAND2_AF_2_NMOS)),
+        function={"Y": "!(A & B & CLK)"},
+        neighbour="sg13g2_nand2_1",
+        clock_hold="vdd",
+    ),
+    "fa_dml_inv_bu_2": Cell(
+        name="fa_dml_inv_bu_2",
+        kind="logic",
+        sites=4,
+        inputs=("A", "CLK"),
+        outputs=("Y",),
+        columns=("A", "CLK"),
+        pmos=Row(("VDD", "Y", None), (INV_BU_2_PMOS, None)),
+        nmos=Row(("VSS", "Y", "VSS"), (INV_BU_2_NMOS, INV_BU_2_PRECHARGE)),
         function={"Y": "!(A | CLK)"},
         neighbour="sg13g2_inv_1",
         clock_hold="0",

@@ -245,6 +245,9 @@ class CellLayout:
             if right - left < t.pad_min_width:
                 grow = (t.pad_min_width - (right - left) + 1) // 2
                 left, right = left - grow, right + grow
+
+            # Snap the pad outwards to the 5 nm grid, which an odd growth leaves
+            left, right = left - left % 5, right + (-right) % 5
             self.add("Metal1", box(left, row_y - t.pad_half, right, row_y + t.pad_half))
             self.via(track, row_y)
             self.pin_vias.setdefault(net, []).append(row_y)
