@@ -317,6 +317,13 @@ def constraint_templates(constraint_slews):
     ]
 
 
+def footprint(cell):
+    """Footprint of a dual-mode gate, one per drive, so that no static resizer swaps _1 and _2."""
+    if cell.name.startswith(("fa_dml_", "fa_dmpl_")):
+        return cell.name.removeprefix("fa_")
+    return ""
+
+
 def liberty_text(name, corner, cells, source, slews, loads, constraint_slews, thresholds):
     """Liberty text of one corner. cells: (cell, area, figures or None) in library order; thresholds:
     the delay level and the lower and upper slew levels, as fractions of the swing."""
@@ -378,6 +385,8 @@ def liberty_text(name, corner, cells, source, slews, loads, constraint_slews, th
                 lines.append("    is_filler_cell : true;")
             lines.append("  }")
             continue
+        if footprint(cell):
+            lines.append(f'    cell_footprint : "{footprint(cell)}";')
         leakage = figures["leakage"]
         lines.append(f"    cell_leakage_power : {sum(leakage.values()) / len(leakage):.6g};")
         for state, power in leakage.items():
