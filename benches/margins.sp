@@ -1,4 +1,4 @@
-* margins: noise margins of the central DML gates, fa_latch_1 read and write margins
+* margins: noise margins of the central DML gates at both drives, fa_latch_1 read and write margins
 
 * Supply
 Vdd vdd 0 {vdd}
@@ -11,10 +11,13 @@ Vsweep sweep 0 0
 Eloop loop shift sweep 0 {(vdd + 0.1) / vdd}
 Vshift shift 0 -50m
 
-* Gates with CLK held and the other input at its non-controlling level
+* Gates of both drives with CLK held and the other input at its non-controlling level
 Xnand_a sweep vdd vdd y_nand_a vdd 0 fa_dml_nand2_af_1
 Xnand_b vdd sweep vdd y_nand_b vdd 0 fa_dml_nand2_af_1
 Xinv sweep 0 y_inv vdd 0 fa_dml_inv_bu_1
+Xnand2_a sweep vdd vdd y_nand2_a vdd 0 fa_dml_nand2_af_2
+Xnand2_b vdd sweep vdd y_nand2_b vdd 0 fa_dml_nand2_af_2
+Xinv2 sweep 0 y_inv2 vdd 0 fa_dml_inv_bu_2
 
 * Latches, WWL low until the write trials
 * Each latch gives one curve of the storage loop, then serves one write direction,
@@ -41,7 +44,7 @@ set wr_vecnames
 
 * Write the transfer curves for fileadder.margins
 dc vsweep 0 $&rail 5m
-wrdata margins_curves.txt v(y_nand_a) v(y_nand_b) v(y_inv) v(loop) v(qn_zero) v(q_one)
+wrdata margins_curves.txt v(y_nand_a) v(y_nand_b) v(y_inv) v(loop) v(qn_zero) v(q_one) v(y_nand2_a) v(y_nand2_b) v(y_inv2)
 destroy
 setplot const
 

@@ -7,7 +7,8 @@ import sys
 from pathlib import Path
 
 CURVES = "margins_curves.txt"
-COLUMNS = ("v-sweep", "v(y_nand_a)", "v(y_nand_b)", "v(y_inv)", "v(loop)", "v(qn_zero)", "v(q_one)")
+COLUMNS = ("v-sweep", "v(y_nand_a)", "v(y_nand_b)", "v(y_inv)", "v(loop)", "v(qn_zero)", "v(q_one)",
+           "v(y_nand2_a)", "v(y_nand2_b)", "v(y_inv2)")
 LEAST_POINTS = 20
 ROOT_2 = math.sqrt(2)
 
@@ -145,6 +146,8 @@ def figures(folder):
     measures = (
         ("nand2_af_nm_v", gate_margin, (sweep, curves["v(y_nand_a)"], curves["v(y_nand_b)"])),
         ("inv_bu_nm_v", gate_margin, (sweep, curves["v(y_inv)"])),
+        ("nand2_af_2_nm_v", gate_margin, (sweep, curves["v(y_nand2_a)"], curves["v(y_nand2_b)"])),
+        ("inv_bu_2_nm_v", gate_margin, (sweep, curves["v(y_inv2)"])),
         ("latch_read_v", read_margin, (forward, backward)),
     )
     values = {}

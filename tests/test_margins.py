@@ -16,13 +16,14 @@ BENCH = ROOT / "benches" / "margins.sp"
 CASES = ROOT / "tests" / "cases"
 VDD = 1.2
 PAST = 0.1
-FIGURES = ("latch_read_v", "latch_write_v", "nand2_af_nm_v", "inv_bu_nm_v")
+FIGURES = ("latch_read_v", "latch_write_v", "nand2_af_nm_v", "inv_bu_nm_v", "nand2_af_2_nm_v", "inv_bu_2_nm_v")
 
 
 def run_deck(deck, folder, extra=()):
     """A deck at tt, 1.2 V, 25 C with the lines that signoff would supply and a planted extra."""
     includes = [ROOT / "spice" / f"{name}.spice"
-                for name in ("fa_dml_nand2_af_1", "fa_dml_inv_bu_1", "fa_rbldrv_1", "fa_latch_1")]
+                for name in ("fa_dml_nand2_af_1", "fa_dml_inv_bu_1", "fa_dml_nand2_af_2", "fa_dml_inv_bu_2",
+                             "fa_rbldrv_1", "fa_latch_1")]
     supplied = [f".lib {ch.kit_root() / ch.MODELS} mos_tt", ".temp 25", f".param vdd={VDD}",
                 *(f".include {path}" for path in includes), *extra]
     title, body = deck.read_text().split("\n", 1)
@@ -131,8 +132,8 @@ def test_flat_curve_fails():
 # Curve files
 @pytest.mark.parametrize("name, message", [
     ("margins_curves_header.txt", "header"),
-    ("margins_curves_short_row.txt", "not 7 numbers"),
-    ("margins_curves_word.txt", "not 7 numbers"),
+    ("margins_curves_short_row.txt", "not 10 numbers"),
+    ("margins_curves_word.txt", "not 10 numbers"),
     ("margins_curves_few.txt", "fewer than"),
 ])
 def test_garbled_curve_file_fails(name, message):
