@@ -12,12 +12,14 @@ NAND2_AF_NMOS = 0.18
 INV_BU_PMOS = 0.43
 
 # Second drive, the CMOS gate scaled to the kit's _1 cell and capped at one finger
+# Precharge devices are widened until precharge is no slower than evaluate at tt. The NAND2
+# device stops at the single-finger cap of 0.90 um and still precharges slower.
 NAND2_AF_2_NMOS = 0.74
 NAND2_AF_2_PMOS = 0.56
-NAND2_AF_2_PRECHARGE = 0.56
+NAND2_AF_2_PRECHARGE = 0.90
 INV_BU_2_PMOS = 0.90
 INV_BU_2_NMOS = 0.31
-INV_BU_2_PRECHARGE = 0.31
+INV_BU_2_PRECHARGE = 0.82
 
 # Read driver stacks at the template's widest single finger, P over N as in the kit's inverters
 RBLDRV_PMOS = 0.90

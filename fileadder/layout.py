@@ -125,6 +125,17 @@ class CellLayout:
                 placed[kind, column] = self.devices[model, width, 1]
 
         self.pitch = max([t.column_pitch] + [2 * d.contact_offset() for d in placed.values()])
+
+        # Widen the pitch where neighbours in a row differ in width
+        # The wider device's Activ then reaches past the narrower one's poly end, which must
+        # keep Gat.d from it. Equal neighbours are left alone.
+        for kind in ("p", "n"):
+            for column in range(columns - 1):
+                pair = [placed.get((kind, column + step)) for step in (0, 1)]
+                if None in pair or pair[0].activ.height() == pair[1].activ.height():
+                    continue
+                reach = max(max(-d.activ.left, d.activ.right) for d in pair)
+                self.pitch = max(self.pitch, reach + t.poly_half + t.poly_activ_space)
         self.pitch = -(-self.pitch // 10) * 10
         first = self.width // 2 - (columns - 1) * self.pitch // 2
         if (columns - 1) * self.pitch % 2:

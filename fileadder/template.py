@@ -57,6 +57,7 @@ class Template:
     pad_min_width: int
     poly_half: int
     column_pitch: int
+    poly_activ_space: int
     split_shift: int
     m2_half: int
     edge_clearance: dict
@@ -150,6 +151,6 @@ def build(rules=None):
         cont=get("Cnt.a"), cont_space=get("Cnt.b"), cont_enclosure=get("Cnt.c"), endcap=get("M1.c1"),
         via=get("V1.a"), via_reach=via_reach, strip_half=get("Cnt.a") // 2 + get("M1.c1"),
         pad_min_width=pad_min_width, poly_half=GATE_LENGTH // 2,
-        column_pitch=2 * poly_pad_half + get("Gat.b"), split_shift=split_shift, m2_half=get("M2.a") // 2,
+        column_pitch=2 * poly_pad_half + get("Gat.b"), poly_activ_space=get("Gat.d"), split_shift=split_shift, m2_half=get("M2.a") // 2,
         edge_clearance=edge_clearance,
     )

@@ -23,7 +23,7 @@ MACRO fa_dml_inv_bu_2
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0403 LAYER Metal2 ;
+      ANTENNAGATEAREA 0.1066 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 2.335 1.3 3.175 ;
@@ -32,7 +32,7 @@ MACRO fa_dml_inv_bu_2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.4238 LAYER Metal2 ;
+    ANTENNADIFFAREA 0.6065 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 0.14 1.435 0.34 3.605 ;
@@ -44,7 +44,7 @@ MACRO fa_dml_inv_bu_2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.32 3.6 0.58 4.82 ;
+        RECT 0.305 3.6 0.565 4.82 ;
         RECT 0 4.82 1.92 5.26 ;
     END
   END VDD
@@ -55,18 +55,18 @@ MACRO fa_dml_inv_bu_2
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 1.92 0.22 ;
-        RECT 0.32 0.22 0.58 1.565 ;
-        RECT 1.34 0.22 1.6 1.565 ;
+        RECT 0.305 0.22 0.565 1.565 ;
+        RECT 1.355 0.22 1.615 1.48 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 0.83 1.405 1.09 1.96 ;
       RECT 0.095 1.75 0.83 1.96 ;
-      RECT 0.56 2.14 0.88 2.43 ;
-      RECT 1.04 2.61 1.36 2.9 ;
-      RECT 0.095 3.08 1.09 3.29 ;
-      RECT 0.83 3.29 1.09 4.1 ;
+      RECT 0.55 2.14 0.875 2.43 ;
+      RECT 1.045 2.61 1.37 2.9 ;
+      RECT 0.095 3.08 1.075 3.29 ;
+      RECT 0.815 3.29 1.075 4.1 ;
   END
 END fa_dml_inv_bu_2
 

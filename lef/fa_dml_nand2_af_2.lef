@@ -33,7 +33,7 @@ MACRO fa_dml_nand2_af_2
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.169 LAYER Metal2 ;
+      ANTENNAGATEAREA 0.2132 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 1.58 1.865 1.78 2.705 ;
@@ -42,7 +42,7 @@ MACRO fa_dml_nand2_af_2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.6548 LAYER Metal2 ;
+    ANTENNADIFFAREA 0.7872 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 0.14 1.435 0.34 3.605 ;
@@ -54,8 +54,8 @@ MACRO fa_dml_nand2_af_2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.305 3.6 0.565 4.82 ;
-        RECT 1.325 3.6 1.585 4.82 ;
+        RECT 0.275 3.6 0.535 4.82 ;
+        RECT 1.34 3.6 1.6 4.82 ;
         RECT 0 4.82 2.4 5.26 ;
     END
   END VDD
@@ -66,19 +66,19 @@ MACRO fa_dml_nand2_af_2
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 2.4 0.22 ;
-        RECT 1.835 0.22 2.095 1.52 ;
+        RECT 1.865 0.22 2.125 1.52 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.305 1.02 0.565 1.75 ;
-      RECT 0.095 1.75 0.565 1.96 ;
-      RECT 0.55 2.14 0.875 2.43 ;
-      RECT 1.525 2.14 1.85 2.43 ;
+      RECT 0.275 1.02 0.535 1.75 ;
+      RECT 0.095 1.75 0.535 1.96 ;
+      RECT 0.53 2.14 0.865 2.43 ;
+      RECT 1.535 2.14 1.87 2.43 ;
       RECT 1.04 2.61 1.36 2.9 ;
-      RECT 0.095 3.08 1.835 3.29 ;
-      RECT 1.835 3.08 2.095 3.76 ;
-      RECT 0.815 3.29 1.075 3.76 ;
+      RECT 0.095 3.08 1.865 3.29 ;
+      RECT 1.865 3.08 2.125 4.1 ;
+      RECT 0.8 3.29 1.06 3.76 ;
   END
 END fa_dml_nand2_af_2
 
