@@ -1,4 +1,4 @@
-* chain: eight DML stages in static and dynamic mode against the kit's NAND2 and inverter
+* chain: eight DML stages of each drive in static and dynamic mode against the kit's NAND2 and inverter
 
 * Set the cycle, precharge while CLK is low and evaluate while it is high
 * The input rises 1 ns into evaluate and falls 1 ns into precharge. Each dynamic
@@ -12,6 +12,8 @@
 Vstatic vdd_static 0 {vdd}
 Vdynamic vdd_dynamic 0 {vdd}
 Vkit vdd_kit 0 {vdd}
+Vstatic2 vdd_static2 0 {vdd}
+Vdynamic2 vdd_dynamic2 0 {vdd}
 Vload vdd_load 0 {vdd}
 Vhigh high 0 {vdd}
 
@@ -19,6 +21,10 @@ Vhigh high 0 {vdd}
 Vclk clk 0 pulse(0 {vdd} {half} {ramp} {ramp} {half - ramp} {period})
 Vclkb clkb 0 pulse({vdd} 0 {half} {ramp} {ramp} {half - ramp} {period})
 Vclk_load clk_load 0 pulse(0 {vdd} {half} {ramp} {ramp} {half - ramp} {period})
+
+* Drive the second drive's clocks apart, so that each clock energy covers one chain
+Vclk2 clk2 0 pulse(0 {vdd} {half} {ramp} {ramp} {half - ramp} {period})
+Vclkb2 clkb2 0 pulse({vdd} 0 {half} {ramp} {ramp} {half - ramp} {period})
 
 * Drive the chain input, low in precharge
 Vin chain_in 0 pulse(0 {vdd} {half + lead} {ramp} {ramp} {half - ramp} {period})
@@ -44,6 +50,28 @@ Xdynamic6 dynamic5 clkb dynamic6 vdd_dynamic 0 fa_dml_inv_bu_1
 Xdynamic7 dynamic6 high clk dynamic7 vdd_dynamic 0 fa_dml_nand2_af_1
 Xdynamic8 dynamic7 clkb dynamic8 vdd_dynamic 0 fa_dml_inv_bu_1
 Xdynamic9 dynamic8 high clk_load dynamic9 vdd_load 0 fa_dml_nand2_af_1
+
+* Second-drive chain in static mode
+Xwide_static1 chain_in high high wide_static1 vdd_static2 0 fa_dml_nand2_af_2
+Xwide_static2 wide_static1 0 wide_static2 vdd_static2 0 fa_dml_inv_bu_2
+Xwide_static3 wide_static2 high high wide_static3 vdd_static2 0 fa_dml_nand2_af_2
+Xwide_static4 wide_static3 0 wide_static4 vdd_static2 0 fa_dml_inv_bu_2
+Xwide_static5 wide_static4 high high wide_static5 vdd_static2 0 fa_dml_nand2_af_2
+Xwide_static6 wide_static5 0 wide_static6 vdd_static2 0 fa_dml_inv_bu_2
+Xwide_static7 wide_static6 high high wide_static7 vdd_static2 0 fa_dml_nand2_af_2
+Xwide_static8 wide_static7 0 wide_static8 vdd_static2 0 fa_dml_inv_bu_2
+Xwide_static9 wide_static8 high high wide_static9 vdd_load 0 fa_dml_nand2_af_2
+
+* Second-drive chain in dynamic mode
+Xwide_dynamic1 chain_in high clk2 wide_dynamic1 vdd_dynamic2 0 fa_dml_nand2_af_2
+Xwide_dynamic2 wide_dynamic1 clkb2 wide_dynamic2 vdd_dynamic2 0 fa_dml_inv_bu_2
+Xwide_dynamic3 wide_dynamic2 high clk2 wide_dynamic3 vdd_dynamic2 0 fa_dml_nand2_af_2
+Xwide_dynamic4 wide_dynamic3 clkb2 wide_dynamic4 vdd_dynamic2 0 fa_dml_inv_bu_2
+Xwide_dynamic5 wide_dynamic4 high clk2 wide_dynamic5 vdd_dynamic2 0 fa_dml_nand2_af_2
+Xwide_dynamic6 wide_dynamic5 clkb2 wide_dynamic6 vdd_dynamic2 0 fa_dml_inv_bu_2
+Xwide_dynamic7 wide_dynamic6 high clk2 wide_dynamic7 vdd_dynamic2 0 fa_dml_nand2_af_2
+Xwide_dynamic8 wide_dynamic7 clkb2 wide_dynamic8 vdd_dynamic2 0 fa_dml_inv_bu_2
+Xwide_dynamic9 wide_dynamic8 high clk_load wide_dynamic9 vdd_load 0 fa_dml_nand2_af_2
 
 * Kit chain
 Xkit1 kit1 chain_in high vdd_kit 0 sg13g2_nand2_1
@@ -80,6 +108,9 @@ meas tran static_fall_at when v(static8)=$&middle fall=1 td=$&fall_from
 meas tran dynamic_rise_at when v(dynamic8)=$&middle rise=1 td=$&start
 meas tran kit_rise_at when v(kit8)=$&middle rise=1 td=$&start
 meas tran kit_fall_at when v(kit8)=$&middle fall=1 td=$&fall_from
+meas tran wide_static_rise_at when v(wide_static8)=$&middle rise=1 td=$&start
+meas tran wide_static_fall_at when v(wide_static8)=$&middle fall=1 td=$&fall_from
+meas tran wide_dynamic_rise_at when v(wide_dynamic8)=$&middle rise=1 td=$&start
 
 * Divide by the eight stages
 let dml_static_rise = 1e12 * (static_rise_at - input_rise_at) / 8
@@ -88,14 +119,46 @@ let dml_dynamic = 1e12 * (dynamic_rise_at - input_rise_at) / 8
 let kit_rise = 1e12 * (kit_rise_at - input_rise_at) / 8
 let kit_fall = 1e12 * (kit_fall_at - input_fall_at) / 8
 let dynamic_over_kit = dml_dynamic / kit_rise
+let dml2_static_rise = 1e12 * (wide_static_rise_at - input_rise_at) / 8
+let dml2_static_fall = 1e12 * (wide_static_fall_at - input_fall_at) / 8
+let dml2_dynamic = 1e12 * (wide_dynamic_rise_at - input_rise_at) / 8
+let dynamic2_over_kit = dml2_dynamic / kit_rise
+
+* Time the precharge of every dynamic stage from its clock edge
+* All stages precharge at once, so the figure per stage is the slowest stage's time
+* to come within 10 % of VDD of its precharge rail. Type A stages rise on CLK
+* falling, type B stages fall on CLKB rising at the same time.
+let charged = 0.9 * rail
+let discharged = 0.1 * rail
+let precharge_from = start + half
+meas tran clock_fall_at when v(clk)=$&middle fall=1 td=$&precharge_from
+meas tran clock2_fall_at when v(clk2)=$&middle fall=1 td=$&precharge_from
+let dml_precharge = 0
+let dml2_precharge = 0
+foreach stage 1 3 5 7
+  meas tran settled when v(dynamic$stage)=$&charged rise=1 td=$&precharge_from
+  let dml_precharge = max(dml_precharge, 1e12 * (settled - clock_fall_at))
+  meas tran settled when v(wide_dynamic$stage)=$&charged rise=1 td=$&precharge_from
+  let dml2_precharge = max(dml2_precharge, 1e12 * (settled - clock2_fall_at))
+end
+foreach stage 2 4 6 8
+  meas tran settled when v(dynamic$stage)=$&discharged fall=1 td=$&precharge_from
+  let dml_precharge = max(dml_precharge, 1e12 * (settled - clock_fall_at))
+  meas tran settled when v(wide_dynamic$stage)=$&discharged fall=1 td=$&precharge_from
+  let dml2_precharge = max(dml2_precharge, 1e12 * (settled - clock2_fall_at))
+end
 
 * Integrate each supply over one whole cycle
 meas tran static_charge integ i(vstatic) from=$&start to=$&stop
 meas tran dynamic_charge integ i(vdynamic) from=$&start to=$&stop
 meas tran kit_charge integ i(vkit) from=$&start to=$&stop
+meas tran wide_static_charge integ i(vstatic2) from=$&start to=$&stop
+meas tran wide_dynamic_charge integ i(vdynamic2) from=$&start to=$&stop
 let dml_static_energy = -1e15 * rail * static_charge
 let dml_dynamic_energy = -1e15 * rail * dynamic_charge
 let kit_energy = -1e15 * rail * kit_charge
+let dml2_static_energy = -1e15 * rail * wide_static_charge
+let dml2_dynamic_energy = -1e15 * rail * wide_dynamic_charge
 
 * Count the charge that both clocks deliver, at VDD
 * An ideal source gets back on the falling edge the energy that it gave on the
@@ -105,6 +168,11 @@ let clockb_out = -i(vclkb)
 let clock_delivered = clock_out * (clock_out gt 0) + clockb_out * (clockb_out gt 0)
 meas tran clock_charge integ clock_delivered from=$&start to=$&stop
 let dml_clock_energy = 1e15 * rail * clock_charge
+let clock2_out = -i(vclk2)
+let clockb2_out = -i(vclkb2)
+let clock2_delivered = clock2_out * (clock2_out gt 0) + clockb2_out * (clockb2_out gt 0)
+meas tran clock2_charge integ clock2_delivered from=$&start to=$&stop
+let dml2_clock_energy = 1e15 * rail * clock2_charge
 
 * Print the figures
 echo "dml_static_rise_ps = $&dml_static_rise"
@@ -117,6 +185,15 @@ echo "dml_static_fj = $&dml_static_energy"
 echo "dml_dynamic_fj = $&dml_dynamic_energy"
 echo "dml_clock_fj = $&dml_clock_energy"
 echo "kit_fj = $&kit_energy"
+echo "dml_precharge_ps = $&dml_precharge"
+echo "dml2_static_rise_ps = $&dml2_static_rise"
+echo "dml2_static_fall_ps = $&dml2_static_fall"
+echo "dml2_dynamic_ps = $&dml2_dynamic"
+echo "dml2_precharge_ps = $&dml2_precharge"
+echo "dynamic2_over_kit = $&dynamic2_over_kit"
+echo "dml2_static_fj = $&dml2_static_energy"
+echo "dml2_dynamic_fj = $&dml2_dynamic_energy"
+echo "dml2_clock_fj = $&dml2_clock_energy"
 .endc
 
 .tran 1p {2 * period + half} 0 5p

@@ -9,10 +9,13 @@ from fileadder import characterise as ch
 
 BENCH = ROOT / "benches" / "chain.sp"
 EXTRACTED = ROOT / "build" / "extracted"
-CELLS = ("fa_dml_nand2_af_1", "fa_dml_inv_bu_1", "sg13g2_nand2_1", "sg13g2_inv_1")
+CELLS = ("fa_dml_nand2_af_1", "fa_dml_inv_bu_1", "fa_dml_nand2_af_2", "fa_dml_inv_bu_2", "sg13g2_nand2_1",
+         "sg13g2_inv_1")
 VDD = 1.2
 FIGURES = ("dml_static_rise_ps", "dml_static_fall_ps", "dml_dynamic_ps", "kit_rise_ps", "kit_fall_ps",
-           "dynamic_over_kit", "dml_static_fj", "dml_dynamic_fj", "dml_clock_fj", "kit_fj")
+           "dynamic_over_kit", "dml_static_fj", "dml_dynamic_fj", "dml_clock_fj", "kit_fj", "dml_precharge_ps",
+           "dml2_static_rise_ps", "dml2_static_fall_ps", "dml2_dynamic_ps", "dml2_precharge_ps", "dynamic2_over_kit",
+           "dml2_static_fj", "dml2_dynamic_fj", "dml2_clock_fj")
 
 
 def extracted(cell, folder=EXTRACTED):
@@ -64,6 +67,34 @@ def test_clean_netlists(clean):
     assert all(figures[name] > 0 for name in FIGURES)
     assert figures["dml_dynamic_ps"] == pytest.approx(figures["dml_static_rise_ps"], rel=1e-3)
     assert figures["dynamic_over_kit"] == pytest.approx(figures["dml_dynamic_ps"] / figures["kit_rise_ps"], rel=1e-3)
+    assert figures["dml2_dynamic_ps"] == pytest.approx(figures["dml2_static_rise_ps"], rel=1e-3)
+    assert figures["dynamic2_over_kit"] == pytest.approx(figures["dml2_dynamic_ps"] / figures["kit_rise_ps"],
+                                                         rel=1e-3)
+
+
+def test_second_drive_is_faster_in_dynamic_mode(clean):
+    figures, error = clean
+    assert error is None
+    assert figures["dml2_dynamic_ps"] < figures["dml_dynamic_ps"]
+    assert figures["dml2_dynamic_fj"] > figures["dml_dynamic_fj"]
+
+
+def test_weak_precharge_device_is_the_slowest_stage(clean, tmp_path):
+    # A third stage with a minimum-width precharge device sets the whole chain's precharge figure
+    figures, error = run_bench(tmp_path, {"Xwide_dynamic3":
+                                          "Xwide_dynamic3 wide_dynamic2 high clk2 wide_dynamic3 vdd_dynamic2 0 "
+                                          "fa_dml_nand2_af_1"})
+    assert error is None
+    clean_figures, _ = clean
+    print(f"precharge per stage {figures['dml2_precharge_ps']:.1f} ps, clean {clean_figures['dml2_precharge_ps']:.1f} ps")
+    assert figures["dml2_precharge_ps"] > clean_figures["dml2_precharge_ps"]
+
+
+def test_second_clock_held_in_precharge(tmp_path):
+    figures, error = run_bench(tmp_path, {"Vclk2": "Vclk2 clk2 0 0"})
+    assert error is not None
+    assert "dml2_dynamic_ps" not in figures
+    assert "dml_dynamic_ps" in figures
 
 
 def test_clock_held_in_precharge(tmp_path):
