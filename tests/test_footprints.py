@@ -2,7 +2,7 @@
 
 import pytest
 
-from fileadder import cells, liberty
+from fileadder import ROOT, cells, liberty
 from fileadder import characterise as ch
 
 TYPICAL = ch.Corner("typ_1p20V_25C", "tt", 1.2, 25)
@@ -34,3 +34,13 @@ def test_written_footprints_differ_by_drive(first, second):
     assert found[first] == first.removeprefix("fa_")
     assert found[second] == second.removeprefix("fa_")
     assert found["fa_tap_1"] == "tap"
+
+
+@pytest.mark.parametrize("name", ["fileadder_typ_1p20V_25C.lib", "fileadder_slow_1p08V_125C.lib"])
+@pytest.mark.parametrize("first, second", PAIRS)
+def test_committed_footprints_differ_by_drive(name, first, second):
+    path = ROOT / "lib" / name
+    print(f"reading {path}")
+    found = footprints(path.read_text(), name)
+    assert found.get(first) and found.get(second)
+    assert found[first] != found[second]

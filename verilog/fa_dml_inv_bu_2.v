@@ -1,7 +1,10 @@
-// fa_dml_inv_bu_2: written by fileadder.views from fileadder/cells.py
+// fa_dml_inv_bu_2: written by fileadder.views from fileadder/cells.py and build/lib/fileadder_typ_1p20V_25C.lib
 `timescale 1ns / 1ps
 module fa_dml_inv_bu_2 (A, CLK, Y);
   input A, CLK;
   output Y;
   assign Y = !(A | CLK);
+  specify
+    (A => Y) = (0.135, 0.188);
+  endspecify
 endmodule

@@ -1,7 +1,11 @@
-// fa_dml_nand2_af_2: written by fileadder.views from fileadder/cells.py
+// fa_dml_nand2_af_2: written by fileadder.views from fileadder/cells.py and build/lib/fileadder_typ_1p20V_25C.lib
 `timescale 1ns / 1ps
 module fa_dml_nand2_af_2 (A, B, CLK, Y);
   input A, B, CLK;
   output Y;
   assign Y = !(A & B & CLK);
+  specify
+    (A => Y) = (0.194, 0.199);
+    (B => Y) = (0.199, 0.205);
+  endspecify
 endmodule

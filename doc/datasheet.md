@@ -26,6 +26,8 @@ The sizes below were read from `build/signoff/central/report.json` (`CELL.area_u
 |---|---|---|---|---|---|---|
 | `fa_dml_nand2_af_1` | Y = !(A & B & CLK) | 5 | 2.40 x 5.04 | 12.096 | `sg13g2_nand2_1` | 7.26 |
 | `fa_dml_inv_bu_1` | Y = !(A \| CLK) | 4 | 1.92 x 5.04 | 9.677 | `sg13g2_inv_1` | 5.44 |
+| `fa_dml_nand2_af_2` | Y = !(A & B & CLK) | 5 | 2.40 x 5.04 | 12.096 | `sg13g2_nand2_1` | 7.26 |
+| `fa_dml_inv_bu_2` | Y = !(A \| CLK) | 4 | 1.92 x 5.04 | 9.677 | `sg13g2_inv_1` | 5.44 |
 | `fa_rbldrv_1` | Z = !A while RWL is high and RWLB low, else off | 4 | 1.92 x 5.04 | 9.677 | `sg13g2_ebufn_2` | 18.14 |
 | `fa_latch_1` | Q follows D while WWL is high, QN = !Q | 7 | 3.36 x 5.04 | 16.934 | `sg13g2_dlhq_1` | 30.84 |
 | `fa_tap_1` | NWell to VDD, substrate to VSS | 2 | 0.96 x 5.04 | 4.838 | | |
@@ -33,7 +35,7 @@ The sizes below were read from `build/signoff/central/report.json` (`CELL.area_u
 | `fa_fill_2` | Fill | 2 | 0.96 x 5.04 | 4.838 | | |
 | `fa_fill_4` | Fill | 4 | 1.92 x 5.04 | 9.677 | | |
 
-Both gates meet their width aims: at most 5 sites for the NAND2, the width of `sg13g2_nand3_1` for the same number of gates, and at most 4 sites for the inverter. Their areas are larger than the kit's because the template is 1.33 times taller and because each gate has one more transistor than its CMOS neighbour. The column pitch is 0.57 um, set by the kit's minimum-width devices, whose diffusion is widened at each contact.
+Both gates meet their width aims: at most 5 sites for the NAND2, the width of `sg13g2_nand3_1` for the same number of gates, and at most 4 sites for the inverter. Their areas are larger than the kit's because the template is 1.33 times taller and because each gate has one more transistor than its CMOS neighbour. The column pitch is 0.57 um, set by the kit's minimum-width devices, whose diffusion is widened at each contact. The `_2` gates keep the same widths in sites. Their devices are 0.31 um or wider, so the contacts alone would allow 0.51 um, but the pitch is 0.54 um wherever two neighbouring devices in a row differ in width. The wider device's diffusion then reaches past the narrower device's poly end, which must stay 0.07 um (Gat.d) from it.
 
 ## DML gates
 
@@ -50,6 +52,53 @@ In static mode CLK is held: high for the type A NAND2 and low for the type B inv
 | | Precharge NMOS, in parallel | CLK | 0.15 |
 
 The network that holds the precharge device is at the kit's minimum width (Act.a, 0.15 um). The opposite network was sized by a DC sweep of the schematic's static transfer curve at 1.2 V, tt, 25 C, with CLK held. The width chosen is the smallest within 2 mV of the largest smallest noise margin. That sweep was run while the cells were designed and is not in the repository. The sizing study of release 2 (`plan:study:sizing` in `signoff/pending`) will record it, and the `margins` bench will measure the noise margins after extraction.
+
+## Second drive
+
+`fa_dml_nand2_af_2` and `fa_dml_inv_bu_2` have the same function, pins and column order as the `_1` gates. They are meant for blocks that run mostly in dynamic mode. The opposite network is the sizing study's CMOS gate scaled by one factor per function, so that it reaches the width of the kit's `_1` cell (0.74 um NMOS in `sg13g2_nand2_1`), and it is capped at 0.90 um, the widest single finger of the template. The footer is as wide as the stack it is in series with.
+
+| Cell | Device | Gate | Width (um) |
+|---|---|---|---|
+| `fa_dml_nand2_af_2` | Pull-up PMOS, in parallel | A, B | 0.56 |
+| | Precharge PMOS | CLK | 0.90 |
+| | Pull-down NMOS, in series | A, B | 0.74 |
+| | Footer NMOS, next to VSS | CLK | 0.74 |
+| `fa_dml_inv_bu_2` | Pull-up PMOS | A | 0.90 |
+| | Pull-down NMOS | A | 0.31 |
+| | Precharge NMOS, in parallel | CLK | 0.82 |
+
+The precharge device is sized so that precharge takes no longer than evaluate at the typical corner, as `make dynamic` measures them (`doc/dynamic.md`). It was widened on a 0.01 um grid from the width of the network beside it. For the inverter, 0.82 um is the narrowest width that precharges no slower than the output evaluates from either CLK or A, at 0.001 pF, 0.0234 pF and its fanout-of-4 load. The NAND2 reaches the 0.90 um cap first and still precharges slower than it evaluates, because one PMOS must pull the output to 90 % against an NMOS stack that only has to reach 50 %. This is listed in `signoff/pending` as `plan:check:nand2_af_2_precharge`.
+
+| Cell, typ_1p20V_25C | Load (pF) | Precharge (ns) | Evaluate from CLK (ns) |
+|---|---|---|---|
+| `fa_dml_nand2_af_2` | 0.001 | 0.086 | 0.069 |
+| | 0.0111 (fanout of 4) | 0.168 | 0.131 |
+| | 0.0234 | 0.265 | 0.205 |
+| `fa_dml_inv_bu_2` | 0.001 | 0.048 | 0.051 |
+| | 0.0104 (fanout of 4) | 0.086 | 0.091 |
+| | 0.0234 | 0.126 | 0.136 |
+
+The Liberty files give each DML gate a `cell_footprint` of its own drive (`dml_nand2_af_1`, `dml_nand2_af_2`, `dml_inv_bu_1`, `dml_inv_bu_2`). In static mode a `_2` gate is no faster than its `_1` on the edge driven by the minimum-width network, so a static resizer must never swap one drive for the other. You choose the drive for a whole block, by the mode it runs in most.
+
+The table compares both drives with the kit neighbour for the arc from A to Y, at an input slew of 0.0966 ns and a load of 0.0234 pF. The figures were read from both fileadder Liberty files and the kit's `sg13g2_stdcell_typ_1p20V_25C.lib` and `sg13g2_stdcell_slow_1p08V_125C.lib`. The capacitance is that of A at the typical corner.
+
+| Cell | Area (um2) | Capacitance of A (fF) | typ rise / fall (ns) | slow rise / fall (ns) |
+|---|---|---|---|---|
+| `fa_dml_nand2_af_1` | 12.096 | 1.30 | 0.384 / 0.538 | 0.667 / 0.934 |
+| `fa_dml_nand2_af_2` | 12.096 | 2.78 | 0.194 / 0.199 | 0.283 / 0.308 |
+| `sg13g2_nand2_1` | 7.258 | 2.89 | 0.130 / 0.166 | 0.175 / 0.241 |
+| `fa_dml_inv_bu_1` | 9.677 | 1.72 | 0.225 / 0.238 | 0.334 / 0.371 |
+| `fa_dml_inv_bu_2` | 9.677 | 2.59 | 0.135 / 0.188 | 0.189 / 0.293 |
+| `sg13g2_inv_1` | 5.443 | 2.87 | 0.127 / 0.118 | 0.172 / 0.162 |
+
+The `_2` NAND2 is about twice as fast as the `_1` into this load and close to the kit cell's input capacitance, but it keeps the three-device stack and so stays slower than `sg13g2_nand2_1`. The `_2` inverter's falling edge is limited by its 0.31 um pull-down, which the scaled CMOS gate sets.
+
+| Figure | typ_1p20V_25C | slow_1p08V_125C | Limit |
+|---|---|---|---|
+| Noise margin of `fa_dml_nand2_af_2` (`nand2_af_2_nm_v`) | 0.499 V | 0.448 V | at least 0.1 V |
+| Noise margin of `fa_dml_inv_bu_2` (`inv_bu_2_nm_v`) | 0.484 V | 0.434 V | at least 0.1 V |
+
+The margins come from `benches/margins.sp` on the extracted cells, with CLK held as in static mode. The rows `noise_nand2_af_2` and `noise_inv_bu_2` in `signoff/central.toml` carry the same limits as the `_1` rows.
 
 ## Read-bitline driver
 
@@ -247,14 +296,17 @@ The figures come from `signoff run signoff/central.toml` on the extracted cells.
 | `nand2_af_na` | 0.521 nA | 0.656 nA | 50 nA |
 | `inv_bu_na` | 0.020 nA | 0.161 nA | 50 nA |
 | `missed_levels` | 0 | 0 | 0 |
+| `nand2_af_2_na` | 1.786 nA | 2.146 nA | 50 nA |
+| `inv_bu_2_na` | 0.038 nA | 0.353 nA | 50 nA |
+| `missed_levels_2` | 0 | 0 | 0 |
 
-These figures come from `signoff run signoff/central.toml` on the extracted cells. The same run sampled mismatch 200 times at the typical corner. The worst samples drew 0.536 nA (NAND2) and 0.040 nA (inverter), and no level was missed. The NAND2 figure is about 0.5 nA above its leakage because the stack nodes of a gate that evaluated low recharge slowly after the next precharge starts.
+The `_2` gates are clocked beside the `_1` gates in the same states, and their figures are printed under names of their own, so that the locked `_1` rows keep their meaning. These figures come from `signoff run signoff/central.toml` on the extracted cells. The same run sampled mismatch 200 times at the typical corner. The worst samples drew 0.536 nA (NAND2) and 0.040 nA (inverter), and no level was missed. The NAND2 figure is about 0.5 nA above its leakage because the stack nodes of a gate that evaluated low recharge slowly after the next precharge starts.
 
 With its footer removed (`tests/faults/nand2_af_no_footer.patch`), the NAND2 draws 40924 nA at the typical corner and 20755 nA at the slow corner in the A and B high state.
 
 ## DML chain
 
-`benches/chain.sp` compares eight DML stages with the same chain of kit cells. The stages alternate `fa_dml_nand2_af_1` and `fa_dml_inv_bu_1`, NAND2 first with B tied high, and each stage loads the next. The eighth stage is loaded by one more NAND2 on a supply of its own. One copy of the DML chain runs in static mode with CLK held, and a second copy runs in dynamic mode, with the NAND2 stages on CLK and the inverters on CLKB. The third chain is built from `sg13g2_nand2_1` and `sg13g2_inv_1`. The three chains share one input with 0.0966 ns edges (20 % to 80 %), and each has its own supply.
+`benches/chain.sp` compares eight DML stages with the same chain of kit cells. The stages alternate `fa_dml_nand2_af_1` and `fa_dml_inv_bu_1`, NAND2 first with B tied high, and each stage loads the next. The eighth stage is loaded by one more NAND2 on a supply of its own. One copy of the DML chain runs in static mode with CLK held, and a second copy runs in dynamic mode, with the NAND2 stages on CLK and the inverters on CLKB. The third chain is built from `sg13g2_nand2_1` and `sg13g2_inv_1`. The chains share one input with 0.0966 ns edges (20 % to 80 %), and each has its own supply.
 
 The clock period is 10 ns, with CLK low (precharge) for the first half. The input rises 1 ns into evaluate and falls 1 ns into precharge, so each dynamic stage evaluates only after the stage before it, with its clock settled. At the slow corner the last dynamic stage reaches 90 % of VDD 1.04 ns after the input edge, 2.96 ns before CLK falls, and every stage has precharged 0.24 ns after CLK falls.
 
@@ -276,6 +328,22 @@ A delay is the time from the input at 50 % to the eighth stage at 50 %, divided 
 The figures come from `signoff sim signoff/central.toml chain` at each corner, which took 16 s (typical) and 21 s (slow), and `signoff run signoff/central.toml --only spec` prints the same. Every row is a stretch row in `signoff/central.toml`. Only `chain_dynamic_over_kit` has a bound, at most 1, and it is missed at both corners.
 
 With CLK already high, a DML gate acts as the static gate, so the dynamic delay equals the static rising one. The evaluating edges are the NAND2 output falling through its three-device stack and the inverter output rising, which are also the slower pair in static mode. Dynamic mode therefore gains no speed in this chain, and the DML stages take 1.9 to 2.1 times as long as the kit's on the same edge. In return the static DML chain draws about half the kit chain's energy. The dynamic chain draws 9 to 12 fJ more than the static one, all of it during precharge, because each inverter's PMOS stays on against its precharge NMOS until the NAND2 output before it has risen through the minimum-width precharge PMOS.
+
+A fourth and a fifth chain repeat the static and dynamic DML chains with `fa_dml_nand2_af_2` and `fa_dml_inv_bu_2`, on clocks of their own so that each clock energy covers one chain. Because speed in dynamic mode is stated per cycle, each dynamic chain also gives its precharge time per stage. All stages precharge at once, so that figure is the slowest stage's time from its clock edge at 50 % to its output within 10 % of VDD of its precharge rail.
+
+| Figure | Definition | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|---|
+| `dml_precharge_ps` | `_1` precharge time per stage in dynamic mode | 150.4 ps | 238.3 ps |
+| `dml2_static_rise_ps` | `_2` delay per stage in static mode, input rising | 46.5 ps | 73.8 ps |
+| `dml2_static_fall_ps` | `_2` delay per stage in static mode, input falling | 56.4 ps | 90.2 ps |
+| `dml2_dynamic_ps` | `_2` evaluate delay per stage in dynamic mode | 46.5 ps | 73.8 ps |
+| `dml2_precharge_ps` | `_2` precharge time per stage in dynamic mode | 97.9 ps | 129.5 ps |
+| `dynamic2_over_kit` | `dml2_dynamic_ps` over `kit_rise_ps` | 1.25 | 1.27 |
+| `dml2_static_fj` | `_2` energy per cycle in static mode | 64.9 fJ | 52.6 fJ |
+| `dml2_dynamic_fj` | `_2` energy per cycle in dynamic mode, clocks excluded | 86.1 fJ | 67.3 fJ |
+| `dml2_clock_fj` | Clock energy per cycle of the `_2` dynamic chain | 25.9 fJ | 20.2 fJ |
+
+The `_2` chain evaluates 1.5 times faster than the `_1` chain and precharges 1.5 to 1.8 times faster, at 1.8 times its dynamic energy and 2.8 times its clock energy. It still takes 1.25 times the kit chain's delay per stage on the same edge, which the stretch row `chain_dynamic2_over_kit` (at most 1) misses at both corners.
 
 `tests/test_chain.py` compares `kit_fj` at the typical corner with a hand calculation from the extracted netlists. Each of the eight nodes contributes C times VDD squared, where C holds the wire capacitors, the drain junctions and overlaps of the driving cell and the gates of the receiving cell. The hand figure is 67.4 fJ against 68.1 fJ simulated.
 
