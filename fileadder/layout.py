@@ -136,6 +136,7 @@ class CellLayout:
                     continue
                 reach = max(max(-d.activ.left, d.activ.right) for d in pair)
                 self.pitch = max(self.pitch, reach + t.poly_half + t.poly_activ_space)
+
         self.pitch = -(-self.pitch // 10) * 10
         first = self.width // 2 - (columns - 1) * self.pitch // 2
         if (columns - 1) * self.pitch % 2:

@@ -245,3 +245,32 @@ def test_bridge_must_join_its_own_gates_over_an_empty_column(built, shape, bridg
     cell = dataclasses.replace(cells.get("fa_latch_1"), bridges=bridges)
     with pytest.raises(layout.LayoutError, match=problem):
         layout.draw(cell, shape, built_devices(built, cell))
+
+
+# Second-drive devices of unequal width
+@pytest.mark.parametrize("name", CELL_NAMES)
+def test_poly_keeps_gat_d_from_activ(built, name):
+    cell = gds(built, name)
+    space = template.nm(rules.load()["Gat.d"])
+    poly = cell.region("GatPoly") - cell.region("Activ")
+    # Drop the pairs where an endcap touches its own gate's Activ
+    near = [pair for pair in poly.separation_check(cell.region("Activ"), space).each() if pair.distance() > 0]
+    print(f"{name}: {len(near)} poly edges closer than {space} nm to Activ")
+    assert not near, f"{name}: poly near Activ at {near[:3]}"
+
+
+@pytest.mark.parametrize("name", CELL_NAMES)
+def test_metal1_on_the_5_nm_grid(built, name):
+    cell = gds(built, name)
+    off = [point for polygon in cell.region("Metal1").each() for point in polygon.each_point_hull()
+           if point.x % 5 or point.y % 5]
+    assert not off, f"{name}: Metal1 off the 5 nm grid at {off[:3]}"
+
+
+def test_unequal_neighbours_widen_the_pitch(built):
+    # The _2 inverter's 0.31 um pull-down sits beside its 0.82 um precharge device
+    cell = gds(built, "fa_dml_inv_bu_2")
+    gates = sorted(polygon.bbox().center().x for polygon in (cell.region("GatPoly") & cell.region("Activ")).each()
+                   if polygon.bbox().top < 2520)
+    print(f"N gate centres {gates}")
+    assert gates[1] - gates[0] >= 540
