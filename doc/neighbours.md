@@ -20,7 +20,7 @@ Delays and output transitions are given at three points of each cell's own table
 - a slew of 96.6 ps with a load of 23.4 fF,
 - the fanout-of-4 load at a slew of 96.6 ps.
 
-The fanout-of-4 load is four times the capacitance of the cell's own pin named in the table above, and the table is interpolated linearly in load between the two index points around it. Our tables have 7 loads and the kit cells' have 8, so each table is read on its own load index.
+The fanout-of-4 load is four times the capacitance of the cell's own pin named in the table above, and the table is interpolated linearly in load between the two index points around it. Our tables have 7 loads and the kit cells' have 9, so each table is read on its own load index.
 
 Where a cell has more than one data arc, as the NAND2 has from A and B, the larger figure of the arcs is given. Edges are named by the output, because our read driver inverts and the kit's `sg13g2_ebufn_2` does not. CLK of the NAND2 and the inverter is held in static mode and has no arc, and our latch's QN has no counterpart, so neither is compared.
 
@@ -36,8 +36,8 @@ The central run is `signoff run signoff/central.toml` and the neighbours run is 
 
 | Corner | Central run | Neighbours run | Kit's median error (%) |
 |---|---|---|---|
-| typ_1p20V_25C | PASS | PASS | 3.07 |
-| slow_1p08V_125C | PASS | PASS | 2.72 |
+| typ_1p20V_25C | OPEN | PASS | 3.32 |
+| slow_1p08V_125C | OPEN | PASS | 2.93 |
 
 ## fa_dml_nand2_af_1 and sg13g2_nand2_1
 
@@ -73,16 +73,16 @@ The central run is `signoff run signoff/central.toml` and the neighbours run is 
 | Fanout-of-4 load (fF) | 6.87 | 12.4 | 0.556 | 6.73 | 11.9 | 0.565 |
 | Y rise delay, first point (ps) | 30.3 | 19.2 | 1.58 | 44.4 | 26.3 | 1.69 |
 | Y rise delay, 96.6 ps and 23.4 fF (ps) | 225 | 116 | 1.94 | 334 | 160 | 2.09 |
-| Y rise delay, fanout of 4 (ps) | 103 | 84.8 | 1.22 | 145 | 109 | 1.32 |
+| Y rise delay, fanout of 4 (ps) | 103 | 84.8 | 1.22 | 145 | 110 | 1.32 |
 | Y fall delay, first point (ps) | 32.1 | 17.8 | 1.81 | 49.3 | 24.5 | 2.02 |
 | Y fall delay, 96.6 ps and 23.4 fF (ps) | 238 | 103 | 2.31 | 370 | 144 | 2.57 |
-| Y fall delay, fanout of 4 (ps) | 106 | 78.5 | 1.35 | 156 | 101 | 1.55 |
+| Y fall delay, fanout of 4 (ps) | 106 | 78.5 | 1.35 | 156 | 101 | 1.54 |
 | Y rise transition, first point (ps) | 23.9 | 11.9 | 2.01 | 37.8 | 18.1 | 2.08 |
 | Y rise transition, 96.6 ps and 23.4 fF (ps) | 251 | 102 | 2.45 | 394 | 157 | 2.51 |
-| Y rise transition, fanout of 4 (ps) | 94.2 | 63.2 | 1.49 | 134 | 87.4 | 1.53 |
+| Y rise transition, fanout of 4 (ps) | 94.2 | 63.2 | 1.49 | 134 | 87.2 | 1.54 |
 | Y fall transition, first point (ps) | 24.2 | 9.04 | 2.68 | 40.5 | 14.5 | 2.80 |
 | Y fall transition, 96.6 ps and 23.4 fF (ps) | 256 | 77.7 | 3.30 | 424 | 125 | 3.39 |
-| Y fall transition, fanout of 4 (ps) | 95.3 | 49.5 | 1.92 | 143 | 70.5 | 2.03 |
+| Y fall transition, fanout of 4 (ps) | 95.3 | 49.5 | 1.92 | 143 | 70.4 | 2.03 |
 | Internal energy, rise plus fall (fJ) | 2.54 | 3.45 | 0.734 | 2.12 | 2.98 | 0.712 |
 | Leakage (pW) | 19.4 | 58.0 | 0.334 | 111 | 303 | 0.366 |
 
@@ -103,7 +103,7 @@ The central run is `signoff run signoff/central.toml` and the neighbours run is 
 | Z fall delay, fanout of 4 (ps) | 125 | 118 | 1.06 | 185 | 165 | 1.12 |
 | Z rise transition, first point (ps) | 37.8 | 19.7 | 1.92 | 58.4 | 30.6 | 1.91 |
 | Z rise transition, 96.6 ps and 23.4 fF (ps) | 261 | 109 | 2.40 | 404 | 168 | 2.41 |
-| Z rise transition, fanout of 4 (ps) | 150 | 61.6 | 2.44 | 223 | 92.4 | 2.41 |
+| Z rise transition, fanout of 4 (ps) | 150 | 61.5 | 2.44 | 223 | 92.3 | 2.42 |
 | Z fall transition, first point (ps) | 26.4 | 17.5 | 1.51 | 43.7 | 27.7 | 1.58 |
 | Z fall transition, 96.6 ps and 23.4 fF (ps) | 180 | 76.5 | 2.35 | 298 | 125 | 2.39 |
 | Z fall transition, fanout of 4 (ps) | 105 | 45.2 | 2.32 | 165 | 71.0 | 2.33 |
@@ -121,13 +121,13 @@ The central run is `signoff run signoff/central.toml` and the neighbours run is 
 | Fanout-of-4 load (fF) | 25.8 | 10.7 | 2.41 | 25.9 | 10.4 | 2.50 |
 | Q rise delay, first point (ps) | 24.4 | 176 | 0.139 | 38.0 | 278 | 0.136 |
 | Q rise delay, 96.6 ps and 23.4 fF (ps) | 145 | 274 | 0.528 | 227 | 416 | 0.545 |
-| Q rise delay, fanout of 4 (ps) | 156 | 238 | 0.655 | 247 | 358 | 0.688 |
+| Q rise delay, fanout of 4 (ps) | 156 | 238 | 0.654 | 247 | 359 | 0.687 |
 | Q fall delay, first point (ps) | 23.5 | 152 | 0.155 | 36.4 | 241 | 0.151 |
 | Q fall delay, 96.6 ps and 23.4 fF (ps) | 137 | 239 | 0.571 | 216 | 369 | 0.585 |
-| Q fall delay, fanout of 4 (ps) | 147 | 210 | 0.699 | 234 | 318 | 0.735 |
+| Q fall delay, fanout of 4 (ps) | 147 | 210 | 0.698 | 234 | 319 | 0.733 |
 | Q rise transition, first point (ps) | 49.3 | 18.5 | 2.66 | 71.6 | 28.8 | 2.49 |
 | Q rise transition, 96.6 ps and 23.4 fF (ps) | 259 | 104 | 2.49 | 391 | 161 | 2.43 |
-| Q rise transition, fanout of 4 (ps) | 279 | 54.3 | 5.14 | 426 | 82.2 | 5.18 |
+| Q rise transition, fanout of 4 (ps) | 279 | 54.1 | 5.16 | 426 | 81.9 | 5.20 |
 | Q fall transition, first point (ps) | 37.1 | 16.7 | 2.21 | 59.1 | 26.8 | 2.21 |
 | Q fall transition, 96.6 ps and 23.4 fF (ps) | 202 | 80.0 | 2.52 | 330 | 132 | 2.51 |
 | Q fall transition, fanout of 4 (ps) | 218 | 43.8 | 4.97 | 360 | 70.0 | 5.15 |
