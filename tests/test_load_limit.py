@@ -110,4 +110,4 @@ def test_committed_limits_match_their_tables(name):
             assert pin.attributes["max_capacitance"] == f"{limit:.6g}"
             checked += 1
     print(f"{name}: {checked} outputs checked")
-    assert checked == 5
+    assert checked == sum(len(cell.outputs) for cell in cells.CELLS.values() if cell.kind == "logic")
