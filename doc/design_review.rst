@@ -204,11 +204,10 @@ is broken, and minor otherwise.
        (``WIDEST_FINGER`` in ``fileadder/sizing.py``). The study gives the
        ``_2`` INV-B 0.90 um PMOS and 0.31 um NMOS, and the ``_2`` NAND2-A
        0.74 um NMOS and 0.56 um PMOS.
-     - ``tests/test_sizing.py`` checks the capped ``_2`` widths. The drc and
-       lvs of every ``_2`` cell are not built yet, because no ``_2`` cell is
-       drawn. They come with the cells of ``plan:cell:fa_dml_nand2_af_2``,
-       ``plan:cell:fa_dml_inv_bu_2`` and the other ``plan:cell:*_2`` rows in
-       ``signoff/pending``.
+     - ``tests/test_sizing.py`` checks the capped ``_2`` widths.
+       ``fa_dml_nand2_af_2`` and ``fa_dml_inv_bu_2`` pass ``drc`` and ``lvs``
+       in ``signoff run signoff/central.toml``. The other ``_2`` cells come
+       with their ``plan:cell:*_2`` rows in ``signoff/pending``.
    * - R17
      - A footed ``_2`` NAND2-A with both inputs high driving a ``_2`` INV-B
        takes 182 ps to precharge to 90 % at tt and 316 ps at ss through a
@@ -220,9 +219,11 @@ is broken, and minor otherwise.
        speed is stated per cycle, precharge included. The sizing study draws
        it at the ``_2`` beside width, which does not move the DC curves
        because the device is off while CLK is held.
-     - Not built yet. The dynamic table and the chain bench will give the
-       precharge time of both drives once the ``_2`` cells exist, under
-       ``plan:check:dynamic_second_drive`` in ``signoff/pending``.
+     - ``make dynamic-check`` and the ``chain`` bench give the precharge
+       time of both drives. ``fa_dml_inv_bu_2`` meets it with a 0.82 um
+       precharge NMOS. ``fa_dml_nand2_af_2`` misses it at the 0.90 um cap
+       (0.265 ns against 0.205 ns at 23.4 fF), listed as
+       ``plan:check:nand2_af_2_precharge`` in ``signoff/pending``.
    * - R18
      - With the network beside the precharge device held at 0.15 um and the
        opposite network set by the ``_1`` study, a wider ``_2`` DML gate sits
@@ -238,9 +239,9 @@ is broken, and minor otherwise.
      - ``make sizing-check`` in ``make check`` rebuilds ``doc/sizing.md``,
        which gives the DML gate's VIL, VIH, NML and NMH at both drives at tt.
        The ``_2`` DML gates have 484.5 mV (INV-B) and 499.1 mV (NAND2-A).
-       The noise-margin rows of the ``_2`` cells at both corners are not
-       built yet and come with ``plan:cell:fa_dml_nand2_af_2`` and
-       ``plan:cell:fa_dml_inv_bu_2``.
+       The ``margins`` bench holds the ``_2`` cells at both corners with the
+       ``_1`` limits: 0.499 and 0.448 V for the NAND2-A, 0.484 and 0.434 V
+       for the INV-B.
    * - R19
      - For the CMOS inverter with NMOS at 0.15 um, the smaller margin changes
        by less than 2 mV between PMOS widths of 0.425 and 0.455 um, so the
@@ -264,12 +265,14 @@ is broken, and minor otherwise.
        load the same minimum-width NMOS stack. A static resizer that swaps
        ``_1`` for ``_2`` makes the path slower.
      - major
-     - ``_2`` cells will have a Liberty footprint of their own, never shared
-       with ``_1``. A block is built at one drive, chosen for the mode that
-       it runs in most, and its figures in the other mode are stated as such.
-     - Not built yet. The footprints in both Liberty files are held by
-       ``plan:lib:drive_footprints``, and the block generator's drive
-       parameter by ``plan:block:drive_parameter``, in ``signoff/pending``.
+     - Each DML drive has a Liberty footprint of its own
+       (``dml_nand2_af_1``, ``dml_nand2_af_2`` and so on). A block is built
+       at one drive, chosen for the mode that it runs in most, and its
+       figures in the other mode are stated as such.
+     - ``tests/test_footprints.py`` checks that the footprints of ``_1`` and
+       ``_2`` differ in both committed Liberty files. The block generator's
+       drive parameter is not built yet, listed as
+       ``plan:block:drive_parameter`` in ``signoff/pending``.
 
    * - P1
      - With ``fa_rbldrv_1`` in the library, the abutment sample placed two
