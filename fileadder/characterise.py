@@ -25,7 +25,6 @@ CONFIG = "signoff/central.toml"
 # Kit index values, ns and pF
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
-TABLE = {f"{i}.{j}": (slew, load) for i, slew in enumerate(SLEWS) for j, load in enumerate(LOADS)}
 
 # Kind models is also judged between points, so its first load step is split in four where delay
 # bends most at large input slews

@@ -14,6 +14,7 @@ CONFIG = "signoff/central.toml"
 
 # One slew for every edge, the library's second index value
 SLEW = 0.0966
+RAMP = SLEW / (ch.SLEW_HIGH - ch.SLEW_LOW) * 1e-9
 FIRST_LOAD = 0.001
 TABLE_LOAD = 0.0234
 FANOUT = 4
@@ -66,10 +67,15 @@ def evaluate_level(cell, precharged, values):
     return int(ch.evaluate(cell.function[cell.outputs[0]], {**values, **clock}))
 
 
+def required_levels(levels):
+    """The level each data pin must hold during precharge: 1, 0, or None for any."""
+    return {pin: {"high": 1, "low": 0}.get(level) for pin, level in levels.get("inputs", {}).items()}
+
+
 def runs(cell, precharged, levels):
     """Every input pattern: each flipping state, each holding state, and each pin edge that flips."""
     data = [pin for pin in cell.inputs if pin != "CLK"]
-    required = {pin: {"high": 1, "low": 0}.get(level) for pin, level in levels.get("inputs", {}).items()}
+    required = required_levels(levels)
     found = []
     for state in ch.states(data):
         steady = tuple(state.items())
@@ -102,20 +108,18 @@ def load_points(cell, corner, library):
 
 def clock_times(precharged, vdd):
     """PWL pairs of CLK: precharge first, every edge a straight ramp of SLEW."""
-    ramp = SLEW / (ch.SLEW_HIGH - ch.SLEW_LOW) * 1e-9
     precharge = 0.0 if precharged else vdd
     pairs = [(0.0, precharge)]
     for phase in range(1, PHASES):
         start = phase * PHASE
         before = precharge if phase % 2 else vdd - precharge
-        pairs += [(start, before), (start + ramp, vdd - before)]
-    return pairs, ramp
+        pairs += [(start, before), (start + RAMP, vdd - before)]
+    return pairs
 
 
 def pin_times(run, pin, precharged, required, vdd):
     """PWL pairs of one data pin: its precharge level where required, its run level in evaluate, and
     for the edge pin a flip halfway through the timed evaluate phase and back at the next precharge."""
-    ramp = SLEW / (ch.SLEW_HIGH - ch.SLEW_LOW) * 1e-9
     level = dict(run.steady)[pin] * vdd
     pairs = [(0.0, (required * vdd) if pin in run.moving else level)]
     for phase in range(1, PHASES):
@@ -123,12 +127,12 @@ def pin_times(run, pin, precharged, required, vdd):
         evaluating = phase % 2 == 1
         if pin in run.moving:
             to = level if evaluating else required * vdd
-            pairs += [(start, pairs[-1][1]), (start + ramp, to)]
+            pairs += [(start, pairs[-1][1]), (start + RAMP, to)]
         if pin == run.pin and phase == 3:
             flip = start + PHASE / 2
-            pairs += [(flip, level), (flip + ramp, vdd - level)]
+            pairs += [(flip, level), (flip + RAMP, vdd - level)]
         if pin == run.pin and phase == 4:
-            pairs += [(start, vdd - level), (start + ramp, level)]
+            pairs += [(start, vdd - level), (start + RAMP, level)]
     return pairs
 
 
@@ -140,8 +144,8 @@ def deck(cell, precharged, levels, corner, netlist, load):
     """One transient of every run of one cell at one load, each instance on its own sources."""
     vdd = corner.vdd
     ports = ch.read_netlist(netlist, cell)
-    required = {pin: {"high": 1, "low": 0}.get(level) for pin, level in levels.get("inputs", {}).items()}
-    clock, ramp = clock_times(precharged, vdd)
+    required = required_levels(levels)
+    clock = clock_times(precharged, vdd)
     lines = ch.header(ch.Session(cell.name, corner, "dynamic"), netlist)
     lines.append("vvss vss 0 0")
     patterns = runs(cell, precharged, levels)
@@ -171,15 +175,15 @@ def deck(cell, precharged, levels, corner, netlist, load):
         figures = ["energy", "clock"]
         if run.kind == "clock":
             measures += [
-                f"meas tran evaluate_{index} trig at={evaluate + ramp / 2:.6e} "
+                f"meas tran evaluate_{index} trig at={evaluate + RAMP / 2:.6e} "
                 f"targ v({output}) val={half:g} td={evaluate:.6e} {output_fall}=1",
-                f"meas tran precharge_{index} trig at={precharge + ramp / 2:.6e} "
+                f"meas tran precharge_{index} trig at={precharge + RAMP / 2:.6e} "
                 f"targ v({output}) val={rail:g} td={precharge:.6e} {output_rise}=1",
             ]
             figures += ["evaluate", "precharge"]
         if run.kind == "data":
             flip = evaluate + PHASE / 2
-            measures.append(f"meas tran data_{index} trig at={flip + ramp / 2:.6e} "
+            measures.append(f"meas tran data_{index} trig at={flip + RAMP / 2:.6e} "
                             f"targ v({output}) val={half:g} td={flip:.6e} {output_fall}=1")
             figures.append("data")
 

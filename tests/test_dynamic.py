@@ -40,9 +40,9 @@ def test_unheaded_inverter_moves_its_input_with_the_clock():
 
 
 def test_clock_starts_in_precharge():
-    pairs, _ = dy.clock_times(1, 1.2)
+    pairs = dy.clock_times(1, 1.2)
     assert pairs[0] == (0.0, 0.0) and pairs[-1][1] == 0.0
-    pairs, _ = dy.clock_times(0, 1.2)
+    pairs = dy.clock_times(0, 1.2)
     assert pairs[0] == (0.0, 1.2) and pairs[-1][1] == 1.2
 
 
