@@ -56,6 +56,7 @@ block: lib
 		openroad -no_init -no_splash -exit flow/flow.tcl > $(BLOCK_DIR)/flow.log 2>&1 || \
 		{ tail -20 $(BLOCK_DIR)/flow.log; exit 1; }; \
 	grep "^flow:" $(BLOCK_DIR)/flow.log; \
+	$(PYTHON) flow/antennas.py $(BLOCK_DIR)/antenna.rpt && \
 	$(PYTHON) flow/stream.py $(BLOCK_DIR)/$(BLOCK).def $(BLOCK_DIR)/$(BLOCK).gds --map $(LAYER_MAP) \
 		--lef $(TECH_LEF) build/lef/*.lef --cells build/gds/fa_*.gds && \
 	echo "block: $(BLOCK) placed, routed and streamed in $$(( $$(date +%s) - start )) s"

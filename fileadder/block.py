@@ -8,9 +8,12 @@ from pathlib import Path
 
 from fileadder import ROOT
 from fileadder import cells as cell_table
+from fileadder import liberty
 
 GENERATOR = "fileadder.block"
 LEVELS = ROOT / "fileadder" / "levels.toml"
+LIBERTY = ROOT / "build" / "lib" / "fileadder_typ_1p20V_25C.lib"
+CONFIGURATION = ROOT / "signoff" / "central.toml"
 PIN_LEVELS = ("high", "low", "any")
 OUTPUT_LEVELS = ("high", "low", "static")
 CLOCKS = ("CLK", "CLKB")
@@ -19,6 +22,12 @@ NAND = "fa_dml_nand2_af_1"
 INVERTER = "fa_dml_inv_bu_1"
 LATCH = "fa_latch_1"
 DRIVER = "fa_rbldrv_1"
+
+# Drives by load: a gate whose load reaches DRIVE_LOAD takes its second drive. Every output port
+# carries PORT_LOAD, about a short route to the next block.
+SECOND_DRIVE = {NAND: "fa_dml_nand2_af_2", INVERTER: "fa_dml_inv_bu_2"}
+PORT_LOAD = 0.010
+DRIVE_LOAD = 0.008
 
 # Block B of the thesis, each carry and group signal as a sum of products
 EQUATIONS = {
@@ -146,6 +155,86 @@ def check_levels(netlist, levels):
             if needs[pin] != "any" and held != needs[pin]:
                 raise BlockError(f"{where}: the pin needs a {needs[pin]} level in precharge, "
                                  f"but {source} holds a {held} one")
+
+
+# Drives
+def pin_capacitances(path):
+    """Input capacitance in pF of every cell pin in a Liberty file, by (cell, pin)."""
+    try:
+        top = liberty.read(path)
+    except liberty.LibertyError as error:
+        raise BlockError(str(error)) from None
+    found = {}
+    for cell in top.all("cell"):
+        for pin in cell.all("pin"):
+            if pin.attributes.get("direction") != "input" or "capacitance" not in pin.attributes:
+                continue
+            try:
+                found[cell.name, pin.name] = float(pin.attributes["capacitance"])
+            except ValueError:
+                raise BlockError(f"{path}: {cell.name} pin {pin.name} has capacitance "
+                                 f"{pin.attributes['capacitance']!r}") from None
+    return found
+
+
+def assign_drives(netlist, capacitance, threshold=None, port_load=None):
+    """Take each gate that has a second drive at that drive where its load reaches threshold.
+
+    Gates are decided from the outputs back, so each load is summed over the drives already chosen
+    downstream. Returns the load in pF of every gate, by instance name."""
+    threshold = DRIVE_LOAD if threshold is None else threshold
+    port_load = PORT_LOAD if port_load is None else port_load
+    readers = {}
+    for instance in netlist.instances:
+        described = cell_table.get(instance.cell)
+        for pin in described.inputs:
+            readers.setdefault(instance.pins[pin], []).append((instance, pin))
+    loads = {}
+
+    def decide(instance, path=()):
+        if instance.name in loads:
+            return loads[instance.name]
+        if instance.name in path:
+            raise BlockError(f"{instance.name} is on a loop of gates: {' '.join(path)}")
+        net = instance.pins["Y"]
+        load = port_load if net in netlist.outputs else 0.0
+        for reader, pin in readers.get(net, []):
+            if reader.cell in SECOND_DRIVE:
+                decide(reader, path + (instance.name,))
+            if (reader.cell, pin) not in capacitance:
+                raise BlockError(f"{instance.name}: the load on {net} can't be read, "
+                                 f"because {reader.name}.{pin} ({reader.cell}) has no capacitance")
+            load += capacitance[reader.cell, pin]
+        loads[instance.name] = load
+        if load >= threshold:
+            instance.cell = SECOND_DRIVE[instance.cell]
+        return load
+
+    for instance in list(netlist.instances):
+        if instance.cell in SECOND_DRIVE:
+            decide(instance)
+    return loads
+
+
+def missing_cells(netlist, listed):
+    """Listed cells without an instance, in the order listed."""
+    used = {instance.cell for instance in netlist.instances}
+    return [cell for cell in listed if cell not in used]
+
+
+def generated_cells(path=CONFIGURATION):
+    """Row cells of a configuration that the block generator places, leaving taps and fill to the flow."""
+    path = Path(path)
+    try:
+        with path.open("rb") as stream:
+            listed = tomllib.load(stream).get("library", {}).get("cells")
+    except OSError as error:
+        raise BlockError(f"{path}: cannot read the configuration ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise BlockError(f"{path}: {error}") from None
+    if not listed:
+        raise BlockError(f"{path}: no [library] cells")
+    return [name for name in listed if cell_table.get(name).kind not in ("tap", "fill")]
 
 
 # Gates
@@ -314,11 +403,15 @@ def spice(netlist):
     return "\n".join(lines)
 
 
-def build(name, out, levels_path=LEVELS):
+def build(name, out, levels_path=LEVELS, liberty_path=LIBERTY, configuration=CONFIGURATION):
     if name not in BLOCKS:
         raise BlockError(f"no block named {name}; the blocks are {', '.join(BLOCKS)}")
     netlist = BLOCKS[name]()
+    loads = assign_drives(netlist, pin_capacitances(liberty_path))
     check_levels(netlist, load_levels(levels_path))
+    missing = missing_cells(netlist, generated_cells(configuration))
+    if missing:
+        raise BlockError(f"{name} has no instance of {', '.join(missing)}, which {configuration} lists")
     folder = Path(out) / "block"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.v").write_text(verilog(netlist))
@@ -327,6 +420,11 @@ def build(name, out, levels_path=LEVELS):
     for instance in netlist.instances:
         counts[instance.cell] = counts.get(instance.cell, 0) + 1
     print(f"block: {name}, " + ", ".join(f"{count} {cell}" for cell, count in counts.items()))
+    second = [instance for instance in netlist.instances if instance.name in loads and instance.cell in
+              SECOND_DRIVE.values()]
+    for instance in second:
+        print(f"block: {instance.name} drives {instance.pins['Y']} with {loads[instance.name] * 1000:.1f} fF, "
+              f"so takes {instance.cell}")
     return netlist
 
 
@@ -335,9 +433,11 @@ def main(argv=None):
     parser.add_argument("block", help="block name")
     parser.add_argument("--out", default=str(ROOT / "build"))
     parser.add_argument("--levels", default=str(LEVELS))
+    parser.add_argument("--liberty", default=str(LIBERTY), help="typical Liberty file, for the pin capacitances")
+    parser.add_argument("--config", default=str(CONFIGURATION), help="configuration whose row cells the block must use")
     args = parser.parse_args(argv)
     try:
-        build(args.block, args.out, args.levels)
+        build(args.block, args.out, args.levels, args.liberty, args.config)
     except (BlockError, cell_table.CellError) as error:
         print(f"block: {error}", file=sys.stderr)
         return 1

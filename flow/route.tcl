@@ -3,6 +3,6 @@ set_routing_layers -signal Metal2-Metal5
 global_route
 detailed_route -output_drc $::env(FLOW_OUT)/route_drc.rpt -verbose 1
 
-# Antenna check of the routed nets; the library has no diode cell to repair with
-check_antennas -report_file $::env(FLOW_OUT)/antenna.rpt
+# Antenna ratios of every gate pin, judged by flow/antennas.py
+check_antennas -verbose -report_file $::env(FLOW_OUT)/antenna.rpt
 puts "flow: [ant::antenna_violation_count] antenna violations"

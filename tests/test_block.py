@@ -5,6 +5,7 @@ import pytest
 from fileadder import block
 
 CASES = block.ROOT / "tests" / "cases"
+LIBERTY = block.ROOT / "lib" / "fileadder_typ_1p20V_25C.lib"
 
 
 @pytest.fixture(scope="module")
@@ -156,7 +157,7 @@ def test_adder_netlist_adds(netlist):
 
 
 def test_views_name_their_generator(tmp_path):
-    block.build("rf4x4_cla4", tmp_path)
+    block.build("rf4x4_cla4", tmp_path, liberty_path=LIBERTY)
     for suffix in ("v", "spice"):
         first = (tmp_path / "block" / f"rf4x4_cla4.{suffix}").read_text().splitlines()[0]
         print(first)
@@ -173,3 +174,96 @@ def test_single_signal_equation_is_refused(monkeypatch):
     print("C1 = G0 alone: expecting a refusal")
     with pytest.raises(block.BlockError, match="C1 is the single signal G0"):
         block.rf4x4_cla4()
+
+
+# Drives by load
+NAND_2, INVERTER_2 = block.SECOND_DRIVE[block.NAND], block.SECOND_DRIVE[block.INVERTER]
+CAPACITANCE = {(cell, pin): value for cell in (block.NAND, NAND_2) for pin, value in (("A", 0.002), ("B", 0.002))}
+CAPACITANCE.update({(block.INVERTER, "A"): 0.003, (INVERTER_2, "A"): 0.004})
+
+
+def fanout(readers, order=(0, 1)):
+    """Two NAND2-A gates from port IN, the first driving readers[0] inverters, the second readers[1]."""
+    netlist = block.Netlist("case")
+    for net in ("IN", "CLK", "CLKB"):
+        netlist.port(net)
+    gates = []
+    for index in order:
+        gates.append(("nand", index, {"A": "IN", "B": "IN", "CLK": "CLK", "Y": f"y{index}"}))
+        gates += [("inv", f"{index}_{count}", {"A": f"y{index}", "CLK": "CLKB", "Y": f"z{index}_{count}"})
+                  for count in range(readers[index])]
+    for kind, name, pins in gates:
+        netlist.add(f"{kind}{name}", block.NAND if kind == "nand" else block.INVERTER, pins)
+    return netlist
+
+
+def cells_of(netlist):
+    return {instance.name: instance.cell for instance in netlist.instances}
+
+
+@pytest.mark.parametrize("port_load, expected", [(0.008, INVERTER_2), (0.008 - 1e-6, block.INVERTER)])
+def test_drive_threshold_is_inclusive(port_load, expected):
+    netlist = chain(block.NAND, block.INVERTER)
+    netlist.outputs = ["y1"]
+    loads = block.assign_drives(netlist, CAPACITANCE, threshold=0.008, port_load=port_load)
+    print(f"INV-B on a port of {port_load * 1000:.3f} fF against 8 fF: {cells_of(netlist)['inv1']}")
+    assert cells_of(netlist)["inv1"] == expected
+    assert loads["nand0"] == pytest.approx(CAPACITANCE[expected, "A"])
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_unequal_loads_take_their_drives_in_either_order(order):
+    netlist = fanout((3, 1), order)
+    loads = block.assign_drives(netlist, CAPACITANCE, threshold=0.005)
+    print(f"order {order}: loads {loads['nand0'] * 1000:.1f} and {loads['nand1'] * 1000:.1f} fF")
+    assert cells_of(netlist)["nand0"] == NAND_2 and cells_of(netlist)["nand1"] == block.NAND
+    assert loads["nand0"] == pytest.approx(0.009) and loads["nand1"] == pytest.approx(0.003)
+
+
+def test_loads_follow_the_drives_chosen_downstream():
+    netlist = chain(block.NAND, block.INVERTER)
+    netlist.outputs = ["y1"]
+    loads = block.assign_drives(netlist, CAPACITANCE, threshold=0.005, port_load=0.010)
+    print("INV-B on a 10 fF port takes _2, so the NAND2-A before it sees the _2 pin")
+    assert loads["nand0"] == pytest.approx(CAPACITANCE[INVERTER_2, "A"])
+
+
+def test_unreadable_load_names_the_gate():
+    netlist = chain(block.NAND, block.INVERTER)
+    missing = {key: value for key, value in CAPACITANCE.items() if key[0] != block.INVERTER}
+    print("no capacitance for INV-B pin A: expecting nand0 named")
+    with pytest.raises(block.BlockError, match=r"nand0: the load on y0 can't be read, because inv1\.A"):
+        block.assign_drives(netlist, missing)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("library (x) { cell (c) { pin (A) { direction : input; capacitance : wide; } } }", "capacitance 'wide'"),
+    ("library (x) { cell (c) { pin (A) {", "liberty"),
+])
+def test_garbled_liberty_fails(tmp_path, text, message):
+    path = tmp_path / "garbled.lib"
+    path.write_text(text)
+    with pytest.raises(block.BlockError, match=message):
+        block.pin_capacitances(path)
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(block.BlockError, match="no such Liberty file"):
+        block.pin_capacitances(tmp_path / "absent.lib")
+
+
+def test_block_takes_the_second_drive_at_its_ports():
+    netlist = block.rf4x4_cla4()
+    loads = block.assign_drives(netlist, block.pin_capacitances(LIBERTY))
+    second = {instance.pins["Y"] for instance in netlist.instances if instance.cell in (NAND_2, INVERTER_2)}
+    largest = max(load for name, load in loads.items() if cells_of(netlist)[name] in (block.NAND, block.INVERTER))
+    print(f"second drive on {sorted(second)}; largest load left at _1 {largest * 1000:.2f} fF")
+    assert second == set(netlist.outputs)
+    assert largest < block.DRIVE_LOAD
+
+
+def test_block_without_a_listed_cell_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(block, "DRIVE_LOAD", 1.0)
+    print("every gate at _1: expecting the _2 cells named")
+    with pytest.raises(block.BlockError, match=f"no instance of {NAND_2}, {INVERTER_2}"):
+        block.build("rf4x4_cla4", tmp_path, liberty_path=LIBERTY)
