@@ -323,12 +323,36 @@ def edge_times(slew, load):
 
 RAMP_START = 0.1e-9
 
+# Enable runs hold the output at the other rail as the arcs check of signoff does, because an output
+# released from an initial condition 0.1 ns before the edge gave sg13g2_ebufn_2 a 6 % slower enable.
+# The output floats at the operating point, a conductance to the other rail ramps on and off at
+# PULL_SHARES of HOLD, and the enabling edge starts half its ramp after HOLD. The conductance gives a
+# time constant of PULL_TAU times HOLD on the load plus PULL_OWN. signoff lengthens HOLD at large loads
+# (the kit buffer's from about 30 fF), which moved that buffer's enable delay by less than 0.2 %.
+HOLD = 2e-9
+PULL_SHARES = (0.2156, 0.2312, 0.9644, 0.98)
+PULL_TAU = 0.065
+PULL_OWN = 20e-15
 
-def ramp_points(ramp, window, vdd, inverted=False):
-    """PWL pairs of a rising ramp at RAMP_START and a falling one a window later, or the reverse."""
+
+def edge_start(session, ramp):
+    """Time at which the first input edge starts."""
+    return HOLD + ramp / 2 if session.kind == "enable" else RAMP_START
+
+
+def pull_points(load):
+    """PWL pairs of the holding conductance, in siemens, for one load in pF."""
+    conductance = (load * 1e-12 + PULL_OWN) / (PULL_TAU * HOLD)
+    on, full, easing, off = (share * HOLD for share in PULL_SHARES)
+    points = [(0.0, 0.0), (on, 0.0), (full, conductance), (easing, conductance), (off, 0.0)]
+    return " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
+
+
+def ramp_points(ramp, window, vdd, inverted=False, start=RAMP_START):
+    """PWL pairs of a rising ramp at start and a falling one a window later, or the reverse."""
     points = [(0.0, 0.0)]
-    points += [(RAMP_START + ramp * k / RAMP_STEPS, vdd * k / RAMP_STEPS) for k in range(RAMP_STEPS + 1)]
-    points += [(RAMP_START + window + ramp * k / RAMP_STEPS, vdd * (1 - k / RAMP_STEPS))
+    points += [(start + ramp * k / RAMP_STEPS, vdd * k / RAMP_STEPS) for k in range(RAMP_STEPS + 1)]
+    points += [(start + window + ramp * k / RAMP_STEPS, vdd * (1 - k / RAMP_STEPS))
                for k in range(RAMP_STEPS + 1)]
     if inverted:
         points = [(time, vdd - level) for time, level in points]
@@ -365,15 +389,18 @@ def point_lines(session, output, slew, load, label, outputs, edges=("rise", "fal
     partner = session.partner.lower()
     inverted = edges[0] == "fall"
     ramp, window, step = edge_times(slew, load)
-    lines = [f"alter @v{pin}[pwl] = [ {ramp_points(ramp, window, vdd, inverted)} ]"]
+    start = edge_start(session, ramp)
+    lines = [f"alter @v{pin}[pwl] = [ {ramp_points(ramp, window, vdd, inverted, start)} ]"]
     if partner:
-        lines.append(f"alter @v{partner}[pwl] = [ {ramp_points(ramp, window, vdd, not inverted)} ]")
+        lines.append(f"alter @v{partner}[pwl] = [ {ramp_points(ramp, window, vdd, not inverted, start)} ]")
     if session.kind in LOADED:
         lines.append(f"alter cload = {load * 1e-12:.6e}")
         lines += [f"alter cload_{other.lower()} = {load * 1e-12:.6e}" for other in others]
-    lines.append(f"tran {step / 5:.4e} {RAMP_START + 2.01 * window:.6e} 0 {step:.4e}")
+    if session.kind == "enable":
+        lines.append(f"alter @vpull_{output}[pwl] = [ {pull_points(load)} ]")
+    lines.append(f"tran {step / 5:.4e} {start + 2.01 * window:.6e} 0 {step:.4e}")
     names = []
-    for edge, begin in enumerate((RAMP_START, RAMP_START + window)):
+    for edge, begin in enumerate((start, start + window)):
         in_dir = edges[edge]
         end = begin + window
         tail = end - 0.05 * window
@@ -408,15 +435,15 @@ def point_lines(session, output, slew, load, label, outputs, edges=("rise", "fal
 
     # Disable: the driver has let go when the clamp current is down to a tenth of its on value
     if session.kind == "disable":
-        start = RAMP_START + window
+        second = start + window
         lines += [
-            f"meas tran on find i(vclamp) at={start - 0.05 * window:.6e}",
+            f"meas tran on find i(vclamp) at={second - 0.05 * window:.6e}",
             f"let upper = {1 - OFF_CURRENT:g} * on",
             f"let lower = {OFF_CURRENT:g} * on",
             f"meas tran x1 trig v({pin}) val={DELAY_LEVEL * vdd:.6g} {edges[1]}=1 "
-            f"targ i(vclamp) val=$&lower cross=1 from={start:.6e}",
-            f"meas tran y1 trig i(vclamp) val=$&upper cross=1 from={start:.6e} "
-            f"targ i(vclamp) val=$&lower cross=1 from={start:.6e}",
+            f"targ i(vclamp) val=$&lower cross=1 from={second:.6e}",
+            f"meas tran y1 trig i(vclamp) val=$&upper cross=1 from={second:.6e} "
+            f"targ i(vclamp) val=$&lower cross=1 from={second:.6e}",
         ]
         names += ["on", "x1", "y1"]
     lines.append(f"echo \"point {label} {' '.join(f'{name}=$&{name}' for name in names)}\"")
@@ -439,18 +466,22 @@ def arc_deck(session, cell, ports, netlist, held, sense, points, written=None):
     lines = header(session, netlist) + instance(cell, ports, levels)
 
     # Each point alters these sources, which must start with as many PWL pairs
-    first_ramp, first_window, _ = edge_times(*next(iter(points.values())))
+    first_slew, first_load = next(iter(points.values()))
+    first_ramp, first_window, _ = edge_times(first_slew, first_load)
+    start = edge_start(session, first_ramp)
     inverted = edges[0] == "fall"
-    lines.append(f"v{pin} {pin} 0 pwl({ramp_points(first_ramp, first_window, vdd, inverted)})")
+    lines.append(f"v{pin} {pin} 0 pwl({ramp_points(first_ramp, first_window, vdd, inverted, start)})")
     if partner:
-        lines.append(f"v{partner} {partner} 0 pwl({ramp_points(first_ramp, first_window, vdd, not inverted)})")
+        lines.append(f"v{partner} {partner} 0 pwl({ramp_points(first_ramp, first_window, vdd, not inverted, start)})")
 
-    # Output: a load, the other rail before an enable, or a clamp one tenth of the swing off the driven level
+    # Output: a load, a pull to the other rail before an enable, or a clamp one tenth of the swing off
+    # the driven level
     if session.kind in LOADED:
         lines.append(f"cload {output} 0 1f")
         lines += [f"cload_{other.lower()} {other.lower()} 0 1f" for other in others]
     if session.kind == "enable":
-        lines.append(f".ic v({output})={vdd * (1 - session.level):g}")
+        lines.append(f"vpull_{output} pull_{output} 0 pwl({pull_points(first_load)})")
+        lines.append(f"bpull_{output} {output} 0 i=v(pull_{output})*(v({output})-({vdd * (1 - session.level):g}))")
 
     # A latch opening starts from the nets of the other stored level
     if session.kind == "edge":

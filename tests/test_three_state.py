@@ -97,6 +97,98 @@ def test_output_that_never_turns_on_fails(tmp_path, kind, message):
                        {"1.0": (ch.SLEWS[1], ch.LOADS[0])}, tmp_path)
 
 
+# Enabled output held at the other rail
+PULL = re.compile(r"^bpull_(\w+) (\w+) 0 i=v\(pull_\1\)\*\(v\(\2\)-\((\S+)\)\)$", re.M)
+
+
+def pairs(text):
+    words = text.split()
+    if not words or len(words) % 2:
+        raise ValueError(f"not a list of PWL pairs: {text!r}")
+    numbers = [float(word) for word in words]
+    return list(zip(numbers[::2], numbers[1::2]))
+
+
+def holds(deck, pin, output):
+    """The rail that the output is pulled to, and per point the conductance, the time it is fully on,
+    the time it is off again and the time that the first input edge starts."""
+    rail = PULL.search(deck)
+    if not rail or rail.group(2) != output:
+        raise ValueError(f"{output} has no pull")
+    found = []
+    for block in deck.split("destroy all")[:-1]:
+        pull = re.search(rf"^alter @vpull_{output}\[pwl\] = \[ (.*) \]$", block, re.M)
+        edge = re.search(rf"^alter @v{pin}\[pwl\] = \[ (.*) \]$", block, re.M)
+        if not pull or not edge:
+            raise ValueError("a point without its pull or its input edge")
+        pull, edge = pairs(pull.group(1)), pairs(edge.group(1))
+        conductance = max(value for _, value in pull)
+        on = next(time for time, value in pull if value == conductance)
+        off = next(time for time, value in pull if time > on and value == 0)
+        moved = next(k for k, (_, level) in enumerate(edge) if level != edge[0][1])
+        found.append((conductance, on, off, edge[moved - 1][0]))
+    return float(rail.group(3)), found
+
+
+def enable_deck(level, points):
+    netlist = ROOT / "spice" / "fa_rbldrv_1.spice"
+    _, _, _, runs = ch.sessions(CELL, TYPICAL, {}, LEGAL)
+    session, held, sense, _ = find(runs, "enable", level=level)
+    deck, _ = ch.arc_deck(session, CELL, ch.read_netlist(netlist, CELL), netlist, held, sense, points)
+    return deck
+
+
+# Slews and loads of two unequal points: 0.0966 ns and 0.0234 pF, 0.6408 ns and 0.001 pF
+UNEQUAL = [("1.1", (0.0966, 0.0234)), ("4.0", (0.6408, 0.001))]
+
+
+@pytest.mark.parametrize("level, rail", [(1, 0.0), (0, 1.2)])
+@pytest.mark.parametrize("order", [0, 1])
+def test_enable_holds_the_other_rail_until_its_stated_time(level, rail, order):
+    points = dict(UNEQUAL if order == 0 else UNEQUAL[::-1])
+    print(f"enable deck of fa_rbldrv_1 driving {level}, points {list(points)}")
+    pulled, found = holds(enable_deck(level, points), "rwl", "z")
+    assert pulled == rail
+    assert len(found) == 2
+    for (slew, load), (conductance, on, off, start) in zip(points.values(), found):
+        ramp = slew / 0.6 * 1e-9
+        print(f"  {slew} ns, {load} pF: {conductance * 1e3:.3f} mS from {on * 1e9:.4f} to {off * 1e9:.4f} ns, "
+              f"edge at {start * 1e9:.4f} ns")
+        assert conductance == pytest.approx((load * 1e-12 + 20e-15) / 0.13e-9, rel=1e-5)
+        assert on == pytest.approx(0.4624e-9)
+        assert off == pytest.approx(1.96e-9)
+        assert start == pytest.approx(2e-9 + ramp / 2)
+    assert found[0][0] != pytest.approx(found[1][0])
+    assert found[0][3] != pytest.approx(found[1][3])
+
+
+@pytest.mark.parametrize("deck, message", [
+    ("* no pull\n.end\n", "has no pull"),
+    ("bpull_z z 0 i=v(pull_z)*(v(z)-(0))\nalter @vrwl[pwl] = [ 0 0 1e-9 1.2 ]\ndestroy all\n", "without its pull"),
+    ("bpull_z z 0 i=v(pull_z)*(v(z)-(0))\nalter @vrwl[pwl] = [ 0 0 1e-9 1.2 ]\n"
+     "alter @vpull_z[pwl] = [ 0 0 4e-10 ]\ndestroy all\n", "not a list of PWL pairs")])
+def test_garbled_enable_deck_fails(deck, message):
+    with pytest.raises(ValueError, match=message):
+        holds(deck, "rwl", "z")
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_output_sits_at_the_other_rail_until_released(tmp_path, level):
+    deck = enable_deck(level, {"4.0": (0.6408, 0.001)})
+    deck = deck.replace("destroy all", "wrdata hold.txt v(z) v(rwl)\ndestroy all", 1)
+    print(f"running an enable session driving {level} with Z written out")
+    ch.simulate(deck, tmp_path, "hold")
+    rows = [[float(word) for word in line.split()] for line in (tmp_path / "hold.txt").read_text().splitlines()]
+    rail = 1.2 * (1 - level)
+    held = [abs(row[1] - rail) for row in rows if 1.2e-9 <= row[0] <= 1.96e-9]
+    before = [abs(row[1] - rail) for row in rows if 1.96e-9 <= row[0] <= 2.534e-9]
+    print(f"  Z at most {max(held) * 1e3:.2f} mV off {rail:g} V while held, {max(before) * 1e3:.2f} mV before the edge")
+    assert held and max(held) < 0.012
+    assert before and max(before) < 0.012
+    assert all(row[3] == pytest.approx(0, abs=1e-6) for row in rows if row[0] <= 2.534e-9)
+    assert abs(rows[-1][1] - rail) > 1.0
+
+
 # Kit values at tt from sg13g2_moslv_parm.lib: junction bottom (F/m2), STI side and gate edge (F/m),
 # and overlap per width, oxide permittivity over TOXO times LOV (F/m)
 JUNCTION = {"sg13_lv_nmos": (0.97636e-3, 2.5279e-11, 3.0e-11), "sg13_lv_pmos": (0.86306e-3, 3.1915e-11, 2.7474e-11)}

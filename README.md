@@ -64,7 +64,7 @@ The committed views in spice/, lef/ and verilog/ are written by `fileadder.views
 
 `python3 -m fileadder.characterise` simulates each logic cell of the configuration in static mode, from its netlist in build/extracted, at every corner, and writes the first Liberty file that the configuration names for that corner into build/lib. With `--config signoff/neighbours.toml` it takes the kit's cells `sg13g2_nand2_1`, `sg13g2_inv_1`, `sg13g2_ebufn_2` and `sg13g2_dlhq_1`, whose pins, functions, latch group and area it reads from the kit's typical Liberty file. A configuration of kind models gets two more loads, 0.0061 and 0.0122 pF, because `signoff` also judges such tables between index points, where delay bends most at small loads and large slews. Each ngspice run uses one thread and its own folder under build/characterise, and you can set the number of parallel runs with `--jobs`. A pin that the configuration pairs through `legal` switches together with its complement, and the complement gets the same tables with the opposite sense or edge.
 
-Every deck runs with `chgtol=1e-16`. With the default charge tolerance, ngspice kept 12 ps steps through a 15 ps output edge during a slow input ramp. A latch run starts from every internal net of the open latch writing the level to be stored, because a buffered latch such as `sg13g2_dlhq_1` does not take its stored level from an initial condition on its output.
+Every deck runs with `chgtol=1e-16`. With the default charge tolerance, ngspice kept 12 ps steps through a 15 ps output edge during a slow input ramp. An enable run starts the three-state output at the other rail and holds it there as the `arcs` check of `signoff` does. The output floats at the operating point, a conductance to the other rail holds it from 0.43 to 1.96 ns, and the enabling edge starts half its ramp after 2 ns. With an initial condition released 0.1 ns before the edge instead, the enable of `sg13g2_ebufn_2` came out 6 % slower than `signoff` found it. A latch run starts from every internal net of the open latch writing the level to be stored, because a buffered latch such as `sg13g2_dlhq_1` does not take its stored level from an initial condition on its output.
 
 A latch also gets setup and hold tables against the closing edge of its enable and a minimum pulse width of the enable. The setup and hold tables are 4 by 4 on the kit's constraint index (one row per data slew and one column per enable slew), and the pulse width has one value per enable slew. Each point is a bisection to 1 ps in at most 10 simulations, and every point of one table is searched in one ngspice session. A trial passes when every output settles within 10 % of the rail that the written level gives it, and, for a hold, when no output crosses half the swing on the way. A point that is not resolved within its 10 simulations stops the characterisation with the point and its bracket.
 
