@@ -345,13 +345,27 @@ is broken, and minor otherwise.
        neighbours passed the default draw only, and a lower
        ``max_capacitance`` moved the draw onto a failing point between
        0.001 and 0.0122 pF at large slews (``sg13g2_nand2_1`` B to Y rise,
-       6.8 % short).
+       6.8 % short). Seed 2 then drew ``sg13g2_ebufn_2`` TE_B to Z enable
+       rise at 640.8 ps and 6.1 fF, where the table gave 118.0 ps against
+       110.9 ps in ngspice, because the characteriser released Z from an
+       initial condition 0.1 ns before the edge, while ``signoff`` holds Z
+       at the other rail until 0.57 ns before it.
      - major
-     - The models' load index gets 0.0061 and 0.0122 pF. Seeds 0, 1, 3 and
-       4 then pass. Seed 2 still fails 3 items, listed in
-       ``signoff/pending`` as ``plan:check:neighbours_arcs_seed``.
+     - The models' load index gets 0.0061 and 0.0122 pF. Every enable run
+       holds the output at the other rail as ``signoff`` does, through a
+       conductance that is released 1.96 ns into the run, and the enabling
+       edge starts half its ramp after 2 ns. The ``sg13g2_ebufn_2`` point
+       now gives 110.5 ps in the table and in ngspice. Seed 2 still fails
+       ``sg13g2_inv_1`` A to Y rise at the slow corner between points
+       (146.4 ps against 154.2 ps at 485.1 ps and 3.55 fF, 5.1 % short),
+       listed in ``signoff/pending`` as ``plan:check:neighbours_arcs_seed``.
      - ``signoff run signoff/neighbours.toml`` in ``make check``, and
-       ``--seed 1`` to ``4`` by hand.
+       ``--seed 1`` to ``4`` by hand, of which seeds 1, 3 and 4 pass.
+       ``signoff run signoff/central.toml --only arcs,liberty,logic`` passes
+       ``fa_rbldrv_1``. ``tests/test_three_state.py`` checks the pull's rail,
+       conductance and release and the edge's start for both enabled levels
+       and both orders of two unequal points, fails a garbled deck, and
+       simulates Z within 12 mV of the other rail until the edge.
 
 COUT terms and four words
 -------------------------
