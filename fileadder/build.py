@@ -20,7 +20,10 @@ def build(names, out, kit=device_generator.KIT):
     wanted = sorted({d for cell in chosen for d in layout.device_list(cell)})
     print(f"devices: {len(wanted)} from Magic")
     paths = device_generator.generate(wanted, out / "devices", kit) if wanted else {}
-    loaded = {d: layout.Device(path) for d, path in paths.items()}
+    loaded = {}
+    for device, path in paths.items():
+        reader = layout.Diode if device[0] in device_generator.DIODES else layout.Device
+        loaded[device] = reader(path)
 
     # Draw and write views
     for folder in ("gds", "spice", "lef", "verilog"):

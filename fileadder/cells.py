@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 RAILS = ("VDD", "VSS")
 PMOS = "sg13_lv_pmos"
 NMOS = "sg13_lv_nmos"
+DIODE = "dantenna"
 
 # Sizes from a DC sweep at 1.2 V, tt, 25 C (largest smallest noise margin, CLK held)
 MIN_WIDTH = 0.15
@@ -30,6 +31,11 @@ LATCH_PASS_PMOS = 0.45
 LATCH_PASS_NMOS = 0.30
 LATCH_OUT_PMOS = 0.45
 LATCH_OUT_NMOS = 0.30
+
+# Antenna diode at the smallest size that the kit's dantenna PCell draws, 0.2304 um2, which is past the
+# 0.16 um2 step of the technology LEF's diffusion limits
+ANTENNA_WIDTH = 0.48
+ANTENNA_LENGTH = 0.48
 
 
 class CellError(Exception):
@@ -67,6 +73,7 @@ class Cell:
     pass_gate: dict = field(default_factory=dict)
     tracks: dict = field(default_factory=dict)
     bridges: dict = field(default_factory=dict)
+    diode: tuple = ()
     area_um2: float = 0.0
 
     @property
@@ -87,6 +94,12 @@ class Cell:
                 continue
             for column, left, right, width in row.devices():
                 yield f"X{kind.upper()}{column}", model, left, self.gate(kind, column), right, bulk, width
+
+    def diodes(self):
+        """(name, model, anode, cathode, width, length) of the cell's diode, anode on the substrate."""
+        if self.diode:
+            width, length = self.diode
+            yield "D0", DIODE, "VSS", self.inputs[0], width, length
 
 
 CELLS = {
@@ -183,6 +196,15 @@ CELLS = {
         neighbour="sg13g2_dlhq_1",
     ),
     "fa_tap_1": Cell(name="fa_tap_1", kind="tap", sites=2),
+    # The diode's contact needs 0.30 um of Activ, more than one site leaves between neighbours
+    "fa_antenna_1": Cell(
+        name="fa_antenna_1",
+        kind="antenna",
+        sites=2,
+        inputs=("A",),
+        diode=(ANTENNA_WIDTH, ANTENNA_LENGTH),
+        neighbour="sg13g2_antennanp",
+    ),
     "fa_fill_1": Cell(name="fa_fill_1", kind="fill", sites=1),
     "fa_fill_2": Cell(name="fa_fill_2", kind="fill", sites=2),
     "fa_fill_4": Cell(name="fa_fill_4", kind="fill", sites=4),

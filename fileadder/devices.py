@@ -18,6 +18,18 @@ PARAMETERS = (
     ("viagb", 0), ("viagr", 0), ("viagl", 0), ("viagt", 0),
 )
 
+# The diode generator always draws a P+ ring around the diode, and by default contacts it on every
+# side and adds Via1 and ports. The ring is left bare and dropped by the layout, because fa_tap_1
+# ties the substrate.
+DIODES = ("dantenna",)
+DIODE_MINIMUM = 0.48
+DIODE_PARAMETERS = (
+    ("nx", 1), ("ny", 1), ("dummy", 0), ("lmin", DIODE_MINIMUM), ("wmin", DIODE_MINIMUM),
+    ("elc", 0), ("erc", 0), ("etc", 0), ("ebc", 0), ("doverlap", 0), ("guard", 0),
+    ("full_metal", 0), ("vias", 0), ("doports", 0),
+    ("viagb", 0), ("viagt", 0), ("viagl", 0), ("viagr", 0),
+)
+
 
 class DeviceError(Exception):
     pass
@@ -35,16 +47,31 @@ def magicrc(kit=KIT):
     return path
 
 
-def key(model, width, fingers=1):
-    return f"{model}_w{round(width * 1000)}_nf{fingers}"
+def key(model, width, size=1):
+    """Cell name of a device; size is a transistor's finger count or a diode's length in um."""
+    if model in DIODES:
+        return f"{model}_w{round(width * 1000)}_l{round(size * 1000)}"
+    return f"{model}_w{round(width * 1000)}_nf{size}"
+
+
+def parameters(model, width, size):
+    if model not in DIODES:
+        return (("w", width), ("nf", size)) + PARAMETERS
+
+    # Refuse a small diode here, because the generator would silently draw it at the minimum
+    if min(width, size) < DIODE_MINIMUM:
+        raise DeviceError(f"{key(model, width, size)}: a diode is at least {DIODE_MINIMUM} um each way")
+    area = round(width * size, 6)
+    perimeter = round(2 * (width + size), 6)
+    return (("w", width), ("l", size), ("area", area), ("peri", perimeter)) + DIODE_PARAMETERS
 
 
 def script(devices, folder):
-    """Tcl for Magic: one cell and one GDS file per (model, width, fingers)."""
+    """Tcl for Magic: one cell and one GDS file per (model, width, fingers or length)."""
     lines = [f"random seed {SEED}"]
-    for model, width, fingers in sorted(set(devices)):
-        name = key(model, width, fingers)
-        params = " ".join(f"{k} {v}" for k, v in (("w", width), ("nf", fingers)) + PARAMETERS)
+    for model, width, size in sorted(set(devices)):
+        name = key(model, width, size)
+        params = " ".join(f"{k} {v}" for k, v in parameters(model, width, size))
         lines += [
             "",
             f"# {name}",

@@ -18,9 +18,11 @@ LAYERS = {
     "pSD": (14, 0),
     "Via1": (19, 0),
     "NWell": (31, 0),
+    "Recog.diode": (99, 31),
     "prBoundary": (189, 4),
 }
 DEVICE_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1")
+DIODE_LAYERS = ("Activ", "Cont", "Metal1", "Recog.diode")
 
 
 class LayoutError(Exception):
@@ -67,6 +69,36 @@ class Device:
         return max(abs(b.center().x) for b in self.contacts(-1) + self.contacts(1))
 
 
+class Diode:
+    """A diode from Magic, flattened to its marked diffusion, contacts and Metal1, centred on the origin."""
+
+    def __init__(self, path):
+        layout = db.Layout()
+        layout.read(str(path))
+        top = layout.top_cell()
+        found = {}
+        for name in DIODE_LAYERS + ("Via1", "Metal2"):
+            index = layout.find_layer(*LAYERS[name])
+            found[name] = db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
+        for unwanted in ("Via1", "Metal2"):
+            if not found[unwanted].is_empty():
+                raise LayoutError(f"{path}: the diode holds {unwanted}")
+        marker = found["Recog.diode"]
+        if marker.count() != 1:
+            raise LayoutError(f"{path}: expected one diode marker, found {marker.count()}")
+
+        # Keep the diode and drop the generator's bare P+ ring
+        activ = found["Activ"].interacting(marker)
+        contacts = found["Cont"].inside(activ)
+        if contacts.is_empty():
+            raise LayoutError(f"{path}: the diode has no contact")
+        shift = db.Trans(-marker.bbox().center().x, -marker.bbox().center().y)
+        self.regions = {"Activ": activ, "Cont": contacts, "Metal1": found["Metal1"].interacting(contacts),
+                        "Recog.diode": marker}
+        self.regions = {k: v.transformed(shift) for k, v in self.regions.items()}
+        self.activ = self.regions["Activ"].bbox()
+
+
 class CellLayout:
     def __init__(self, cell, template, devices):
         self.cell = cell
@@ -99,20 +131,27 @@ class CellLayout:
 
     # Tap
     def draw_ties(self):
+        for index in (0, 1):
+            self.draw_tie(index)
+
+    def draw_tie(self, index):
+        """The substrate tie under VSS (index 0) or the NWell tie under VDD (index 1)."""
         t, w = self.t, self.width
         cont = t.cont
         inset = (w - 2 * cont - t.cont_space) // 2 - t.cont_enclosure
         if inset < t.edge_clearance["Activ"]:
             raise LayoutError(f"{self.cell.name}: too narrow for two tie contacts")
         first, last = inset + t.cont_enclosure, w - inset - t.cont_enclosure - cont
-        for centre, rail in zip(t.ties, (0, t.height)):
-            self.add("Activ", box(inset, centre - t.tie_half, w - inset, centre + t.tie_half))
-            for x in (first, last):
-                self.add("Cont", box(x, centre - cont // 2, x + cont, centre + cont // 2))
-            # Metal1 reaches from the rail over the contacts, with an end cap
-            reach = centre + (cont // 2 + t.endcap) * (1 if rail == 0 else -1)
-            self.add("Metal1", box(first - t.endcap, rail, last + cont + t.endcap, reach))
-        self.add("pSD", box(0, t.ptie_psd[0], w, t.ptie_psd[1]))
+        centre, rail = t.ties[index], (0, t.height)[index]
+        self.add("Activ", box(inset, centre - t.tie_half, w - inset, centre + t.tie_half))
+        for x in (first, last):
+            self.add("Cont", box(x, centre - cont // 2, x + cont, centre + cont // 2))
+
+        # Metal1 reaches from the rail over the contacts, with an end cap
+        reach = centre + (cont // 2 + t.endcap) * (1 if rail == 0 else -1)
+        self.add("Metal1", box(first - t.endcap, rail, last + cont + t.endcap, reach))
+        if index == 0:
+            self.add("pSD", box(0, t.ptie_psd[0], w, t.ptie_psd[1]))
 
     # Transistors
     def draw_logic(self):
@@ -208,6 +247,36 @@ class CellLayout:
         y = bottom + (top - bottom - span) // 2
         y -= y % 5
         return [box(x - t.cont // 2, y + i * step, x + t.cont // 2, y + i * step + t.cont) for i in range(count)]
+
+    # Antenna diode
+    def draw_diode(self):
+        cell, t = self.cell, self.t
+        (_, model, _, net, width, length), = cell.diodes()
+        diode = self.devices[model, width, length]
+        x = self.width // 2
+        shift = db.Trans(x, t.n_top - diode.activ.top)
+        for name, region in diode.regions.items():
+            self.add(name, region.transformed(shift))
+        activ = diode.activ.transformed(shift)
+        edge = t.edge_clearance["Activ"]
+        if activ.bottom < t.n_bottom or activ.left < edge or activ.right > self.width - edge:
+            raise LayoutError(f"{cell.name}: the diode does not fit the N row of {cell.sites} sites")
+
+        # Tie the substrate in the cell, because it is the diode's anode and LVS must find it on VSS
+        self.draw_tie(0)
+
+        # Metal1 keeps M1.c1 round every contact, which the kit's diode cells need
+        contacts = diode.regions["Cont"].transformed(shift).bbox()
+        self.add("Metal1", contacts.enlarged(t.endcap, t.endcap))
+
+        # Strap from the contacts up to a Via1 on the nearest track, then the pin
+        track = min(t.tracks(cell.sites), key=lambda k: (abs(k - x), k))
+        left, right = self.reach([x], track)
+        self.add("Metal1", box(x - t.strip_half, contacts.bottom - t.endcap, x + t.strip_half, t.nstrap[1]))
+        self.add("Metal1", box(left, t.nstrap[0], right, t.nstrap[1]))
+        middle = (t.nstrap[0] + t.nstrap[1]) // 2
+        self.via(track, middle)
+        self.pin_strip(net, track, [middle])
 
     # Wiring
     def draw_wiring(self):
@@ -428,11 +497,15 @@ def draw(cell, template=None, devices=None):
     elif cell.kind == "logic":
         drawing.draw_logic()
         drawing.draw_wiring()
+    elif cell.kind == "antenna":
+        drawing.draw_diode()
     return drawing
 
 
 def device_list(cell):
-    return [(model, width, 1) for _, model, _, _, _, _, width in cell.transistors()]
+    """(model, width, fingers) of each transistor and (model, width, length) of each diode."""
+    return ([(model, width, 1) for _, model, _, _, _, _, width in cell.transistors()] +
+            [(model, width, length) for _, model, _, _, width, length in cell.diodes()])
 
 
 def write(cell, path, template=None, devices=None):

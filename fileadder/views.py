@@ -26,6 +26,11 @@ def spice(cell):
     ]
     for name, model, drain, gate, source, bulk, width in cell.transistors():
         lines.append(f"{name} {drain} {gate} {source} {bulk} {model} w={width:.2f}u l=0.13u ng=1 m=1")
+
+    # Diodes in the kit's CDL form, with area and perimeter
+    for name, model, anode, cathode, width, length in cell.diodes():
+        lines.append(f"{name} {anode} {cathode} {model} m=1 w={width:.2f}u l={length:.2f}u "
+                     f"a={width * length:.4f}p p={2 * (width + length):.2f}u")
     lines += [f".ends {cell.name}", ""]
     return "\n".join(lines)
 
@@ -158,7 +163,7 @@ def lef(cell, gds_path):
                 raise ValueError(f"{gds_path}: label {shape.text.string} is not on {layer}")
             pins.setdefault(shape.text.string, {}).setdefault(layer, db.Region()).insert(touched)
 
-    kinds = {"tap": "WELLTAP", "fill": "SPACER"}
+    kinds = {"tap": "WELLTAP", "fill": "SPACER", "antenna": "ANTENNACELL"}
     lines = [
         f"# {cell.name}: written by {GENERATOR} from build/gds/{cell.name}.gds",
         "VERSION 5.8 ;",

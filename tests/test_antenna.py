@@ -11,6 +11,7 @@ from fileadder import antenna, build, cells, rules, template, views
 CASES = Path(__file__).parent / "cases"
 NAND2 = cells.CELLS["fa_dml_nand2_af_1"]
 LATCH = cells.CELLS["fa_latch_1"]
+ANTENNA = cells.CELLS["fa_antenna_1"]
 LOGIC = [cell for cell in cells.CELLS.values() if cell.kind == "logic"]
 KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
 
@@ -18,8 +19,8 @@ KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")
-    print(f"building {len(LOGIC)} logic cells in {out}")
-    build.build([cell.name for cell in LOGIC], out)
+    print(f"building {len(LOGIC)} logic cells and {ANTENNA.name} in {out}")
+    build.build([cell.name for cell in LOGIC] + [ANTENNA.name], out)
     return out
 
 
@@ -83,6 +84,33 @@ def test_nand2_diffusion_area_of_y(built):
     assert layer == "Metal2"
 
 
+# Antenna diode
+def test_antenna_diffusion_area_is_the_drawn_diode(built):
+    width, length = ANTENNA.diode
+    expected = width * length
+    print(f"A: {width:.2f} um x {length:.2f} um = {expected:.4f} um2")
+    area, layer = figures(lef_text(built, ANTENNA), "A")["ANTENNADIFFAREA"]
+    assert area == pytest.approx(expected, rel=0.01)
+    assert area >= 0.16
+    assert layer == "Metal2"
+
+
+def test_antenna_schematic_holds_one_diode(built):
+    lines = (built / "spice" / f"{ANTENNA.name}.spice").read_text().splitlines()
+    diodes = [line.split() for line in lines if re.search(r"\bdantenna\b", line)]
+    print(f"diodes: {diodes}")
+    assert len(diodes) == 1
+    assert diodes[0][1:4] == ["VSS", "A", "dantenna"]
+    width, length = ANTENNA.diode
+    assert f"w={width:.2f}u" in diodes[0] and f"l={length:.2f}u" in diodes[0]
+
+
+def test_antenna_lef_is_an_antenna_cell(built):
+    text = lef_text(built, ANTENNA)
+    assert re.search(r"^  CLASS CORE ANTENNACELL ;$", text, re.M)
+    assert "ANTENNAGATEAREA" not in text
+
+
 # Statements on every pin
 @pytest.mark.parametrize("cell", LOGIC, ids=lambda cell: cell.name)
 def test_inputs_with_gates_name_the_oxide(built, cell):
@@ -138,21 +166,24 @@ def test_kit_cells_give_the_kit_figures(name):
 
 
 # Unreadable layouts
-def test_missing_gds_is_named(tmp_path):
-    path = tmp_path / f"{NAND2.name}.gds"
+@pytest.mark.parametrize("cell", [NAND2, ANTENNA], ids=lambda cell: cell.name)
+def test_missing_gds_is_named(tmp_path, cell):
+    path = tmp_path / f"{cell.name}.gds"
     with pytest.raises(ValueError, match=re.escape(str(path))):
-        views.lef(NAND2, path)
+        views.lef(cell, path)
 
 
-def test_garbled_gds_is_named():
+@pytest.mark.parametrize("cell", [NAND2, ANTENNA], ids=lambda cell: cell.name)
+def test_garbled_gds_is_named(cell):
     path = CASES / "layout_garbled.txt"
     with pytest.raises(ValueError, match=re.escape(str(path))):
-        views.lef(NAND2, path)
+        views.lef(cell, path)
 
 
-def test_truncated_gds_is_named(built, tmp_path):
-    whole = (built / "gds" / f"{NAND2.name}.gds").read_bytes()
-    path = tmp_path / f"{NAND2.name}.gds"
+@pytest.mark.parametrize("cell", [NAND2, ANTENNA], ids=lambda cell: cell.name)
+def test_truncated_gds_is_named(built, tmp_path, cell):
+    whole = (built / "gds" / f"{cell.name}.gds").read_bytes()
+    path = tmp_path / f"{cell.name}.gds"
     path.write_bytes(whole[: len(whole) // 2])
     with pytest.raises(ValueError, match=re.escape(str(path))):
-        views.lef(NAND2, path)
+        views.lef(cell, path)

@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from fileadder import devices
-from fileadder.cells import NMOS, PMOS
+from fileadder.cells import DIODE, NMOS, PMOS
 from fileadder.devices import DeviceError
 
 GENERATED = [(NMOS, 0.18, 1), (PMOS, 0.43, 1)]
@@ -26,9 +26,9 @@ def gencell_calls(text):
     return calls
 
 
-def generator_defaults(model):
+def generator_defaults(model, source="fet"):
     """Parameter names of the kit's own defaults procedure for a device."""
-    path = Path(os.environ.get("PDK_ROOT", "")) / devices.KIT / "libs.tech" / "magic" / f"{devices.KIT}-fet.tcl"
+    path = Path(os.environ.get("PDK_ROOT", "")) / devices.KIT / "libs.tech" / "magic" / f"{devices.KIT}-{source}.tcl"
     assert path.is_file(), f"no generator source at {path}"
     text = path.read_text()
     found = re.search(rf"proc sg13g2::{model}_defaults \{{\}} \{{\s*return \{{(.*?)\}}\s*\n\}}", text, re.S)
@@ -81,6 +81,26 @@ def test_script_covers_generator_defaults(tmp_path):
 def test_script_switches_off(tmp_path, name):
     for call in gencell_calls(devices.script([(PMOS, 0.15, 1)], tmp_path)):
         assert call[name] == "0"
+
+
+def test_diode_script_covers_generator_defaults(tmp_path):
+    calls = gencell_calls(devices.script([(DIODE, 0.48, 0.48)], tmp_path))
+    print(f"dantenna call: {calls[0]}")
+    missing = generator_defaults(DIODE, "dio") - set(calls[0])
+    assert not missing, f"left to the generator's defaults: {sorted(missing)}"
+    assert (calls[0]["w"], calls[0]["l"], calls[0]["area"]) == ("0.48", "0.48", "0.2304")
+
+
+@pytest.mark.parametrize("name", ["elc", "erc", "etc", "ebc", "vias", "doports"])
+def test_diode_script_switches_off(tmp_path, name):
+    for call in gencell_calls(devices.script([(DIODE, 0.48, 0.48)], tmp_path)):
+        assert call[name] == "0"
+
+
+@pytest.mark.parametrize("size", [(0.47, 0.48), (0.48, 0.47)])
+def test_small_diode_is_refused(tmp_path, size):
+    with pytest.raises(DeviceError, match="0.48"):
+        devices.script([(DIODE, *size)], tmp_path)
 
 
 # Generated devices
