@@ -5,6 +5,7 @@ CONFIG := signoff/central.toml
 NEIGHBOURS := signoff/neighbours.toml
 VIEWS := spice lef verilog lib
 LOGIC = $(shell $(PYTHON) -c 'from fileadder.cells import CELLS; print(*(c.name for c in CELLS.values() if c.kind == "logic"))')
+MEASURED = $(shell $(PYTHON) -c 'from fileadder.cells import CELLS; print(*(c.name for c in CELLS.values() if c.kind in ("logic", "antenna")))')
 
 .PHONY: all cells cell extract lib neighbours-lib block sim-block views-commit pictures montecarlo mismatch setup test signoff check clean \
 	plotting neighbours neighbours-check dynamic dynamic-check sizing sizing-check
@@ -23,9 +24,9 @@ cell: setup
 	@test -n "$(CELL)" || { echo "usage: make cell CELL=NAME" >&2; exit 2; }
 	$(PYTHON) -m fileadder.build $(CELL)
 
-# Extract the logic cells and the kit neighbours
+# Extract the logic cells, the antenna cell and the kit neighbours
 extract: cells
-	$(SIGNOFF) extract $(CONFIG) $(LOGIC)
+	$(SIGNOFF) extract $(CONFIG) $(MEASURED)
 	$(SIGNOFF) extract $(NEIGHBOURS)
 
 # Characterise the extracted cells at every corner, then add specify delays

@@ -82,6 +82,12 @@ NEAR_SPAN = 64e-12
 LOADED = ("arc", "enable", "edge")
 
 MODELS = "libs.tech/ngspice/models/cornerMOSlv.lib"
+DIODE_MODELS = "libs.tech/ngspice/models/cornerDIO.lib"
+
+# The kit's dantenna model steps its current where its breakdown term starts near 0 V, and at a
+# relative tolerance under 5e-3 ngspice takes millions of steps through one rising edge (ten minutes
+# and more a corner). Diode decks are solved at 1e-2, which gave the charges of 1e-4 within 0.2 %.
+DIODE_RELTOL = "1e-2"
 
 
 @dataclass(frozen=True)
@@ -97,10 +103,11 @@ class Session:
     """One ngspice run of one cell at one corner.
 
     kind is arc, enable, disable (three-state arcs), edge (a latch opening), held (a biased pin's
-    capacitance), off (a three-state output's capacitance), setup, hold, pulse (latch constraint
-    tables) or leakage. partner is the pin that switches as the complement of pin. level is the
-    enabled output level of a three-state arc, the level that a latch opening writes, or the data
-    edge of a constraint (1 rising). output is the output measured, empty for a cell's only one."""
+    capacitance), off (a three-state output's capacitance), diode (the pin capacitance of a cell with
+    no output), setup, hold, pulse (latch constraint tables) or leakage. partner is the pin that
+    switches as the complement of pin. level is the enabled output level of a three-state arc, the
+    level that a latch opening writes, or the data edge of a constraint (1 rising). output is the
+    output measured, empty for a cell's only one."""
 
     cell: str
     corner: Corner
@@ -276,7 +283,7 @@ def slowest(by_side):
 
 
 # Netlist
-def read_netlist(path, cell):
+def read_netlist(path, cell, device=r"sg13_lv_[np]mos"):
     path = Path(path)
     if not path.is_file():
         raise CharacteriseError(f"{path}: no extracted netlist; run signoff extract with {cell.name}")
@@ -287,13 +294,14 @@ def read_netlist(path, cell):
     ports = match.group(1).split()
     if sorted(ports) != sorted(cell.ports):
         raise CharacteriseError(f"{path}: ports {' '.join(ports)} differ from {' '.join(cell.ports)}")
-    if not re.search(r"^X\S*\s.*\bsg13_lv_[np]mos\b", text[match.end():], re.M | re.I):
-        raise CharacteriseError(f"{path}: {cell.name} holds no transistor")
+    if not re.search(rf"^X\S*\s.*\b{device}\b", text[match.end():], re.M | re.I):
+        kind = "transistor" if device.startswith("sg13_lv") else device
+        raise CharacteriseError(f"{path}: {cell.name} holds no {kind}")
     return ports
 
 
 # Decks
-def header(session, netlist):
+def header(session, netlist, reltol="1e-4"):
     corner = session.corner
     return [
         f"* {session.cell} {session.kind} {session.pin} at {corner.name}",
@@ -301,7 +309,7 @@ def header(session, netlist):
         f".temp {corner.temp:g}",
         f".include {netlist}",
         # A fine charge tolerance keeps the step inside a 15 ps output edge during a slow input ramp
-        ".option method=gear reltol=1e-4 chgtol=1e-16",
+        f".option method=gear reltol={reltol} chgtol=1e-16",
     ]
 
 
@@ -495,6 +503,31 @@ def arc_deck(session, cell, ports, netlist, held, sense, points, written=None):
         block, names = point_lines(session, output, slew, load, label, outputs, edges, others,
                                    feed_pin(cell, session))
         lines += block
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), names
+
+
+def diode_deck(session, cell, ports, netlist, points):
+    """Charge drawn by a pin of a cell with no output over both edges of its own ramp, and the current
+    that the pin's source still carries at the end of each window."""
+    vdd = session.corner.vdd
+    pin = session.pin.lower()
+    lines = header(session, netlist, DIODE_RELTOL)
+    lines.insert(2, f".lib {kit_root() / DIODE_MODELS} dio_{session.corner.process}")
+    lines += instance(cell, ports, {"VDD": vdd})
+    first_ramp, first_window, _ = edge_times(*next(iter(points.values())))
+    lines.append(f"v{pin} {pin} 0 pwl({ramp_points(first_ramp, first_window, vdd)})")
+    lines.append(".control")
+    names = [f"{kind}{edge}" for edge in (0, 1) for kind in ("c", "s")]
+    for label, (slew, load) in points.items():
+        ramp, window, step = edge_times(slew, load)
+        lines += [f"alter @v{pin}[pwl] = [ {ramp_points(ramp, window, vdd)} ]",
+                  f"tran {step / 5:.4e} {RAMP_START + 2.01 * window:.6e} 0 {step:.4e}"]
+        for edge, begin in enumerate((RAMP_START, RAMP_START + window)):
+            end = begin + window
+            lines += [f"meas tran c{edge} integ i(v{pin}) from={begin:.6e} to={end:.6e}",
+                      f"meas tran s{edge} avg i(v{pin}) from={end - 0.05 * window:.6e} to={end:.6e}"]
+        lines += [f"echo \"point {label} {' '.join(f'{name}=$&{name}' for name in names)}\"", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines), names
 
@@ -1100,6 +1133,22 @@ def run_session(session, cell, ports, netlist, held, sense, points, out):
     return figures
 
 
+def run_diode(session, cell, ports, netlist, points, out):
+    """Charge over swing per edge, less the standing current of the pin's source over the window."""
+    label = session_label(cell, session)
+    deck, names = diode_deck(session, cell, ports, netlist, points)
+    measured = parse_points(simulate(deck, run_folder(out, session), label), names, list(points), label)
+    vdd = session.corner.vdd
+    figures = {}
+    for point, (slew, load) in points.items():
+        window = edge_times(slew, load)[1]
+        values = measured[point]
+        charges = [values[f"c{edge}"] - values[f"s{edge}"] * window for edge in (0, 1)]
+        figures[point] = {"rise": {"capacitance": -charges[0] / vdd * 1e12},
+                          "fall": {"capacitance": charges[1] / vdd * 1e12}}
+    return figures
+
+
 def run_constraint(session, cell, ports, netlist, held, points, out):
     """Smallest passing gap per point, in seconds; a pulse table's points are labelled by level and slew."""
     label = session_label(cell, session)
@@ -1238,8 +1287,9 @@ def characterise(names, config, out, jobs, corner_names=None):
         raise CharacteriseError(f"unknown corner among {', '.join(corner_names)}")
     bias = biases(config)
     legal = legals(config)
-    logic = [describe(name) for name in names]
-    logic = [cell for cell in logic if cell.kind == "logic"]
+    described = [describe(name) for name in names]
+    logic = [cell for cell in described if cell.kind == "logic"]
+    diodes = [cell for cell in described if cell.kind == "antenna"]
     results = {corner.name: {} for corner in chosen}
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -1263,10 +1313,24 @@ def characterise(names, config, out, jobs, corner_names=None):
                 started.append((cell, corner, arcs, leak))
                 print(f"characterise: {cell.name} at {corner.name}, {len(runs) + 1} runs started")
 
+            # Measure each antenna cell's pin at the held-pin point, because it has no arc
+            for cell in diodes:
+                netlist = (Path(out) / "extracted" / f"{cell.name}.spice").resolve()
+                ports = read_netlist(netlist, cell, cell_table.DIODE)
+                i, j = HELD_POINT
+                arcs = []
+                for pin in cell.inputs:
+                    session = Session(cell.name, corner, "diode", pin)
+                    future = pool.submit(run_diode, session, cell, ports, netlist,
+                                         {f"{i}.{j}": (SLEWS[i], LOADS[j])}, out)
+                    arcs.append(((session, ""), future))
+                started.append((cell, corner, arcs, None))
+                print(f"characterise: {cell.name} at {corner.name}, {len(arcs)} runs started")
+
         # Collect them in order
         for cell, corner, arcs, leak in started:
             done = [(key, future.result()) for key, future in arcs]
-            results[corner.name][cell.name] = gather(cell, corner, done, leak.result())
+            results[corner.name][cell.name] = gather(cell, corner, done, leak.result() if leak else {})
             print(f"characterise: {cell.name} at {corner.name} done")
     return chosen, results
 

@@ -379,10 +379,17 @@ def liberty_text(name, corner, cells, source, slews, loads, constraint_slews, th
         lines += constraint_templates(constraint_slews)
     for cell, area, figures in cells:
         lines += [f"  cell ({cell.name}) {{", f"    area : {area:.6g};"]
-        if figures is None:
+        if cell.kind != "logic":
             lines += [f"    cell_footprint : {cell.kind};", "    dont_touch : true;", "    dont_use : true;"]
             if cell.kind == "fill":
                 lines.append("    is_filler_cell : true;")
+
+            # An antenna cell's pin has a capacitance and no arc
+            for pin in cell.inputs:
+                if not figures or pin not in figures.get("capacitance", {}):
+                    raise LibertyError(f"{cell.name}: pin {pin} has no measured capacitance")
+                lines += [f"    pin ({pin}) {{", '      direction : "input";', f"      max_transition : {slews[-1]:g};",
+                          *capacitance_lines(figures["capacitance"][pin]), "    }"]
             lines.append("  }")
             continue
         if footprint(cell):

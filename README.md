@@ -2,7 +2,7 @@
 
 fileadder generates a 12-track cell library for the IHP SG13G2 process. The library holds latch-array register-file cells and Dual Mode Logic (DML) gates, and it is proved in a register-file-to-adder block. A DML gate is a static CMOS gate with one clocked transistor beside one of its networks. It runs statically at low energy while its clock is held, or with precharge and evaluate while its clock toggles.
 
-Every cell is generated from a Python description in `fileadder/cells.py`. Magic 8.3 draws each transistor with the kit's device generators, in batch, from Tcl that Python writes. KLayout's Python module then places the transistors on the template, draws the poly contacts, Metal1, Via1 and the Metal2 pins, and writes the GDS. The schematic is written from the same description, never from the layout, so LVS compares the drawing with the intent.
+Every cell is generated from a Python description in `fileadder/cells.py`. Magic 8.3 draws each transistor and the antenna diode with the kit's device generators, in batch, from Tcl that Python writes. KLayout's Python module then places the transistors on the template, draws the poly contacts, Metal1, Via1 and the Metal2 pins, and writes the GDS. The schematic is written from the same description, never from the layout, so LVS compares the drawing with the intent.
 
 ## Getting started
 
@@ -39,8 +39,8 @@ The project needs these tools on PATH and the kit under `$PDK_ROOT/ihp-sg13g2`:
 |---|---|
 | `make` | Every cell's GDS, schematic, LEF and Verilog, then the Liberty files, the block's netlists and layout, and the kit neighbours' Liberty files, under build/ |
 | `make cell CELL=NAME` | The GDS, schematic, LEF and Verilog of one cell. The Verilog has no `specify` block until you run `make lib` |
-| `make extract` | Builds the cells and extracts the logic cells and the kit neighbours with `signoff extract` into build/extracted/ |
-| `make lib` | Characterises the extracted logic cells at both corners and writes the `specify` blocks |
+| `make extract` | Builds the cells and extracts the logic cells, the antenna cell and the kit neighbours with `signoff extract` into build/extracted/ |
+| `make lib` | Characterises the extracted logic cells at both corners, measures the pin capacitance of the antenna cell and writes the `specify` blocks |
 | `make neighbours-lib` | Extracts the kit's nearest cells with `signoff extract` and characterises them into `build/lib/neighbours_CORNER.lib` |
 | `make block` | After `make lib`, the structural Verilog and the schematic of `rf4x4_cla4`, then its placement and routing by `flow/` and its GDS, under build/block/ (`doc/block.md`), with the run time of the flow and its antenna violations |
 | `make sim-block` | The block's schematic in ngspice over its first six reads, in static and in dynamic mode. A development aid that CI never runs |
@@ -50,7 +50,7 @@ The project needs these tools on PATH and the kit under `$PDK_ROOT/ihp-sg13g2`:
 | `make dynamic-check` | Writes the same table to `build/doc/dynamic.md` and fails where it differs from the committed one |
 | `make sizing` | Writes `doc/sizing.md` and its transfer-curve plots in `doc/sizing/`: the DC sweep of each DML gate's CMOS counterpart at tt, 1.2 V and 25 C, the best width, the `_2` widths and the DML gates' own margins. It fails when a drawn `_1` width is more than 5 mV short of the best margin |
 | `make sizing-check` | Writes the same study to `build/doc/sizing.md` and fails where it differs from the committed one |
-| `make neighbours` | Writes `doc/neighbours.md` and its delay plots in `doc/neighbours/` from both corners' Liberty files and the last central and neighbours runs, installing matplotlib where it is missing |
+| `make neighbours` | Writes `doc/neighbours.md` and its delay plots in `doc/neighbours/` from both corners' Liberty files and the last central and neighbours runs, installing matplotlib where it is missing. The antenna cell is compared with `sg13g2_antennanp` from the kit's Liberty files and CDL netlist |
 | `make neighbours-check` | Writes the same comparison to `build/doc/neighbours.md` and fails where it differs from the committed one |
 | `make test` | The unit tests, after `make extract`, because the three-state, latch, chain and neighbour-delay tests read extracted netlists |
 | `make signoff` | `signoff run signoff/central.toml` |
@@ -64,7 +64,9 @@ The committed views in spice/, lef/ and verilog/ are written by `fileadder.views
 
 `python3 -m fileadder.characterise` simulates each logic cell of the configuration in static mode, from its netlist in build/extracted, at every corner, and writes the first Liberty file that the configuration names for that corner into build/lib. With `--config signoff/neighbours.toml` it takes the kit's cells `sg13g2_nand2_1`, `sg13g2_inv_1`, `sg13g2_ebufn_2` and `sg13g2_dlhq_1`, whose pins, functions, latch group and area it reads from the kit's typical Liberty file. A configuration of kind models gets two more loads, 0.0061 and 0.0122 pF, because `signoff` also judges such tables between index points, where delay bends most at small loads and large slews. Each ngspice run uses one thread and its own folder under build/characterise, and you can set the number of parallel runs with `--jobs`. A pin that the configuration pairs through `legal` switches together with its complement, and the complement gets the same tables with the opposite sense or edge.
 
-Every deck runs with `chgtol=1e-16`. With the default charge tolerance, ngspice kept 12 ps steps through a 15 ps output edge during a slow input ramp. An enable run starts the three-state output at the other rail and holds it there as the `arcs` check of `signoff` does. The output floats at the operating point, a conductance to the other rail holds it from 0.43 to 1.96 ns, and the enabling edge starts half its ramp after 2 ns. With an initial condition released 0.1 ns before the edge instead, the enable of `sg13g2_ebufn_2` came out 6 % slower than `signoff` found it. A latch run starts from every internal net of the open latch writing the level to be stored, because a buffered latch such as `sg13g2_dlhq_1` does not take its stored level from an initial condition on its output.
+Every logic deck runs with `chgtol=1e-16`. With the default charge tolerance, ngspice kept 12 ps steps through a 15 ps output edge during a slow input ramp. An enable run starts the three-state output at the other rail and holds it there as the `arcs` check of `signoff` does. The output floats at the operating point, a conductance to the other rail holds it from 0.43 to 1.96 ns, and the enabling edge starts half its ramp after 2 ns. With an initial condition released 0.1 ns before the edge instead, the enable of `sg13g2_ebufn_2` came out 6 % slower than `signoff` found it. A latch run starts from every internal net of the open latch writing the level to be stored, because a buffered latch such as `sg13g2_dlhq_1` does not take its stored level from an initial condition on its output.
+
+An antenna cell has no arc. Its pin is ramped up and down once at 0.0966 ns, with the kit's `dio_tt` or `dio_ss` diode section, and each edge gives the charge over the swing, less the current that the pin's source still carries at the end of the 1.57 ns window, which is how `signoff` counts a pin's charge. The kit's `dantenna` model holds its junction near 0 V behind about 1 MOhm for microseconds after the pin rises, so the source keeps delivering about 1.2 uA, which would otherwise read as 1.5 fF. These decks run at `reltol=1e-2`, because at 1e-4 ngspice takes millions of steps through the rising edge (more than ten minutes a corner). Both tolerances gave the same charges within 0.2 %. `signoff` simulates no cell without arcs, so it does not check this figure.
 
 A latch also gets setup and hold tables against the closing edge of its enable and a minimum pulse width of the enable. The setup and hold tables are 4 by 4 on the kit's constraint index (one row per data slew and one column per enable slew), and the pulse width has one value per enable slew. Each point is a bisection to 1 ps in at most 10 simulations, and every point of one table is searched in one ngspice session. A trial passes when every output settles within 10 % of the rail that the written level gives it, and, for a hold, when no output crosses half the swing on the way. A point that is not resolved within its 10 simulations stops the characterisation with the point and its bracket.
 
