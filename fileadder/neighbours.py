@@ -4,6 +4,8 @@ import argparse
 import hashlib
 import json
 import math
+import os
+import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -14,6 +16,9 @@ from fileadder.cells import CELLS
 CORNERS = (("typ_1p20V_25C", "Typical"), ("slow_1p08V_125C", "Slow"))
 OURS = "build/lib/fileadder_{corner}.lib"
 KIT = "build/lib/neighbours_{corner}.lib"
+KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
+KIT_CDL = "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
+SCHEMATIC = "build/spice/{cell}.spice"
 CENTRAL = "build/signoff/central/report.json"
 NEIGHBOURS = "build/signoff/neighbours/report.json"
 OUT = "doc/neighbours.md"
@@ -91,6 +96,12 @@ def largest(figures):
         raise NeighboursError("nothing to pick the largest from")
     key = min(figures, key=lambda name: (-figures[name], name))
     return key, figures[key]
+
+
+# Antenna cells: ours with the kit's, whose pin has no arc to characterise
+ANTENNAS = (("fa_antenna_1", "sg13g2_antennanp"),)
+DIODES = (("dantenna", "N+ diode to VSS"), ("dpantenna", "P+ diode to VDD"))
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 # Tables
@@ -264,6 +275,41 @@ def measure(library, path, name, pair):
                 enable)
 
 
+# Schematics
+def spice_number(text, where):
+    match = re.fullmatch(r"([-+\d.eE]+)([fpnum]?)", text.strip().lower())
+    try:
+        return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+    except (TypeError, ValueError):
+        raise NeighboursError(f"{where}: {text!r} is not a number") from None
+
+
+def diode_areas(path, name):
+    """Summed area in um2 of each diode model in one subcircuit of a SPICE or CDL file."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise NeighboursError(f"{path}: cannot read the schematic ({error.strerror})") from None
+    body = re.search(rf"^\.subckt\s+{name}\b.*?$(.*?)^\.ends\b", text, re.M | re.S | re.I)
+    if body is None:
+        raise NeighboursError(f"{path}: no complete subcircuit {name}")
+    areas = {}
+    for line in body.group(1).splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("D"):
+            continue
+        where = f"{path}: {name} diode {words[0]}"
+        if len(words) < 4:
+            raise NeighboursError(f"{where} has no model")
+        values = dict(word.lower().split("=", 1) for word in words[4:] if "=" in word)
+        if "a" not in values:
+            raise NeighboursError(f"{where} has no area")
+        multiplier = spice_number(values.get("m", "1"), where)
+        areas[words[3]] = areas.get(words[3], 0.0) + multiplier * spice_number(values["a"], where) * 1e12
+    return areas
+
+
 # Sign-off reports
 def read_report(path):
     path = Path(path)
@@ -334,6 +380,38 @@ def collect(sources, pairs=PAIRS, corners=CORNERS):
             sides[pair.ours, corner] = (measure(ours, relative(ours_path), pair.ours, pair),
                                         measure(kit, relative(kit_path), pair.kit, pair))
     return central, kit_report, errors, sides
+
+
+def kit_file(name, **fields):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise NeighboursError("PDK_ROOT is not set")
+    return Path(root) / "ihp-sg13g2" / name.format(**fields)
+
+
+def collect_antennas(sources, antennas=ANTENNAS, corners=CORNERS):
+    """(label, [(ours, kit) at each corner]) of area, pin capacitance and diode areas of every antenna pair."""
+    found = {}
+    for ours, kit in antennas:
+        figures = {}
+        for corner, _ in corners:
+            ours_path, kit_path = sources.ours[corner], kit_file(KIT_LIBERTY, corner=corner)
+            sides = []
+            for path, name in ((ours_path, ours), (kit_path, kit)):
+                cell = find_cell(read_library(path), name, relative(path))
+                where = f"{relative(path)}: {name}"
+                capacitance = input_capacitances(cell, relative(path))
+                if "A" not in capacitance:
+                    raise NeighboursError(f"{where} has no input pin A")
+                sides.append((number(cell, "area", where), 1000 * capacitance["A"]))
+            figures.setdefault("Area (um2)", []).append((sides[0][0], sides[1][0]))
+            figures.setdefault("A capacitance (fF)", []).append((sides[0][1], sides[1][1]))
+        diodes = (diode_areas(ROOT / SCHEMATIC.format(cell=ours), ours), diode_areas(kit_file(KIT_CDL), kit))
+        for model, text in DIODES:
+            label = f"{text}, `{model}` (um2)"
+            figures[label] = [(diodes[0].get(model), diodes[1].get(model))] * len(corners)
+        found[ours, kit] = list(figures.items())
+    return found
 
 
 # Report
@@ -421,11 +499,13 @@ def first_points(sides):
                    for slew, load in side.firsts})
 
 
-def markdown(sources, central, kit_report, errors, sides, pairs=PAIRS, corners=CORNERS, plots=True):
+def markdown(sources, central, kit_report, errors, sides, pairs=PAIRS, corners=CORNERS, plots=True, antennas=None):
     corner_names = ", ".join(f"{label.lower()} is {name}" for name, label in corners)
     ours_files = " and ".join(f"`{relative(sources.ours[name])}`" for name, _ in corners)
     kit_files = " and ".join(f"`{relative(sources.kit[name])}`" for name, _ in corners)
     inputs = [relative(files[name]) for files in (sources.ours, sources.kit) for name, _ in corners]
+    if antennas:
+        inputs += [KIT_LIBERTY.format(corner="CORNER"), KIT_CDL, SCHEMATIC.format(cell="CELL")]
     inputs = ", ".join(inputs + [relative(sources.central)]) + f" and {relative(sources.neighbours)}"
     lines = [f"<!-- written by make neighbours (python3 -m fileadder.neighbours) from {inputs} -->",
              "# Kit neighbours", "",
@@ -499,6 +579,19 @@ def markdown(sources, central, kit_report, errors, sides, pairs=PAIRS, corners=C
             cells = [f"{cell_text(ours)} | {cell_text(kit)} | {ratio(ours, kit)}" for ours, kit in values]
             lines.append(f"| {label} | " + " | ".join(cells) + " |")
 
+    # Antenna cells, read from Liberty and the schematics
+    header = "| Figure | " + " | ".join(f"{label} ours | {label} kit | {label} ratio" for _, label in corners) + " |"
+    for (ours, kit), found in (antennas or {}).items():
+        lines += ["", f"## {ours} and {kit}", "",
+                  f"`{kit}` has no arc, so it was not characterised here. Its area and the capacitance of A are read "
+                  f"from the kit's own Liberty file at each corner (`{KIT_LIBERTY.format(corner='CORNER')}` under "
+                  f"the PDK), and ours from our file. The diode areas are the `a` parameters of the diodes in "
+                  f"each cell's schematic, `{SCHEMATIC.format(cell=ours)}` and the kit's `{Path(KIT_CDL).name}`.",
+                  "", header, "|---" * (1 + 3 * len(corners)) + "|"]
+        for label, values in found:
+            cells = [f"{cell_text(first)} | {cell_text(second)} | {ratio(first, second)}" for first, second in values]
+            lines.append(f"| {label} | " + " | ".join(cells) + " |")
+
     # Figures
     if plots:
         lines += ["", "## Delay against load", "",
@@ -548,7 +641,8 @@ def main(argv=None):
     sources = Sources.default()
     try:
         central, kit_report, errors, sides = collect(sources)
-        text = markdown(sources, central, kit_report, errors, sides)
+        antennas = collect_antennas(sources)
+        text = markdown(sources, central, kit_report, errors, sides, antennas=antennas)
     except NeighboursError as error:
         print(f"neighbours: {error}", file=sys.stderr)
         return 1

@@ -2,6 +2,7 @@
 
 import hashlib
 import json
+import re
 import shutil
 
 import pytest
@@ -217,3 +218,33 @@ def test_same_inputs_write_the_same_text(tmp_path):
     texts = [neighbours.markdown(sources, *collect(sources), PAIRS, CORNERS) for _ in range(2)]
     print(f"{len(texts[0])} characters twice")
     assert texts[0] == texts[1]
+
+
+# Antenna cells
+def test_kit_antenna_diodes_are_w_times_l():
+    path = neighbours.kit_file(neighbours.KIT_CDL)
+    if not path.is_file():
+        pytest.skip(f"no kit CDL at {path}")
+    areas = neighbours.diode_areas(path, "sg13g2_antennanp")
+    print(f"sg13g2_antennanp: {areas}")
+    assert areas["dantenna"] == pytest.approx(0.78 * 0.78, rel=1e-3)
+    assert areas["dpantenna"] == pytest.approx(1.05 * 1.34, rel=1e-3)
+
+
+def test_diode_multiplier_counts(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt two A VSS\nD0 VSS A dantenna m=2 w=0.48u l=0.48u a=0.2304p p=1.92u\n.ends two\n")
+    assert neighbours.diode_areas(path, "two")["dantenna"] == pytest.approx(0.4608)
+
+
+def test_missing_schematic_fails_with_its_name(tmp_path):
+    path = tmp_path / "fa_antenna_1.spice"
+    with pytest.raises(neighbours.NeighboursError, match=re.escape(str(path))):
+        neighbours.diode_areas(path, "fa_antenna_1")
+
+
+def test_diode_without_area_fails(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt bare A VSS\nD0 VSS A dantenna w=0.48u l=0.48u\n.ends bare\n")
+    with pytest.raises(neighbours.NeighboursError, match="no area"):
+        neighbours.diode_areas(path, "bare")

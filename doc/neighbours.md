@@ -1,4 +1,4 @@
-<!-- written by make neighbours (python3 -m fileadder.neighbours) from build/lib/fileadder_typ_1p20V_25C.lib, build/lib/fileadder_slow_1p08V_125C.lib, build/lib/neighbours_typ_1p20V_25C.lib, build/lib/neighbours_slow_1p08V_125C.lib, build/signoff/central/report.json and build/signoff/neighbours/report.json -->
+<!-- written by make neighbours (python3 -m fileadder.neighbours) from build/lib/fileadder_typ_1p20V_25C.lib, build/lib/fileadder_slow_1p08V_125C.lib, build/lib/neighbours_typ_1p20V_25C.lib, build/lib/neighbours_slow_1p08V_125C.lib, libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_CORNER.lib, libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl, build/spice/CELL.spice, build/signoff/central/report.json and build/signoff/neighbours/report.json -->
 # Kit neighbours
 
 Each central cell is compared here with the nearest cell of the kit's standard-cell library (`sg13g2_stdcell`). Both cells of a pair were characterised by `fileadder.characterise` from their extracted layouts, with the same testbenches, thresholds and slew index, so the differences below come from the cells and not from the method.
@@ -36,8 +36,8 @@ The central run is `signoff run signoff/central.toml` and the neighbours run is 
 
 | Corner | Central run | Neighbours run | Kit's median error (%) |
 |---|---|---|---|
-| typ_1p20V_25C | OPEN | PASS | 3.29 |
-| slow_1p08V_125C | OPEN | PASS | 2.93 |
+| typ_1p20V_25C | FAIL | PASS | 3.32 |
+| slow_1p08V_125C | FAIL | PASS | 2.93 |
 
 ## fa_dml_nand2_af_1 and sg13g2_nand2_1
 
@@ -93,7 +93,7 @@ The central run is `signoff run signoff/central.toml` and the neighbours run is 
 | Area (um2) | 9.68 | 18.1 | 0.533 | 9.68 | 18.1 | 0.533 |
 | A capacitance (fF) | 2.99 | 2.90 | 1.03 | 2.90 | 2.80 | 1.04 |
 | RWL capacitance (fF) | 1.52 | – | – | 1.48 | – | – |
-| RWLB / TE_B capacitance (fF) | 1.53 | 5.67 | 0.270 | 1.48 | 5.45 | 0.272 |
+| RWLB / TE_B capacitance (fF) | 1.53 | 5.73 | 0.267 | 1.48 | 5.50 | 0.270 |
 | Fanout-of-4 load (fF) | 12.0 | 11.6 | 1.03 | 11.6 | 11.2 | 1.04 |
 | Z rise delay, first point (ps) | 49.7 | 56.2 | 0.884 | 74.8 | 86.7 | 0.863 |
 | Z rise delay, 96.6 ps and 23.4 fF (ps) | 237 | 158 | 1.49 | 358 | 230 | 1.56 |
@@ -141,6 +141,17 @@ The central run is `signoff run signoff/central.toml` and the neighbours run is 
 | Hold, D rise, worst (ps) | -36.0 | 8.67 | – | -50.0 | -4.00 | – |
 | Hold, D fall, first point (ps) | -28.0 | -29.0 | – | -37.0 | -49.0 | – |
 | Hold, D fall, worst (ps) | 186 | 267 | 0.695 | 208 | 364 | 0.570 |
+
+## fa_antenna_1 and sg13g2_antennanp
+
+`sg13g2_antennanp` has no arc, so it was not characterised here. Its area and the capacitance of A are read from the kit's own Liberty file at each corner (`libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_CORNER.lib` under the PDK), and ours from our file. The diode areas are the `a` parameters of the diodes in each cell's schematic, `build/spice/fa_antenna_1.spice` and the kit's `sg13g2_stdcell.cdl`.
+
+| Figure | Typical ours | Typical kit | Typical ratio | Slow ours | Slow kit | Slow ratio |
+|---|---|---|---|---|---|---|
+| Area (um2) | 4.84 | 5.44 | 0.889 | 4.84 | 5.44 | 0.889 |
+| A capacitance (fF) | 0.147 | 1.08 | 0.137 | 0.156 | 1.12 | 0.139 |
+| N+ diode to VSS, `dantenna` (um2) | 0.230 | 0.608 | 0.379 | 0.230 | 0.608 | 0.379 |
+| P+ diode to VDD, `dpantenna` (um2) | – | 1.41 | – | – | 1.41 | – |
 
 ## Delay against load
 
