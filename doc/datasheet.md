@@ -31,6 +31,7 @@ The sizes below were read from `build/signoff/central/report.json` (`CELL.area_u
 | `fa_rbldrv_1` | Z = !A while RWL is high and RWLB low, else off | 4 | 1.92 x 5.04 | 9.677 | `sg13g2_ebufn_2` | 18.14 |
 | `fa_latch_1` | Q follows D while WWL is high, QN = !Q | 7 | 3.36 x 5.04 | 16.934 | `sg13g2_dlhq_1` | 30.84 |
 | `fa_tap_1` | NWell to VDD, substrate to VSS | 2 | 0.96 x 5.04 | 4.838 | | |
+| `fa_antenna_1` | Antenna diode from A to VSS | 2 | 0.96 x 5.04 | 4.838 | `sg13g2_antennanp` | 5.44 |
 | `fa_fill_1` | Fill | 1 | 0.48 x 5.04 | 2.419 | | |
 | `fa_fill_2` | Fill | 2 | 0.96 x 5.04 | 4.838 | | |
 | `fa_fill_4` | Fill | 4 | 1.92 x 5.04 | 9.677 | | |
@@ -185,6 +186,29 @@ The table below compares the latch with `sg13g2_dlhq_1` at the typical corner, a
 
 The latch is faster to Q than the kit cell at this load because Q is its storage node, with no output stage, but Q's edges are slower, because Q is driven through the transmission gate. The setup and hold tables at large slews, and the `specify` checks written from them, are in the Liberty files and the Verilog model.
 
+## Antenna diode
+
+`fa_antenna_1` gives a routed net a discharge path during manufacture. It holds one N+ diffusion diode to the substrate (the kit's `dantenna`), whose cathode is pin A, and a substrate tie under VSS. The block generator places it on a net, so it is never used for logic. Its Liberty cell is `dont_use` and `dont_touch`, like the tap's, and its LEF class is `CORE ANTENNACELL`.
+
+| Pin | Direction | Function |
+|---|---|---|
+| A | Input | Cathode of the diode, a Metal2 pin on the track at x = 0.24 um |
+| VSS | Ground | Anode, through the substrate tie under the rail |
+| VDD | Power | Rail only |
+
+The diode was drawn by Magic's `sg13g2::dantenna` generator, in the same batch run as the transistors, with w = l = 0.48 um and its end contacts, Via1 and ports switched off. The layout keeps the marked diffusion, its contact and its Metal1, and drops the bare P+ ring that the generator always draws around the diode. Metal1 covers the contact by at least 0.05 um on every side (M1.c1). 0.48 um is the smallest side that the kit's `dantenna` PCell accepts, and the resulting 0.2304 um2 is above the 0.16 um2 at which the technology LEF's cumulative diffusion limit steps from 200 to 3200.
+
+The cell is two sites wide, one third narrower than `sg13g2_antennanp` (1.44 um). One site can't hold the diode, because its contact needs 0.30 um of Activ and only 0.27 um is left between the 0.105 um clearances at the cell edges. The substrate is tied inside the cell because it is the diode's anode, which LVS must find on VSS.
+
+| Figure | Value | Run |
+|---|---|---|
+| Size | 0.96 x 5.04 um, 4.838 um2 | `signoff run signoff/central.toml --only drc,abutment,lvs,pex,lef,original` (`fa_antenna_1.area_um2`) |
+| Diode | w = l = 0.48 um, 0.2304 um2, perimeter 1.92 um | `ANTENNADIFFAREA` of A in `lef/fa_antenna_1.lef`, traced from the GDS by `make cells` |
+| Capacitance of A, typ_1p20V_25C | 0.147 fF (rise 0.137, fall 0.158) | `make lib` |
+| Capacitance of A, slow_1p08V_125C | 0.156 fF (rise 0.140, fall 0.171) | `make lib` |
+
+The capacitance is the charge over the swing of each edge of a 0.0966 ns ramp on A, less the current that the source still carries at the end of the 1.57 ns window. Note that it is lower than a hand estimate of 0.40 fF, which is 0.19 fF of wiring on A in the extracted netlist plus 0.22 fF of junction from the `dantenna` model's own `cj0`, `m` and `vj`. In ngspice the model keeps its junction near 0 V for microseconds after A rises, behind its series resistance of about 1 MOhm, so the junction does not charge within the window and the source carries about 1.2 uA instead. The figure is therefore mostly the wiring. `signoff` simulates no cell without arcs, so it does not check this figure, and the difference is listed in `signoff/pending` as `plan:check:antenna_pin_capacitance`.
+
 ## Antenna areas
 
 Every signal pin in the LEF carries the antenna areas that OpenROAD needs to check and repair antennas in a routed block. `fileadder.antenna` measures them on the cell's GDS while the LEF is written. It traces each net from its pin label through Metal2, Via1, Metal1 and the contacts, and takes GatPoly over Activ as the net's gate area and Activ outside the gates as its diffusion area. An input gives `ANTENNAGATEAREA` under `ANTENNAMODEL OXIDE1`, and an output gives `ANTENNADIFFAREA`, both on the pin's layer, Metal2. The same tracing gives the kit's LEF figures for `sg13g2_nand2_1`, `sg13g2_ebufn_2` and `sg13g2_dlhq_1`.
@@ -205,6 +229,7 @@ Every signal pin in the LEF carries the antenna areas that OpenROAD needs to che
 | | WWLB | Input | 0.078 | |
 | | Q | Output | | 0.456 |
 | | QN | Output | | 0.255 |
+| `fa_antenna_1` | A | Input | | 0.2304 |
 
 A diffusion shared by two devices is one piece of Activ, so it counts once (Y of the NAND2 shares one drain between the A and B pull-ups). An output gives no gate area even where it reaches gates inside the cell, as Q and QN of the latch do, because its own diffusion on the same Metal1 protects those gates. The kit's LEF treats its outputs the same way. D of the latch reaches only the diffusion of the transmission gate, so it gives a diffusion area and no gate area, as the input of the kit's `sg13g2_antennanp` does.
 
