@@ -1,8 +1,9 @@
 Design review table
 ===================
 
-Two readings of the plan raised findings R1 to R15, and a review of the
-two-drive sizing raised R16 to R20. Findings starting with P
+Two readings of the plan raised findings R1 to R15, a review of the
+two-drive sizing raised R16 to R20, and a review of the release-2 and release-3
+plan raised R21 to R25. Findings starting with P
 were found while the cells were built. Each is given with the case
 that fails without its fix, its severity and the test or run that shows the fix
 holds. A finding whose fix is not built yet is marked open and names the part
@@ -266,13 +267,72 @@ is broken, and minor otherwise.
        ``_1`` for ``_2`` makes the path slower.
      - major
      - Each DML drive has a Liberty footprint of its own
-       (``dml_nand2_af_1``, ``dml_nand2_af_2`` and so on). A block is built
-       at one drive, chosen for the mode that it runs in most, and its
-       figures in the other mode are stated as such.
+       (``dml_nand2_af_1``, ``dml_nand2_af_2`` and so on), so no resizer
+       swaps them. The block generator chooses each gate's drive by its load
+       (R25) instead.
      - ``tests/test_footprints.py`` checks that the footprints of ``_1`` and
-       ``_2`` differ in both committed Liberty files. The block generator's
-       drive parameter is not built yet, listed as
-       ``plan:block:drive_parameter`` in ``signoff/pending``.
+       ``_2`` differ in both committed Liberty files. ``tests/test_block.py``
+       covers the drive rule.
+   * - R21
+     - The core block holds release-1 cells that a core configuration of
+       release-2 cells alone does not list, so ``routed``, the block's
+       ``lvs`` and ``pex`` and the core sums bench can't find them.
+     - blocking
+     - Open. ``signoff/core.toml`` will list every cell that its block uses,
+       through a file of cell entries shared with the central configuration.
+     - The core run's ``routed``, ``lvs`` and ``pex``, listed as
+       ``plan:block:core`` in ``signoff/pending``.
+   * - R22
+     - A core DML cell held by a tie-cell fixture alone has CLK driven by
+       ``signoff`` as well, so the tie fights that source and its current
+       enters the leakage and energy figures.
+     - major
+     - Open. Each core DML and DMPL cell will take ``bias = {CLK =
+       "open"}`` beside its fixture, and a static-mode function without CLK.
+     - ``logic`` and ``arcs`` of the core cells, and a core cell whose tie is
+       removed, listed with the tie cells in ``signoff/pending``.
+   * - R23
+     - A diode added by ``repair_antennas`` after routing finds no site among
+       the fill, and one that is placed is missing from the schematic, so
+       the block's ``lvs`` fails. With a single violation 3 % over its limit,
+       a placement change can also leave the block with no ``fa_antenna_1``,
+       and ``routed`` then fails on its use.
+     - major
+     - The block generator places one ``fa_antenna_1`` on CLK and one on
+       CLKB and writes them into the Verilog and the schematic.
+       ``flow/place.tcl`` moves each onto the gate of its net farthest from
+       the port, legalises it and fixes it before fill. ``check_antennas``
+       then writes every ratio, and ``flow/antennas.py`` fails the flow on any
+       violation and on a missing or unreadable report.
+     - ``make block``: 0 violations, the worst ratio 99.0 against 200 on
+       CIN, and on the clock nets 90.4 against 200 (CLKB, Metal2).
+       ``routed`` in ``signoff run signoff/central.toml``.
+       ``tests/test_flow.py`` fails a ratio 0.01 over its limit, a flag that
+       disagrees with the figures, a garbled, empty and missing report.
+   * - R24
+     - The CMOS twin of release 3, judged as a configuration of kind
+       ``block``, would get no transistor extraction and no bench, so its
+       energy could never be simulated.
+     - blocking
+     - Open. The twin will be a ``[[cell]]`` with ``row = false`` and C-only
+       parasitics in a configuration of kind ``cells``.
+     - Its ``drc``, ``lvs`` and ``pex`` and the energy slice, listed as
+       ``plan:block:rf8x8_cmos`` in ``signoff/pending``.
+   * - R25
+     - No INV-B of ``rf4x4_cla4`` drives more than two gates, while NAND2-A
+       outputs drive up to four, so a fanout rule above two leaves
+       ``fa_dml_inv_bu_2`` without an instance and ``routed`` fails on its
+       use.
+     - blocking
+     - ``fileadder.block`` takes a gate at ``_2`` where the input
+       capacitance that it drives, from the typical Liberty file, plus 10 fF
+       on each output port reaches 8 fF. The seven port drivers take ``_2``
+       and no other gate, whose largest load is 5.2 fF. The generator stops
+       when a listed row cell has no instance.
+     - ``tests/test_block.py``: a gate at the threshold and one 0.001 fF
+       below, two unequal loads in both orders, an unreadable load naming the
+       gate, a garbled or missing Liberty file, and a block without a listed
+       cell. ``routed`` in ``signoff run signoff/central.toml``.
 
    * - P1
      - With ``fa_rbldrv_1`` in the library, the abutment sample placed two
@@ -333,12 +393,11 @@ is broken, and minor otherwise.
        with a cumulative Metal4 area ratio of 206 against 200. That CLK
        gate is 0.15 by 0.13 um, the library's smallest.
      - minor
-     - None yet. The library has no antenna diode cell, and
-       ``repair_antennas -jumper_only`` inserted no jumper. The miss is
-       listed in ``signoff/pending`` as ``plan:check:block_antenna``.
-     - ``make block`` prints the violation count from ``check_antennas``
-       in ``flow/route.tcl``. ``tests/test_antenna.py`` compares the areas
-       of ``fa_dml_nand2_af_1`` pins A and Y with a hand calculation.
+     - ``fa_antenna_1`` on each clock net (R23). Its 0.2304 um2 of diode is
+       past the 0.16 um2 at which the technology LEF's limit steps up.
+     - As R23. ``tests/test_antenna.py`` compares the areas of
+       ``fa_dml_nand2_af_1`` pins A and Y, and the diode area of
+       ``fa_antenna_1``, with hand calculations.
    * - P6
      - ``arcs`` in kind models also judges points between index values, at
        points drawn from a seed. With one extra load (0.0122 pF) the kit

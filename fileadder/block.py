@@ -22,6 +22,7 @@ NAND = "fa_dml_nand2_af_1"
 INVERTER = "fa_dml_inv_bu_1"
 LATCH = "fa_latch_1"
 DRIVER = "fa_rbldrv_1"
+ANTENNA = "fa_antenna_1"
 
 # Drives by load: a gate whose load reaches DRIVE_LOAD takes its second drive. Every output port
 # carries PORT_LOAD, about a short route to the next block.
@@ -354,6 +355,10 @@ def rf4x4_cla4(words=4, bits=4):
     outputs = {f"S{bit}": net for bit, net in enumerate(bus("S", bits))}
     outputs.update(COUT="COUT", GOUT="GOUT", POUT="POUT")
     build_adder(netlist, bitlines["A"], bitlines["B"], "CIN", outputs, bits)
+
+    # One antenna diode on each clock net, which the flow moves to the net's far end
+    for net in CLOCKS:
+        netlist.add(f"antenna_{net.lower()}", ANTENNA, {"A": net})
     return netlist
 
 

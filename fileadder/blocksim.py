@@ -1,6 +1,7 @@
 """Block schematic simulation over the committed operations"""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -11,20 +12,31 @@ from fileadder import reference
 from fileadder import sums
 
 VDD = 1.2
-CELLS = (block.LATCH, block.DRIVER, block.NAND, block.INVERTER)
+DIODE = re.compile(r"^D(\S+) (\S+) (\S+) dantenna( .*)$", re.M)
+
+
+def simulatable(text):
+    """A schematic with each dantenna as a call of the kit's subcircuit, keeping only its size."""
+    def call(match):
+        sizes = " ".join(word for word in match.group(4).split() if word.split("=")[0] in ("w", "l", "m"))
+        return f"XD{match.group(1)} {match.group(2)} {match.group(3)} dantenna {sizes}"
+    return DIODE.sub(call, text)
 
 
 def simulate(steps, folder):
     """The sums bench's figures for these steps, on the schematic at tt, 1.2 V and 25 C."""
     folder = Path(folder)
-    block.build("rf4x4_cla4", ROOT / "build")
-    schematics = [ROOT / "spice" / f"{cell}.spice" for cell in CELLS]
-    schematics.append(ROOT / "build" / "block" / "rf4x4_cla4.spice")
+    netlist = block.build("rf4x4_cla4", ROOT / "build")
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = sorted({instance.cell for instance in netlist.instances})
+    schematics = folder / "cells.spice"
+    schematics.write_text("".join(simulatable((ROOT / "spice" / f"{cell}.spice").read_text()) for cell in cells))
 
     # Supply what signoff would: models, temperature, VDD and the cells
     title, body = sums.deck(steps).split("\n", 1)
-    supplied = [f".lib {ch.kit_root() / ch.MODELS} mos_tt", ".temp 25", f".param vdd={VDD}",
-                *(f".include {path}" for path in schematics)]
+    supplied = [f".lib {ch.kit_root() / ch.MODELS} mos_tt", f".lib {ch.kit_root() / ch.DIODE_MODELS} dio_tt",
+                ".temp 25", f".param vdd={VDD}", f".include {schematics}",
+                f".include {ROOT / 'build' / 'block' / 'rf4x4_cla4.spice'}"]
     ch.simulate("\n".join([title.replace("rf4x4_cla4", "rf4x4_cla4 schematic", 1), *supplied, body]),
                 folder, "rf4x4_cla4 schematic")
     return sums.figures(steps, sums.read_waves(folder / sums.WAVES), VDD)

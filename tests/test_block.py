@@ -124,8 +124,14 @@ def test_block_uses_only_library_cells(netlist):
     for instance in netlist.instances:
         counts[instance.cell] = counts.get(instance.cell, 0) + 1
     print("cells", counts)
-    assert set(counts) == {block.LATCH, block.DRIVER, block.NAND, block.INVERTER}
+    assert set(counts) == {block.LATCH, block.DRIVER, block.NAND, block.INVERTER, block.ANTENNA}
     assert counts[block.LATCH] == 16 and counts[block.DRIVER] == 32
+
+
+def test_each_clock_net_has_one_diode(netlist):
+    diodes = sorted(instance.pins["A"] for instance in netlist.instances if instance.cell == block.ANTENNA)
+    print("diodes on", diodes)
+    assert diodes == ["CLK", "CLKB"]
 
 
 def test_static_signals_feed_only_footed_gates(netlist):

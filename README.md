@@ -42,7 +42,7 @@ The project needs these tools on PATH and the kit under `$PDK_ROOT/ihp-sg13g2`:
 | `make extract` | Builds the cells and extracts the logic cells, the antenna cell and the kit neighbours with `signoff extract` into build/extracted/ |
 | `make lib` | Characterises the extracted logic cells at both corners, measures the pin capacitance of the antenna cell and writes the `specify` blocks |
 | `make neighbours-lib` | Extracts the kit's nearest cells with `signoff extract` and characterises them into `build/lib/neighbours_CORNER.lib` |
-| `make block` | After `make lib`, the structural Verilog and the schematic of `rf4x4_cla4`, then its placement and routing by `flow/` and its GDS, under build/block/ (`doc/block.md`), with the run time of the flow and its antenna violations |
+| `make block` | After `make lib`, the structural Verilog and the schematic of `rf4x4_cla4`, each gate at the drive that its load takes, then its placement and routing by `flow/` and its GDS, under build/block/ (`doc/block.md`). It fails on any antenna violation, and when the antenna report is missing or can't be read |
 | `make sim-block` | The block's schematic in ngspice over its first six reads, in static and in dynamic mode. A development aid that CI never runs |
 | `make mismatch` | Finds the kit's mismatch sections that the sampled rows need, before any sample runs, and fails with the file and section it can't find |
 | `make montecarlo` | Writes `doc/montecarlo.md` and its histograms from the last `signoff run`, installing matplotlib where it is missing |

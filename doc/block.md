@@ -1,6 +1,6 @@
 # rf4x4_cla4
 
-`rf4x4_cla4` is the first block built from the library. It is a register file of 4 words by 4 bits, made of `fa_latch_1` bit cells, with two read ports of `fa_rbldrv_1` drivers. The two words that the ports read are the operands of a 4-bit carry look-ahead adder built from Block A and Block B of "Design of 32-bit Carry Look-Ahead adders in DML and DMPL" (sections "Block A" and "Block B"). In release 1 the adder uses only `fa_dml_nand2_af_1` and `fa_dml_inv_bu_1`.
+`rf4x4_cla4` is the first block built from the library. It is a register file of 4 words by 4 bits, made of `fa_latch_1` bit cells, with two read ports of `fa_rbldrv_1` drivers. The two words that the ports read are the operands of a 4-bit carry look-ahead adder built from Block A and Block B of "Design of 32-bit Carry Look-Ahead adders in DML and DMPL" (sections "Block A" and "Block B"). In release 1 the adder uses `fa_dml_nand2_af_1` and `fa_dml_inv_bu_1`, each at two drives.
 
 `python3 -m fileadder.block rf4x4_cla4` writes the structural Verilog, `build/block/rf4x4_cla4.v`, and the schematic, `build/block/rf4x4_cla4.spice`. The Verilog holds instances of library cells only and is the netlist that the flow places. The schematic is one subcircuit whose instances are the cells' own subcircuits from `spice/`, never from a layout. `make block` runs the generator, then places and routes the block with OpenROAD and streams its GDS with KLayout (see Layout below).
 
@@ -54,7 +54,24 @@ S(i) = X(i) xor C(i)
 | COUT | NAND2-A of !GOUT (INV-B) and a NAND2-A of POUT and C0 | A | 10 |
 | S | Four NAND2-A of X and C | A | 7 (S0, S1) and 11 (S2, S3) |
 
-The adder has 60 `fa_dml_nand2_af_1` and 24 `fa_dml_inv_bu_1`, and the block adds 16 `fa_latch_1` and 32 `fa_rbldrv_1`. The longest path is 11 gates, from a bitline to S2 or S3, and one read driver lies before it.
+The adder has 60 NAND2-A gates (54 `fa_dml_nand2_af_1` and 6 `fa_dml_nand2_af_2`) and 24 INV-B gates (23 `fa_dml_inv_bu_1` and 1 `fa_dml_inv_bu_2`), and the block adds 16 `fa_latch_1`, 32 `fa_rbldrv_1` and two `fa_antenna_1`. The longest path is 11 gates, from a bitline to S2 or S3, and one read driver lies before it.
+
+## Drives
+
+Every NAND2-A and INV-B is placed at `_2` where its load is at least 8 fF and at `_1` elsewhere. The load is the sum of the input capacitances of the pins that the gate drives, read from the typical Liberty file, plus 10 fF on each output port of the block, about the load of a short route to the next block. The generator decides the gates from the outputs back, so a gate's load counts the drives already chosen for the gates that it drives. `python3 -m fileadder.block rf4x4_cla4` prints every gate that takes `_2`, with its load.
+
+In `rf4x4_cla4` the seven gates that drive ports take `_2`, and no other gate does.
+
+| Gate | Output | Load | Cell |
+|---|---|---|---|
+| `nand40` | GOUT | 11.7 fF | `fa_dml_nand2_af_2` |
+| `inv22` | POUT | 11.3 fF | `fa_dml_inv_bu_2` |
+| `nand43` | COUT | 10.0 fF | `fa_dml_nand2_af_2` |
+| `nand47`, `nand51`, `nand55`, `nand59` | S[0] to S[3] | 10.0 fF | `fa_dml_nand2_af_2` |
+
+The largest load left at `_1` is 5.2 fF (`nand35`, which feeds three products), so the threshold lies in the gap between the block's inner nets and its ports. A change of a femtofarad in the characterised pin capacitances moves no gate. A fanout count could not make this split, because no INV-B of the block drives more than two gates while NAND2-A outputs drive up to four. GOUT and POUT also feed the COUT gates, which is why their loads exceed the port's 10 fF.
+
+The generator stops when a row cell that `signoff/central.toml` lists, other than the taps and fill that the flow places, has no instance in the block, and names the cell. `signoff`'s `routed` check requires every row cell in the block, so a drive that no gate takes would fail it.
 
 ## Clocking
 
@@ -90,34 +107,42 @@ The operations write four words, read all 16 port pairs, rewrite the words and r
 | floorplan | `flow/floorplan.tcl` | Reads the kit's technology LEF and the library's LEF, sets the core at half utilisation on site `fa12t`, and makes the template's tracks (Metal1, Metal3 and Metal5 every 0.42 um, Metal2 and Metal4 every 0.48 um from 0.24 um) |
 | taps | `flow/taps.tcl` | Places `fa_tap_1` at the start and end of every row and at the pitch that `fileadder.rules.tap_pitch` derives from LU.a and LU.b (35.52 um), which the Makefile passes in |
 | power | `flow/pdn.tcl` | Metal1 rails along the rows and vertical Metal5 stripes, 1.2 um wide every 14.4 um, joined by via stacks where they cross, with the stripes as the block's VDD and VSS pins |
-| place | `flow/place.tcl` | Block pins on Metal3 and Metal4 at the edges, global and detailed placement, fill with `fa_fill_4`, `fa_fill_2` and `fa_fill_1` |
-| route | `flow/route.tcl` | Global and detailed routing on Metal2 to Metal5, then an antenna check of every routed net against the areas in the cells' LEF |
+| place | `flow/place.tcl` | Block pins on Metal3 and Metal4 at the edges, global and detailed placement, each antenna diode moved onto the far end of its clock net and fixed, then fill with `fa_fill_4`, `fa_fill_2` and `fa_fill_1` |
+| route | `flow/route.tcl` | Global and detailed routing on Metal2 to Metal5, then `check_antennas -verbose`, which writes every gate pin's ratios against the areas in the cells' LEF to `build/block/antenna.rpt` |
 | report | `flow/report.tcl` | Size, utilisation and cell counts into `build/block/report.txt` |
 
 The taps at the row ends also keep every logic cell away from the end of its row. A cell's pSD stops at its own edge, and at a bare row end a PMOS diffusion 0.105 um from that edge would break pSD.c. The grid has no Metal2 or Metal3 over the cells, because their pins are on Metal2. `pdngen` draws stripes only along a layer's preferred direction, and Metal5 is horizontal in the kit's LEF, so `flow/pdn.tcl` turns Metal5 vertical while the grid is drawn and back before routing. `flow/stream.py` then reads the DEF with the kit's layer map, takes every cell from its GDS, and measures the nearest Metal2 pin of a cell to a power via landing on Metal2.
 
-The figures below come from `make block` on the commit that added the flow, read from `build/block/report.txt`, the route log `build/block/flow.log` and the stream's output.
+The figures below come from `make block` on the commit that added the antenna diodes, read from `build/block/report.txt`, the route log `build/block/flow.log` and the stream's output.
 
 | Figure | Value |
 |---|---|
-| Die | 60.27 um x 60.27 um |
+| Die | 60.45 um x 60.45 um |
 | Core | 55.20 um x 50.40 um, 10 rows |
-| Utilisation of the core by logic cells | 0.553 |
-| `fa_dml_nand2_af_1`, `fa_dml_inv_bu_1` | 60, 24 |
+| Utilisation of the core by logic cells and diodes | 0.557 |
+| `fa_dml_nand2_af_1`, `fa_dml_nand2_af_2` | 54, 6 |
+| `fa_dml_inv_bu_1`, `fa_dml_inv_bu_2` | 23, 1 |
+| `fa_antenna_1` | 2 |
 | `fa_latch_1`, `fa_rbldrv_1` | 16, 32 |
 | `fa_tap_1` | 30 |
-| `fa_fill_4`, `fa_fill_2`, `fa_fill_1` | 88, 34, 34 |
-| Routed wire length | 3867 um (Metal2 1152 um, Metal3 1823 um, Metal4 889 um, Metal5 2 um) |
+| `fa_fill_4`, `fa_fill_2`, `fa_fill_1` | 88, 32, 34 |
+| Routed wire length | 3646 um (Metal2 1099 um, Metal3 1751 um, Metal4 790 um, Metal5 5 um) |
 | Detailed-route violations | 0 |
-| Antenna violations | 1, net CLKB at `inv0/CLK`, cumulative Metal4 area ratio 206 against 200 (`make block` after the LEF gained antenna areas, `build/block/antenna.rpt`) |
+| Antenna violations | 0 of 1466 ratios with a limit. The worst is CIN at `nand24/A`, cumulative Metal4 area ratio 99.0 against 200, and the worst on a clock net is CLKB at `inv15/CLK`, 90.4 against 200 on Metal2 |
 | Power via landings on Metal2 | 39, the nearest cell pin 1.29 um away (M2.b is 0.21 um) |
-| Run time, 8 cores | 7.4 s to route, under 0.1 s for each other step, 9 s for `make block` with the stream |
+| Run time, 8 cores | 5.7 s to route, 0.1 s to place, under 0.1 s for each other step, 8 s for the flow with the stream |
 
 ![rf4x4_cla4 routed](rf4x4_cla4.png)
 
 The picture was drawn by `python3 -m fileadder.picture --block build/block/rf4x4_cla4.gds --out doc/rf4x4_cla4.png`. Metal3 is teal, Metal4 purple and the Metal5 stripes orange.
 
 `signoff run signoff/central.toml` judges the layout twice. Its `routed` check runs the kit's DRC deck on the block, LU.a and LU.b among its rules, and compares the block with its schematic in LVS. The block is also a `[[cell]]` of its own, with `row = false` and C-only parasitics, in `signoff/rf4x4_cla4.toml`, so that `drc`, `lvs`, `pex`, `lef` and `logic` judge it. That file is written by `python3 -m fileadder.reference --signoff` from the committed operations, because `logic` with sampled vectors would select two words at once or both wires of a pair. Each write sets its data and read selection, then opens and closes its write wordline, and each read sets both read selections and CIN. The vectors are judged once all four words are written. CLK is held high and CLKB low, so `logic` judges static mode.
+
+## Antenna diodes
+
+The generator places one `fa_antenna_1` on each clock net that a port drives, `antenna_clk` on CLK and `antenna_clkb` on CLKB, so that they are in the Verilog and in the schematic that LVS compares. After detailed placement, `flow/place.tcl` moves each diode onto the gate of its net that lies farthest from the net's port, lets detailed placement legalise it next to that gate, and fixes it before fill. In the run below `antenna_clk` went to `nand47` and `antenna_clkb` to `inv1`, 73.8 and 74.8 um from their ports. Each diode has 0.2304 um2 of N+ diffusion, which is more than the 0.16 um2 at which the technology LEF's limits step up.
+
+`flow/antennas.py` reads `build/block/antenna.rpt` after routing and fails `make block` on any ratio over its limit, on a ratio whose VIOLATED flag disagrees with its figures, on a line that it can't parse, and on a missing or empty report. `repair_antennas` is not used, because a diode that it adds is missing from the schematic and finds no free site among the fill cells.
 
 ## Sums bench
 
