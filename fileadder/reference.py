@@ -1,6 +1,7 @@
 """Adder reference and block operations"""
 
 import argparse
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -162,13 +163,24 @@ def vectors(steps):
     return found
 
 
-def signoff_entry(steps, source):
+def used_cells(path):
+    """Library cells that a structural Verilog file instantiates, in order of first use."""
+    path = Path(path)
+    if not path.is_file():
+        raise OperationsError(f"{path}: no block Verilog")
+    cells = re.findall(r"^\s*(fa_\w+) \w+ \(", path.read_text(), re.M)
+    if not cells:
+        raise OperationsError(f"{path}: no instance of a library cell")
+    return list(dict.fromkeys(cells))
+
+
+def signoff_entry(steps, source, cells):
+    models = ", ".join(f'"build/verilog/{cell}.v"' for cell in cells)
     lines = [f"# rf4x4_cla4 as a cell: written by fileadder.reference from {source}",
              "[[cell]]", 'name = "rf4x4_cla4"', "row = false", 'parasitics = "c"',
              'layout = "build/block/rf4x4_cla4.gds"', 'schematic = "build/block/rf4x4_cla4.spice"',
              'lef = ["build/block/rf4x4_cla4.lef"]', f"ports = \"{' '.join(PORTS)}\"",
-             'verilog = ["build/block/rf4x4_cla4.v", "build/verilog/fa_latch_1.v", "build/verilog/fa_rbldrv_1.v",'
-             ' "build/verilog/fa_dml_nand2_af_1.v", "build/verilog/fa_dml_inv_bu_1.v"]',
+             f'verilog = ["build/block/rf4x4_cla4.v", {models}]',
              'bias = {CLK = "vdd", CLKB = "0"}', "vectors = ["]
     lines += [f'  "{vector}",' for vector in vectors(steps)]
     lines += ["]", ""]
@@ -179,6 +191,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m fileadder.reference")
     parser.add_argument("operations", nargs="?", default=str(OPERATIONS))
     parser.add_argument("--signoff", help="write the block's [[cell]] entry with its vectors to this file")
+    parser.add_argument("--verilog", default=str(ROOT / "build" / "block" / "rf4x4_cla4.v"),
+                        help="the block's Verilog, whose cells the entry lists")
     args = parser.parse_args(argv)
     try:
         steps = read_operations(args.operations)
@@ -188,7 +202,12 @@ def main(argv=None):
         return 1
     if args.signoff:
         source = Path(args.operations).resolve().relative_to(ROOT)
-        Path(args.signoff).write_text(signoff_entry(steps, source))
+        try:
+            cells = used_cells(args.verilog)
+        except OperationsError as error:
+            print(f"reference: {error}", file=sys.stderr)
+            return 1
+        Path(args.signoff).write_text(signoff_entry(steps, source, cells))
         print(f"reference: {len(vectors(steps))} vectors written to {args.signoff}")
         return 0
     print("line   A  B  a     b     CIN  S     COUT GOUT POUT")

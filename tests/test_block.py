@@ -105,7 +105,7 @@ def test_garbled_level_table_fails(name, message):
 def test_missing_pin_level_stops_the_generator(tmp_path):
     print("building rf4x4_cla4 with no level for the inverter's A pin")
     with pytest.raises(block.BlockError, match="fa_dml_inv_bu_1 pin A has no precharge level"):
-        block.build("rf4x4_cla4", tmp_path, CASES / "levels_no_inverter_pin.toml")
+        block.build("rf4x4_cla4", tmp_path, CASES / "levels_no_inverter_pin.toml", LIBERTY)
 
 
 def test_missing_level_file_fails(tmp_path):

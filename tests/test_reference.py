@@ -224,7 +224,7 @@ def write_testbench(steps):
 
 def simulate(folder, steps):
     """Outputs of every read, by line, from iverilog and the cells' models."""
-    block.build("rf4x4_cla4", folder)
+    block.build("rf4x4_cla4", folder, liberty_path=ROOT / "lib" / "fileadder_typ_1p20V_25C.lib")
     bench = folder / "testbench.v"
     bench.write_text(write_testbench(steps))
 
@@ -276,3 +276,24 @@ def test_simulation_catches_a_dropped_term(tmp_path, monkeypatch, reads, steps, 
     wrong = compare(reads, simulate(tmp_path, steps))
     print(f"{len(reads)} reads compared, {len(wrong)} mismatches")
     assert wrong
+
+
+# Signoff entry of the block
+def test_entry_lists_the_model_of_every_cell_used(tmp_path):
+    block.build("rf4x4_cla4", tmp_path, liberty_path=ROOT / "lib" / "fileadder_typ_1p20V_25C.lib")
+    cells = ref.used_cells(tmp_path / "block" / "rf4x4_cla4.v")
+    print("cells:", cells)
+    assert sorted(cells) == sorted(["fa_latch_1", "fa_rbldrv_1", "fa_dml_nand2_af_1", "fa_dml_nand2_af_2",
+                                    "fa_dml_inv_bu_1", "fa_dml_inv_bu_2", "fa_antenna_1"])
+    entry = ref.signoff_entry(ref.read_operations(), "operations", cells)
+    for cell in cells:
+        assert f'"build/verilog/{cell}.v"' in entry
+
+
+def test_entry_needs_the_block_verilog(tmp_path):
+    with pytest.raises(ref.OperationsError, match="no block Verilog"):
+        ref.used_cells(tmp_path / "absent.v")
+    path = tmp_path / "empty.v"
+    path.write_text("module empty ();\nendmodule\n")
+    with pytest.raises(ref.OperationsError, match="no instance of a library cell"):
+        ref.used_cells(path)
