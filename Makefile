@@ -49,7 +49,6 @@ TAP_PITCH = $(shell $(PYTHON) -c 'from fileadder import rules; print(rules.tap_p
 block: lib
 	$(PYTHON) -m fileadder.block $(BLOCK)
 	$(PYTHON) -m fileadder.reference --signoff $(BLOCK_DIR)/$(BLOCK).toml
-	$(PYTHON) -m fileadder.sums --deck $(BLOCK_DIR)/sums.sp
 	@start=$$(date +%s); \
 	FLOW_TOP=$(BLOCK) FLOW_TECH_LEF=$(TECH_LEF) FLOW_VERILOG=$(BLOCK_DIR)/$(BLOCK).v \
 	FLOW_LEFS="build/lef/fa12t_site.lef $$(ls build/lef/fa_*.lef | tr '\n' ' ')" \

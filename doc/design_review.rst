@@ -425,6 +425,24 @@ is broken, and minor otherwise.
        conductance and release and the edge's start for both enabled levels
        and both orders of two unequal points, fails a garbled deck, and
        simulates Z within 12 mV of the other rail until the edge.
+   * - P7
+     - With an ``fa_antenna_1`` on CLK and on CLKB, the ``sums`` bench was
+       stopped unfinished after 22 minutes at ``reltol=1e-3`` and reached
+       ``signoff``'s 30-minute time-out at 5e-3. Alone on a
+       250 MHz clock, the kit's ``dantenna`` took 490 000 time points for
+       40 ns at 5e-3, and more than a million for 0.2 ns at 1e-3. A copy of
+       the ``darea`` card without its transit time, or without its soft
+       breakdown, runs normally.
+     - major
+     - The ``sums`` bench is a command that writes its own deck around the
+       extraction, and replaces each ``dantenna`` by its zero-bias junction
+       capacitance, 0.251 fF, from the kit's ``darea`` and ``dperim`` cards.
+       The diode's current comes from the clock source, not from VDD. The
+       substitution is listed in ``signoff/pending`` as
+       ``plan:check:sums_antenna_diodes``.
+     - ``tests/test_sums.py`` holds the capacitance to a hand calculation
+       from the kit's cards and checks each diode's own size in both orders.
+       ``sums`` in ``signoff run signoff/central.toml``.
 
 COUT terms and four words
 -------------------------

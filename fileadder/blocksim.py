@@ -1,7 +1,6 @@
 """Block schematic simulation over the committed operations"""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -12,15 +11,6 @@ from fileadder import reference
 from fileadder import sums
 
 VDD = 1.2
-DIODE = re.compile(r"^D(\S+) (\S+) (\S+) dantenna( .*)$", re.M)
-
-
-def simulatable(text):
-    """A schematic with each dantenna as a call of the kit's subcircuit, keeping only its size."""
-    def call(match):
-        sizes = " ".join(word for word in match.group(4).split() if word.split("=")[0] in ("w", "l", "m"))
-        return f"XD{match.group(1)} {match.group(2)} {match.group(3)} dantenna {sizes}"
-    return DIODE.sub(call, text)
 
 
 def simulate(steps, folder):
@@ -30,13 +20,14 @@ def simulate(steps, folder):
     folder.mkdir(parents=True, exist_ok=True)
     cells = sorted({instance.cell for instance in netlist.instances})
     schematics = folder / "cells.spice"
-    schematics.write_text("".join(simulatable((ROOT / "spice" / f"{cell}.spice").read_text()) for cell in cells))
+    cards = (ch.kit_root() / sums.DIODE_CARDS).read_text()
+    schematics.write_text("".join(sums.without_diodes((ROOT / "spice" / f"{cell}.spice").read_text(), cards)
+                                  for cell in cells))
 
     # Supply what signoff would: models, temperature, VDD and the cells
     title, body = sums.deck(steps).split("\n", 1)
-    supplied = [f".lib {ch.kit_root() / ch.MODELS} mos_tt", f".lib {ch.kit_root() / ch.DIODE_MODELS} dio_tt",
-                ".temp 25", f".param vdd={VDD}", f".include {schematics}",
-                f".include {ROOT / 'build' / 'block' / 'rf4x4_cla4.spice'}"]
+    supplied = [f".lib {ch.kit_root() / ch.MODELS} mos_tt", ".temp 25", f".param vdd={VDD}",
+                f".include {schematics}", f".include {ROOT / 'build' / 'block' / 'rf4x4_cla4.spice'}"]
     ch.simulate("\n".join([title.replace("rf4x4_cla4", "rf4x4_cla4 schematic", 1), *supplied, body]),
                 folder, "rf4x4_cla4 schematic")
     return sums.figures(steps, sums.read_waves(folder / sums.WAVES), VDD)

@@ -324,6 +324,20 @@ def footprint(cell):
     return ""
 
 
+def table_rows(points, key, slews, loads, where, per_slew=False):
+    """Rows of one figure over the index; per_slew takes one point a slew for every load, as a disable arc has."""
+    rows = []
+    for i, slew in enumerate(slews):
+        row = []
+        for j, load in enumerate(loads):
+            label = f"{i}.0" if per_slew else f"{i}.{j}"
+            if label not in points:
+                raise LibertyError(f"{where} has no point {label} (slew {slew:g} ns, load {load:g} pF)")
+            row.append(points[label][key])
+        rows.append(row)
+    return rows
+
+
 def liberty_text(name, corner, cells, source, slews, loads, constraint_slews, thresholds):
     """Liberty text of one corner. cells: (cell, area, figures or None) in library order; thresholds:
     the delay level and the lower and upper slew levels, as fractions of the swing."""
@@ -415,8 +429,8 @@ def liberty_text(name, corner, cells, source, slews, loads, constraint_slews, th
                     if points is None:
                         continue
                     for table_kind, key in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew")):
-                        rows = [[points.get(f"{i}.{j}", points.get(f"{i}.0"))[key] for j in range(len(loads))]
-                                for i in range(len(slews))]
+                        rows = table_rows(points, key, slews, loads, f"{cell.name} arc {related} to {output} "
+                                          f"{table_kind}", per_slew=kind == "three_state_disable")
                         timing += lookup(table_kind, delay_template, rows, slews, loads, 8)
                         if key == "slew" and limited:
                             written = [[float(f"{value:.6g}") for value in row] for row in rows]
@@ -437,7 +451,7 @@ def liberty_text(name, corner, cells, source, slews, loads, constraint_slews, th
                     points = arc_table["edges"].get(edge)
                     if points is None:
                         continue
-                    rows = [[points[f"{i}.{j}"]["energy"] for j in range(len(loads))] for i in range(len(slews))]
+                    rows = table_rows(points, "energy", slews, loads, f"{cell.name} arc {pin} to {output} {edge}_power")
                     lines += lookup(f"{edge}_power", power_template, rows, slews, loads, 8)
                 lines.append("      }")
             lines.append("    }")

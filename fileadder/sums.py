@@ -3,15 +3,15 @@
 import argparse
 import bisect
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from fileadder import ROOT
 from fileadder import block
+from fileadder import ngspice
 from fileadder import reference
 
-DECK = ROOT / "build" / "block" / "sums.sp"
 WAVES = "sums.txt"
 EDGE = 50e-12
 STEP = 4e-9
@@ -22,6 +22,8 @@ IDLE = 20e-9
 IDLE_AVERAGE = 5e-9
 SAMPLE = 0.1e-9
 OUTPUTS = ("s0", "s1", "s2", "s3", "cout", "gout", "pout")
+DIODE_CARDS = "libs.tech/ngspice/models/diodes.lib"
+DIODE = re.compile(r"^([XD]\S*) (\S+) (\S+) dantenna\b(.*)$", re.M | re.I)
 
 
 class SumsError(Exception):
@@ -101,6 +103,39 @@ def pwl(history):
     return " ".join(points)
 
 
+# Antenna diodes
+def junction_capacitance(width, length, cards):
+    """Zero-bias junction capacitance in F of a dantenna of w and l in um, from the kit's darea and dperim cards."""
+    found = {}
+    for model, name in (("darea", "cj0"), ("dperim", "cj")):
+        card = re.search(rf"^\.model\s+{model}\s+d\s*\((.*?)\)", cards, re.M | re.I | re.S)
+        value = card and re.search(rf"\b{name}\s*=\s*([0-9.eE+-]+)", card.group(1))
+        if not value:
+            raise SumsError(f"the kit's diode cards give no {name} for {model}")
+        found[model] = float(value.group(1))
+
+    # Area in um2 and perimeter in units of 0.5 um, as the kit's dantenna subcircuit scales them
+    return found["darea"] * width * length + found["dperim"] * (width + length) / 0.5
+
+
+def without_diodes(netlist, cards):
+    """The netlist with every dantenna as its zero-bias junction capacitance.
+
+    In ngspice the kit's dantenna card takes femtosecond steps after every edge on its cathode, so
+    a clocked block with one can't be simulated. The diode carries no current from VDD and only
+    its junction loads the net."""
+    def capacitor(match):
+        sizes = dict(re.findall(r"\b([wl])=([0-9.]+)u\b", match.group(4)))
+        if set(sizes) != {"w", "l"}:
+            raise SumsError(f"diode {match.group(1)} has no w and l in um: {match.group(0).strip()}")
+        value = junction_capacitance(float(sizes["w"]), float(sizes["l"]), cards)
+        print(f"sums: diode {match.group(1)} from {match.group(2)} to {match.group(3)} taken as "
+              f"{value * 1e15:.3f} fF")
+        return f"C{match.group(1)} {match.group(2)} {match.group(3)} {value:.4e}"
+    return DIODE.sub(capacitor, netlist)
+
+
+# Deck
 def deck(steps):
     netlist = block.rf4x4_cla4()
     segments = timeline(steps)
@@ -184,22 +219,39 @@ def figures(steps, columns, vdd, expected=None):
     return found
 
 
+def run(steps):
+    """Simulate the extracted block that signoff hands over and return the figures."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SumsError(f"{' and '.join(missing)} not set; signoff runs this as the sums command")
+    folder, header, netlist = (Path(os.environ[name]) for name in names[:3])
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SumsError(f"{path}: no such file")
+
+    # Write the block with its diodes as capacitors, then the deck around it
+    try:
+        cards = (ngspice.kit_root() / DIODE_CARDS).read_text()
+    except (ngspice.SpiceError, OSError) as error:
+        raise SumsError(f"the kit's diode cards can't be read ({error})") from None
+    (folder / "block.spice").write_text(without_diodes(netlist.read_text(), cards))
+    title, body = deck(steps).split("\n", 1)
+    text = "\n".join([title, f".include {header}", f".include {folder / 'block.spice'}", body])
+    (folder / WAVES).unlink(missing_ok=True)
+    try:
+        ngspice.simulate(text, folder, "sums")
+    except ngspice.SpiceError as error:
+        raise SumsError(str(error)) from None
+    return figures(steps, read_waves(folder / WAVES), float(os.environ["SIGNOFF_VDD"]))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m fileadder.sums")
-    parser.add_argument("--deck", help="write the bench deck to this file and stop")
     parser.add_argument("--operations", default=str(reference.OPERATIONS))
     args = parser.parse_args(argv)
     try:
-        steps = reference.read_operations(args.operations)
-        if args.deck:
-            Path(args.deck).parent.mkdir(parents=True, exist_ok=True)
-            Path(args.deck).write_text(deck(steps))
-            print(f"sums: {args.deck} written, {len(steps)} steps a mode")
-            return 0
-        folder, vdd = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_VDD")
-        if not folder or not vdd:
-            raise SumsError("SIGNOFF_DIR and SIGNOFF_VDD must be set; signoff runs this after the sums deck")
-        values = figures(steps, read_waves(Path(folder) / WAVES), float(vdd))
+        values = run(reference.read_operations(args.operations))
     except (SumsError, reference.OperationsError) as error:
         print(f"sums: {error}", file=sys.stderr)
         return 1

@@ -1,16 +1,18 @@
 """Block schematic simulation tests"""
 
-from fileadder import ROOT, blocksim
+from fileadder import ROOT, ngspice, sums
 
 
-def test_diode_becomes_a_call_of_the_kit_subcircuit():
-    text = (ROOT / "spice" / "fa_antenna_1.spice").read_text()
-    converted = blocksim.simulatable(text)
+def test_antenna_schematic_simulates_as_a_capacitor():
+    cards = (ngspice.kit_root() / sums.DIODE_CARDS).read_text()
+    converted = sums.without_diodes((ROOT / "spice" / "fa_antenna_1.spice").read_text(), cards)
     print(converted)
-    lines = [line for line in converted.splitlines() if "dantenna" in line]
-    assert lines == ["XD0 VSS A dantenna m=1 w=0.48u l=0.48u"]
+    lines = [line for line in converted.splitlines() if line.startswith("CD0")]
+    assert lines == ["CD0 VSS A 2.5087e-16"]
+    assert "dantenna" not in converted
 
 
 def test_transistors_are_left_alone():
+    cards = (ngspice.kit_root() / sums.DIODE_CARDS).read_text()
     text = (ROOT / "spice" / "fa_dml_nand2_af_1.spice").read_text()
-    assert blocksim.simulatable(text) == text
+    assert sums.without_diodes(text, cards) == text

@@ -111,3 +111,26 @@ def test_committed_limits_match_their_tables(name):
             checked += 1
     print(f"{name}: {checked} outputs checked")
     assert checked == sum(len(cell.outputs) for cell in cells.CELLS.values() if cell.kind == "logic")
+
+
+# Table rows
+POINTS = {f"{i}.{j}": {"delay": 10 * i + j} for i in range(2) for j in range(3)}
+
+
+def test_table_rows_follow_the_index():
+    rows = liberty.table_rows(POINTS, "delay", (0.1, 0.2), (1, 2, 3), "case")
+    print(rows)
+    assert rows == [[0, 1, 2], [10, 11, 12]]
+
+
+def test_table_short_of_a_point_fails():
+    short = {label: point for label, point in POINTS.items() if label != "1.2"}
+    with pytest.raises(liberty.LibertyError, match=r"case has no point 1\.2 \(slew 0\.2 ns, load 3 pF\)"):
+        liberty.table_rows(short, "delay", (0.1, 0.2), (1, 2, 3), "case")
+
+
+def test_disable_table_takes_one_point_a_slew():
+    points = {"0.0": {"delay": 5}, "1.0": {"delay": 7}}
+    assert liberty.table_rows(points, "delay", (0.1, 0.2), (1, 2), "case", per_slew=True) == [[5, 5], [7, 7]]
+    with pytest.raises(liberty.LibertyError, match="no point 0.1"):
+        liberty.table_rows(points, "delay", (0.1, 0.2), (1, 2), "case")

@@ -139,3 +139,64 @@ def test_garbled_waves_fail(tmp_path, text, message):
 def test_missing_waves_fail(tmp_path):
     with pytest.raises(sums.SumsError, match="cannot read the waveforms"):
         sums.read_waves(tmp_path / sums.WAVES)
+
+
+# Antenna diodes in the bench netlist
+CARDS = """.MODEL darea D (tnom=27 is=2.3E-019 rs=2.193E+005 cj0=9.0E-016 m=0.3 vj=0.7 tt=7.0E-007)
+.MODEL dperim D (tnom=27 rs=1.688E+006 cj=2.0E-017 m=0.02 vj=0.6)
+"""
+NETLIST = """.subckt block A CLK VDD VSS
+X1 VSS CLK dantenna l=0.48u w=0.48u
+X2 Y A VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+X3 VSS A dantenna l=0.6u w=0.5u
+.ends block
+"""
+
+
+def test_diode_becomes_its_junction_capacitance():
+    # 9e-16 F per um2 and 2e-17 F per 0.5 um of perimeter
+    by_hand = 9.0e-16 * 0.48 * 0.48 + 2.0e-17 * 0.96 / 0.5
+    value = sums.junction_capacitance(0.48, 0.48, CARDS)
+    print(f"0.48 by 0.48 um: {value * 1e15:.4f} fF, by hand {by_hand * 1e15:.4f} fF")
+    assert value == pytest.approx(by_hand, rel=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(0.48, 0.6), (0.6, 0.48)])
+def test_each_diode_keeps_its_own_size(first, second):
+    text = NETLIST.replace("l=0.48u", f"l={first}u").replace("l=0.6u", f"l={second}u")
+    lines = sums.without_diodes(text, CARDS).splitlines()
+    print(*lines, sep="\n")
+    assert "dantenna" not in "\n".join(lines)
+    capacitors = {line.split()[0]: (line.split()[1:3], float(line.split()[3])) for line in lines if line.startswith("C")}
+    assert capacitors["CX1"] == (["VSS", "CLK"], pytest.approx(sums.junction_capacitance(0.48, first, CARDS), rel=1e-3))
+    assert capacitors["CX3"] == (["VSS", "A"], pytest.approx(sums.junction_capacitance(0.5, second, CARDS), rel=1e-3))
+    assert "X2 Y A VDD VDD sg13_lv_pmos w=0.15u l=0.13u" in lines
+
+
+@pytest.mark.parametrize("cards, message", [
+    (CARDS.replace("cj0=9.0E-016 ", ""), "no cj0 for darea"),
+    (CARDS.replace(".MODEL dperim", "* .MODEL dperim"), "no cj for dperim"),
+])
+def test_garbled_diode_cards_fail(cards, message):
+    with pytest.raises(sums.SumsError, match=message):
+        sums.junction_capacitance(0.48, 0.48, cards)
+
+
+def test_diode_without_size_fails():
+    with pytest.raises(sums.SumsError, match="has no w and l"):
+        sums.without_diodes(NETLIST.replace("l=0.48u w=0.48u", "area=0.23p"), CARDS)
+
+
+def test_run_outside_signoff_fails(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert sums.main([]) == 1
+
+
+def test_kit_diode_of_the_antenna_cell():
+    from fileadder import ngspice
+    cards = (ngspice.kit_root() / sums.DIODE_CARDS).read_text()
+    value = sums.junction_capacitance(0.48, 0.48, cards)
+    # darea cj0 9.371e-16 F on 0.2304 um2, dperim cj 1.821e-17 F on 1.92 half-microns
+    print(f"fa_antenna_1 diode: {value * 1e15:.4f} fF")
+    assert value == pytest.approx(0.2509e-15, rel=2e-3)

@@ -146,7 +146,9 @@ The generator places one `fa_antenna_1` on each clock net that a port drives, `a
 
 ## Sums bench
 
-The `sums` bench of `signoff/central.toml` runs the extracted block over every committed operation, first in static mode and then in dynamic mode, at the typical corner (tt, 1.2 V, 25 C). `python3 -m fileadder.sums --deck build/block/sums.sp` writes its deck from the operations, and `make block` runs that. signoff supplies the models and the extracted block with C-only parasitics. After the run, `python3 -m fileadder.sums` reads the waveforms, compares each read with the reference model at 50 % of VDD and prints the figures.
+The `sums` bench of `signoff/central.toml` runs the extracted block over every committed operation, first in static mode and then in dynamic mode, at the typical corner (tt, 1.2 V, 25 C). signoff runs `python3 -m fileadder.sums` as the bench's command and hands it the models and the extracted block with C-only parasitics. The command writes the deck from the operations around them, runs ngspice, compares each read with the reference model at 50 % of VDD and prints the figures.
+
+The command replaces each of the two antenna diodes in the extracted netlist by a capacitor of its zero-bias junction capacitance, 0.251 fF, computed from the kit's `darea` and `dperim` cards. In ngspice the kit's `dantenna` model takes femtosecond steps after every edge on its cathode. Alone on a 250 MHz clock at `reltol=5e-3` it needed 490 000 time points for 40 ns, and the whole bench with both diodes was stopped unfinished after 22 minutes at `reltol=1e-3` and reached signoff's 30-minute time-out at 5e-3. The steps come from the `darea` card's transit time together with its soft breakdown, because a copy of the card without either runs normally. The diode's current flows from the clock source into VSS and not from VDD, so the bench's current figures do not include it, and its junction is the only load that it puts on CLK or CLKB.
 
 | Phase | Length | What happens |
 |---|---|---|
@@ -161,9 +163,9 @@ The phase lengths come from a simulation of the schematic over the first six rea
 |---|---|---|
 | `static_operations`, `static_errors` | 32, 0 | at least 32, at most 0 |
 | `dynamic_operations`, `dynamic_errors` | 32, 0 | at least 32, at most 0 |
-| `precharge_ua` | 0.384 uA (the fifth read) | at most 2 uA |
-| `idle_na` | 13.9 nA | at most 100 nA |
+| `precharge_ua` | 0.460 uA (the fifth read) | at most 2 uA |
+| `idle_na` | 15.1 nA | at most 100 nA |
 
-These figures come from `signoff sim signoff/central.toml sums --corner typ_1p20V_25C`, which took 13.0 minutes in one ngspice thread on 8 cores. The deck uses the looser tolerances of signoff's own logic runs (`reltol=1e-3`, `abstol=4e-10`, gear integration), because with ngspice's defaults the extracted block stopped at 130 ns with a time step too small.
+These figures come from `signoff sim signoff/central.toml sums --corner typ_1p20V_25C` on the block with mixed drives and antenna diodes, which took 12.5 minutes in one ngspice thread on 8 cores. The same deck on the same extraction with the two diodes left out gave the same figures to five digits, and at `reltol=5e-3` the same counts and currents within 0.2 %. The deck uses the looser tolerances of signoff's own logic runs (`reltol=1e-3`, `abstol=4e-10`, gear integration), because with ngspice's defaults the extracted block stopped at 130 ns with a time step too small.
 
-The first read was compared with a second simulation. `python3 -m fileadder.blocksim --reads 1` runs the schematic over the first four writes and that read. It runs the bench's own deck with the schematic in place of the extraction. It gave the reference's outputs in both modes, as the extracted block did, and a supply current of 0.054 uA at the end of that read's precharge against 0.071 uA on the extracted block. A hand estimate from the cells' leakage in the typical Liberty file (60 NAND2 at 7.96 pW, 24 inverters at 19.4 pW, 16 latches at 38.4 pW and 32 read drivers at 40.4 pW, 2.85 nW in all) gives 2.4 nA. The current at the end of a 2 ns precharge is 22 times that on the schematic and 30 to 160 times on the extraction, so it is not leakage. The block's nodes are still settling then, and even 20 ns into the rest the supply current falls from 32.7 nA (after 2 ns) to 12.9 nA. `signoff/pending` lists the missed factor of 2.
+The first read was compared with a second simulation. `python3 -m fileadder.blocksim --reads 1` runs the schematic over the first four writes and that read. It runs the bench's own deck with the schematic in place of the extraction. It gave the reference's outputs in both modes, as the extracted block did, and a supply current of 0.062 uA at the end of that read's precharge against 0.077 uA on the extracted block. A hand estimate from the cells' leakage in the typical Liberty file (54 NAND2 `_1` at 7.96 pW, 6 NAND2 `_2` at 87.0 pW, 23 inverters `_1` at 19.4 pW, one `_2` at 47.5 pW, 16 latches at 38.4 pW and 32 read drivers at 40.4 pW, 3.35 nW in all) gives 2.8 nA. The current at the end of a 2 ns precharge is 22 times that on the schematic and 28 to 165 times on the extraction, so it is not leakage. The block's nodes are still settling then, and even 20 ns into the rest the supply current falls from 34.2 nA (after 2 ns) to 14.1 nA. `signoff/pending` lists the missed factor of 2.
