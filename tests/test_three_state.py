@@ -286,17 +286,18 @@ def test_disable_delay_against_a_second_simulation(tmp_path):
 
 # Liberty and specify
 def three_state_figures():
-    def table(delay):
+    def table(delay, loads=len(ch.LOADS)):
         return {f"{i}.{j}": {"delay": delay + 0.1 * i + 0.01 * j, "slew": 0.05, "energy": 0.001}
-                for i in range(len(ch.SLEWS)) for j in range(len(ch.LOADS))}
+                for i in range(len(ch.SLEWS)) for j in range(loads)}
 
-    def entry(sense, rise, fall, partner="RWLB"):
-        return {"sense": sense, "partner": partner, "edges": {"rise": table(rise), "fall": table(fall)}}
+    # A disable run has one point a slew, at the smallest load
+    def entry(sense, rise, fall, partner="RWLB", loads=len(ch.LOADS)):
+        return {"sense": sense, "partner": partner, "edges": {"rise": table(rise, loads), "fall": table(fall, loads)}}
 
     charge = {"rise": 0.0015, "fall": 0.0014}
     return {"tables": {("A", "combinational", "Z"): entry("negative", 0.2, 0.3, ""),
                        ("RWL", "three_state_enable", "Z"): entry("positive", 0.4, 0.5),
-                       ("RWL", "three_state_disable", "Z"): entry("negative", 0.06, 0.07)},
+                       ("RWL", "three_state_disable", "Z"): entry("negative", 0.06, 0.07, loads=1)},
             "capacitance": {pin: charge for pin in ("A", "RWL", "RWLB", "Z")},
             "leakage": {"!A&RWL&!RWLB": 10.0, "A&RWL&!RWLB": 30.0}}
 
@@ -313,10 +314,11 @@ def test_three_state_liberty_and_specify():
     assert senses[("RWLB", "three_state_disable")] == "positive_unate"
     assert [power.attributes["related_pin"] for power in pin.all("internal_power")] == ["A", "RWL"]
 
-    # Verilog order: 0-1, 1-0, 0-z, z-1, 1-z, z-0, at the second slew and second load
+    # Verilog order: 0-1, 1-0, 0-z, z-1, 1-z, z-0, at the second slew and second load; the disable
+    # tables hold one value a slew
     delays = specify.delays(library, CELL)
     assert delays[("A", "Z")] == pytest.approx((0.31, 0.41))
-    assert delays[("RWLB", "Z")] == pytest.approx((0.51, 0.61, 0.17, 0.51, 0.18, 0.61))
+    assert delays[("RWLB", "Z")] == pytest.approx((0.51, 0.61, 0.16, 0.51, 0.17, 0.61))
 
 
 def test_enable_without_disable_fails():
