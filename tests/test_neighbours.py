@@ -223,8 +223,6 @@ def test_same_inputs_write_the_same_text(tmp_path):
 # Antenna cells
 def test_kit_antenna_diodes_are_w_times_l():
     path = neighbours.kit_file(neighbours.KIT_CDL)
-    if not path.is_file():
-        pytest.skip(f"no kit CDL at {path}")
     areas = neighbours.diode_areas(path, "sg13g2_antennanp")
     print(f"sg13g2_antennanp: {areas}")
     assert areas["dantenna"] == pytest.approx(0.78 * 0.78, rel=1e-3)
