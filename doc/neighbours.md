@@ -36,8 +36,8 @@ The central run is `signoff run signoff/central.toml` and the neighbours run is 
 
 | Corner | Central run | Neighbours run | Kit's median error (%) |
 |---|---|---|---|
-| typ_1p20V_25C | FAIL | PASS | 3.32 |
-| slow_1p08V_125C | FAIL | PASS | 2.93 |
+| typ_1p20V_25C | PASS | PASS | 3.29 |
+| slow_1p08V_125C | PASS | PASS | 2.93 |
 
 ## fa_dml_nand2_af_1 and sg13g2_nand2_1
 
@@ -93,7 +93,7 @@ The central run is `signoff run signoff/central.toml` and the neighbours run is 
 | Area (um2) | 9.68 | 18.1 | 0.533 | 9.68 | 18.1 | 0.533 |
 | A capacitance (fF) | 2.99 | 2.90 | 1.03 | 2.90 | 2.80 | 1.04 |
 | RWL capacitance (fF) | 1.52 | – | – | 1.48 | – | – |
-| RWLB / TE_B capacitance (fF) | 1.53 | 5.73 | 0.267 | 1.48 | 5.50 | 0.270 |
+| RWLB / TE_B capacitance (fF) | 1.53 | 5.67 | 0.270 | 1.48 | 5.45 | 0.272 |
 | Fanout-of-4 load (fF) | 12.0 | 11.6 | 1.03 | 11.6 | 11.2 | 1.04 |
 | Z rise delay, first point (ps) | 49.7 | 56.2 | 0.884 | 74.8 | 86.7 | 0.863 |
 | Z rise delay, 96.6 ps and 23.4 fF (ps) | 237 | 158 | 1.49 | 358 | 230 | 1.56 |
