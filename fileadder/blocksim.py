@@ -20,7 +20,7 @@ def simulate(steps, folder):
     folder.mkdir(parents=True, exist_ok=True)
     cells = sorted({instance.cell for instance in netlist.instances})
     schematics = folder / "cells.spice"
-    cards = (ch.kit_root() / sums.DIODE_CARDS).read_text()
+    cards = sums.diode_cards()
     schematics.write_text("".join(sums.without_diodes((ROOT / "spice" / f"{cell}.spice").read_text(), cards)
                                   for cell in cells))
 

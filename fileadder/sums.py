@@ -104,6 +104,14 @@ def pwl(history):
 
 
 # Antenna diodes
+def diode_cards():
+    """Text of the kit's diode model cards."""
+    try:
+        return (ngspice.kit_root() / DIODE_CARDS).read_text()
+    except (ngspice.SpiceError, OSError) as error:
+        raise SumsError(f"the kit's diode cards can't be read ({error})") from None
+
+
 def junction_capacitance(width, length, cards):
     """Zero-bias junction capacitance in F of a dantenna of w and l in um, from the kit's darea and dperim cards."""
     found = {}
@@ -231,11 +239,7 @@ def run(steps):
             raise SumsError(f"{path}: no such file")
 
     # Write the block with its diodes as capacitors, then the deck around it
-    try:
-        cards = (ngspice.kit_root() / DIODE_CARDS).read_text()
-    except (ngspice.SpiceError, OSError) as error:
-        raise SumsError(f"the kit's diode cards can't be read ({error})") from None
-    (folder / "block.spice").write_text(without_diodes(netlist.read_text(), cards))
+    (folder / "block.spice").write_text(without_diodes(netlist.read_text(), diode_cards()))
     title, body = deck(steps).split("\n", 1)
     text = "\n".join([title, f".include {header}", f".include {folder / 'block.spice'}", body])
     (folder / WAVES).unlink(missing_ok=True)

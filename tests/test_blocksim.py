@@ -1,10 +1,10 @@
 """Block schematic simulation tests"""
 
-from fileadder import ROOT, ngspice, sums
+from fileadder import ROOT, sums
 
 
 def test_antenna_schematic_simulates_as_a_capacitor():
-    cards = (ngspice.kit_root() / sums.DIODE_CARDS).read_text()
+    cards = sums.diode_cards()
     converted = sums.without_diodes((ROOT / "spice" / "fa_antenna_1.spice").read_text(), cards)
     print(converted)
     lines = [line for line in converted.splitlines() if line.startswith("CD0")]
@@ -13,6 +13,6 @@ def test_antenna_schematic_simulates_as_a_capacitor():
 
 
 def test_transistors_are_left_alone():
-    cards = (ngspice.kit_root() / sums.DIODE_CARDS).read_text()
+    cards = sums.diode_cards()
     text = (ROOT / "spice" / "fa_dml_nand2_af_1.spice").read_text()
     assert sums.without_diodes(text, cards) == text

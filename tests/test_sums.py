@@ -194,8 +194,7 @@ def test_run_outside_signoff_fails(monkeypatch):
 
 
 def test_kit_diode_of_the_antenna_cell():
-    from fileadder import ngspice
-    cards = (ngspice.kit_root() / sums.DIODE_CARDS).read_text()
+    cards = sums.diode_cards()
     value = sums.junction_capacitance(0.48, 0.48, cards)
     # darea cj0 9.371e-16 F on 0.2304 um2, dperim cj 1.821e-17 F on 1.92 half-microns
     print(f"fa_antenna_1 diode: {value * 1e15:.4f} fF")
