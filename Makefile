@@ -94,7 +94,7 @@ plotting: setup
 neighbours: plotting
 	$(PYTHON) -m fileadder.neighbours
 
-# Dynamic-mode table of the DML cells from their extracted netlists and both libraries
+# Dynamic-mode table of the DML cells and output wiring of the logic cells, from the extracted netlists and both libraries
 dynamic: setup
 	$(PYTHON) -m fileadder.dynamic
 

@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from fileadder import ROOT, block, liberty, neighbours, ngspice
+from fileadder import ROOT, block, liberty, neighbours, ngspice, wiring
 from fileadder import cells as cell_table
 from fileadder import characterise as ch
 
@@ -314,7 +314,7 @@ def pair(first, second):
     return f"{number(first)} / {number(second)}"
 
 
-def markdown(rows, corners):
+def markdown(rows, corners, wires):
     lines = [
         "<!-- Written by make dynamic (python3 -m fileadder.dynamic) from the extracted cells and the "
         "Liberty files of both libraries; do not edit -->",
@@ -364,7 +364,21 @@ def markdown(rows, corners):
                     f"{number(dynamic['data'][1])} | {pair(ours['evaluate'], kit['evaluate'])} | "
                     f"{number(dynamic['flip'][1])} | {pair(ours['flip'], kit['flip'])} | "
                     f"{number(dynamic['hold'][1])} | {number(dynamic['clock'][1])} |")
-    return "\n".join(lines) + "\n"
+    lines += ["", wiring_section(wires)]
+    return "\n".join(lines)
+
+
+def wiring_section(wires):
+    return "\n".join([
+        "## Output wiring",
+        "",
+        "The wire on an output is the sum of every capacitor that `signoff extract` puts on its net, coupling to "
+        "other nets included. It is given for every output of every logic cell, beside the kit neighbour's wire "
+        "on the pin of the same name. A dash marks a pin that the neighbour does not have. You can print the same "
+        "table after `make extract` with `python3 -m fileadder.wiring`.",
+        "",
+        wiring.markdown(wires),
+    ])
 
 
 def main(argv=None):
@@ -377,12 +391,13 @@ def main(argv=None):
     try:
         config = ch.load_config(args.config)
         names = config.get("library", {}).get("cells", [])
+        wires = wiring.outputs(Path(args.out) / "extracted")
         rows = table(names, config, args.out, args.jobs)
         Path(args.doc).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.doc).write_text(markdown(rows, ch.corners(config)))
+        Path(args.doc).write_text(markdown(rows, ch.corners(config), wires))
         print(f"dynamic: wrote {args.doc}")
     except (DynamicError, ch.CharacteriseError, cell_table.CellError, liberty.LibertyError, block.BlockError,
-            neighbours.NeighboursError, OSError) as error:
+            neighbours.NeighboursError, wiring.WiringError, OSError) as error:
         print(f"dynamic: {error}", file=sys.stderr)
         return 1
     return 0

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from fileadder import ROOT, block, ngspice
+from fileadder import ROOT, block, ngspice, wiring
 from fileadder import cells as cell_table
 from fileadder import characterise as ch
 from fileadder import dynamic as dy
@@ -60,6 +60,22 @@ def test_figures_take_the_slowest_state_in_either_order():
         assert result["evaluate"] == ("clock_a0", pytest.approx(0.6))
         assert result["precharge"] == ("clock_a1", pytest.approx(0.8))
         assert result["flip"] == ("clock_a0", pytest.approx(31.0))
+
+
+# Output wiring
+def test_page_ends_with_the_output_wiring():
+    extracted(NAND2.name)
+    wires = wiring.outputs(ROOT / "build/extracted")
+    text = dy.markdown([], [], wires)
+    print(text[text.index("## Output wiring"):])
+    assert "\n\n## Output wiring\n\n" in text and text.endswith(wiring.markdown(wires))
+
+
+def test_page_without_extracted_netlists_is_not_written(tmp_path, capsys):
+    doc = tmp_path / "dynamic.md"
+    assert dy.main(["--out", str(tmp_path), "--doc", str(doc)]) == 1
+    assert "no extracted netlist" in capsys.readouterr().err
+    assert not doc.exists()
 
 
 # Failures

@@ -67,7 +67,7 @@ def test_net_of_another_subcircuit_fails():
 def test_garbled_capacitor_fails_with_file_and_line(tmp_path, line):
     path = tmp_path / "garbled.spice"
     path.write_text(f".subckt garbled A Y VDD VSS\nCw0 A VSS 1e-16\n{line}\n.ends garbled\n")
-    with pytest.raises(wiring.WiringError, match=rf"garbled.spice line 3: can't read the capacitor"):
+    with pytest.raises(wiring.WiringError, match=r"garbled.spice line 3: can't read the capacitor"):
         wiring.net_capacitance(path, "garbled", "A")
 
 
