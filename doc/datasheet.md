@@ -38,6 +38,20 @@ The sizes below were read from `build/signoff/central/report.json` (`CELL.area_u
 
 Both gates meet their width aims: at most 5 sites for the NAND2, the width of `sg13g2_nand3_1` for the same number of gates, and at most 4 sites for the inverter. Their areas are larger than the kit's because the template is 1.33 times taller and because each gate has one more transistor than its CMOS neighbour. The column pitch is 0.57 um, set by the kit's minimum-width devices, whose diffusion is widened at each contact. The `_2` gates keep the same widths in sites. Their devices are 0.31 um or wider, so the contacts alone would allow 0.51 um, but the pitch is 0.54 um wherever two neighbouring devices in a row differ in width. The wider device's diffusion then reaches past the narrower device's poly end, which must stay 0.07 um (Gat.d) from it.
 
+The wire on an output is the sum of every capacitor that `signoff extract` puts on its net, coupling to other nets included. The kit neighbour's wire is taken on the pin of the same name from its own layout, extracted the same way. The table was printed by `python3 -m fileadder.wiring` after `make extract`, and `make dynamic` writes it into `doc/dynamic.md`.
+
+| Cell | Output | Wire (fF) | Kit neighbour | Kit wire (fF) |
+|---|---|---|---|---|
+| `fa_dml_nand2_af_1` | Y | 0.87 | `sg13g2_nand2_1` | 0.80 |
+| `fa_dml_inv_bu_1` | Y | 0.77 | `sg13g2_inv_1` | 0.47 |
+| `fa_dml_nand2_af_2` | Y | 0.95 | `sg13g2_nand2_1` | 0.80 |
+| `fa_dml_inv_bu_2` | Y | 0.85 | `sg13g2_inv_1` | 0.47 |
+| `fa_rbldrv_1` | Z | 0.97 | `sg13g2_ebufn_2` | 0.51 |
+| `fa_latch_1` | Q | 2.06 | `sg13g2_dlhq_1` | 0.61 |
+| `fa_latch_1` | QN | 1.08 | `sg13g2_dlhq_1` | - |
+
+`sg13g2_dlhq_1` has no QN. Note that coupling is a large part of these figures. On Y of `fa_dml_nand2_af_1`, 0.35 fF is to A, B, CLK and the stack nodes, and Y's Metal1 runs 0.18 um from the Metal1 of A and B over 1.1 um. The remaining 0.52 fF, to VDD and VSS, is within 5 % of the 0.49 fF that the technology LEF's area and edge capacitances give for the traced Metal1 and Metal2 of Y (`tests/test_wiring.py`).
+
 ## DML gates
 
 In static mode CLK is held: high for the type A NAND2 and low for the type B inverter. The gates then work as a NAND2 and an inverter.
