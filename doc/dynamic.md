@@ -83,3 +83,17 @@ Each figure is the worst over the input states that give it. Where an unheaded t
 | 0.001 | 0.0645 | 0.0855 / 0.0532 | 0.0678 | 0.0655 | 0.0654 / 0.0548 | 4.36 | 4.23 / 3.7 | 0.00296 | 0.367 |
 | 0.0101 | 0.114 | 0.169 / 0.0945 | 0.12 | 0.118 | 0.116 / 0.101 | 15.3 | 15 / 14.5 | 0.00313 | 0.481 |
 | 0.0234 | 0.181 | 0.293 / 0.144 | 0.192 | 0.189 | 0.189 / 0.16 | 31.1 | 30.8 / 30.3 | 0.00313 | 0.505 |
+
+## Output wiring
+
+The wire on an output is the sum of every capacitor that `signoff extract` puts on its net, coupling to other nets included. It is given for every output of every logic cell, beside the kit neighbour's wire on the pin of the same name. A dash marks a pin that the neighbour does not have. You can print the same table after `make extract` with `python3 -m fileadder.wiring`.
+
+| Cell | Output | Wire (fF) | Kit neighbour | Kit wire (fF) |
+|---|---|---|---|---|
+| `fa_dml_nand2_af_1` | Y | 0.87 | `sg13g2_nand2_1` | 0.80 |
+| `fa_dml_inv_bu_1` | Y | 0.77 | `sg13g2_inv_1` | 0.47 |
+| `fa_dml_nand2_af_2` | Y | 0.95 | `sg13g2_nand2_1` | 0.80 |
+| `fa_dml_inv_bu_2` | Y | 0.85 | `sg13g2_inv_1` | 0.47 |
+| `fa_rbldrv_1` | Z | 0.97 | `sg13g2_ebufn_2` | 0.51 |
+| `fa_latch_1` | Q | 2.06 | `sg13g2_dlhq_1` | 0.61 |
+| `fa_latch_1` | QN | 1.08 | `sg13g2_dlhq_1` | - |
