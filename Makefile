@@ -108,13 +108,13 @@ neighbours-check: plotting
 	$(PYTHON) -m fileadder.neighbours --out build/doc/neighbours.md
 	diff -u doc/neighbours.md build/doc/neighbours.md
 
-# DC sizing study of the DML gates' CMOS counterparts, with its plots
+# Sizing study: DC sweeps of the DML gates' CMOS counterparts and the _2 precharge search, with its plots
 sizing: plotting
-	$(PYTHON) -m fileadder.sizing
+	$(PYTHON) -m fileadder.sizing $(if $(JOBS),--jobs $(JOBS))
 
 # Rewrite the study under build/ and fail where it differs from the committed one
 sizing-check: plotting
-	$(PYTHON) -m fileadder.sizing --out build/doc/sizing.md
+	$(PYTHON) -m fileadder.sizing --out build/doc/sizing.md $(if $(JOBS),--jobs $(JOBS))
 	diff -u doc/sizing.md build/doc/sizing.md
 
 # The kit's mismatch sections, before any sample runs

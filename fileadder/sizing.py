@@ -32,6 +32,26 @@ NEAR = 4
 SLICE = 20
 JOBS = 4
 
+# Precharge search on the chain bench's edges and thresholds
+PRECHARGE_STEP = 0.15
+FINGERS = 2
+STAGES = 8
+
+# Run a 3 ns clock with the input 0.5 ns into evaluate, not the bench's 10 ns and 1 ns, because the
+# search's run time grows with the simulated time and every node settles well within each phase
+PERIOD = 3.0
+LEAD = 0.5
+SLEW = 0.0966
+RAMP = SLEW / 0.6
+TIME_STEP = 1.0
+CHAINS = 12
+
+# Wire capacitance on every stage node, between the kit chain's extracted 0.93 and 1.16 fF a node
+WIRE = 1.0
+
+# Cycles less than this many ps above the least are a tie, so the pick does not turn on solver noise
+RESOLUTION = 0.1
+
 OUT = "doc/sizing.md"
 WORK = "build/sizing"
 CURVES = "curves.txt"
@@ -72,6 +92,10 @@ class Function:
     @property
     def clock_hold(self):
         return "vdd" if self.kind == "A" else "0"
+
+    @property
+    def wide_cell(self):
+        return self.cell[:-1] + "2"
 
 
 FUNCTIONS = (
@@ -133,11 +157,6 @@ def grid():
     return [round(NARROWEST + index * GRID, 2) for index in range(count + 1)]
 
 
-def on_grid(width):
-    """The nearest grid width, halves up; round() would take 0.555 um down through binary error."""
-    return round(math.floor(width / GRID + 0.5 + 1e-9) * GRID, 2)
-
-
 def label(width):
     return f"w{round(width * 1000)}"
 
@@ -148,8 +167,25 @@ def cmos_gate(function, name, widths):
     return Gate(name, function.inputs + ("Y", "VDD", "VSS"), tuple(devices), function.inputs, function.idle)
 
 
+def precharge_fingers(width):
+    """One device up to the widest finger, else two devices of half the width."""
+    if width > FINGERS * WIDEST_FINGER + 1e-9:
+        raise SizingError(f"precharge width {width:g} um is past {FINGERS} fingers of {WIDEST_FINGER:g} um")
+    if width > WIDEST_FINGER + 1e-9:
+        return (round(width / FINGERS, 4),) * FINGERS
+    return (width,)
+
+
+def search_fingers(width):
+    """Fingers of a width on the precharge search's grid; any other width is refused."""
+    steps = width / PRECHARGE_STEP
+    if steps < 1 - 1e-9 or abs(steps - round(steps)) > 1e-6:
+        raise SizingError(f"precharge width {width:g} um is off the {PRECHARGE_STEP:g} um grid")
+    return precharge_fingers(width)
+
+
 def dml_gate(function, name, widths, precharge, clocked):
-    """The DML gate drawn from the function table, for drives that have no cell yet."""
+    """The DML gate drawn from the function table, its precharge device in fingers as a cell draws it."""
     pull_up = [("p", *device, widths["p"]) for device in function.pull_up]
     pull_down = [("n", *device, widths["n"]) for device in function.pull_down]
     if function.footed and function.kind == "A":
@@ -161,15 +197,15 @@ def dml_gate(function, name, widths, precharge, clocked):
                    for kind, drain, gate, source, width in pull_up]
         pull_up.append(("p", "head", "CLK", "VDD", clocked))
     rail = "VDD" if function.kind == "A" else "VSS"
-    precharger = (function.beside, "Y", "CLK", rail, precharge)
-    devices = pull_up + pull_down + [precharger]
+    prechargers = [(function.beside, "Y", "CLK", rail, finger) for finger in precharge_fingers(precharge)]
+    devices = pull_up + pull_down + prechargers
     return Gate(name, function.inputs + ("CLK", "Y", "VDD", "VSS"), tuple(devices), function.inputs,
                 function.idle, (("CLK", function.clock_hold),))
 
 
-def drawn_gate(function):
-    """The release-1 cell exactly as fileadder.cells draws it."""
-    cell = cell_table.get(function.cell)
+def drawn_gate(function, name=None):
+    """A cell of this function, the _1 drive unless named, exactly as fileadder.cells draws it."""
+    cell = cell_table.get(name or function.cell)
     devices = tuple((model_kind(model), drain, gate, source, width)
                     for _, model, drain, gate, source, _, width in cell.transistors())
     data = tuple(pin for pin in cell.inputs if pin != "CLK")
@@ -225,11 +261,33 @@ def kit_width(function, path=None):
 
 
 def second_drive(function, best, kit):
-    """Widths of the _2 drive: the study's CMOS gate scaled until its opposite network reaches kit."""
+    """Widths of the _2 drive: the study's opposite network scaled until it reaches kit, the beside one narrowest."""
     opposite = min(kit, WIDEST_FINGER)
     factor = opposite / best
-    beside = min(on_grid(NARROWEST * factor), WIDEST_FINGER)
-    return {function.opposite: opposite, function.beside: beside}, factor
+    return {function.opposite: opposite, function.beside: NARROWEST}, factor
+
+
+def second_failures(function, precharge):
+    """Messages where the drawn _2 cell's beside network or summed precharge width differs from the study."""
+    cell = cell_table.get(function.wide_cell)
+    beside, fingers = set(), []
+    for _, model, _, gate, _, _, width in cell.transistors():
+        if model_kind(model) != function.beside:
+            continue
+        if gate == "CLK":
+            fingers.append(width)
+        elif gate in function.inputs:
+            beside.add(width)
+    failures = []
+    if beside != {NARROWEST}:
+        drawn = ", ".join(f"{width:g}" for width in sorted(beside)) or "no"
+        failures.append(f"{cell.name}: the network beside the precharge device is {drawn} um, "
+                        f"not {NARROWEST:g} um")
+    if abs(sum(fingers) - precharge) > 1e-6:
+        count = f"{len(fingers)} finger" + ("" if len(fingers) == 1 else "s")
+        failures.append(f"{cell.name}: the precharge device is {sum(fingers):g} um in {count}, "
+                        f"not the {precharge:g} um that the chain search chose")
+    return failures
 
 
 # Decks
@@ -351,6 +409,205 @@ def shortfall_failure(cell, width, margin, best, best_margin):
     return None
 
 
+# Chains
+@dataclass(frozen=True)
+class Chain:
+    """Eight stages of alternate NAND2-A and INV-B gates and a NAND2-A load, each stage output with its wire."""
+
+    name: str
+    widths: tuple
+    nand: Gate
+    inverter: Gate
+
+    @property
+    def label(self):
+        return describe(self.widths)
+
+    def node(self, stage):
+        return f"{self.name}_{stage}" if stage else "chain_in"
+
+    def lines(self):
+        body = self.nand.lines() + self.inverter.lines()
+        for stage in range(1, STAGES + 2):
+            gate, clock = (self.nand, "clk") if stage % 2 else (self.inverter, "clkb")
+            levels = {"A": self.node(stage - 1), "B": "vdd", "CLK": clock, "Y": self.node(stage),
+                      "VDD": "vdd", "VSS": "0"}
+            body.append(f"X{self.node(stage)} {' '.join(levels[port] for port in gate.ports)} {gate.name}")
+            body.append(f"C{self.node(stage)} {self.node(stage)} 0 {WIRE:g}f")
+        return body
+
+    def measures(self):
+        """The evaluate delay of all eight stages and each stage's precharge time, in s."""
+        middle, start = VDD / 2, PERIOD + PERIOD / 2 - LEAD
+        precharge_from = start + PERIOD / 2
+        lines = [f"meas tran {self.name}_evaluate trig v(chain_in) val={middle:g} rise=1 td={start:g}n "
+                 f"targ v({self.node(STAGES)}) val={middle:g} rise=1 td={start:g}n"]
+        for stage in range(1, STAGES + 1):
+            level, edge = (0.9 * VDD, "rise") if stage % 2 else (0.1 * VDD, "fall")
+            lines.append(f"meas tran {self.name}_settled{stage} trig v(clk) val={middle:g} fall=1 "
+                         f"td={precharge_from:g}n targ v({self.node(stage)}) val={level:g} {edge}=1 "
+                         f"td={precharge_from:g}n")
+        names = ["evaluate"] + [f"settled{stage}" for stage in range(1, STAGES + 1)]
+        lines.append(f"echo \"chain {self.name} " + " ".join(f"{name}=$&{self.name}_{name}" for name in names)
+                     + "\"")
+        return lines
+
+
+@dataclass(frozen=True)
+class Cycle:
+    precharge: float
+    evaluate: float
+
+    @property
+    def total(self):
+        return self.precharge + STAGES * self.evaluate
+
+
+def describe(widths):
+    nand, inverter = widths
+    return f"NAND2 precharge {nand:.2f} um, INV precharge {inverter:.2f} um"
+
+
+def pair(widths):
+    return "/".join(f"{width:.2f}" for width in widths)
+
+
+def chain_name(widths):
+    return "c" + "_".join(str(round(width * 1000)) for width in widths)
+
+
+def second_gates(second, name, precharge):
+    """The _2 NAND2-A and INV-B of one chain; second and precharge are keyed by function name."""
+    gates = {function.name: dml_gate(function, f"{function.name}_{name}", second[function.name],
+                                     precharge[function.name], second[function.name][function.opposite])
+             for function in FUNCTIONS}
+    return gates["nand2"], gates["inv"]
+
+
+def search_chain(second, widths):
+    """A chain of the search, widths being the NAND2 and INV precharge widths."""
+    for width in widths:
+        search_fingers(width)
+    name = chain_name(widths)
+    return Chain(name, widths, *second_gates(second, name, dict(zip(("nand2", "inv"), widths))))
+
+
+def drawn_chain():
+    """A chain of the _2 cells as fileadder.cells draws them."""
+    functions = {function.name: function for function in FUNCTIONS}
+    nand = drawn_gate(functions["nand2"], functions["nand2"].wide_cell)
+    inverter = drawn_gate(functions["inv"], functions["inv"].wide_cell)
+    widths = tuple(sum(width for kind, _, gate, _, width in cell.devices
+                       if kind == function.beside and gate == "CLK")
+                   for function, cell in ((functions["nand2"], nand), (functions["inv"], inverter)))
+    return Chain("drawn", widths, nand, inverter)
+
+
+def chain_deck(title, chains, step=TIME_STEP):
+    lines = [f"* sizing: {title}",
+             f".lib {ngspice.kit_root() / MODELS} mos_{PROCESS}",
+             f".temp {TEMP}",
+             f".param period = {PERIOD:g}n",
+             ".param half = {period / 2}",
+             f".param lead = {LEAD:g}n",
+             f".param ramp = {RAMP:g}n",
+             f"Vdd vdd 0 {VDD}",
+             f"Vclk clk 0 pulse(0 {VDD} {{half}} {{ramp}} {{ramp}} {{half - ramp}} {{period}})",
+             f"Vclkb clkb 0 pulse({VDD} 0 {{half}} {{ramp}} {{ramp}} {{half - ramp}} {{period}})",
+             f"Vin chain_in 0 pulse(0 {VDD} {{half + lead}} {{ramp}} {{ramp}} {{half - ramp}} {{period}})"]
+    for chain in chains:
+        lines += chain.lines()
+
+    # Measure the second cycle, as the chain bench does
+    lines += [".control", "run"]
+    for chain in chains:
+        lines += chain.measures()
+    lines += [".endc",
+              f".tran {step:g}p {2 * PERIOD + PERIOD / 2:g}n 0 {5 * step:g}p",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_chains(log, chains):
+    """Cycle of every chain in ps; a missing, unreadable or impossible figure fails with the chain's widths."""
+    found = ngspice.labelled(log, "chain")
+    names = ["evaluate"] + [f"settled{stage}" for stage in range(1, STAGES + 1)]
+    cycles = {}
+    for chain in chains:
+        values = found.get(chain.name, {})
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise SizingError(f"chain {chain.label}: no {', '.join(missing)} in the results")
+        times = {name: 1e12 * values[name] for name in names}
+        wrong = [name for name, value in times.items()
+                 if not (math.isfinite(value) and 0 < value < 1000 * PERIOD / 2)]
+        if wrong:
+            raise SizingError(f"chain {chain.label}: "
+                              f"{', '.join(f'{name} {times[name]:g} ps' for name in wrong)} out of range")
+        cycles[chain.widths] = Cycle(max(times[name] for name in names[1:]), times["evaluate"] / STAGES)
+    return cycles
+
+
+def run_chains(title, chains, folder, step=TIME_STEP):
+    report(f"chains: {title}")
+    start = time.monotonic()
+    try:
+        log = ngspice.simulate(chain_deck(title, chains, step), folder, f"sizing {title}")
+    except ngspice.SpiceError as error:
+        raise SizingError(f"{error} (chains {chains[0].label} to {chains[-1].label})") from None
+    cycles = read_chains(log, chains)
+    report(f"chains: {title} done in {time.monotonic() - start:.0f} s")
+    return cycles
+
+
+def pick_pair(cycles):
+    """The widths of the least cycle; on a tie the narrower total, then the narrower NAND2 device."""
+    if not cycles:
+        raise SizingError("no chain to pick from")
+    least = min(cycles.values())
+    tied = [widths for widths, cycle in cycles.items() if cycle - least < RESOLUTION]
+    return min(tied, key=lambda widths: (round(sum(widths), 3), widths[0]))
+
+
+def precharge_grid():
+    count = round(FINGERS * WIDEST_FINGER / PRECHARGE_STEP)
+    return [round(PRECHARGE_STEP * index, 2) for index in range(1, count + 1)]
+
+
+@dataclass
+class Search:
+    cycles: dict
+    chosen: tuple
+    drawn: Cycle
+    drawn_widths: tuple
+
+    @property
+    def best(self):
+        return self.cycles[self.chosen]
+
+
+def precharge_search(second, work, jobs=JOBS):
+    """Every pair of precharge widths on the grid in fixed slices, and the drawn _2 cells beside them."""
+    widths = precharge_grid()
+    chains = [search_chain(second, (nand, inverter)) for nand in widths for inverter in widths]
+    slices = [chains[start:start + CHAINS] for start in range(0, len(chains), CHAINS)]
+    drawn = drawn_chain()
+    runs = [(f"slice {index + 1} of {len(slices)}, NAND2/INV precharge {pair(part[0].widths)} to "
+             f"{pair(part[-1].widths)} um", part, work / "chains" / f"slice_{index}")
+            for index, part in enumerate(slices)]
+    runs.append(("drawn _2 cells", [drawn], work / "chains" / "drawn"))
+
+    # Run the slices side by side, one thread each
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        found = list(pool.map(lambda job: run_chains(*job), runs))
+    cycles = {}
+    for part in found[:-1]:
+        cycles.update(part)
+    chosen = pick_pair({widths: cycle.total for widths, cycle in cycles.items()})
+    report(f"chains: least cycle {cycles[chosen].total:.1f} ps at {describe(chosen)}")
+    return Search(cycles, chosen, found[-1][drawn.widths], drawn.widths)
+
+
 # Study
 @dataclass
 class Study:
@@ -365,6 +622,7 @@ class Study:
     second: dict
     dml: dict
     plots: dict
+    precharge: float = None
 
     @property
     def best_margin(self):
@@ -415,18 +673,23 @@ def study(function, work, jobs=JOBS):
 
     # Scale the best CMOS gate to the second drive
     second, factor = second_drive(function, best, kit)
-    precharge = second[function.beside]
-    last = dml_gate(function, function.cell[:-1] + "2", second, precharge, second[function.opposite])
-    scaled = cmos_gate(function, "cmos2", second)
-    later_sweep, later = run(f"{name} at the second drive, {last.name} and its CMOS gate", [last, scaled],
-                             work / name / "second", name)
-
-    dml = {"_1": gate_curves(first, sweep, outputs, name), "_2": gate_curves(last, later_sweep, later, name),
-           "cmos_2": gate_curves(scaled, later_sweep, later, name)}
+    dml = {"_1": gate_curves(first, sweep, outputs, name)}
     plots = {"CMOS": {pin: outputs[cmos[best].node(pin)] for pin in function.inputs},
-             "DML _1": {pin: outputs[first.node(pin)] for pin in function.inputs},
-             "DML _2": {pin: later[last.node(pin)] for pin in function.inputs}}
+             "DML _1": {pin: outputs[first.node(pin)] for pin in function.inputs}}
     return Study(function, kit, drawn, sweep, swept_curves, found, best, factor, second, dml, plots)
+
+
+def second_sweep(result, precharge, work):
+    """Sweep the _2 DML gate with the chosen precharge width, and its CMOS gate."""
+    function, second = result.function, result.second
+    last = dml_gate(function, function.wide_cell, second, precharge, second[function.opposite])
+    scaled = cmos_gate(function, "cmos2", second)
+    sweep, outputs = run(f"{function.name} at the second drive, {last.name} and its CMOS gate", [last, scaled],
+                         work / function.name / "second", function.name)
+    result.precharge = precharge
+    result.dml["_2"] = gate_curves(last, sweep, outputs, function.name)
+    result.dml["cmos_2"] = gate_curves(scaled, sweep, outputs, function.name)
+    result.plots["DML _2"] = {pin: outputs[last.node(pin)] for pin in function.inputs}
 
 
 # Document
@@ -471,12 +734,13 @@ def gate_section(result):
               f"| {opposite} width of `{function.neighbour}` | {result.kit:.2f} um |",
               f"| Scale factor to `_2` | {result.factor:.3f} |",
               f"| `_2` {opposite} width (opposite) | {second[function.opposite]:.2f} um |",
-              f"| `_2` {beside} width (beside) | {second[function.beside]:.2f} um |", ""]
+              f"| `_2` {beside} width (beside) | {second[function.beside]:.2f} um |",
+              f"| `_2` precharge {beside} width | {fingers(result.precharge)} |", ""]
 
     lines += [f"With CLK held {held}, the DML gate's own curves give these margins. The CMOS gate at the "
               f"`_2` widths is listed below them.", "",
               "| Gate | Input | VIL (mV) | VIH (mV) | NML (mV) | NMH (mV) |", "|---|---|---|---|---|---|"]
-    for key, gate in (("_1", function.cell), ("_2", function.cell[:-1] + "2"), ("cmos_2", "CMOS gate at `_2`")):
+    for key, gate in (("_1", function.cell), ("_2", function.wide_cell), ("cmos_2", "CMOS gate at `_2`")):
         shown = gate if key == "cmos_2" else f"`{gate}`"
         for pin, curve in result.dml[key].items():
             lines.append(f"| {shown} | {pin} | {mv(curve.vil)} | {mv(curve.vih)} | {mv(curve.nml)} "
@@ -485,7 +749,75 @@ def gate_section(result):
     return lines
 
 
-def markdown(results, out_name="sizing"):
+def fingers(width):
+    parts = precharge_fingers(width)
+    if len(parts) == 1:
+        return f"{width:.2f} um"
+    return f"{width:.2f} um, {len(parts)} fingers of {parts[0]:g} um"
+
+
+def near_pairs(cycles, chosen):
+    """The chosen widths and their neighbours on the grid, one step either way in each width."""
+    widths = precharge_grid()
+    steps = [[widths[index] for index in range(max(widths.index(width) - 1, 0),
+                                                  min(widths.index(width) + 2, len(widths)))]
+             for width in chosen]
+    return [(nand, inverter) for nand in steps[0] for inverter in steps[1] if (nand, inverter) in cycles]
+
+
+def search_section(search):
+    nand, inverter = search.chosen
+    best = search.best
+    lines = ["## Precharge search", "",
+             "All gates of a dynamic path precharge at once and then evaluate in series, so the `_2` precharge "
+             "devices are sized for the shortest cycle of an eight-stage chain, T_pre + 8 T_eval. The chain is "
+             "the second-drive chain of the chain bench (`benches/chain.sp`) in dynamic mode: eight stages that "
+             "alternate `fa_dml_nand2_af_2` and `fa_dml_inv_bu_2`, with B of every NAND2 tied high, and a ninth "
+             "NAND2 stage as the load. Each stage is the `_2` DML gate of this study, built from schematic "
+             "devices with the kit's pre-layout junction defaults. Every stage output carries a fixed wire "
+             f"capacitance of {WIRE:.1f} fF, which lies between the kit chain's extracted wire of 0.93 and "
+             "1.16 fF a node. The search runs on schematics with that wire load and no other parasitics, so "
+             "its cycle is shorter than the chain bench's on the extracted cells.", "",
+             "| Setting | Value |", "|---|---|",
+             f"| Supply, process, temperature | {VDD} V, {PROCESS}, {TEMP} C |",
+             f"| Clock period | {PERIOD:g} ns, the chain input rising {LEAD:g} ns into evaluate |",
+             f"| Clock and input slew | {1000 * SLEW:.1f} ps from 20 % to 80 % |",
+             f"| Time step | {TIME_STEP:g} ps, at most {5 * TIME_STEP:g} ps |",
+             f"| Wire on every stage output | {WIRE:.1f} fF to VSS |",
+             f"| Precharge widths of both gates | {PRECHARGE_STEP:.2f} um to {FINGERS * WIDEST_FINGER:.2f} um "
+             f"in steps of {PRECHARGE_STEP:.2f} um, every pair |",
+             f"| Chains per ngspice run | {CHAINS} |",
+             f"| Tie | Cycles less than {RESOLUTION:g} ps above the least |", "",
+             "T_eval is the delay from the chain input rising through 50 %, with the clock already in "
+             "evaluate, to stage 8 rising through 50 %, divided by eight. T_pre is the time of the slowest "
+             "stage from the clock's falling edge at 50 % until its output is within 10 % of VDD of its "
+             "precharge rail. Both are taken in the second clock cycle, after the first evaluate has set "
+             "every stack node, as the chain bench takes them. The chosen pair has the least cycle, "
+             "and on a tie the narrower total width, then the narrower NAND2 device. A width wider than one "
+             f"finger ({WIDEST_FINGER:.2f} um) is simulated as two devices of half the width. A width off the "
+             f"grid or wider than two fingers is refused with an error that names it.", "",
+             f"The chosen widths are {nand:.2f} um for the NAND2 precharge PMOS and {inverter:.2f} um for the "
+             f"INV precharge NMOS, with T_pre {best.precharge:.1f} ps, T_eval {best.evaluate:.1f} ps and a "
+             f"cycle of {best.total:.1f} ps. The table gives the chosen pair, its neighbours on the grid, the "
+             "pair with the next least cycle and the chain of the `_2` cells as `fileadder/cells.py` draws them, "
+             "on the same schematic bench.", "",
+             "| NAND2 precharge PMOS (um) | INV precharge NMOS (um) | T_pre (ps) | T_eval (ps) | Cycle (ps) "
+             "| Note |",
+             "|---|---|---|---|---|---|"]
+    shown = near_pairs(search.cycles, search.chosen)
+    runner = min((widths for widths in search.cycles if widths != search.chosen),
+                 key=lambda widths: (search.cycles[widths].total, widths))
+    notes = {search.chosen: "chosen", runner: "next least cycle"}
+    rows = [(widths, search.cycles[widths], notes.get(widths, "")) for widths in sorted(set(shown) | {runner})]
+    rows.append((search.drawn_widths, search.drawn, "drawn `_2` cells"))
+    for (nand, inverter), cycle, note in rows:
+        lines.append(f"| {nand:.2f} | {inverter:.2f} | {cycle.precharge:.1f} | {cycle.evaluate:.2f} "
+                     f"| {cycle.total:.1f} | {note} |")
+    lines.append("")
+    return lines
+
+
+def markdown(results, search, out_name="sizing"):
     lines = ["<!-- written by make sizing (python3 -m fileadder.sizing) from the kit's models and "
              "fileadder/cells.py; do not edit -->",
              "# Sizing study", "",
@@ -516,26 +848,32 @@ def markdown(results, out_name="sizing"):
              "best. Otherwise `make sizing` exits with an error that names the cell, its width, its margin "
              "and the best. `make check` runs `make sizing-check`, which writes this page under build/doc "
              "and fails where it differs from the committed one.", "",
-             "The `_2` drive is the best CMOS gate scaled by one factor per function, so that the opposite "
-             "network reaches the width of the kit's `_1` cell of that function, capped at the widest single "
-             "finger. The beside network is scaled by the same factor, rounded to the grid with halves up and "
-             "capped the same way. In the `_2` DML gate the footer is as wide as the opposite network and the "
-             "precharge device as wide as the beside network. The precharge device is off while CLK is held, "
-             "so its width barely moves these curves, and its final size is set by the dynamic-mode "
-             "benches.", "",
+             "In the `_2` drive the opposite network of the best CMOS gate is scaled by one factor per "
+             "function, so that it reaches the width of the kit's `_1` cell of that function, capped at the "
+             "widest single finger. The beside network is not scaled. It stays at "
+             f"{NARROWEST:.2f} um, as the thesis sizes every device beside the precharge device. In the `_2` "
+             "DML gate the footer is as wide as the opposite network, and the precharge device has the width "
+             "that the precharge search below chooses. A precharge device wider than one finger is drawn as "
+             "two devices of half the width. The precharge device is off while CLK is held, so its width "
+             "barely moves these curves.", "",
+             f"`make sizing` also fails, naming the cell, when a drawn `_2` cell's beside network is not "
+             f"{NARROWEST:.2f} um or its precharge device, summed over its fingers, differs from the chosen "
+             "width.", "",
              "## Results", "",
              "| Gate | DML cell | Best CMOS width (um) | Drawn `_1` width (um) | Shortfall (mV) "
-             "| `_2` opposite (um) | `_2` beside (um) |",
-             "|---|---|---|---|---|---|---|"]
+             "| `_2` opposite (um) | `_2` beside (um) | `_2` precharge (um) |",
+             "|---|---|---|---|---|---|---|---|"]
     for result in results:
         function = result.function
         lines.append(f"| {function.name.upper()} | `{function.cell}` | {network(function.opposite)} "
                      f"{result.best:.2f} | {result.drawn_width:.2f} | {mv(result.shortfall)} "
                      f"| {network(function.opposite)} {result.second[function.opposite]:.2f} "
-                     f"| {network(function.beside)} {result.second[function.beside]:.2f} |")
+                     f"| {network(function.beside)} {result.second[function.beside]:.2f} "
+                     f"| {network(function.beside)} {result.precharge:.2f} |")
     lines.append("")
     for result in results:
         lines += gate_section(result)
+    lines += search_section(search)
     return "\n".join(lines).replace("](sizing/", f"]({out_name}/")
 
 
@@ -577,9 +915,16 @@ def main(argv=None):
     out = Path(args.out)
     start = time.monotonic()
 
-    # Run every function's study
+    # Run every function's study, then the precharge search and the _2 sweeps at its widths
+    work = Path(args.work)
     try:
-        results = [study(function, Path(args.work), args.jobs) for function in FUNCTIONS]
+        results = [study(function, work, args.jobs) for function in FUNCTIONS]
+        searched = time.monotonic()
+        search = precharge_search({result.function.name: result.second for result in results}, work, args.jobs)
+        report(f"chains: searched {len(search.cycles)} pairs in {time.monotonic() - searched:.0f} s")
+        chosen = dict(zip(("nand2", "inv"), search.chosen))
+        for result in results:
+            second_sweep(result, chosen[result.function.name], work)
     except (SizingError, cell_table.CellError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
@@ -587,17 +932,19 @@ def main(argv=None):
     # Write the page and its plots
     out.parent.mkdir(parents=True, exist_ok=True)
     draw(results, out.parent / out.stem)
-    out.write_text(markdown(results, out.stem))
+    out.write_text(markdown(results, search, out.stem))
     for result in results:
         function = result.function
         report(f"{function.cell}: best {network(function.opposite)} {result.best:.2f} um "
                f"({mv(result.best_margin)} mV), drawn {result.drawn_width:.2f} um ({mv(result.drawn_margin)} mV), "
                f"_2 {network(function.opposite)} {result.second[function.opposite]:.2f} um "
-               f"{network(function.beside)} {result.second[function.beside]:.2f} um")
+               f"{network(function.beside)} {result.second[function.beside]:.2f} um, "
+               f"precharge {fingers(result.precharge)}")
     report(f"wrote {out} and its plots in {out.parent / out.stem} in {time.monotonic() - start:.0f} s")
 
-    # Fail on a drawn width short of the best
+    # Fail on a drawn _1 width short of the best, or a drawn _2 cell that differs from the search
     failures = [message for message in (result.failure() for result in results) if message]
+    failures += [message for result in results for message in second_failures(result.function, result.precharge)]
     for message in failures:
         print(f"sizing: {message}", file=sys.stderr)
     return 1 if failures else 0
