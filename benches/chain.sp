@@ -133,20 +133,27 @@ let discharged = 0.1 * rail
 let precharge_from = start + half
 meas tran clock_fall_at when v(clk)=$&middle fall=1 td=$&precharge_from
 meas tran clock2_fall_at when v(clk2)=$&middle fall=1 td=$&precharge_from
-let dml_precharge = 0
-let dml2_precharge = 0
+
+* Give every stage a measure of its own. A failed meas leaves an earlier value of
+* the same name in place, and a stage that never settles must void the figure.
 foreach stage 1 3 5 7
-  meas tran settled when v(dynamic$stage)=$&charged rise=1 td=$&precharge_from
-  let dml_precharge = max(dml_precharge, 1e12 * (settled - clock_fall_at))
-  meas tran settled when v(wide_dynamic$stage)=$&charged rise=1 td=$&precharge_from
-  let dml2_precharge = max(dml2_precharge, 1e12 * (settled - clock2_fall_at))
+  meas tran settled$stage when v(dynamic$stage)=$&charged rise=1 td=$&precharge_from
+  meas tran wide_settled$stage when v(wide_dynamic$stage)=$&charged rise=1 td=$&precharge_from
 end
 foreach stage 2 4 6 8
-  meas tran settled when v(dynamic$stage)=$&discharged fall=1 td=$&precharge_from
-  let dml_precharge = max(dml_precharge, 1e12 * (settled - clock_fall_at))
-  meas tran settled when v(wide_dynamic$stage)=$&discharged fall=1 td=$&precharge_from
-  let dml2_precharge = max(dml2_precharge, 1e12 * (settled - clock2_fall_at))
+  meas tran settled$stage when v(dynamic$stage)=$&discharged fall=1 td=$&precharge_from
+  meas tran wide_settled$stage when v(wide_dynamic$stage)=$&discharged fall=1 td=$&precharge_from
 end
+let settled = max(max(max(settled1, settled2), max(settled3, settled4)), max(max(settled5, settled6), max(settled7, settled8)))
+let wide_settled = max(max(max(wide_settled1, wide_settled2), max(wide_settled3, wide_settled4)), max(max(wide_settled5, wide_settled6), max(wide_settled7, wide_settled8)))
+let dml_precharge = 1e12 * (settled - clock_fall_at)
+let dml2_precharge = 1e12 * (wide_settled - clock2_fall_at)
+
+* Add eight evaluations to each precharge, the kit chain has none
+let dml_cycle = dml_precharge + 8 * dml_dynamic
+let dml2_cycle = dml2_precharge + 8 * dml2_dynamic
+let kit_cycle = 8 * kit_rise
+let cycle2_over_kit = dml2_cycle / kit_cycle
 
 * Integrate each supply over one whole cycle
 meas tran static_charge integ i(vstatic) from=$&start to=$&stop
@@ -194,6 +201,10 @@ echo "dynamic2_over_kit = $&dynamic2_over_kit"
 echo "dml2_static_fj = $&dml2_static_energy"
 echo "dml2_dynamic_fj = $&dml2_dynamic_energy"
 echo "dml2_clock_fj = $&dml2_clock_energy"
+echo "dml_cycle_ps = $&dml_cycle"
+echo "dml2_cycle_ps = $&dml2_cycle"
+echo "kit_cycle_ps = $&kit_cycle"
+echo "cycle2_over_kit = $&cycle2_over_kit"
 .endc
 
 .tran 1p {2 * period + half} 0 5p

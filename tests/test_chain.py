@@ -15,7 +15,8 @@ VDD = 1.2
 FIGURES = ("dml_static_rise_ps", "dml_static_fall_ps", "dml_dynamic_ps", "kit_rise_ps", "kit_fall_ps",
            "dynamic_over_kit", "dml_static_fj", "dml_dynamic_fj", "dml_clock_fj", "kit_fj", "dml_precharge_ps",
            "dml2_static_rise_ps", "dml2_static_fall_ps", "dml2_dynamic_ps", "dml2_precharge_ps", "dynamic2_over_kit",
-           "dml2_static_fj", "dml2_dynamic_fj", "dml2_clock_fj")
+           "dml2_static_fj", "dml2_dynamic_fj", "dml2_clock_fj", "dml_cycle_ps", "dml2_cycle_ps", "kit_cycle_ps",
+           "cycle2_over_kit")
 
 
 def extracted(cell, folder=EXTRACTED):
@@ -70,6 +71,12 @@ def test_clean_netlists(clean):
     assert figures["dml2_dynamic_ps"] == pytest.approx(figures["dml2_static_rise_ps"], rel=1e-3)
     assert figures["dynamic2_over_kit"] == pytest.approx(figures["dml2_dynamic_ps"] / figures["kit_rise_ps"],
                                                          rel=1e-3)
+    assert figures["dml_cycle_ps"] == pytest.approx(figures["dml_precharge_ps"] + 8 * figures["dml_dynamic_ps"],
+                                                    rel=1e-3)
+    assert figures["dml2_cycle_ps"] == pytest.approx(figures["dml2_precharge_ps"] + 8 * figures["dml2_dynamic_ps"],
+                                                     rel=1e-3)
+    assert figures["kit_cycle_ps"] == pytest.approx(8 * figures["kit_rise_ps"], rel=1e-3)
+    assert figures["cycle2_over_kit"] == pytest.approx(figures["dml2_cycle_ps"] / figures["kit_cycle_ps"], rel=1e-3)
 
 
 def test_second_drive_is_faster_in_dynamic_mode(clean):
@@ -88,6 +95,67 @@ def test_weak_precharge_device_is_the_slowest_stage(clean, tmp_path):
     clean_figures, _ = clean
     print(f"precharge per stage {figures['dml2_precharge_ps']:.1f} ps, clean {clean_figures['dml2_precharge_ps']:.1f} ps")
     assert figures["dml2_precharge_ps"] > clean_figures["dml2_precharge_ps"]
+
+
+def test_stage_that_never_precharges_voids_the_cycle(tmp_path):
+    # A third stage on a 1.0 V supply evaluates but never comes within 10 % of VDD
+    figures, error = run_bench(tmp_path, {"Xwide_dynamic3":
+                                          "Vweak weak 0 1.0\n"
+                                          "Xwide_dynamic3 wide_dynamic2 high clk2 wide_dynamic3 weak 0 "
+                                          "fa_dml_nand2_af_2"})
+    assert error is not None
+    assert "dml2_dynamic_ps" in figures
+    assert not {"dml2_precharge_ps", "dml2_cycle_ps", "cycle2_over_kit"} & set(figures)
+    assert "dml_cycle_ps" in figures and "kit_cycle_ps" in figures
+
+
+def read_waves(path):
+    rows = path.read_text().splitlines()
+    columns = zip(*[[float(word) for word in row.split()] for row in rows[1:]])
+    return dict(zip(rows[0].split(), columns))
+
+
+def crossing(times, values, level, rising, after):
+    """First linear crossing of level in one direction after a time."""
+    for index in range(1, len(times)):
+        before, now = values[index - 1], values[index]
+        if times[index - 1] >= after and (before < level <= now if rising else before > level >= now):
+            return times[index - 1] + (level - before) / (now - before) * (times[index] - times[index - 1])
+    pytest.fail(f"no {'rising' if rising else 'falling'} crossing of {level} V after {after:g} s")
+
+
+def test_second_drive_cycle_from_the_waveforms(tmp_path):
+    # The waveforms hold the same time points as the bench's measures, so only their printed digits separate the
+    # two, and 1 ps is kept. A factor of 2 on either part moves the cycle by over 50 ps, and a precharge edge taken
+    # for an evaluate edge by nanoseconds.
+    nodes = ["clk2", "chain_in"] + [f"wide_dynamic{stage}" for stage in range(1, 9)]
+    figures, error = run_bench(tmp_path, {".endc": "set wr_singlescale\nset wr_vecnames\nwrdata waves.txt "
+                                          + " ".join(f"v({node})" for node in nodes) + "\n.endc"})
+    assert error is None
+    waves = read_waves(tmp_path / "waves.txt")
+    times = waves["time"]
+
+    # Time each stage in the second evaluate, NAND2 outputs falling and inverter outputs rising
+    middle = VDD / 2
+    first = crossing(times, waves["v(chain_in)"], middle, True, 0)
+    previous = crossing(times, waves["v(chain_in)"], middle, True, first + 1e-9)
+    delays = []
+    for stage in range(1, 9):
+        at = crossing(times, waves[f"v(wide_dynamic{stage})"], middle, stage % 2 == 0, previous)
+        delays.append(1e12 * (at - previous))
+        previous = at
+
+    # Time each stage's precharge from the clock falling after that evaluate
+    clock = crossing(times, waves["v(clk2)"], middle, False, previous)
+    settled = [1e12 * (crossing(times, waves[f"v(wide_dynamic{stage})"], (0.9 if stage % 2 else 0.1) * VDD,
+                                stage % 2 == 1, clock) - clock) for stage in range(1, 9)]
+    cycle = max(settled) + sum(delays)
+    print("stage delays", ", ".join(f"{delay:.1f}" for delay in delays), "ps; precharge",
+          ", ".join(f"{time:.1f}" for time in settled), f"ps; cycle {cycle:.2f} ps against the bench's "
+          f"{figures['dml2_cycle_ps']:.2f} ps")
+    assert all(delay > 0 for delay in delays)
+    assert figures["dml2_precharge_ps"] == pytest.approx(max(settled), abs=1)
+    assert figures["dml2_cycle_ps"] == pytest.approx(cycle, abs=1)
 
 
 def test_second_clock_held_in_precharge(tmp_path):
