@@ -12,15 +12,15 @@ MIN_WIDTH = 0.15
 NAND2_AF_NMOS = 0.18
 INV_BU_PMOS = 0.43
 
-# Second drive, the CMOS gate scaled to the kit's _1 cell and capped at one finger
-# Precharge devices are widened until precharge is no slower than evaluate at tt. The NAND2
-# device stops at the single-finger cap of 0.90 um and still precharges slower.
+# Second drive: the opposite network scaled to the kit's _1 cell, the beside network at minimum width, and
+# the precharge devices from the sizing study's search for the least cycle of an eight-stage chain
 NAND2_AF_2_NMOS = 0.74
-NAND2_AF_2_PMOS = 0.56
-NAND2_AF_2_PRECHARGE = 0.90
+NAND2_AF_2_PRECHARGE = 1.20
 INV_BU_2_PMOS = 0.90
-INV_BU_2_NMOS = 0.31
-INV_BU_2_PRECHARGE = 0.82
+INV_BU_2_PRECHARGE = 0.45
+
+# A wider device is drawn as two equal fingers, side by side on one gate
+WIDEST_FINGER = 0.90
 
 # Read driver stacks at the template's widest single finger, P over N as in the kit's inverters
 RBLDRV_PMOS = 0.90
@@ -40,6 +40,22 @@ ANTENNA_LENGTH = 0.48
 
 class CellError(Exception):
     pass
+
+
+def fingers(width):
+    """Finger widths of a device: one finger up to the widest, else two equal halves."""
+    if width <= WIDEST_FINGER + 1e-9:
+        return (width,)
+    if width > 2 * WIDEST_FINGER + 1e-9:
+        raise CellError(f"a {width:g} um device is wider than two fingers of {WIDEST_FINGER:g} um")
+    half = round(width / 2, 3)
+    if abs(half * 1000 - round(half * 1000 / 5) * 5) > 1e-6:
+        raise CellError(f"a {width:g} um device does not split into fingers on the 5 nm grid")
+    return (half, half)
+
+
+def alternating(first, second, count):
+    return tuple(first if index % 2 == 0 else second for index in range(count))
 
 
 @dataclass(frozen=True)
@@ -135,12 +151,15 @@ CELLS = {
     "fa_dml_nand2_af_2": Cell(
         name="fa_dml_nand2_af_2",
         kind="logic",
-        sites=5,
+        sites=4 + len(fingers(NAND2_AF_2_PRECHARGE)),
         inputs=("A", "B", "CLK"),
         outputs=("Y",),
-        columns=("A", "B", "CLK"),
-        pmos=Row(("VDD", "Y", "VDD", "Y"), (NAND2_AF_2_PMOS, NAND2_AF_2_PMOS, NAND2_AF_2_PRECHARGE)),
-        nmos=Row(("Y", "n1", "n2", "VSS"), (NAND2_AF_2_NMOS, NAND2_AF_2_NMOS, NAND2_AF_2_NMOS)),
+        columns=("A", "B") + ("CLK",) * len(fingers(NAND2_AF_2_PRECHARGE)),
+        # Precharge fingers share their drains with the pull-up devices
+        pmos=Row(alternating("VDD", "Y", 3 + len(fingers(NAND2_AF_2_PRECHARGE))),
+                 (MIN_WIDTH, MIN_WIDTH) + fingers(NAND2_AF_2_PRECHARGE)),
+        nmos=Row(("Y", "n1", "n2", "VSS") + (None,) * (len(fingers(NAND2_AF_2_PRECHARGE)) - 1),
+                 (NAND2_AF_2_NMOS,) * 3 + (None,) * (len(fingers(NAND2_AF_2_PRECHARGE)) - 1)),
         function={"Y": "!(A & B & CLK)"},
         neighbour="sg13g2_nand2_1",
         clock_hold="vdd",
@@ -148,12 +167,14 @@ CELLS = {
     "fa_dml_inv_bu_2": Cell(
         name="fa_dml_inv_bu_2",
         kind="logic",
-        sites=4,
+        sites=3 + len(fingers(INV_BU_2_PRECHARGE)),
         inputs=("A", "CLK"),
         outputs=("Y",),
-        columns=("A", "CLK"),
-        pmos=Row(("VDD", "Y", None), (INV_BU_2_PMOS, None)),
-        nmos=Row(("VSS", "Y", "VSS"), (INV_BU_2_NMOS, INV_BU_2_PRECHARGE)),
+        columns=("A",) + ("CLK",) * len(fingers(INV_BU_2_PRECHARGE)),
+        pmos=Row(("VDD", "Y") + (None,) * len(fingers(INV_BU_2_PRECHARGE)),
+                 (INV_BU_2_PMOS,) + (None,) * len(fingers(INV_BU_2_PRECHARGE))),
+        nmos=Row(alternating("VSS", "Y", 2 + len(fingers(INV_BU_2_PRECHARGE))),
+                 (MIN_WIDTH,) + fingers(INV_BU_2_PRECHARGE)),
         function={"Y": "!(A | CLK)"},
         neighbour="sg13g2_inv_1",
         clock_hold="0",
@@ -170,6 +191,8 @@ CELLS = {
         nmos=Row(("VSS", "n1", "Z"), (RBLDRV_NMOS, RBLDRV_NMOS)),
         function={"Z": "!A"},
         three_state={"Z": "!RWL | RWLB"},
+        # Z keeps the left track, clear of the gate pads' straps to their pins
+        tracks={"Z": 0},
         neighbour="sg13g2_ebufn_2",
     ),
     "fa_latch_1": Cell(

@@ -295,12 +295,13 @@ class CellLayout:
             self.pin_track[net] = tracks[index]
 
         # Gate columns: poly from each device to its pad
-        whole = [net for net in cell.columns if isinstance(net, str)]
+        whole = [net for column, net in enumerate(cell.columns) if isinstance(net, str) and column not in self.joined]
         for net in whole:
             if whole.count(net) > 1:
-                raise LayoutError(f"{cell.name}: input {net} drives two columns")
+                raise LayoutError(f"{cell.name}: input {net} drives two columns that are not side by side")
         pads = [pad for column in range(len(cell.columns)) for pad in self.gate_pads(column)]
         pads += self.draw_bridges()
+        self.draw_joins(pads)
         for column, net, kinds, row_y, pad_x in pads:
             x = self.column_x[column]
             ys = [row_y - t.poly_half, row_y + t.poly_half]
@@ -349,16 +350,12 @@ class CellLayout:
 
         # Ports on diffusion: a strap in each row that holds the net, joined by the Metal2 pin
         for net in cell.outputs + cell.inputs:
-            spans = {k: [x for x, _, _ in self.nodes[k].get(net, [])] for k in ("p", "n")}
-            xs = spans["p"] + spans["n"]
-            if not xs:
+            spans = self.spans(net)
+            if not spans["p"] + spans["n"]:
                 if net in cell.outputs:
                     raise LayoutError(f"{cell.name}: output {net} touches no diffusion")
                 continue
-
-            def extra(track):
-                return sum(max(0, min(s) - track, track - max(s)) for s in spans.values() if s)
-            track = self.track_for(net, free, lambda k: (extra(k), k))
+            track = self.track_for(net, free, self.strap_preference(net))
             for kind, strap in (("p", t.pstrap), ("n", t.nstrap)):
                 if not spans[kind]:
                     continue
@@ -370,6 +367,40 @@ class CellLayout:
         # Pins: one Metal2 strip a net over all its vias
         for net, vias in self.pin_vias.items():
             self.pin_strip(net, self.pin_track[net], vias)
+
+    def spans(self, net):
+        """x of the net's diffusion nodes in each row."""
+        return {kind: [x for x, _, _ in self.nodes[kind].get(net, [])] for kind in ("p", "n")}
+
+    def strap_preference(self, net):
+        """Track ranking for a net on diffusion: least strap beyond its nodes, then leftmost."""
+        spans = [span for span in self.spans(net).values() if span]
+
+        def extra(track):
+            return sum(max(0, min(span) - track, track - max(span)) for span in spans)
+        return lambda track: (extra(track), track)
+
+    @property
+    def joined(self):
+        """Columns whose gate repeats the whole gate of the column to their left: a second finger."""
+        columns = self.cell.columns
+        return {column: column - 1 for column in range(1, len(columns))
+                if isinstance(columns[column], str) and columns[column] == columns[column - 1]}
+
+    def draw_joins(self, pads):
+        """Poly from each second finger to the first finger's pad row, then across to its pad."""
+        t = self.t
+        for column, first in self.joined.items():
+            (_, _, _, row_y, pad_x), = [pad for pad in pads if pad[0] == first]
+            x = self.column_x[column]
+            ys = [row_y - t.poly_half, row_y + t.poly_half]
+            for kind in ("p", "n"):
+                if (kind, column) in self.placed:
+                    device, shift = self.placed[kind, column]
+                    poly = device.regions["GatPoly"].bbox().transformed(shift)
+                    ys += [poly.bottom, poly.top]
+            self.add("GatPoly", box(x - t.poly_half, min(ys), x + t.poly_half, max(ys)))
+            self.add("GatPoly", box(pad_x, row_y - t.poly_half, x + t.poly_half, row_y + t.poly_half))
 
     def track_for(self, net, free, preference):
         """The net's track: fixed, taken already, or the free track that preference ranks first."""
@@ -386,7 +417,7 @@ class CellLayout:
         cell, t = self.cell, self.t
         x = self.column_x[column]
         net = cell.columns[column]
-        if net is None:
+        if net is None or column in self.joined:
             return []
         if not isinstance(net, tuple):
             return [(column, net, ("p", "n"), t.gate_rows[self.whole_row(column)], x)]
@@ -469,8 +500,10 @@ class CellLayout:
         self.add("Via1", box(x - half, y - half, x + half, y + half))
 
     def pin_strip(self, net, track, vias):
-        reach = self.t.pin_reach
-        half = self.t.m2_half
+        """Metal2 pin over a net's vias; a pin whose vias already span two horizontal tracks stops at them."""
+        t = self.t
+        reach = t.via_reach if max(vias) - min(vias) >= 2 * tpl.TRACK_PITCH_Y else t.pin_reach
+        half = t.m2_half
         shape = box(track - half, min(vias) - reach, track + half, max(vias) + reach)
         self.add("Metal2", shape)
         self.pin(net, "Metal2", shape)

@@ -268,9 +268,60 @@ def test_metal1_on_the_5_nm_grid(built, name):
 
 
 def test_unequal_neighbours_widen_the_pitch(built):
-    # The _2 inverter's 0.31 um pull-down sits beside its 0.82 um precharge device
+    # The _2 inverter's 0.15 um pull-down sits beside its 0.45 um precharge device
     cell = gds(built, "fa_dml_inv_bu_2")
     gates = sorted(polygon.bbox().center().x for polygon in (cell.region("GatPoly") & cell.region("Activ")).each()
                    if polygon.bbox().top < 2520)
     print(f"N gate centres {gates}")
     assert gates[1] - gates[0] >= 540
+
+
+# Second fingers and pin lengths
+@pytest.mark.parametrize("width, expected", [(0.9, (0.9,)), (1.2, (0.6, 0.6)), (1.05, (0.525, 0.525)), (1.8, (0.9, 0.9))])
+def test_wide_devices_split_into_two_fingers(width, expected):
+    assert cells.fingers(width) == expected
+
+
+@pytest.mark.parametrize("width, problem", [(1.81, "wider than two fingers"), (1.95, "wider than two fingers"),
+                                            (1.015, "5 nm grid")])
+def test_device_past_two_fingers_or_off_grid_fails(width, problem):
+    with pytest.raises(cells.CellError, match=problem):
+        cells.fingers(width)
+
+
+def two_finger_nand2(columns):
+    first = cells.get("fa_dml_nand2_af_1")
+    return dataclasses.replace(first, name="case_two_fingers", sites=6, columns=columns,
+                               pmos=cells.Row(("VDD", "Y", "VDD", "Y", "VDD"), (0.15,) * 4),
+                               nmos=cells.Row(("Y", "n1", "n2", "VSS", None), (0.18, 0.18, 0.18, None)))
+
+
+def test_second_finger_shares_the_first_pad(built, shape):
+    cell = two_finger_nand2(("A", "B", "CLK", "CLK"))
+    drawing = layout.draw(cell, shape, built_devices(built, cell))
+    top = drawing.finish().top_cell()
+    poly = db.Region(top.begin_shapes_rec(drawing.layout.layer(*layout.LAYERS["GatPoly"]))).merged()
+    channels = [drawing.column_x[column] for column in (2, 3)]
+    clock = poly.interacting(db.Region(db.Box(channels[0] - 1, 3500, channels[0] + 1, 3501)))
+    print(f"CLK poly {clock.bbox()}, columns at {drawing.column_x}, {poly.count()} poly pieces")
+    assert poly.count() == 3
+    assert not clock.interacting(db.Region(db.Box(channels[1] - 1, 3500, channels[1] + 1, 3501))).is_empty()
+    assert drawing.pin_vias["CLK"] == [shape.gate_rows[0]]
+
+
+def test_repeated_gate_apart_fails(built, shape):
+    cell = two_finger_nand2(("CLK", "A", "B", "CLK"))
+    with pytest.raises(layout.LayoutError, match="not side by side"):
+        layout.draw(cell, shape, built_devices(built, cell))
+
+
+@pytest.mark.parametrize("net, reach", [("Y", "via"), ("A", "pin"), ("CLK", "pin")])
+def test_pins_reach_only_as_far_as_access_needs(built, shape, net, reach):
+    cell = gds(built, "fa_dml_nand2_af_1")
+    label = cell.labels("Metal2.text")[net]
+    pin = cell.region("Metal2").interacting(db.Region(db.Box(label.x - 1, label.y - 1, label.x + 1, label.y + 1)))
+    vias = (cell.region("Via1") & pin).bbox()
+    past = (pin.bbox().top - vias.top, vias.bottom - pin.bbox().bottom)
+    limit = shape.via_reach - shape.via // 2 if reach == "via" else shape.pin_reach - shape.via // 2
+    print(f"{net}: pin {pin.bbox()}, vias {vias}, past the vias {past} nm")
+    assert past == (limit, limit)
