@@ -140,8 +140,8 @@ def traced(path, net):
     return {name: (shapes.area() * scale ** 2, shapes.perimeter() * scale) for name, shapes in found.items()}
 
 
-def test_output_wire_against_the_technology_lef():
-    cell, net = "fa_dml_nand2_af_1", "Y"
+def hand_and_extracted(cell, net):
+    """Ground capacitance by hand from the technology LEF, and the extraction split into rails and signal nets."""
     lef = ngspice.kit_root() / TECH_LEF
     if not lef.is_file():
         pytest.fail(f"{lef} is missing")
@@ -166,4 +166,16 @@ def test_output_wire_against_the_technology_lef():
     print(f"{cell} {net}: by hand {hand:.3f} fF, extracted {total:.3f} fF, "
           f"of which {rails:.3f} fF to the rails and {coupling:.3f} fF to signal nets")
     assert rails + coupling == pytest.approx(total, rel=1e-9)
+    return hand, rails, total
+
+
+# The LEF's model holds no coupling between neighbouring wires, which the extraction adds
+@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as plan:check:wire_hand_calculation")
+def test_output_wire_against_the_technology_lef():
+    hand, _, total = hand_and_extracted("fa_dml_nand2_af_1", "Y")
+    assert abs(hand / total - 1) < 0.30
+
+
+def test_output_wire_to_the_rails_against_the_technology_lef():
+    hand, rails, _ = hand_and_extracted("fa_dml_nand2_af_1", "Y")
     assert abs(hand / rails - 1) < 0.30
