@@ -22,7 +22,10 @@ FANOUT = 4
 # Each phase settles the weakest precharge device at the largest load and the slow corner
 PHASE = 4e-9
 RAIL_BAND = 0.1
-STEP = 2e-12
+
+# At 2 ps, ngspice stalled at a clock edge in the deck of six two-finger NAND2 instances (timestep too
+# small), although each instance runs alone
+STEP = 1e-12
 
 # Clock phases: precharge, evaluate (warm-up), precharge, evaluate (timed), precharge (timed)
 PHASES = 5
