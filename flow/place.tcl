@@ -1,6 +1,8 @@
-# Pins and placement
-place_pins -hor_layers Metal3 -ver_layers Metal4
+# Pins at random for a first placement, then beside the cells that use them, then the final placement
+place_pins -hor_layers Metal3 -ver_layers Metal4 -random
 global_placement -density 0.6 -skip_io
+place_pins -hor_layers Metal3 -ver_layers Metal4
+global_placement -density 0.6
 detailed_placement
 
 # Move each antenna diode onto the gate of its net farthest from the port, then legalise and fix it

@@ -107,30 +107,32 @@ The operations write four words, read all 16 port pairs, rewrite the words and r
 | floorplan | `flow/floorplan.tcl` | Reads the kit's technology LEF and the library's LEF, sets the core at half utilisation on site `fa12t`, and makes the template's tracks (Metal1, Metal3 and Metal5 every 0.42 um, Metal2 and Metal4 every 0.48 um from 0.24 um) |
 | taps | `flow/taps.tcl` | Places `fa_tap_1` at the start and end of every row and at the pitch that `fileadder.rules.tap_pitch` derives from LU.a and LU.b (35.52 um), which the Makefile passes in |
 | power | `flow/pdn.tcl` | Metal1 rails along the rows and vertical Metal5 stripes, 1.2 um wide every 14.4 um, joined by via stacks where they cross, with the stripes as the block's VDD and VSS pins |
-| place | `flow/place.tcl` | Block pins on Metal3 and Metal4 at the edges, global and detailed placement, each antenna diode moved onto the far end of its clock net and fixed, then fill with `fa_fill_4`, `fa_fill_2` and `fa_fill_1` |
+| place | `flow/place.tcl` | Block pins on Metal3 and Metal4 at the edges, first at random for a placement that ignores them, then beside the cells that use them for the final global and detailed placement, each antenna diode moved onto the far end of its clock net and fixed, then fill with `fa_fill_4`, `fa_fill_2` and `fa_fill_1` |
 | route | `flow/route.tcl` | Global and detailed routing on Metal2 to Metal5, then `check_antennas -verbose`, which writes every gate pin's ratios against the areas in the cells' LEF to `build/block/antenna.rpt` |
 | report | `flow/report.tcl` | Size, utilisation and cell counts into `build/block/report.txt` |
 
+The pins are placed twice. Pins placed before the cells land without regard to the gates that drive them, and in that layout S[3] carried 14.0 fF of routed wire from its `fa_dml_nand2_af_2` to the die edge. In dynamic mode an S output is a NAND2-A of two type A outputs, so it discharges early in every evaluate phase and must recover through the gate's 0.15 um pull-up. With that wire the worst read's S[3] missed the end of its evaluate phase. Placed beside their cells, the pins leave S[3] with 1.9 fF and no output port above 3.7 fF (`signoff extract signoff/central.toml rf4x4_cla4`).
+
 The taps at the row ends also keep every logic cell away from the end of its row. A cell's pSD stops at its own edge, and at a bare row end a PMOS diffusion 0.105 um from that edge would break pSD.c. The grid has no Metal2 or Metal3 over the cells, because their pins are on Metal2. `pdngen` draws stripes only along a layer's preferred direction, and Metal5 is horizontal in the kit's LEF, so `flow/pdn.tcl` turns Metal5 vertical while the grid is drawn and back before routing. `flow/stream.py` then reads the DEF with the kit's layer map, takes every cell from its GDS, and measures the nearest Metal2 pin of a cell to a power via landing on Metal2.
 
-The figures below come from `make block` on the commit that added the antenna diodes, read from `build/block/report.txt`, the route log `build/block/flow.log` and the stream's output.
+The figures below come from `make block` on the commit that placed the pins beside their cells, read from `build/block/report.txt`, the route log `build/block/flow.log` and the stream's output.
 
 | Figure | Value |
 |---|---|
-| Die | 60.45 um x 60.45 um |
-| Core | 55.20 um x 50.40 um, 10 rows |
+| Die | 60.70 um x 60.70 um |
+| Core | 55.68 um x 50.40 um, 10 rows |
 | Utilisation of the core by logic cells and diodes | 0.557 |
 | `fa_dml_nand2_af_1`, `fa_dml_nand2_af_2` | 54, 6 |
 | `fa_dml_inv_bu_1`, `fa_dml_inv_bu_2` | 23, 1 |
 | `fa_antenna_1` | 2 |
 | `fa_latch_1`, `fa_rbldrv_1` | 16, 32 |
 | `fa_tap_1` | 30 |
-| `fa_fill_4`, `fa_fill_2`, `fa_fill_1` | 88, 32, 34 |
-| Routed wire length | 3646 um (Metal2 1099 um, Metal3 1751 um, Metal4 790 um, Metal5 5 um) |
+| `fa_fill_4`, `fa_fill_2`, `fa_fill_1` | 89, 29, 40 |
+| Routed wire length | 2900 um (Metal2 1127 um, Metal3 1414 um, Metal4 359 um) |
 | Detailed-route violations | 0 |
-| Antenna violations | 0 of 1466 ratios with a limit. The worst is CIN at `nand24/A`, cumulative Metal4 area ratio 99.0 against 200, and the worst on a clock net is CLKB at `inv15/CLK`, 90.4 against 200 on Metal2 |
-| Power via landings on Metal2 | 39, the nearest cell pin 1.29 um away (M2.b is 0.21 um) |
-| Run time, 8 cores | 5.7 s to route, 0.1 s to place, under 0.1 s for each other step, 8 s for the flow with the stream |
+| Antenna violations | 0 of 1234 ratios with a limit. The worst is CIN at `nand46/A`, cumulative Metal3 area ratio 86.9 against 200, and the worst on a clock net is CLKB at `inv1/CLK`, 77.4 against 200 on Metal2 |
+| Power via landings on Metal2 | 39, the nearest cell pin 1.565 um away (M2.b is 0.21 um) |
+| Run time, 8 cores | 6.4 s to route, 0.1 s to place, under 0.1 s for each other step, 8 s for the flow with the stream |
 
 ![rf4x4_cla4 routed](rf4x4_cla4.png)
 
