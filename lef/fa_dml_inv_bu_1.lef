@@ -35,7 +35,7 @@ MACRO fa_dml_inv_bu_1
     ANTENNADIFFAREA 0.2572 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
-        RECT 0.14 1.435 0.34 3.605 ;
+        RECT 0.14 1.71 0.34 3.33 ;
     END
   END Y
   PIN VDD

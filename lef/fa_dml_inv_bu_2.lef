@@ -13,7 +13,7 @@ MACRO fa_dml_inv_bu_2
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1573 LAYER Metal2 ;
+      ANTENNAGATEAREA 0.1365 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 0.62 1.865 0.82 2.705 ;
@@ -23,7 +23,7 @@ MACRO fa_dml_inv_bu_2
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1066 LAYER Metal2 ;
+      ANTENNAGATEAREA 0.0585 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 1.1 2.335 1.3 3.175 ;
@@ -32,10 +32,10 @@ MACRO fa_dml_inv_bu_2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.6065 LAYER Metal2 ;
+    ANTENNADIFFAREA 0.4785 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
-        RECT 0.14 1.435 0.34 3.605 ;
+        RECT 0.14 1.71 0.34 3.33 ;
     END
   END Y
   PIN VDD
@@ -44,7 +44,7 @@ MACRO fa_dml_inv_bu_2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.305 3.6 0.565 4.82 ;
+        RECT 0.29 3.6 0.55 4.82 ;
         RECT 0 4.82 1.92 5.26 ;
     END
   END VDD
@@ -55,18 +55,18 @@ MACRO fa_dml_inv_bu_2
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 1.92 0.22 ;
-        RECT 0.305 0.22 0.565 1.565 ;
-        RECT 1.355 0.22 1.615 1.48 ;
+        RECT 0.26 0.22 0.52 1.57 ;
+        RECT 1.37 0.22 1.63 1.495 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.83 1.405 1.09 1.96 ;
+      RECT 0.83 1.41 1.09 1.96 ;
       RECT 0.095 1.75 0.83 1.96 ;
-      RECT 0.55 2.14 0.875 2.43 ;
-      RECT 1.045 2.61 1.37 2.9 ;
-      RECT 0.095 3.08 1.075 3.29 ;
-      RECT 0.815 3.29 1.075 4.1 ;
+      RECT 0.545 2.14 0.865 2.43 ;
+      RECT 1.055 2.61 1.375 2.9 ;
+      RECT 0.095 3.08 1.06 3.29 ;
+      RECT 0.8 3.29 1.06 4.1 ;
   END
 END fa_dml_inv_bu_2
 

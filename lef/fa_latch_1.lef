@@ -15,7 +15,7 @@ MACRO fa_latch_1
     ANTENNADIFFAREA 0.255 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
-        RECT 3.02 1.435 3.22 3.605 ;
+        RECT 3.02 1.71 3.22 3.33 ;
     END
   END D
   PIN WWL
@@ -44,7 +44,7 @@ MACRO fa_latch_1
     ANTENNADIFFAREA 0.456 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
-        RECT 1.1 1.435 1.3 3.605 ;
+        RECT 1.1 1.71 1.3 3.33 ;
     END
   END Q
   PIN QN
@@ -53,7 +53,7 @@ MACRO fa_latch_1
     ANTENNADIFFAREA 0.255 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
-        RECT 0.14 1.435 0.34 3.605 ;
+        RECT 0.14 1.71 0.34 3.33 ;
     END
   END QN
   PIN VDD

@@ -86,15 +86,15 @@ def test_liberty_text_writes_the_limit():
 
 def test_committed_output_by_hand():
     # fa_dml_nand2_af_1 Y at the typical corner, row of 2.5074 ns. Each table crosses 2.5074 ns at:
-    #   A rise  2.1275 at 0.108, 3.41009 at 0.18   -> 0.108 + 0.3799 / 1.28259 x 0.072 = 0.129326
-    #   A fall  1.88373 at 0.0648, 2.91504 at 0.108 -> 0.0648 + 0.62367 / 1.03131 x 0.0432 = 0.0909246
-    #   B rise  2.13319 at 0.108, 3.41329 at 0.18  -> 0.108 + 0.37421 / 1.2801 x 0.072 = 0.129048
-    #   B fall  1.85415 at 0.0648, 2.90965 at 0.108 -> 0.0648 + 0.65325 / 1.0555 x 0.0432 = 0.0915365
-    # and the smallest, from A falling, is 0.0909246 pF
+    #   A rise  2.12673 at 0.108, 3.4078 at 0.18     -> 0.108 + 0.38067 / 1.28107 x 0.072 = 0.129395
+    #   A fall  1.88278 at 0.0648, 2.91394 at 0.108  -> 0.0648 + 0.62462 / 1.03116 x 0.0432 = 0.0909682
+    #   B rise  2.1322 at 0.108, 3.41278 at 0.18     -> 0.108 + 0.3752 / 1.28058 x 0.072 = 0.129095
+    #   B fall  1.85384 at 0.0648, 2.90953 at 0.108  -> 0.0648 + 0.65356 / 1.05569 x 0.0432 = 0.0915443
+    # and the smallest, from A falling, is 0.0909682 pF
     library = liberty.read(ROOT / "lib" / LIBRARIES[0])
-    assert limit_of(library, "fa_dml_nand2_af_1", "Y") == pytest.approx(0.0909246, abs=5e-8)
+    assert limit_of(library, "fa_dml_nand2_af_1", "Y") == pytest.approx(0.0909682, abs=5e-8)
     written = library.find("cell", "fa_dml_nand2_af_1").find("pin", "Y").attributes["max_capacitance"]
-    assert written == "0.0909246"
+    assert written == "0.0909682"
 
 
 @pytest.mark.parametrize("name", LIBRARIES)

@@ -5,6 +5,6 @@ module fa_dml_inv_bu_1 (A, CLK, Y);
   output Y;
   assign Y = !(A | CLK);
   specify
-    (A => Y) = (0.225, 0.238);
+    (A => Y) = (0.224, 0.237);
   endspecify
 endmodule

@@ -5,6 +5,6 @@ module fa_dml_inv_bu_2 (A, CLK, Y);
   output Y;
   assign Y = !(A | CLK);
   specify
-    (A => Y) = (0.135, 0.188);
+    (A => Y) = (0.133, 0.244);
   endspecify
 endmodule

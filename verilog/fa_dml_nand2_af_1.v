@@ -5,7 +5,7 @@ module fa_dml_nand2_af_1 (A, B, CLK, Y);
   output Y;
   assign Y = !(A & B & CLK);
   specify
-    (A => Y) = (0.384, 0.538);
-    (B => Y) = (0.387, 0.544);
+    (A => Y) = (0.383, 0.538);
+    (B => Y) = (0.387, 0.543);
   endspecify
 endmodule

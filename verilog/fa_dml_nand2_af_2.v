@@ -5,7 +5,7 @@ module fa_dml_nand2_af_2 (A, B, CLK, Y);
   output Y;
   assign Y = !(A & B & CLK);
   specify
-    (A => Y) = (0.194, 0.199);
-    (B => Y) = (0.199, 0.205);
+    (A => Y) = (0.404, 0.195);
+    (B => Y) = (0.419, 0.201);
   endspecify
 endmodule

@@ -8,15 +8,15 @@ module fa_latch_1 (D, WWL, WWLB, Q, QN);
   assign Q = IQ;
   assign QN = !IQ;
   specify
-    (D => Q) = (0.145, 0.137);
-    (posedge WWL => (Q : D)) = (0.176, 0.164);
-    (negedge WWLB => (Q : D)) = (0.176, 0.164);
-    (D => QN) = (0.437, 0.448);
-    (posedge WWL => (QN : D)) = (0.464, 0.479);
-    (negedge WWLB => (QN : D)) = (0.464, 0.479);
-    $setuphold(negedge WWL, D, 0.061, -0.028);
-    $setuphold(posedge WWLB, D, 0.061, -0.028);
-    $width(posedge WWL, 0.067);
-    $width(negedge WWLB, 0.067);
+    (D => Q) = (0.144, 0.137);
+    (posedge WWL => (Q : D)) = (0.175, 0.164);
+    (negedge WWLB => (Q : D)) = (0.175, 0.164);
+    (D => QN) = (0.436, 0.446);
+    (posedge WWL => (QN : D)) = (0.463, 0.478);
+    (negedge WWLB => (QN : D)) = (0.463, 0.478);
+    $setuphold(negedge WWL, D, 0.060, -0.028);
+    $setuphold(posedge WWLB, D, 0.060, -0.028);
+    $width(posedge WWL, 0.066);
+    $width(negedge WWLB, 0.066);
   endspecify
 endmodule
