@@ -201,11 +201,17 @@ is broken, and minor otherwise.
        layout with "too wide for the template", and two fingers would make a
        ``_2`` NAND4-B about 10 sites wide.
      - blocking
-     - Both ``_2`` networks are capped at 0.90 um, the widest single finger
-       (``WIDEST_FINGER`` in ``fileadder/sizing.py``). The study gives the
-       ``_2`` INV-B 0.90 um PMOS and 0.31 um NMOS, and the ``_2`` NAND2-A
-       0.74 um NMOS and 0.56 um PMOS.
-     - ``tests/test_sizing.py`` checks the capped ``_2`` widths.
+     - The ``_2`` opposite networks are capped at 0.90 um, the widest single
+       finger (``WIDEST_FINGER`` in ``fileadder/sizing.py``), and the beside
+       networks are at 0.15 um. A precharge device wider than one finger is
+       drawn as two equal fingers on one gate, side by side, and the cell
+       grows by the sites that this takes: ``fa_dml_nand2_af_2`` has two
+       0.60 um precharge fingers on 6 sites. The ``_2`` INV-B has a 0.90 um
+       PMOS and a 0.15 um NMOS, the ``_2`` NAND2-A 0.74 um NMOS and 0.15 um
+       PMOS.
+     - ``tests/test_sizing.py`` checks the capped ``_2`` widths, and
+       ``tests/test_template.py`` that a second finger shares the first
+       one's pad and that a device past two fingers is refused.
        ``fa_dml_nand2_af_2`` and ``fa_dml_inv_bu_2`` pass ``drc`` and ``lvs``
        in ``signoff run signoff/central.toml``. The other ``_2`` cells come
        with their ``plan:cell:*_2`` rows in ``signoff/pending``.
@@ -215,34 +221,36 @@ is broken, and minor otherwise.
        minimum-width precharge device, against 59 ps to evaluate. The
        precharge bench counts both outputs as misses.
      - major
-     - The ``_2`` precharge device is sized with the network it precharges,
-       so that precharge takes no longer than evaluate at tt, and dynamic-mode
-       speed is stated per cycle, precharge included. The sizing study draws
-       it at the ``_2`` beside width, which does not move the DC curves
-       because the device is off while CLK is held.
-     - ``make dynamic-check`` and the ``chain`` bench give the precharge
-       time of both drives. ``fa_dml_inv_bu_2`` meets it with a 0.82 um
-       precharge NMOS. ``fa_dml_nand2_af_2`` misses it at the 0.90 um cap
-       (0.265 ns against 0.205 ns at 23.4 fF), listed as
-       ``plan:check:nand2_af_2_precharge`` in ``signoff/pending``.
+     - Dynamic-mode speed is stated per cycle, precharge included. The sizing
+       study chooses each ``_2`` precharge device by the least cycle
+       T_pre + 8 T_eval of the eight-stage ``_2`` chain at tt, over a 0.15 um
+       grid up to two fingers of 0.90 um: 1.20 um in two fingers for the
+       NAND2-A and 0.45 um for the INV-B. The earlier rule, precharge no
+       slower than evaluate, left the NAND2-A at a single 0.90 um finger and
+       is dropped. The beside networks at 0.15 um and shorter output pins
+       take the ``_2`` chain from 46.5 to 40.4 ps a stage and from 97.9 to
+       83.1 ps of precharge on the extracted cells.
+     - ``make sizing-check`` and ``tests/test_sizing.py`` cover the search.
+       The ``chain`` bench gives the cycle of both chains and the kit's:
+       406.0 ps for ``_2`` against 298.7 ps, 1.36 times, a missed stretch row
+       listed as ``plan:spec:chain_cycle2_over_kit`` in ``signoff/pending``.
    * - R18
      - With the network beside the precharge device held at 0.15 um and the
        opposite network set by the ``_1`` study, a wider ``_2`` DML gate sits
        off centre (INV-B ``_2`` midpoint 0.650 V, smaller margin 0.470 V
        against 0.527 V at ``_1`` widths).
      - minor
-     - The study centres the CMOS gate, not the DML gate, and the ``_2``
-       drive scales both networks of that CMOS gate by one factor. The
-       noise-margin rows judge the DML gate's own curve. Note that the
-       scaled CMOS gate is not exactly centred in this kit: at tt its
-       smaller margin falls from 527.3 to 484.5 mV for the INV and from
-       519.3 to 493.9 mV for the NAND2.
+     - The study centres the CMOS gate, not the DML gate. The ``_2`` drive
+       scales only the opposite network of that CMOS gate, and the beside
+       network stays at 0.15 um as the thesis sizes it. The noise-margin
+       rows judge the DML gate's own curve. Note that the ``_2`` CMOS gate is
+       then off centre: at tt its smaller margin falls from 527.3 to
+       481.9 mV for the INV and from 519.3 to 449.7 mV for the NAND2.
      - ``make sizing-check`` in ``make check`` rebuilds ``doc/sizing.md``,
        which gives the DML gate's VIL, VIH, NML and NMH at both drives at tt.
-       The ``_2`` DML gates have 484.5 mV (INV-B) and 499.1 mV (NAND2-A).
+       The ``_2`` DML gates have 481.9 mV (INV-B) and 453.0 mV (NAND2-A).
        The ``margins`` bench holds the ``_2`` cells at both corners with the
-       ``_1`` limits: 0.499 and 0.448 V for the NAND2-A, 0.484 and 0.434 V
-       for the INV-B.
+       ``_1`` limits: MARGINS.
    * - R19
      - For the CMOS inverter with NMOS at 0.15 um, the smaller margin changes
        by less than 2 mV between PMOS widths of 0.425 and 0.455 um, so the
@@ -443,6 +451,29 @@ is broken, and minor otherwise.
      - ``tests/test_sums.py`` holds the capacitance to a hand calculation
        from the kit's cards and checks each diode's own size in both orders.
        ``sums`` in ``signoff run signoff/central.toml``.
+   * - P8
+     - In the ``chain`` bench a stage that never came within 10 % of its
+       precharge rail left the previous stage's measured time in place, so
+       the precharge figure named another stage's time.
+     - major
+     - Each stage has a measure of its own, and a stage that never settles
+       voids the precharge and cycle figures.
+     - ``tests/test_chain.py`` plants a stage that never precharges and
+       holds the bench's ``_2`` cycle to the stage delays and precharge
+       times read from the waveform.
+   * - P9
+     - With the ``_2`` NAND2-A redrawn with a 0.15 um pull-up, the ``sums``
+       bench found 1 of 32 dynamic reads wrong: S[3] was 0.08 V at the end
+       of evaluate instead of high. Its gate discharges early in every
+       evaluate phase, because both inputs are type A outputs, and it must
+       then recover through its pull-up into 14.0 fF of routed port wire,
+       because the pins were placed before the cells.
+     - blocking
+     - ``flow/place.tcl`` places the pins at random for a first placement,
+       then beside the cells that use them, and places again. S[3] then
+       carries 1.9 fF and no output port more than 3.7 fF.
+     - ``sums`` in ``signoff run signoff/central.toml``: 32 reads, no error,
+       in both modes.
 
 COUT terms and four words
 -------------------------

@@ -46,7 +46,7 @@ The project needs these tools on PATH and the kit under `$PDK_ROOT/ihp-sg13g2`:
 | `make sim-block` | The block's schematic in ngspice over its first six reads, in static and in dynamic mode. A development aid that CI never runs |
 | `make mismatch` | Finds the kit's mismatch sections that the sampled rows need, before any sample runs, and fails with the file and section it can't find |
 | `make montecarlo` | Writes `doc/montecarlo.md` and its histograms from the last `signoff run`, installing matplotlib where it is missing |
-| `make dynamic` | Writes `doc/dynamic.md`, the precharge and evaluate times and the energy per cycle of every DML cell in dynamic mode, from the extracted netlists and both libraries' Liberty files |
+| `make dynamic` | Writes `doc/dynamic.md`, the precharge and evaluate times and the energy per cycle of every DML cell in dynamic mode, from the extracted netlists and both libraries' Liberty files, and the wire capacitance on every output of every logic cell beside the kit neighbour's (`python3 -m fileadder.wiring` prints that table alone) |
 | `make dynamic-check` | Writes the same table to `build/doc/dynamic.md` and fails where it differs from the committed one |
 | `make sizing` | Writes `doc/sizing.md` and its transfer-curve plots in `doc/sizing/`: the DC sweep of each DML gate's CMOS counterpart at tt, 1.2 V and 25 C, the best width, the `_2` widths, the DML gates' own margins and the search for the `_2` precharge widths on an eight-stage chain. It fails when a drawn `_1` width is more than 5 mV short of the best margin, or when a drawn `_2` cell's beside network or precharge width differs from the study. `JOBS=N` sets the number of ngspice runs at once (4 unless given) |
 | `make sizing-check` | Writes the same study to `build/doc/sizing.md` and fails where it differs from the committed one |
@@ -76,7 +76,7 @@ A latch also gets setup and hold tables against the closing edge of its enable a
 
 | Folder | Contents |
 |---|---|
-| `fileadder/` | Rule table reader, template, device generation, layout, cell descriptions, kit cell descriptions, views and their antenna areas, characteriser, ngspice runs, Liberty reader and writer, the arithmetic of the margins bench, the layout pictures, the block generator with its precharge levels, the reference model, the block simulation, the sums bench's deck and figures, the mismatch preflight, the mismatch report, the comparison with the kit's nearest cells and the dynamic-mode table |
+| `fileadder/` | Rule table reader, template, device generation, layout, cell descriptions, kit cell descriptions, views and their antenna areas, characteriser, ngspice runs, Liberty reader and writer, the arithmetic of the margins bench, the layout pictures, the block generator with its precharge levels, the reference model, the block simulation, the sums bench's deck and figures, the mismatch preflight, the mismatch report, the comparison with the kit's nearest cells, the dynamic-mode table and the output wire capacitance of the extracted cells |
 | `rules/` | `sg13g2.toml`, every layout rule that the generators use, with its section of the SG13G2 Layout Rules |
 | `spice/`, `lef/`, `verilog/`, `lib/` | Committed views |
 | `benches/` | ngspice decks that `signoff` runs for the specification rows |

@@ -10,7 +10,7 @@ Every fileadder cell is drawn on the `fa12t` template: 5.04 um high (12 Metal1 t
 | Rails | VSS at y = 0 and VDD at y = 5.04, Metal1, 0.44 um wide and centred on the edge |
 | NWell | From y = 2.52 um to 5.175 um, 0.24 um past each side of the cell |
 | pSD | From y = 2.52 um to 4.605 um, over the whole width |
-| Pins | Metal2, 0.2 um wide, on x = 0.24 + 0.48 k, reaching 0.42 um past their Via1 each way |
+| Pins | Metal2, 0.2 um wide, on x = 0.24 + 0.48 k. A pin with one Via1 reaches 0.42 um past it each way. A pin whose vias lie two horizontal tracks (0.84 um) or more apart ends 0.145 um past them, because its span already crosses two Metal3 tracks |
 | Devices | `sg13_lv_pmos` above y = 2.52 um, `sg13_lv_nmos` below, L = 0.13 um |
 | Ties | Only in `fa_tap_1`, inside the cell under each rail |
 
@@ -26,7 +26,7 @@ The sizes below were read from `build/signoff/central/report.json` (`CELL.area_u
 |---|---|---|---|---|---|---|
 | `fa_dml_nand2_af_1` | Y = !(A & B & CLK) | 5 | 2.40 x 5.04 | 12.096 | `sg13g2_nand2_1` | 7.26 |
 | `fa_dml_inv_bu_1` | Y = !(A \| CLK) | 4 | 1.92 x 5.04 | 9.677 | `sg13g2_inv_1` | 5.44 |
-| `fa_dml_nand2_af_2` | Y = !(A & B & CLK) | 5 | 2.40 x 5.04 | 12.096 | `sg13g2_nand2_1` | 7.26 |
+| `fa_dml_nand2_af_2` | Y = !(A & B & CLK) | 6 | 2.88 x 5.04 | 14.515 | `sg13g2_nand2_1` | 7.26 |
 | `fa_dml_inv_bu_2` | Y = !(A \| CLK) | 4 | 1.92 x 5.04 | 9.677 | `sg13g2_inv_1` | 5.44 |
 | `fa_rbldrv_1` | Z = !A while RWL is high and RWLB low, else off | 4 | 1.92 x 5.04 | 9.677 | `sg13g2_ebufn_2` | 18.14 |
 | `fa_latch_1` | Q follows D while WWL is high, QN = !Q | 7 | 3.36 x 5.04 | 16.934 | `sg13g2_dlhq_1` | 30.84 |
@@ -36,21 +36,21 @@ The sizes below were read from `build/signoff/central/report.json` (`CELL.area_u
 | `fa_fill_2` | Fill | 2 | 0.96 x 5.04 | 4.838 | | |
 | `fa_fill_4` | Fill | 4 | 1.92 x 5.04 | 9.677 | | |
 
-Both gates meet their width aims: at most 5 sites for the NAND2, the width of `sg13g2_nand3_1` for the same number of gates, and at most 4 sites for the inverter. Their areas are larger than the kit's because the template is 1.33 times taller and because each gate has one more transistor than its CMOS neighbour. The column pitch is 0.57 um, set by the kit's minimum-width devices, whose diffusion is widened at each contact. The `_2` gates keep the same widths in sites. Their devices are 0.31 um or wider, so the contacts alone would allow 0.51 um, but the pitch is 0.54 um wherever two neighbouring devices in a row differ in width. The wider device's diffusion then reaches past the narrower device's poly end, which must stay 0.07 um (Gat.d) from it.
+Both gates meet their width aims: at most 5 sites for the NAND2, the width of `sg13g2_nand3_1` for the same number of gates, and at most 4 sites for the inverter. Their areas are larger than the kit's because the template is 1.33 times taller and because each gate has one more transistor than its CMOS neighbour. The column pitch is 0.57 um, set by the kit's minimum-width devices, whose diffusion is widened at each contact. In the `_2` gates the pitch is 0.57 um as well, because two neighbouring devices in a row differ in width. The wider device's diffusion then reaches past the narrower device's poly end, which must stay 0.07 um (Gat.d) from it. The `_2` NAND2 has a fourth column for the second finger of its precharge device and takes 6 sites. The `_2` inverter keeps 4 sites.
 
 The wire on an output is the sum of every capacitor that `signoff extract` puts on its net, coupling to other nets included. The kit neighbour's wire is taken on the pin of the same name from its own layout, extracted the same way. The table was printed by `python3 -m fileadder.wiring` after `make extract`, and `make dynamic` writes it into `doc/dynamic.md`.
 
 | Cell | Output | Wire (fF) | Kit neighbour | Kit wire (fF) |
 |---|---|---|---|---|
-| `fa_dml_nand2_af_1` | Y | 0.87 | `sg13g2_nand2_1` | 0.80 |
-| `fa_dml_inv_bu_1` | Y | 0.77 | `sg13g2_inv_1` | 0.47 |
-| `fa_dml_nand2_af_2` | Y | 0.95 | `sg13g2_nand2_1` | 0.80 |
-| `fa_dml_inv_bu_2` | Y | 0.85 | `sg13g2_inv_1` | 0.47 |
-| `fa_rbldrv_1` | Z | 0.97 | `sg13g2_ebufn_2` | 0.51 |
-| `fa_latch_1` | Q | 2.06 | `sg13g2_dlhq_1` | 0.61 |
-| `fa_latch_1` | QN | 1.08 | `sg13g2_dlhq_1` | - |
+| `fa_dml_nand2_af_1` | Y | 0.83 | `sg13g2_nand2_1` | 0.80 |
+| `fa_dml_inv_bu_1` | Y | 0.73 | `sg13g2_inv_1` | 0.47 |
+| `fa_dml_nand2_af_2` | Y | 0.92 | `sg13g2_nand2_1` | 0.80 |
+| `fa_dml_inv_bu_2` | Y | 0.79 | `sg13g2_inv_1` | 0.47 |
+| `fa_rbldrv_1` | Z | 0.92 | `sg13g2_ebufn_2` | 0.51 |
+| `fa_latch_1` | Q | 1.99 | `sg13g2_dlhq_1` | 0.61 |
+| `fa_latch_1` | QN | 1.02 | `sg13g2_dlhq_1` | - |
 
-`sg13g2_dlhq_1` has no QN. Note that coupling is a large part of these figures. On Y of `fa_dml_nand2_af_1`, 0.35 fF is to A, B, CLK and the stack nodes, and Y's Metal1 runs 0.18 um from the Metal1 of A and B over 1.1 um. The remaining 0.52 fF, to VDD and VSS, is within 5 % of the 0.49 fF that the technology LEF's area and edge capacitances give for the traced Metal1 and Metal2 of Y (`tests/test_wiring.py`).
+`sg13g2_dlhq_1` has no QN. Note that coupling is a large part of these figures. On Y of `fa_dml_nand2_af_1`, 0.35 fF is to A, B, CLK and the stack nodes, and Y's Metal1 runs 0.18 um from the Metal1 of A and B over 1.1 um. The remaining 0.48 fF, to VDD and VSS, is within 10 % of the 0.44 fF that the technology LEF's area and edge capacitances give for the traced Metal1 and Metal2 of Y. Against the whole 0.83 fF the LEF figure is 47 % short, because the LEF holds no coupling between neighbouring wires. `tests/test_wiring.py` holds both comparisons, and the second is listed in `signoff/pending` as `plan:check:wire_hand_calculation`.
 
 ## DML gates
 
@@ -70,28 +70,32 @@ The network that holds the precharge device is at the kit's minimum width (Act.a
 
 ## Second drive
 
-`fa_dml_nand2_af_2` and `fa_dml_inv_bu_2` have the same function, pins and column order as the `_1` gates. They are meant for blocks that run mostly in dynamic mode. The opposite network is the sizing study's CMOS gate scaled by one factor per function, so that it reaches the width of the kit's `_1` cell (0.74 um NMOS in `sg13g2_nand2_1`), and it is capped at 0.90 um, the widest single finger of the template. The footer is as wide as the stack it is in series with.
+`fa_dml_nand2_af_2` and `fa_dml_inv_bu_2` have the same function and pins as the `_1` gates. They are meant for dynamic-mode paths and large loads. The opposite network is the sizing study's CMOS gate scaled by one factor per function, so that it reaches the width of the kit's `_1` cell (0.74 um NMOS in `sg13g2_nand2_1`), capped at 0.90 um, the widest single finger of the template. The network beside the precharge device stays at 0.15 um, as the thesis sizes every device beside the precharge device. The footer is as wide as the stack it is in series with.
 
 | Cell | Device | Gate | Width (um) |
 |---|---|---|---|
-| `fa_dml_nand2_af_2` | Pull-up PMOS, in parallel | A, B | 0.56 |
-| | Precharge PMOS | CLK | 0.90 |
+| `fa_dml_nand2_af_2` | Pull-up PMOS, in parallel | A, B | 0.15 |
+| | Precharge PMOS, two fingers | CLK | 2 x 0.60 |
 | | Pull-down NMOS, in series | A, B | 0.74 |
 | | Footer NMOS, next to VSS | CLK | 0.74 |
 | `fa_dml_inv_bu_2` | Pull-up PMOS | A | 0.90 |
-| | Pull-down NMOS | A | 0.31 |
-| | Precharge NMOS, in parallel | CLK | 0.82 |
+| | Pull-down NMOS | A | 0.15 |
+| | Precharge NMOS, in parallel | CLK | 0.45 |
 
-The precharge device is sized so that precharge takes no longer than evaluate at the typical corner, as `make dynamic` measures them (`doc/dynamic.md`). It was widened on a 0.01 um grid from the width of the network beside it. For the inverter, 0.82 um is the narrowest width that precharges no slower than the output evaluates from either CLK or A, at 0.001 pF, 0.0234 pF and its fanout-of-4 load. The NAND2 reaches the 0.90 um cap first and still precharges slower than it evaluates, because one PMOS must pull the output to 90 % against an NMOS stack that only has to reach 50 %. This is listed in `signoff/pending` as `plan:check:nand2_af_2_precharge`.
+Each precharge device has the width that gives the shortest cycle, one precharge plus eight evaluations, of a chain of eight `_2` stages at the typical corner. `make sizing` searches both widths together on a 0.15 um grid up to two fingers of 0.90 um (`doc/sizing.md`). A device wider than one finger is drawn as two equal fingers side by side, on one gate that is contacted once. The two precharge fingers of the NAND2 share their drains with the pull-up devices.
+
+The table gives the precharge and evaluate times of one gate at the typical corner, from `make dynamic` (`doc/dynamic.md`).
 
 | Cell, typ_1p20V_25C | Load (pF) | Precharge (ns) | Evaluate from CLK (ns) |
 |---|---|---|---|
-| `fa_dml_nand2_af_2` | 0.001 | 0.086 | 0.069 |
-| | 0.0111 (fanout of 4) | 0.168 | 0.131 |
-| | 0.0234 | 0.265 | 0.205 |
-| `fa_dml_inv_bu_2` | 0.001 | 0.048 | 0.051 |
-| | 0.0104 (fanout of 4) | 0.086 | 0.091 |
-| | 0.0234 | 0.126 | 0.136 |
+| `fa_dml_nand2_af_2` | 0.001 | 0.072 | 0.067 |
+| | 0.00911 (fanout of 4) | 0.122 | 0.118 |
+| | 0.0234 | 0.207 | 0.204 |
+| `fa_dml_inv_bu_2` | 0.001 | 0.057 | 0.046 |
+| | 0.00924 (fanout of 4) | 0.106 | 0.085 |
+| | 0.0234 | 0.181 | 0.134 |
+
+In the chain bench (`signoff sim signoff/central.toml chain`, extracted cells, tt, 1.2 V, 25 C) the `_2` chain evaluates in 40.4 ps a stage and precharges in 83.1 ps, a cycle of eight stages of 406.0 ps. The kit's chain of `sg13g2_nand2_1` and `sg13g2_inv_1` takes 298.7 ps for the same eight stages, so the `_2` cycle is 1.36 times the kit's.
 
 The Liberty files give each DML gate a `cell_footprint` of its own drive (`dml_nand2_af_1`, `dml_nand2_af_2`, `dml_inv_bu_1`, `dml_inv_bu_2`). In static mode a `_2` gate is no faster than its `_1` on the edge driven by the minimum-width network, so a static resizer must never swap one drive for the other. You choose the drive for a whole block, by the mode it runs in most.
 
@@ -99,19 +103,19 @@ The table compares both drives with the kit neighbour for the arc from A to Y, a
 
 | Cell | Area (um2) | Capacitance of A (fF) | typ rise / fall (ns) | slow rise / fall (ns) |
 |---|---|---|---|---|
-| `fa_dml_nand2_af_1` | 12.096 | 1.30 | 0.384 / 0.538 | 0.667 / 0.934 |
-| `fa_dml_nand2_af_2` | 12.096 | 2.78 | 0.194 / 0.199 | 0.283 / 0.308 |
+| `fa_dml_nand2_af_1` | 12.096 | 1.29 | 0.383 / 0.538 | 0.666 / 0.933 |
+| `fa_dml_nand2_af_2` | 14.515 | 2.28 | 0.404 / 0.195 | 0.704 / 0.302 |
 | `sg13g2_nand2_1` | 7.258 | 2.89 | 0.130 / 0.166 | 0.175 / 0.241 |
-| `fa_dml_inv_bu_1` | 9.677 | 1.72 | 0.225 / 0.238 | 0.334 / 0.371 |
-| `fa_dml_inv_bu_2` | 9.677 | 2.59 | 0.135 / 0.188 | 0.189 / 0.293 |
+| `fa_dml_inv_bu_1` | 9.677 | 1.72 | 0.224 / 0.237 | 0.333 / 0.370 |
+| `fa_dml_inv_bu_2` | 9.677 | 2.31 | 0.133 / 0.244 | 0.186 / 0.381 |
 | `sg13g2_inv_1` | 5.443 | 2.87 | 0.127 / 0.118 | 0.172 / 0.162 |
 
-The `_2` NAND2 is about twice as fast as the `_1` into this load and close to the kit cell's input capacitance, but it keeps the three-device stack and so stays slower than `sg13g2_nand2_1`. The `_2` inverter's falling edge is limited by its 0.31 um pull-down, which the scaled CMOS gate sets.
+The `_2` gates are faster than the `_1` only on the edge that their opposite network drives, the NAND2's fall and the inverter's rise. The other edge goes through the same 0.15 um devices as in the `_1` gate, with more drain capacitance on the output, so it is a little slower. The `_2` NAND2 keeps the three-device stack and stays slower than `sg13g2_nand2_1` on its fall.
 
 | Figure | typ_1p20V_25C | slow_1p08V_125C | Limit |
 |---|---|---|---|
-| Noise margin of `fa_dml_nand2_af_2` (`nand2_af_2_nm_v`) | 0.499 V | 0.448 V | at least 0.1 V |
-| Noise margin of `fa_dml_inv_bu_2` (`inv_bu_2_nm_v`) | 0.484 V | 0.434 V | at least 0.1 V |
+| Noise margin of `fa_dml_nand2_af_2` (`nand2_af_2_nm_v`) | 0.453 V | 0.397 V | at least 0.1 V |
+| Noise margin of `fa_dml_inv_bu_2` (`inv_bu_2_nm_v`) | 0.482 V | 0.427 V | at least 0.1 V |
 
 The margins come from `benches/margins.sp` on the extracted cells, with CLK held as in static mode. The rows `noise_nand2_af_2` and `noise_inv_bu_2` in `signoff/central.toml` carry the same limits as the `_1` rows.
 
@@ -335,8 +339,8 @@ The figures come from `signoff run signoff/central.toml` on the extracted cells.
 | `nand2_af_na` | 0.521 nA | 0.656 nA | 50 nA |
 | `inv_bu_na` | 0.020 nA | 0.161 nA | 50 nA |
 | `missed_levels` | 0 | 0 | 0 |
-| `nand2_af_2_na` | 1.786 nA | 2.146 nA | 50 nA |
-| `inv_bu_2_na` | 0.038 nA | 0.353 nA | 50 nA |
+| `nand2_af_2_na` | 1.827 nA | 2.191 nA | 50 nA |
+| `inv_bu_2_na` | 0.038 nA | 0.352 nA | 50 nA |
 | `missed_levels_2` | 0 | 0 | 0 |
 
 The `_2` gates are clocked beside the `_1` gates in the same states, and their figures are printed under names of their own, so that the locked `_1` rows keep their meaning. These figures come from `signoff run signoff/central.toml` on the extracted cells. The same run sampled mismatch 200 times at the typical corner. The worst samples drew 0.536 nA (NAND2) and 0.040 nA (inverter), and no level was missed. The NAND2 figure is about 0.5 nA above its leakage because the stack nodes of a gate that evaluated low recharge slowly after the next precharge starts.
@@ -353,14 +357,14 @@ A delay is the time from the input at 50 % to the eighth stage at 50 %, divided 
 
 | Figure | Definition | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|---|
-| `dml_static_rise_ps` | DML delay per stage in static mode, input rising | 71.1 ps | 122.7 ps |
-| `dml_static_fall_ps` | DML delay per stage in static mode, input falling | 58.8 ps | 104.3 ps |
-| `dml_dynamic_ps` | DML delay per stage in dynamic mode, input rising with CLK high | 71.1 ps | 122.7 ps |
+| `dml_static_rise_ps` | DML delay per stage in static mode, input rising | 70.1 ps | 121.0 ps |
+| `dml_static_fall_ps` | DML delay per stage in static mode, input falling | 58.0 ps | 102.8 ps |
+| `dml_dynamic_ps` | DML delay per stage in dynamic mode, input rising with CLK high | 70.1 ps | 121.0 ps |
 | `kit_rise_ps` | Kit delay per stage, input rising | 37.3 ps | 57.9 ps |
 | `kit_fall_ps` | Kit delay per stage, input falling | 29.8 ps | 45.4 ps |
-| `dynamic_over_kit` | `dml_dynamic_ps` over `kit_rise_ps` | 1.90 | 2.12 |
-| `dml_static_fj` | DML energy per cycle in static mode | 35.9 fJ | 29.2 fJ |
-| `dml_dynamic_fj` | DML energy per cycle in dynamic mode, clocks excluded | 47.7 fJ | 38.4 fJ |
+| `dynamic_over_kit` | `dml_dynamic_ps` over `kit_rise_ps` | 1.88 | 2.09 |
+| `dml_static_fj` | DML energy per cycle in static mode | 35.4 fJ | 28.8 fJ |
+| `dml_dynamic_fj` | DML energy per cycle in dynamic mode, clocks excluded | 47.1 fJ | 37.9 fJ |
 | `dml_clock_fj` | Clock energy per cycle of the dynamic chain | 9.4 fJ | 7.5 fJ |
 | `kit_fj` | Kit energy per cycle | 68.1 fJ | 54.7 fJ |
 
@@ -372,17 +376,23 @@ A fourth and a fifth chain repeat the static and dynamic DML chains with `fa_dml
 
 | Figure | Definition | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|---|
-| `dml_precharge_ps` | `_1` precharge time per stage in dynamic mode | 150.4 ps | 238.3 ps |
-| `dml2_static_rise_ps` | `_2` delay per stage in static mode, input rising | 46.5 ps | 73.8 ps |
-| `dml2_static_fall_ps` | `_2` delay per stage in static mode, input falling | 56.4 ps | 90.2 ps |
-| `dml2_dynamic_ps` | `_2` evaluate delay per stage in dynamic mode | 46.5 ps | 73.8 ps |
-| `dml2_precharge_ps` | `_2` precharge time per stage in dynamic mode | 97.9 ps | 129.5 ps |
-| `dynamic2_over_kit` | `dml2_dynamic_ps` over `kit_rise_ps` | 1.25 | 1.27 |
-| `dml2_static_fj` | `_2` energy per cycle in static mode | 64.9 fJ | 52.6 fJ |
-| `dml2_dynamic_fj` | `_2` energy per cycle in dynamic mode, clocks excluded | 86.1 fJ | 67.3 fJ |
-| `dml2_clock_fj` | Clock energy per cycle of the `_2` dynamic chain | 25.9 fJ | 20.2 fJ |
+| `dml_precharge_ps` | `_1` precharge time per stage in dynamic mode | 149.1 ps | 236.0 ps |
+| `dml2_static_rise_ps` | `_2` delay per stage in static mode, input rising | 40.4 ps | 64.1 ps |
+| `dml2_static_fall_ps` | `_2` delay per stage in static mode, input falling | 85.9 ps | 153.5 ps |
+| `dml2_dynamic_ps` | `_2` evaluate delay per stage in dynamic mode | 40.4 ps | 64.1 ps |
+| `dml2_precharge_ps` | `_2` precharge time per stage in dynamic mode | 83.1 ps | 110.3 ps |
+| `dynamic2_over_kit` | `dml2_dynamic_ps` over `kit_rise_ps` | 1.08 | 1.11 |
+| `dml2_static_fj` | `_2` energy per cycle in static mode | 54.8 fJ | 44.4 fJ |
+| `dml2_dynamic_fj` | `_2` energy per cycle in dynamic mode, clocks excluded | 68.4 fJ | 54.5 fJ |
+| `dml2_clock_fj` | Clock energy per cycle of the `_2` dynamic chain | 25.2 fJ | 19.6 fJ |
+| `dml_cycle_ps` | `_1` cycle of eight stages, `dml_precharge_ps` plus eight `dml_dynamic_ps` | 709.7 ps | 1203.8 ps |
+| `dml2_cycle_ps` | `_2` cycle of eight stages | 406.0 ps | 622.7 ps |
+| `kit_cycle_ps` | Kit cycle of eight stages, eight `kit_rise_ps` | 298.7 ps | 463.5 ps |
+| `cycle2_over_kit` | `dml2_cycle_ps` over `kit_cycle_ps` | 1.36 | 1.34 |
 
-The `_2` chain evaluates 1.5 times faster than the `_1` chain and precharges 1.5 to 1.8 times faster, at 1.8 times its dynamic energy and 2.8 times its clock energy. It still takes 1.25 times the kit chain's delay per stage on the same edge, which the stretch row `chain_dynamic2_over_kit` (at most 1) misses at both corners.
+The `_2` chain evaluates 1.7 to 1.9 times faster than the `_1` chain and precharges 1.8 to 2.1 times faster, at about 1.45 times its dynamic energy and 2.6 to 2.7 times its clock energy. Speed in dynamic mode is judged per cycle, because every stage precharges at once and then evaluates in series, so the chain bench also gives the cycle of eight stages, precharge plus eight evaluations, against eight stage delays of the kit chain, which never precharges. The `_2` cycle is 1.34 to 1.36 times the kit's, which the stretch row `chain_cycle2_over_kit` (at most 1) misses at both corners, as `chain_dynamic2_over_kit` misses the delay per stage by 8 to 11 %. The precharge adds about two stage delays, and each node of the `_2` chain carries 1.59 and 1.42 fF of wire against the kit chain's 1.16 and 0.93 fF.
+
+`tests/test_chain.py` also holds the bench's `_2` cycle to the sum of the eight stage delays and the slowest precharge read from the waveforms.
 
 `tests/test_chain.py` compares `kit_fj` at the typical corner with a hand calculation from the extracted netlists. Each of the eight nodes contributes C times VDD squared, where C holds the wire capacitors, the drain junctions and overlaps of the driving cell and the gates of the receiving cell. The hand figure is 67.4 fJ against 68.1 fJ simulated.
 
