@@ -250,7 +250,8 @@ is broken, and minor otherwise.
        which gives the DML gate's VIL, VIH, NML and NMH at both drives at tt.
        The ``_2`` DML gates have 481.9 mV (INV-B) and 453.0 mV (NAND2-A).
        The ``margins`` bench holds the ``_2`` cells at both corners with the
-       ``_1`` limits: MARGINS.
+       ``_1`` limits: 0.453 and 0.397 V for the NAND2-A, 0.482 and 0.427 V
+       for the INV-B.
    * - R19
      - For the CMOS inverter with NMOS at 0.15 um, the smaller margin changes
        by less than 2 mV between PMOS widths of 0.425 and 0.455 um, so the
