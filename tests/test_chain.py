@@ -6,6 +6,7 @@ import pytest
 
 from fileadder import ROOT
 from fileadder import characterise as ch
+from waves import crossing, read_waves
 
 BENCH = ROOT / "benches" / "chain.sp"
 EXTRACTED = ROOT / "build" / "extracted"
@@ -107,21 +108,6 @@ def test_stage_that_never_precharges_voids_the_cycle(tmp_path):
     assert "dml2_dynamic_ps" in figures
     assert not {"dml2_precharge_ps", "dml2_cycle_ps", "cycle2_over_kit"} & set(figures)
     assert "dml_cycle_ps" in figures and "kit_cycle_ps" in figures
-
-
-def read_waves(path):
-    rows = path.read_text().splitlines()
-    columns = zip(*[[float(word) for word in row.split()] for row in rows[1:]])
-    return dict(zip(rows[0].split(), columns))
-
-
-def crossing(times, values, level, rising, after):
-    """First linear crossing of level in one direction after a time."""
-    for index in range(1, len(times)):
-        before, now = values[index - 1], values[index]
-        if times[index - 1] >= after and (before < level <= now if rising else before > level >= now):
-            return times[index - 1] + (level - before) / (now - before) * (times[index] - times[index - 1])
-    pytest.fail(f"no {'rising' if rising else 'falling'} crossing of {level} V after {after:g} s")
 
 
 def test_second_drive_cycle_from_the_waveforms(tmp_path):

@@ -7,6 +7,7 @@ import pytest
 
 from fileadder import ngspice, sizing
 from fileadder.cells import Row
+from waves import crossing, read_waves
 
 CASES = sizing.ROOT / "tests" / "cases"
 INV, NAND2 = sizing.FUNCTIONS
@@ -227,21 +228,6 @@ def test_drawn_second_drive_against_the_search(monkeypatch, beside, fingers, fai
 
 
 # A second simulation at a quarter of the step, timed from its waveforms
-def read_waves(path):
-    rows = path.read_text().splitlines()
-    header = rows[0].split()
-    columns = list(zip(*[[float(word) for word in row.split()] for row in rows[1:]]))
-    return {name: values for name, values in zip(header, columns)}
-
-
-def crossing(times, values, level, rising, after):
-    for index in range(1, len(times)):
-        before, now = values[index - 1], values[index]
-        if times[index - 1] >= after and (before < level <= now if rising else before > level >= now):
-            return times[index - 1] + (level - before) / (now - before) * (times[index] - times[index - 1])
-    pytest.fail(f"no {'rising' if rising else 'falling'} crossing of {level} V after {after:g} s")
-
-
 def test_cycle_holds_at_a_quarter_step(tmp_path):
     # Both times agree within 1 %. A factor of 2 moves the cycle by over 80 ps in 420 ps, and a precharge
     # edge taken for an evaluate edge by about 2 ns.
