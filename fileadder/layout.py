@@ -382,10 +382,13 @@ class CellLayout:
 
     @property
     def joined(self):
-        """Columns whose gate repeats the whole gate of the column to their left: a second finger."""
-        columns = self.cell.columns
-        return {column: column - 1 for column in range(1, len(columns))
-                if isinstance(columns[column], str) and columns[column] == columns[column - 1]}
+        """Columns whose gate repeats the whole gate of the column to their left, each with the first column
+        of its run, which holds the pad."""
+        columns, found = self.cell.columns, {}
+        for column in range(1, len(columns)):
+            if isinstance(columns[column], str) and columns[column] == columns[column - 1]:
+                found[column] = found.get(column - 1, column - 1)
+        return found
 
     def draw_joins(self, pads):
         """Poly from each second finger to the first finger's pad row, then across to its pad."""
