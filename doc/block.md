@@ -165,9 +165,9 @@ The phase lengths come from a simulation of the schematic over the first six rea
 |---|---|---|
 | `static_operations`, `static_errors` | 32, 0 | at least 32, at most 0 |
 | `dynamic_operations`, `dynamic_errors` | 32, 0 | at least 32, at most 0 |
-| `precharge_ua` | 0.460 uA (the fifth read) | at most 2 uA |
-| `idle_na` | 15.1 nA | at most 100 nA |
+| `precharge_ua` | 0.444 uA (the fifth read) | at most 2 uA |
+| `idle_na` | 14.9 nA | at most 100 nA |
 
-These figures come from `signoff sim signoff/central.toml sums --corner typ_1p20V_25C` on the block with mixed drives and antenna diodes, which took 12.5 minutes in one ngspice thread on 8 cores. The same deck on the same extraction with the two diodes left out gave the same figures to five digits, and at `reltol=5e-3` the same counts and currents within 0.2 %. The deck uses the looser tolerances of signoff's own logic runs (`reltol=1e-3`, `abstol=4e-10`, gear integration), because with ngspice's defaults the extracted block stopped at 130 ns with a time step too small.
+These figures come from `signoff sim signoff/central.toml sums --corner typ_1p20V_25C` on the block with the redrawn second drives and the pins beside their cells, which took 16.2 minutes in one ngspice thread while other runs shared the 8 cores, and `signoff run signoff/central.toml` gave the same. The same deck on the same extraction with the two diodes left out gave the same figures to five digits, and at `reltol=5e-3` the same counts and currents within 0.2 %. The deck uses the looser tolerances of signoff's own logic runs (`reltol=1e-3`, `abstol=4e-10`, gear integration), because with ngspice's defaults the extracted block stopped at 130 ns with a time step too small.
 
-The first read was compared with a second simulation. `python3 -m fileadder.blocksim --reads 1` runs the schematic over the first four writes and that read. It runs the bench's own deck with the schematic in place of the extraction. It gave the reference's outputs in both modes, as the extracted block did, and a supply current of 0.062 uA at the end of that read's precharge against 0.077 uA on the extracted block. A hand estimate from the cells' leakage in the typical Liberty file (54 NAND2 `_1` at 7.96 pW, 6 NAND2 `_2` at 87.0 pW, 23 inverters `_1` at 19.4 pW, one `_2` at 47.5 pW, 16 latches at 38.4 pW and 32 read drivers at 40.4 pW, 3.35 nW in all) gives 2.8 nA. The current at the end of a 2 ns precharge is 22 times that on the schematic and 28 to 165 times on the extraction, so it is not leakage. The block's nodes are still settling then, and even 20 ns into the rest the supply current falls from 34.2 nA (after 2 ns) to 14.1 nA. `signoff/pending` lists the missed factor of 2.
+The first read was compared with a second simulation. `python3 -m fileadder.blocksim --reads 1` runs the schematic over the first four writes and that read. It runs the bench's own deck with the schematic in place of the extraction. Before the second drives were redrawn, it gave the reference's outputs in both modes, as the extracted block did, and a supply current of 0.062 uA at the end of that read's precharge against 0.077 uA on the extracted block, which still draws 0.077 uA there. A hand estimate from the cells' leakage in the typical Liberty file (54 NAND2 `_1` at 7.96 pW, 6 NAND2 `_2` at 70.2 pW, 23 inverters `_1` at 19.4 pW, one `_2` at 37.6 pW, 16 latches at 38.4 pW and 32 read drivers at 40.4 pW, 3.24 nW in all) gives 2.7 nA. The current at the end of a 2 ns precharge is 23 times that on the schematic and 29 to 164 times on the extraction, so it is not leakage. The block's nodes are still settling then, and even 20 ns into the rest the supply current falls from 34.3 nA (after 2 ns) to 13.9 nA. `signoff/pending` lists the missed factor of 2.

@@ -180,10 +180,10 @@ The cell is 7 sites wide, 0.55 of the area of `sg13g2_dlhq_1`. Its width is set 
 
 | Figure | typ_1p20V_25C | slow_1p08V_125C | Limit |
 |---|---|---|---|
-| Write margin (`latch_write_v`) | 0.564 V | 0.464 V | at least 0.1 V |
+| Write margin (`latch_write_v`) | 0.565 V | 0.465 V | at least 0.1 V |
 | Read margin (`latch_read_v`), QN driving `fa_rbldrv_1` | 0.472 V | 0.432 V | at least 0.1 V |
-| Write margin, worst of 200 mismatch samples | 0.530 V | | at least 0.1 V |
-| Read margin, worst of 200 mismatch samples | 0.414 V | | at least 0.1 V |
+| Write margin, worst of 200 mismatch samples | 0.527 V | | at least 0.1 V |
+| Read margin, worst of 200 mismatch samples | 0.435 V | | at least 0.1 V |
 
 These figures come from `benches/margins.sp` in `signoff run signoff/central.toml` on the extracted cells. The read margin is the side of the largest square in the smaller lobe of the storage loop's butterfly, with WWL low and the read driver on. The write margin is the distance from its rail of the weakest D level that still leaves the opposite value written 1 ns after WWL falls, the smaller of the two directions, found by bisection to 1 mV.
 
@@ -343,7 +343,7 @@ The figures come from `signoff run signoff/central.toml` on the extracted cells.
 | `inv_bu_2_na` | 0.038 nA | 0.352 nA | 50 nA |
 | `missed_levels_2` | 0 | 0 | 0 |
 
-The `_2` gates are clocked beside the `_1` gates in the same states, and their figures are printed under names of their own, so that the locked `_1` rows keep their meaning. These figures come from `signoff run signoff/central.toml` on the extracted cells. The same run sampled mismatch 200 times at the typical corner. The worst samples drew 0.536 nA (NAND2) and 0.040 nA (inverter), and no level was missed. The NAND2 figure is about 0.5 nA above its leakage because the stack nodes of a gate that evaluated low recharge slowly after the next precharge starts.
+The `_2` gates are clocked beside the `_1` gates in the same states, and their figures are printed under names of their own, so that the locked `_1` rows keep their meaning. These figures come from `signoff run signoff/central.toml` on the extracted cells. The same run sampled mismatch 200 times at the typical corner. The worst samples drew 0.535 nA (NAND2) and 0.040 nA (inverter), and no level was missed. The NAND2 figure is about 0.5 nA above its leakage because the stack nodes of a gate that evaluated low recharge slowly after the next precharge starts.
 
 With its footer removed (`tests/faults/nand2_af_no_footer.patch`), the NAND2 draws 40924 nA at the typical corner and 20755 nA at the slow corner in the A and B high state.
 

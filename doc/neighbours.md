@@ -44,23 +44,23 @@ The central run is `signoff run signoff/central.toml` and the neighbours run is 
 | Figure | Typical ours | Typical kit | Typical ratio | Slow ours | Slow kit | Slow ratio |
 |---|---|---|---|---|---|---|
 | Area (um2) | 12.1 | 7.26 | 1.67 | 12.1 | 7.26 | 1.67 |
-| A capacitance (fF) | 1.30 | 3.31 | 0.392 | 1.27 | 3.19 | 0.399 |
-| B capacitance (fF) | 1.20 | 3.13 | 0.384 | 1.18 | 3.01 | 0.391 |
-| CLK capacitance (fF) | 0.863 | – | – | 0.840 | – | – |
-| Fanout-of-4 load (fF) | 5.18 | 13.2 | 0.392 | 5.09 | 12.8 | 0.399 |
-| Y rise delay, first point (ps) | 52.1 | 24.4 | 2.14 | 89.6 | 34.3 | 2.62 |
-| Y rise delay, 96.6 ps and 23.4 fF (ps) | 387 | 121 | 3.20 | 672 | 168 | 4.00 |
-| Y rise delay, fanout of 4 (ps) | 142 | 92.6 | 1.53 | 225 | 121 | 1.86 |
-| Y fall delay, first point (ps) | 72.0 | 32.1 | 2.24 | 124 | 48.5 | 2.56 |
-| Y fall delay, 96.6 ps and 23.4 fF (ps) | 544 | 153 | 3.55 | 945 | 233 | 4.06 |
-| Y fall delay, fanout of 4 (ps) | 181 | 111 | 1.63 | 298 | 160 | 1.86 |
-| Y rise transition, first point (ps) | 50.1 | 17.3 | 2.90 | 90.7 | 26.6 | 3.41 |
-| Y rise transition, 96.6 ps and 23.4 fF (ps) | 471 | 108 | 4.37 | 845 | 166 | 5.10 |
-| Y rise transition, fanout of 4 (ps) | 133 | 70.6 | 1.88 | 229 | 100 | 2.28 |
-| Y fall transition, first point (ps) | 66.5 | 19.8 | 3.35 | 118 | 33.0 | 3.58 |
-| Y fall transition, 96.6 ps and 23.4 fF (ps) | 656 | 142 | 4.63 | 1160 | 233 | 4.95 |
-| Y fall transition, fanout of 4 (ps) | 180 | 88.4 | 2.04 | 308 | 138 | 2.23 |
-| Internal energy, rise plus fall (fJ) | 2.85 | 5.80 | 0.491 | 2.35 | 4.89 | 0.482 |
+| A capacitance (fF) | 1.29 | 3.31 | 0.391 | 1.27 | 3.19 | 0.398 |
+| B capacitance (fF) | 1.20 | 3.13 | 0.383 | 1.18 | 3.01 | 0.391 |
+| CLK capacitance (fF) | 0.862 | – | – | 0.839 | – | – |
+| Fanout-of-4 load (fF) | 5.18 | 13.2 | 0.391 | 5.08 | 12.8 | 0.398 |
+| Y rise delay, first point (ps) | 51.5 | 24.4 | 2.11 | 88.6 | 34.3 | 2.59 |
+| Y rise delay, 96.6 ps and 23.4 fF (ps) | 387 | 121 | 3.20 | 671 | 168 | 4.00 |
+| Y rise delay, fanout of 4 (ps) | 141 | 92.6 | 1.52 | 224 | 121 | 1.85 |
+| Y fall delay, first point (ps) | 71.2 | 32.1 | 2.22 | 123 | 48.5 | 2.53 |
+| Y fall delay, 96.6 ps and 23.4 fF (ps) | 543 | 153 | 3.55 | 943 | 233 | 4.05 |
+| Y fall delay, fanout of 4 (ps) | 180 | 111 | 1.62 | 296 | 160 | 1.85 |
+| Y rise transition, first point (ps) | 49.4 | 17.3 | 2.86 | 89.3 | 26.6 | 3.35 |
+| Y rise transition, 96.6 ps and 23.4 fF (ps) | 470 | 108 | 4.36 | 844 | 166 | 5.10 |
+| Y rise transition, fanout of 4 (ps) | 132 | 70.6 | 1.87 | 227 | 100 | 2.27 |
+| Y fall transition, first point (ps) | 65.4 | 19.8 | 3.30 | 116 | 33.0 | 3.53 |
+| Y fall transition, 96.6 ps and 23.4 fF (ps) | 655 | 142 | 4.62 | 1150 | 233 | 4.94 |
+| Y fall transition, fanout of 4 (ps) | 179 | 88.4 | 2.03 | 306 | 138 | 2.21 |
+| Internal energy, rise plus fall (fJ) | 2.79 | 5.80 | 0.481 | 2.31 | 4.89 | 0.472 |
 | Leakage (pW) | 7.96 | 73.7 | 0.108 | 36.6 | 312 | 0.117 |
 
 ## fa_dml_inv_bu_1 and sg13g2_inv_1
@@ -68,22 +68,22 @@ The central run is `signoff run signoff/central.toml` and the neighbours run is 
 | Figure | Typical ours | Typical kit | Typical ratio | Slow ours | Slow kit | Slow ratio |
 |---|---|---|---|---|---|---|
 | Area (um2) | 9.68 | 5.44 | 1.78 | 9.68 | 5.44 | 1.78 |
-| A capacitance (fF) | 1.72 | 3.09 | 0.556 | 1.68 | 2.98 | 0.565 |
-| CLK capacitance (fF) | 0.589 | – | – | 0.577 | – | – |
-| Fanout-of-4 load (fF) | 6.87 | 12.4 | 0.556 | 6.73 | 11.9 | 0.565 |
-| Y rise delay, first point (ps) | 30.3 | 19.2 | 1.58 | 44.4 | 26.3 | 1.69 |
-| Y rise delay, 96.6 ps and 23.4 fF (ps) | 225 | 116 | 1.94 | 334 | 160 | 2.09 |
-| Y rise delay, fanout of 4 (ps) | 103 | 84.8 | 1.22 | 145 | 110 | 1.32 |
-| Y fall delay, first point (ps) | 32.1 | 17.8 | 1.81 | 49.3 | 24.5 | 2.02 |
-| Y fall delay, 96.6 ps and 23.4 fF (ps) | 238 | 103 | 2.31 | 370 | 144 | 2.57 |
-| Y fall delay, fanout of 4 (ps) | 106 | 78.5 | 1.35 | 156 | 101 | 1.54 |
-| Y rise transition, first point (ps) | 23.9 | 11.9 | 2.01 | 37.8 | 18.1 | 2.08 |
-| Y rise transition, 96.6 ps and 23.4 fF (ps) | 251 | 102 | 2.45 | 394 | 157 | 2.51 |
-| Y rise transition, fanout of 4 (ps) | 94.2 | 63.2 | 1.49 | 134 | 87.2 | 1.54 |
-| Y fall transition, first point (ps) | 24.2 | 9.04 | 2.68 | 40.5 | 14.5 | 2.80 |
-| Y fall transition, 96.6 ps and 23.4 fF (ps) | 256 | 77.7 | 3.30 | 424 | 125 | 3.39 |
-| Y fall transition, fanout of 4 (ps) | 95.3 | 49.5 | 1.92 | 143 | 70.4 | 2.03 |
-| Internal energy, rise plus fall (fJ) | 2.54 | 3.45 | 0.734 | 2.12 | 2.98 | 0.712 |
+| A capacitance (fF) | 1.72 | 3.09 | 0.555 | 1.68 | 2.98 | 0.565 |
+| CLK capacitance (fF) | 0.588 | – | – | 0.576 | – | – |
+| Fanout-of-4 load (fF) | 6.87 | 12.4 | 0.555 | 6.72 | 11.9 | 0.565 |
+| Y rise delay, first point (ps) | 29.9 | 19.2 | 1.56 | 43.9 | 26.3 | 1.67 |
+| Y rise delay, 96.6 ps and 23.4 fF (ps) | 224 | 116 | 1.94 | 333 | 160 | 2.09 |
+| Y rise delay, fanout of 4 (ps) | 103 | 84.8 | 1.21 | 144 | 110 | 1.31 |
+| Y fall delay, first point (ps) | 31.7 | 17.8 | 1.79 | 48.7 | 24.5 | 1.99 |
+| Y fall delay, 96.6 ps and 23.4 fF (ps) | 237 | 103 | 2.30 | 370 | 144 | 2.57 |
+| Y fall delay, fanout of 4 (ps) | 105 | 78.5 | 1.34 | 156 | 101 | 1.54 |
+| Y rise transition, first point (ps) | 23.4 | 11.9 | 1.97 | 37.1 | 18.1 | 2.05 |
+| Y rise transition, 96.6 ps and 23.4 fF (ps) | 251 | 102 | 2.45 | 393 | 157 | 2.50 |
+| Y rise transition, fanout of 4 (ps) | 93.8 | 63.2 | 1.48 | 133 | 87.2 | 1.53 |
+| Y fall transition, first point (ps) | 23.8 | 9.04 | 2.63 | 39.7 | 14.5 | 2.75 |
+| Y fall transition, 96.6 ps and 23.4 fF (ps) | 256 | 77.7 | 3.29 | 423 | 125 | 3.38 |
+| Y fall transition, fanout of 4 (ps) | 94.8 | 49.5 | 1.91 | 142 | 70.4 | 2.02 |
+| Internal energy, rise plus fall (fJ) | 2.47 | 3.45 | 0.715 | 2.07 | 2.98 | 0.695 |
 | Leakage (pW) | 19.4 | 58.0 | 0.334 | 111 | 303 | 0.366 |
 
 ## fa_rbldrv_1 and sg13g2_ebufn_2
@@ -95,19 +95,19 @@ The central run is `signoff run signoff/central.toml` and the neighbours run is 
 | RWL capacitance (fF) | 1.52 | – | – | 1.48 | – | – |
 | RWLB / TE_B capacitance (fF) | 1.53 | 5.67 | 0.270 | 1.48 | 5.45 | 0.272 |
 | Fanout-of-4 load (fF) | 12.0 | 11.6 | 1.03 | 11.6 | 11.2 | 1.04 |
-| Z rise delay, first point (ps) | 49.7 | 56.2 | 0.884 | 74.8 | 86.7 | 0.863 |
-| Z rise delay, 96.6 ps and 23.4 fF (ps) | 237 | 158 | 1.49 | 358 | 230 | 1.56 |
-| Z rise delay, fanout of 4 (ps) | 154 | 123 | 1.24 | 224 | 173 | 1.29 |
-| Z fall delay, first point (ps) | 40.1 | 58.8 | 0.682 | 62.0 | 88.9 | 0.698 |
-| Z fall delay, 96.6 ps and 23.4 fF (ps) | 186 | 143 | 1.30 | 288 | 208 | 1.38 |
+| Z rise delay, first point (ps) | 49.4 | 56.2 | 0.878 | 74.3 | 86.7 | 0.858 |
+| Z rise delay, 96.6 ps and 23.4 fF (ps) | 236 | 158 | 1.49 | 358 | 230 | 1.55 |
+| Z rise delay, fanout of 4 (ps) | 153 | 123 | 1.24 | 223 | 173 | 1.29 |
+| Z fall delay, first point (ps) | 39.8 | 58.8 | 0.678 | 61.7 | 88.9 | 0.694 |
+| Z fall delay, 96.6 ps and 23.4 fF (ps) | 185 | 143 | 1.30 | 288 | 208 | 1.38 |
 | Z fall delay, fanout of 4 (ps) | 125 | 118 | 1.06 | 185 | 165 | 1.12 |
-| Z rise transition, first point (ps) | 37.8 | 19.7 | 1.92 | 58.4 | 30.6 | 1.91 |
-| Z rise transition, 96.6 ps and 23.4 fF (ps) | 261 | 109 | 2.40 | 404 | 168 | 2.41 |
-| Z rise transition, fanout of 4 (ps) | 150 | 61.5 | 2.44 | 223 | 92.3 | 2.42 |
-| Z fall transition, first point (ps) | 26.4 | 17.5 | 1.51 | 43.7 | 27.7 | 1.58 |
+| Z rise transition, first point (ps) | 37.3 | 19.7 | 1.90 | 57.8 | 30.6 | 1.89 |
+| Z rise transition, 96.6 ps and 23.4 fF (ps) | 260 | 109 | 2.39 | 404 | 168 | 2.40 |
+| Z rise transition, fanout of 4 (ps) | 149 | 61.5 | 2.43 | 222 | 92.3 | 2.41 |
+| Z fall transition, first point (ps) | 26.2 | 17.5 | 1.49 | 43.2 | 27.7 | 1.56 |
 | Z fall transition, 96.6 ps and 23.4 fF (ps) | 180 | 76.5 | 2.35 | 298 | 125 | 2.39 |
-| Z fall transition, fanout of 4 (ps) | 105 | 45.2 | 2.32 | 165 | 71.0 | 2.33 |
-| Internal energy, rise plus fall (fJ) | 6.27 | 18.6 | 0.336 | 5.16 | 15.1 | 0.342 |
+| Z fall transition, fanout of 4 (ps) | 105 | 45.2 | 2.31 | 165 | 71.0 | 2.32 |
+| Internal energy, rise plus fall (fJ) | 6.21 | 18.6 | 0.333 | 5.11 | 15.1 | 0.339 |
 | Leakage (pW) | 40.4 | 217 | 0.187 | 179 | 919 | 0.195 |
 
 ## fa_latch_1 and sg13g2_dlhq_1
@@ -115,32 +115,32 @@ The central run is `signoff run signoff/central.toml` and the neighbours run is 
 | Figure | Typical ours | Typical kit | Typical ratio | Slow ours | Slow kit | Slow ratio |
 |---|---|---|---|---|---|---|
 | Area (um2) | 16.9 | 30.8 | 0.549 | 16.9 | 30.8 | 0.549 |
-| D capacitance (fF) | 6.46 | 2.68 | 2.41 | 6.47 | 2.59 | 2.50 |
-| WWL / GATE capacitance (fF) | 2.53 | 2.95 | 0.858 | 2.51 | 2.80 | 0.895 |
+| D capacitance (fF) | 6.35 | 2.68 | 2.37 | 6.37 | 2.59 | 2.45 |
+| WWL / GATE capacitance (fF) | 2.53 | 2.95 | 0.857 | 2.51 | 2.80 | 0.894 |
 | WWLB capacitance (fF) | 2.05 | – | – | 2.02 | – | – |
-| Fanout-of-4 load (fF) | 25.8 | 10.7 | 2.41 | 25.9 | 10.4 | 2.50 |
-| Q rise delay, first point (ps) | 24.4 | 176 | 0.139 | 38.0 | 278 | 0.136 |
-| Q rise delay, 96.6 ps and 23.4 fF (ps) | 145 | 274 | 0.528 | 227 | 416 | 0.545 |
-| Q rise delay, fanout of 4 (ps) | 156 | 238 | 0.654 | 247 | 359 | 0.687 |
-| Q fall delay, first point (ps) | 23.5 | 152 | 0.155 | 36.4 | 241 | 0.151 |
-| Q fall delay, 96.6 ps and 23.4 fF (ps) | 137 | 239 | 0.571 | 216 | 369 | 0.585 |
-| Q fall delay, fanout of 4 (ps) | 147 | 210 | 0.698 | 234 | 319 | 0.733 |
-| Q rise transition, first point (ps) | 49.3 | 18.5 | 2.66 | 71.6 | 28.8 | 2.49 |
-| Q rise transition, 96.6 ps and 23.4 fF (ps) | 259 | 104 | 2.49 | 391 | 161 | 2.43 |
-| Q rise transition, fanout of 4 (ps) | 279 | 54.1 | 5.16 | 426 | 81.9 | 5.20 |
-| Q fall transition, first point (ps) | 37.1 | 16.7 | 2.21 | 59.1 | 26.8 | 2.21 |
-| Q fall transition, 96.6 ps and 23.4 fF (ps) | 202 | 80.0 | 2.52 | 330 | 132 | 2.51 |
-| Q fall transition, fanout of 4 (ps) | 218 | 43.8 | 4.97 | 360 | 70.0 | 5.15 |
-| Internal energy, rise plus fall (fJ) | 11.5 | 42.0 | 0.275 | 9.38 | 33.8 | 0.278 |
+| Fanout-of-4 load (fF) | 25.4 | 10.7 | 2.37 | 25.5 | 10.4 | 2.45 |
+| Q rise delay, first point (ps) | 24.3 | 176 | 0.138 | 37.7 | 278 | 0.136 |
+| Q rise delay, 96.6 ps and 23.4 fF (ps) | 144 | 274 | 0.528 | 227 | 416 | 0.545 |
+| Q rise delay, fanout of 4 (ps) | 154 | 238 | 0.645 | 243 | 359 | 0.677 |
+| Q fall delay, first point (ps) | 23.3 | 152 | 0.154 | 36.2 | 241 | 0.150 |
+| Q fall delay, 96.6 ps and 23.4 fF (ps) | 137 | 239 | 0.570 | 215 | 369 | 0.584 |
+| Q fall delay, fanout of 4 (ps) | 145 | 210 | 0.689 | 230 | 319 | 0.722 |
+| Q rise transition, first point (ps) | 48.7 | 18.5 | 2.63 | 70.6 | 28.8 | 2.45 |
+| Q rise transition, 96.6 ps and 23.4 fF (ps) | 258 | 104 | 2.48 | 390 | 161 | 2.42 |
+| Q rise transition, fanout of 4 (ps) | 275 | 54.1 | 5.08 | 419 | 81.9 | 5.12 |
+| Q fall transition, first point (ps) | 36.6 | 16.7 | 2.19 | 58.3 | 26.8 | 2.18 |
+| Q fall transition, 96.6 ps and 23.4 fF (ps) | 201 | 80.0 | 2.52 | 330 | 132 | 2.50 |
+| Q fall transition, fanout of 4 (ps) | 214 | 43.8 | 4.89 | 354 | 70.0 | 5.06 |
+| Internal energy, rise plus fall (fJ) | 11.3 | 42.0 | 0.268 | 9.16 | 33.8 | 0.271 |
 | Leakage (pW) | 38.4 | 334 | 0.115 | 244 | 1680 | 0.146 |
-| Setup, D rise, first point (ps) | 61.0 | 92.0 | 0.663 | 95.0 | 145 | 0.655 |
+| Setup, D rise, first point (ps) | 60.0 | 92.0 | 0.652 | 94.0 | 145 | 0.648 |
 | Setup, D rise, worst (ps) | 1800 | 383 | 4.69 | 1910 | 559 | 3.41 |
-| Setup, D fall, first point (ps) | 43.0 | 30.0 | 1.43 | 64.0 | 50.0 | 1.28 |
-| Setup, D fall, worst (ps) | 1700 | 275 | 6.20 | 1790 | 413 | 4.33 |
-| Hold, D rise, first point (ps) | -36.0 | -91.0 | – | -50.0 | -144 | – |
-| Hold, D rise, worst (ps) | -36.0 | 8.67 | – | -50.0 | -4.00 | – |
+| Setup, D fall, first point (ps) | 42.0 | 30.0 | 1.40 | 63.0 | 50.0 | 1.26 |
+| Setup, D fall, worst (ps) | 1700 | 275 | 6.19 | 1790 | 413 | 4.33 |
+| Hold, D rise, first point (ps) | -35.0 | -91.0 | – | -50.0 | -144 | – |
+| Hold, D rise, worst (ps) | -35.0 | 8.67 | – | -50.0 | -4.00 | – |
 | Hold, D fall, first point (ps) | -28.0 | -29.0 | – | -37.0 | -49.0 | – |
-| Hold, D fall, worst (ps) | 186 | 267 | 0.695 | 208 | 364 | 0.570 |
+| Hold, D fall, worst (ps) | 191 | 267 | 0.713 | 214 | 364 | 0.586 |
 
 ## fa_antenna_1 and sg13g2_antennanp
 
