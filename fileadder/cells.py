@@ -155,7 +155,7 @@ CELLS = {
         inputs=("A", "B", "CLK"),
         outputs=("Y",),
         columns=("A", "B") + ("CLK",) * len(fingers(NAND2_AF_2_PRECHARGE)),
-        # Precharge fingers share their drains with the pull-up devices
+        # Precharge fingers share one drain on Y beside the pull-up devices
         pmos=Row(alternating("VDD", "Y", 3 + len(fingers(NAND2_AF_2_PRECHARGE))),
                  (MIN_WIDTH, MIN_WIDTH) + fingers(NAND2_AF_2_PRECHARGE)),
         nmos=Row(("Y", "n1", "n2", "VSS") + (None,) * (len(fingers(NAND2_AF_2_PRECHARGE)) - 1),

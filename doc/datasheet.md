@@ -82,7 +82,7 @@ The network that holds the precharge device is at the kit's minimum width (Act.a
 | | Pull-down NMOS | A | 0.15 |
 | | Precharge NMOS, in parallel | CLK | 0.45 |
 
-Each precharge device has the width that gives the shortest cycle, one precharge plus eight evaluations, of a chain of eight `_2` stages at the typical corner. `make sizing` searches both widths together on a 0.15 um grid up to two fingers of 0.90 um (`doc/sizing.md`). A device wider than one finger is drawn as two equal fingers side by side, on one gate that is contacted once. The two precharge fingers of the NAND2 share their drains with the pull-up devices.
+Each precharge device has the width that gives the shortest cycle, one precharge plus eight evaluations, of a chain of eight `_2` stages at the typical corner. `make sizing` searches both widths together on a 0.15 um grid up to two fingers of 0.90 um (`doc/sizing.md`). A device wider than one finger is drawn as two equal fingers side by side, on one gate that is contacted once. The two precharge fingers of the NAND2 share one drain contact on Y, and the first shares its VDD contact with the pull-up of B.
 
 The table gives the precharge and evaluate times of one gate at the typical corner, from `make dynamic` (`doc/dynamic.md`).
 
