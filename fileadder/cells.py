@@ -191,8 +191,6 @@ CELLS = {
         nmos=Row(("VSS", "n1", "Z"), (RBLDRV_NMOS, RBLDRV_NMOS)),
         function={"Z": "!A"},
         three_state={"Z": "!RWL | RWLB"},
-        # Z keeps the left track, clear of the gate pads' straps to their pins
-        tracks={"Z": 0},
         neighbour="sg13g2_ebufn_2",
     ),
     "fa_latch_1": Cell(
