@@ -25,7 +25,7 @@ GRID = 0.01
 NARROWEST = 0.15
 WIDEST = 1.50
 TOLERANCE = 0.005
-WIDEST_FINGER = 0.90
+WIDEST_FINGER = cell_table.WIDEST_FINGER
 NEAR = 4
 
 # Slices keep each deck small, so that the sweeps run in parallel at one thread each
@@ -168,12 +168,13 @@ def cmos_gate(function, name, widths):
 
 
 def precharge_fingers(width):
-    """One device up to the widest finger, else two devices of half the width."""
+    """The fingers that fileadder.cells draws for a precharge device of this width."""
     if width > FINGERS * WIDEST_FINGER + 1e-9:
         raise SizingError(f"precharge width {width:g} um is past {FINGERS} fingers of {WIDEST_FINGER:g} um")
-    if width > WIDEST_FINGER + 1e-9:
-        return (round(width / FINGERS, 4),) * FINGERS
-    return (width,)
+    try:
+        return cell_table.fingers(width)
+    except cell_table.CellError as error:
+        raise SizingError(f"precharge width {width:g} um: {error}") from None
 
 
 def search_fingers(width):
