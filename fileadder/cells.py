@@ -58,6 +58,10 @@ def alternating(first, second, count):
     return tuple(first if index % 2 == 0 else second for index in range(count))
 
 
+NAND2_AF_2_FINGERS = fingers(NAND2_AF_2_PRECHARGE)
+INV_BU_2_FINGERS = fingers(INV_BU_2_PRECHARGE)
+
+
 @dataclass(frozen=True)
 class Row:
     """One diffusion row: nets between gate columns, and a width per column (None: no device)."""
@@ -151,15 +155,14 @@ CELLS = {
     "fa_dml_nand2_af_2": Cell(
         name="fa_dml_nand2_af_2",
         kind="logic",
-        sites=4 + len(fingers(NAND2_AF_2_PRECHARGE)),
+        sites=4 + len(NAND2_AF_2_FINGERS),
         inputs=("A", "B", "CLK"),
         outputs=("Y",),
-        columns=("A", "B") + ("CLK",) * len(fingers(NAND2_AF_2_PRECHARGE)),
+        columns=("A", "B") + ("CLK",) * len(NAND2_AF_2_FINGERS),
         # Precharge fingers share one drain on Y beside the pull-up devices
-        pmos=Row(alternating("VDD", "Y", 3 + len(fingers(NAND2_AF_2_PRECHARGE))),
-                 (MIN_WIDTH, MIN_WIDTH) + fingers(NAND2_AF_2_PRECHARGE)),
-        nmos=Row(("Y", "n1", "n2", "VSS") + (None,) * (len(fingers(NAND2_AF_2_PRECHARGE)) - 1),
-                 (NAND2_AF_2_NMOS,) * 3 + (None,) * (len(fingers(NAND2_AF_2_PRECHARGE)) - 1)),
+        pmos=Row(alternating("VDD", "Y", 3 + len(NAND2_AF_2_FINGERS)), (MIN_WIDTH, MIN_WIDTH) + NAND2_AF_2_FINGERS),
+        nmos=Row(("Y", "n1", "n2", "VSS") + (None,) * (len(NAND2_AF_2_FINGERS) - 1),
+                 (NAND2_AF_2_NMOS,) * 3 + (None,) * (len(NAND2_AF_2_FINGERS) - 1)),
         function={"Y": "!(A & B & CLK)"},
         neighbour="sg13g2_nand2_1",
         clock_hold="vdd",
@@ -167,14 +170,12 @@ CELLS = {
     "fa_dml_inv_bu_2": Cell(
         name="fa_dml_inv_bu_2",
         kind="logic",
-        sites=3 + len(fingers(INV_BU_2_PRECHARGE)),
+        sites=3 + len(INV_BU_2_FINGERS),
         inputs=("A", "CLK"),
         outputs=("Y",),
-        columns=("A",) + ("CLK",) * len(fingers(INV_BU_2_PRECHARGE)),
-        pmos=Row(("VDD", "Y") + (None,) * len(fingers(INV_BU_2_PRECHARGE)),
-                 (INV_BU_2_PMOS,) + (None,) * len(fingers(INV_BU_2_PRECHARGE))),
-        nmos=Row(alternating("VSS", "Y", 2 + len(fingers(INV_BU_2_PRECHARGE))),
-                 (MIN_WIDTH,) + fingers(INV_BU_2_PRECHARGE)),
+        columns=("A",) + ("CLK",) * len(INV_BU_2_FINGERS),
+        pmos=Row(("VDD", "Y") + (None,) * len(INV_BU_2_FINGERS), (INV_BU_2_PMOS,) + (None,) * len(INV_BU_2_FINGERS)),
+        nmos=Row(alternating("VSS", "Y", 2 + len(INV_BU_2_FINGERS)), (MIN_WIDTH,) + INV_BU_2_FINGERS),
         function={"Y": "!(A | CLK)"},
         neighbour="sg13g2_inv_1",
         clock_hold="0",
