@@ -122,6 +122,22 @@ def test_shapes_keep_clear_of_side_edges(built, name, layer):
     assert boundary.right - extent.right >= margin
 
 
+
+def test_row_end_needs_a_tap(built):
+    # The datasheet's placement rule names the logic cell whose PMOS diffusion comes nearest a side edge
+    margin = {}
+    for name in CELL_NAMES:
+        cell = gds(built, name)
+        pmos = cell.region("Activ") & cell.region("NWell")
+        if cells.CELLS[name].kind != "logic" or pmos.is_empty():
+            continue
+        boundary, extent = cell.boundary, pmos.bbox()
+        margin[name] = min(extent.left - boundary.left, boundary.right - extent.right)
+    nearest = min(margin, key=lambda name: (margin[name], name))
+    print(f"nearest PMOS diffusion to a side edge: {nearest}, {margin[nearest]} nm")
+    assert (nearest, margin[nearest]) == ("fa_latch_1", 135)
+    assert margin[nearest] < template.nm(rules.load()["pSD.c"])
+
 # LEF
 def lef_text(built, name):
     return (built / "lef" / f"{name}.lef").read_text()

@@ -113,7 +113,7 @@ The operations write four words, read all 16 port pairs, rewrite the words and r
 
 The pins are placed twice. Pins placed before the cells land without regard to the gates that drive them, and in that layout S[3] carried 14.0 fF of routed wire from its `fa_dml_nand2_af_2` to the die edge. In dynamic mode an S output is a NAND2-A of two type A outputs, so it discharges early in every evaluate phase and must recover through the gate's 0.15 um pull-up. With that wire the worst read's S[3] missed the end of its evaluate phase. Placed beside their cells, the pins leave S[3] with 1.9 fF and no output port above 3.7 fF (`signoff extract signoff/central.toml rf4x4_cla4`).
 
-The taps at the row ends also keep every logic cell away from the end of its row. A cell's pSD stops at its own edge, and at a bare row end a PMOS diffusion 0.105 um from that edge would break pSD.c. The grid has no Metal2 or Metal3 over the cells, because their pins are on Metal2. `pdngen` draws stripes only along a layer's preferred direction, and Metal5 is horizontal in the kit's LEF, so `flow/pdn.tcl` turns Metal5 vertical while the grid is drawn and back before routing. `flow/stream.py` then reads the DEF with the kit's layer map, takes every cell from its GDS, and measures the nearest Metal2 pin of a cell to a power via landing on Metal2.
+The taps at the row ends also keep every logic cell away from the end of its row. A cell's pSD stops at its own edge, and at a bare row end the PMOS diffusion of `fa_latch_1`, 0.135 um from that edge, would break pSD.c (0.18 um). The grid has no Metal2 or Metal3 over the cells, because their pins are on Metal2. `pdngen` draws stripes only along a layer's preferred direction, and Metal5 is horizontal in the kit's LEF, so `flow/pdn.tcl` turns Metal5 vertical while the grid is drawn and back before routing. `flow/stream.py` then reads the DEF with the kit's layer map, takes every cell from its GDS, and measures the nearest Metal2 pin of a cell to a power via landing on Metal2.
 
 The figures below come from `make block` on the commit that placed the pins beside their cells, read from `build/block/report.txt`, the route log `build/block/flow.log` and the stream's output.
 
