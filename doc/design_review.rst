@@ -419,16 +419,18 @@ is broken, and minor otherwise.
        initial condition 0.1 ns before the edge, while ``signoff`` holds Z
        at the other rail until 0.57 ns before it.
      - major
-     - The models' load index gets 0.0061 and 0.0122 pF. Every enable run
+     - The models' load index gets 0.0061 and 0.0122 pF (replaced by the
+       refined index of P10). Every enable run
        holds the output at the other rail as ``signoff`` does, through a
        conductance that is released 1.96 ns into the run, and the enabling
        edge starts half its ramp after 2 ns. The ``sg13g2_ebufn_2`` point
        now gives 110.5 ps in the table and in ngspice. Seed 2 still fails
        ``sg13g2_inv_1`` A to Y rise at the slow corner between points
        (146.4 ps against 154.2 ps at 485.1 ps and 3.55 fF, 5.1 % short),
-       listed in ``signoff/pending`` as ``plan:check:neighbours_arcs_seed``.
+       listed in ``signoff/pending`` as ``plan:check:neighbours_arcs_seed``
+       until P10.
      - ``signoff run signoff/neighbours.toml`` in ``make check``, and
-       ``--seed 1`` to ``4`` by hand, of which seeds 1, 3 and 4 pass.
+       ``--seed 1`` to ``4`` outside CI, of which seeds 1, 3 and 4 pass.
        ``signoff run signoff/central.toml --only arcs,liberty,logic`` passes
        ``fa_rbldrv_1``. ``tests/test_three_state.py`` checks the pull's rail,
        conductance and release and the edge's start for both enabled levels
@@ -475,6 +477,25 @@ is broken, and minor otherwise.
        carries 1.9 fF and no output port more than 3.7 fF.
      - ``sums`` in ``signoff run signoff/central.toml``: 32 reads, no error,
        in both modes.
+   * - P10
+     - ``signoff run signoff/neighbours.toml --only arcs`` failed with seeds
+       2, 11 and 23 between index points, for example ``sg13g2_inv_1`` A to Y
+       rise at the slow corner, 192.7 ps in the table against 203.2 ps in
+       ngspice at 951.9 ps and 3.55 fF. Every table was written on the kit's
+       7 by 7 index, whose first load interval runs from 1 to 23.4 fF, and
+       the same error in ``lib/fileadder_*.lib`` went unjudged, because
+       ``signoff`` judges kind ``cells`` only at index points.
+     - major
+     - ``fileadder.refine`` gives each timing group its own index. It
+       halves an interval where interpolation misses the centre of a table
+       cell, or the middle of its side, by more than half of 5 % or 2 ps,
+       up to 16 values an axis. Two tables of each library still miss at
+       that cap and are listed as ``plan:check:index:...`` rows.
+     - ``tests/test_refine.py`` (a miss just past and just inside the bound,
+       two unequal misses in both orders, the cap, a missing or garbled
+       figure, and ``fa_dml_nand2_af_1`` A to Y fall at 0.25 ns and 8 fF
+       against ngspice). ``signoff run signoff/neighbours.toml --only arcs
+       --seed N`` passed for N = 0 to 12 and 23, run once outside CI.
 
 COUT terms and four words
 -------------------------

@@ -15,6 +15,7 @@ from fileadder import ROOT
 from fileadder import cells as cell_table
 from fileadder import kit
 from fileadder import liberty
+from fileadder import refine
 from fileadder import template as tpl
 from fileadder.liberty import OPPOSITE
 from fileadder.ngspice import SpiceError as CharacteriseError
@@ -22,13 +23,15 @@ from fileadder.ngspice import kit_root, parse_points, parse_states, printed_nets
 
 CONFIG = "signoff/central.toml"
 
-# Kit index values, ns and pF
+# Kit index values, ns and pF, which every table starts from before refinement
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 
-# Kind models is also judged between points, so its first load step is split in four where delay
-# bends most at large input slews
-MODEL_LOADS = (0.001, 0.0061, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+# Points of one ngspice run of a table; a longer list is split
+POINTS_PER_RUN = len(SLEWS) * len(LOADS)
+
+# Tables refining at once
+REFINING = 64
 DELAY_LEVEL = 0.5
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 
@@ -971,10 +974,6 @@ def point_figures(values, vdd, load, window, outputs, edges=("rise", "fall"), ot
 DISABLE_POINTS = {f"{i}.0": (slew, LOADS[0]) for i, slew in enumerate(SLEWS)}
 
 
-def loads_of(config):
-    return MODEL_LOADS if config.get("kind") == "models" else LOADS
-
-
 def table_of(loads):
     return {f"{i}.{j}": (slew, load) for i, slew in enumerate(SLEWS) for j, load in enumerate(loads)}
 
@@ -1110,11 +1109,13 @@ def written_latch(session, cell, ports, netlist, held, out, label):
     return written
 
 
-def run_session(session, cell, ports, netlist, held, sense, points, out):
+def run_session(session, cell, ports, netlist, held, sense, points, out, part=""):
+    """Figures of one run at every point; part names a later run of the same session."""
     label = session_label(cell, session)
+    folder = run_folder(out, session) / part if part else run_folder(out, session)
     written = written_latch(session, cell, ports, netlist, held, out, label) if session.kind == "edge" else None
     deck, names = arc_deck(session, cell, ports, netlist, held, sense, points, written)
-    measured = parse_points(simulate(deck, run_folder(out, session), label), names, list(points), label)
+    measured = parse_points(simulate(deck, folder, label), names, list(points), label)
     outputs = output_edges(session, sense)
     edges = input_edges(session, sense)
     others = len(cell.outputs) - 1 if session.kind in LOADED else 0
@@ -1190,25 +1191,89 @@ TIMING_TYPES = {"arc": "combinational", "edge": "rising_edge", "enable": "three_
                 "disable": "three_state_disable"}
 
 
-def gather(cell, corner, done, leakage):
+def table_key(cell, session):
+    return (session.pin, TIMING_TYPES[session.kind], session.output or cell.outputs[0])
+
+
+def output_figures(session, sense, figure):
+    """Figures of one point of one run, by the output edge that they time."""
+    if session.kind == "disable":
+        # Going off from high is the fall entry, from low the rise entry
+        return {"fall" if session.level else "rise": figure[input_edges(session, sense)[1]]}
+    return {entry["output"]: entry for entry in (figure["rise"], figure["fall"]) if "output" in entry}
+
+
+def merged(runs, found):
+    """Per point and output edge, the figures of the slowest side state over the runs of one table."""
+    sides = {}
+    for (session, sense), figures in zip(runs, found):
+        for point, figure in figures.items():
+            for edge, entry in output_figures(session, sense, figure).items():
+                sides.setdefault(edge, {}).setdefault(session.side, {})[point] = entry
+    by_point = {}
+    for edge in ("rise", "fall"):
+        for point, entry in slowest(sides[edge]).items() if edge in sides else ():
+            by_point.setdefault(point, {})[edge] = entry
+    return by_point
+
+
+def run_points(session, cell, ports, netlist, held, sense, points, out, part=""):
+    """A run's figures keyed by (slew, load) rather than by label."""
+    labels = {f"{slew:g}/{load:g}": (slew, load) for slew, load in points}
+    figures = run_session(session, cell, ports, netlist, held, sense, labels, out, part)
+    return {labels[label]: figure for label, figure in figures.items()}
+
+
+def refine_group(pool, cell, ports, netlist, runs, out):
+    """Index of one timing group's tables and every run's figures by point. runs holds (session, held
+    pins, sense, starting points); a disable group keeps its one load, because its output is clamped."""
+    first = runs[0][0]
+    where = f"{session_label(cell, first)} tables"
+    start = list(runs[0][3].values())
+    slews, loads = sorted({slew for slew, _ in start}), sorted({load for _, load in start})
+    found = [{} for _ in runs]
+    count = itertools.count()
+
+    def measure(points):
+        futures = []
+        for begin in range(0, len(points), POINTS_PER_RUN):
+            part = f"part{next(count)}"
+            for figures, (session, held, sense, _) in zip(found, runs):
+                futures.append((figures, pool.submit(run_points, session, cell, ports, netlist, held, sense,
+                                                     points[begin:begin + POINTS_PER_RUN], out, part)))
+        for figures, future in futures:
+            figures.update(future.result())
+        return merged([(session, sense) for session, _, sense, _ in runs], found)
+
+    index = refine.refine(measure, slews, loads, where, fixed_loads=first.kind == "disable")
+    return index, found
+
+
+def gather(cell, corner, done, leakage, indexes=None, loads=LOADS):
     """Liberty figures of one cell at one corner from its finished runs.
 
-    tables is keyed by (related pin, timing type, output); each holds the sense, the partner and the
-    slowest side state's figures per output edge. constraints is keyed by (constrained pin, timing type,
-    related pin); each holds the partner and a table in ns per edge of the constrained pin."""
-    tables, capacitance, constraints = {}, {}, {}
+    done holds each run's figures by (slew, load) point, or a constraint's bounds by label; indexes
+    holds the refined index of each timing group. tables is keyed by (related pin, timing type,
+    output); each holds the sense, the partner, its slews and loads, and the slowest side state's
+    figures per output edge, labelled by index position. constraints is keyed by (constrained pin,
+    timing type, related pin); each holds the partner and a table in ns per edge of the constrained pin."""
+    indexes = indexes or {}
+    grid = set(itertools.product(SLEWS, loads))
+    tables, capacitance, constraints, misses = {}, {}, {}, []
     for (session, sense), figures in done:
         if session.kind in CONSTRAINTS:
             gather_constraint(constraints, session, figures)
             continue
-        points = list(figures)
-        first = next(iter(figures.values()))
 
-        # A latch's data input charges the output load through the open write gate, so its charge is
-        # taken at the held-pin point only, where that load is smallest
-        charged = points
+        # Charges are taken on the kit's grid, so that refinement leaves them as they are; a run of one
+        # point (a held pin, a diode) takes that point. A latch's data input charges the output load
+        # through the open write gate, so its charge is taken at the held-pin point only, where that
+        # load is smallest.
+        charged = [point for point in figures if point in grid] or list(figures)
         if session.kind == "arc" and session.pin == cell.latch.get("data_in"):
-            charged = ["{}.{}".format(*HELD_POINT)]
+            i, j = HELD_POINT
+            charged = [(SLEWS[i], loads[j])]
+        first = figures[charged[0]]
         charge = {edge: statistics.median(figures[point][edge]["capacitance"] for point in charged)
                   for edge in ("rise", "fall")}
         largest(capacitance, session.pin, charge)
@@ -1220,33 +1285,28 @@ def gather(cell, corner, done, leakage):
         if session.kind not in TIMING_TYPES:
             continue
 
-        kind = TIMING_TYPES[session.kind]
-        second = input_edges(session, sense)[1]
+        key = table_key(cell, session)
+        if key in tables:
+            continue
         if session.kind == "disable":
             # The disabling edge is the opposite of the enabling one
             sense = OPPOSITE[sense]
         if session.kind == "edge":
             sense = "non"
-        key = (session.pin, kind, session.output or cell.outputs[0])
-        entry = tables.setdefault(key, {"sense": sense, "partner": session.partner, "sides": {}})
-        by_output = {}
-        for point in points:
-            if session.kind == "disable":
-                # Going off from high is the fall entry, from low the rise entry
-                by_output.setdefault("fall" if session.level else "rise", {})[point] = figures[point][second]
-                continue
-            for input_edge in ("rise", "fall"):
-                figure = figures[point][input_edge]
-                if "output" in figure:
-                    by_output.setdefault(figure["output"], {})[point] = figure
-        for edge, chosen in by_output.items():
-            entry["sides"].setdefault(edge, {})[session.side] = chosen
-
-    for entry in tables.values():
-        sides = entry.pop("sides")
-        entry["edges"] = {edge: slowest(sides[edge]) for edge in ("rise", "fall") if edge in sides}
+        index = indexes.get(key)
+        if index is None:
+            raise CharacteriseError(f"{cell.name} at {corner.name}: the {key[1]} arc {key[0]} to {key[2]} has "
+                                    "no refined index")
+        edges = {}
+        for edge in ("rise", "fall"):
+            if all(edge in index.figures[(slew, load)] for slew in index.slews for load in index.loads):
+                edges[edge] = {f"{i}.{j}": index.figures[(slew, load)][edge]
+                               for i, slew in enumerate(index.slews) for j, load in enumerate(index.loads)}
+        tables[key] = {"sense": sense, "partner": session.partner, "edges": edges, "slews": list(index.slews),
+                       "loads": list(loads) if session.kind == "disable" else list(index.loads)}
+        misses += [(key, miss) for miss in index.misses]
     return {"cell": cell.name, "corner": corner.name, "tables": tables, "capacitance": capacitance,
-            "leakage": leakage, "constraints": constraints}
+            "leakage": leakage, "constraints": constraints, "misses": misses}
 
 
 def gather_constraint(constraints, session, bounds):
@@ -1292,7 +1352,8 @@ def characterise(names, config, out, jobs, corner_names=None):
     diodes = [cell for cell in described if cell.kind == "antenna"]
     results = {corner.name: {} for corner in chosen}
 
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
+    # Tables refine in rounds, each thread waiting on its own runs in the simulation pool
+    with ThreadPoolExecutor(max_workers=jobs) as pool, ThreadPoolExecutor(max_workers=REFINING) as tables:
         # Start every run
         started = []
         for corner in chosen:
@@ -1300,18 +1361,25 @@ def characterise(names, config, out, jobs, corner_names=None):
                 netlist = (Path(out) / "extracted" / f"{cell.name}.spice").resolve()
                 ports = read_netlist(netlist, cell)
                 held, signal_pins, followers, runs = sessions(cell, corner, bias.get(cell.name, {}),
-                                                              legal.get(cell.name, ""), loads_of(config))
-                arcs = []
+                                                              legal.get(cell.name, ""))
+                arcs, grouped = [], {}
                 for session, others, sense, points in runs:
                     if session.kind in CONSTRAINTS:
                         future = pool.submit(run_constraint, session, cell, ports, netlist, others, points, out)
+                    elif session.kind in TIMING_TYPES:
+                        grouped.setdefault(table_key(cell, session), []).append((session, others, sense, points))
+                        continue
                     else:
-                        future = pool.submit(run_session, session, cell, ports, netlist, others, sense, points, out)
+                        future = pool.submit(run_points, session, cell, ports, netlist, others, sense,
+                                             list(points.values()), out)
                     arcs.append(((session, sense), future))
+                refined = {key: tables.submit(refine_group, pool, cell, ports, netlist, group, out)
+                           for key, group in grouped.items()}
                 leak = pool.submit(run_leakage, Session(cell.name, corner, "leakage"), cell, ports, netlist, held,
                                    signal_pins, followers, out)
-                started.append((cell, corner, arcs, leak))
-                print(f"characterise: {cell.name} at {corner.name}, {len(runs) + 1} runs started")
+                started.append((cell, corner, arcs, grouped, refined, leak))
+                print(f"characterise: {cell.name} at {corner.name}, {len(runs) + 1} runs started, "
+                      f"{len(grouped)} tables to refine")
 
             # Measure each antenna cell's pin at the held-pin point, because it has no arc
             for cell in diodes:
@@ -1324,14 +1392,20 @@ def characterise(names, config, out, jobs, corner_names=None):
                     future = pool.submit(run_diode, session, cell, ports, netlist,
                                          {f"{i}.{j}": (SLEWS[i], LOADS[j])}, out)
                     arcs.append(((session, ""), future))
-                started.append((cell, corner, arcs, None))
+                started.append((cell, corner, arcs, {}, {}, None))
                 print(f"characterise: {cell.name} at {corner.name}, {len(arcs)} runs started")
 
         # Collect them in order
-        for cell, corner, arcs, leak in started:
+        for cell, corner, arcs, grouped, refined, leak in started:
             done = [(key, future.result()) for key, future in arcs]
-            results[corner.name][cell.name] = gather(cell, corner, done, leak.result() if leak else {})
-            print(f"characterise: {cell.name} at {corner.name} done")
+            indexes = {}
+            for key, future in refined.items():
+                indexes[key], found = future.result()
+                done += [((session, sense), figures) for (session, _, sense, _), figures in zip(grouped[key], found)]
+            results[corner.name][cell.name] = gather(cell, corner, done, leak.result() if leak else {}, indexes)
+            sizes = sorted({(len(index.slews), len(index.loads)) for index in indexes.values()})
+            print(f"characterise: {cell.name} at {corner.name} done, indexes "
+                  f"{', '.join(f'{slews}x{loads}' for slews, loads in sizes) or 'none'}")
     return chosen, results
 
 
@@ -1340,6 +1414,35 @@ def liberty_text(name, corner, cells, source, loads=LOADS):
     """Liberty text of one corner at the characteriser's index values and thresholds."""
     return liberty.liberty_text(name, corner, cells, source, SLEWS, loads, CONSTRAINT_SLEWS,
                                 (DELAY_LEVEL, SLEW_LOW, SLEW_HIGH))
+
+
+# Tables that still miss at the index cap
+PENDING = "signoff/pending"
+
+
+def miss_row(cell, corner, key):
+    related, kind, output = key
+    return f"plan:check:index:{cell}/{corner}/{related}-{output}/{kind}"
+
+
+def unlisted_misses(results, pending):
+    """Pending rows, with their worst miss, of every table that still misses at the cap and is not listed."""
+    path = project_path(pending)
+    if not path.is_file():
+        raise CharacteriseError(f"{path}: no pending list")
+    listed = {line.split()[0] for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")}
+    rows = []
+    for corner, by_cell in results.items():
+        for cell, figures in by_cell.items():
+            worst = {}
+            for key, miss in (figures or {}).get("misses", []):
+                if key not in worst or miss.share > worst[key].share:
+                    worst[key] = miss
+            for key, miss in worst.items():
+                row = miss_row(cell, corner, key)
+                if row not in listed:
+                    rows.append(f"{row} {miss}, more than half the bound after {refine.MOST_INDEX} values an axis")
+    return rows
 
 
 def main(argv=None):
@@ -1358,9 +1461,13 @@ def main(argv=None):
             path = Path(args.out) / "lib" / library_path(config, corner).name
             entries = [(cell, area(cell), results[corner.name].get(cell.name)) for cell in map(describe, names)]
             path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(liberty_text(path.stem, corner, entries, "build/extracted/*.spice", loads_of(config)))
+            path.write_text(liberty_text(path.stem, corner, entries, "build/extracted/*.spice"))
             print(f"characterise: wrote {path}")
-    except (CharacteriseError, cell_table.CellError, liberty.LibertyError, OSError) as error:
+        rows = unlisted_misses(results, PENDING)
+        if rows:
+            raise CharacteriseError("tables miss between points at the index cap and are not in "
+                                    f"{PENDING}:\n" + "\n".join(rows))
+    except (CharacteriseError, refine.RefineError, cell_table.CellError, liberty.LibertyError, OSError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     return 0

@@ -170,6 +170,30 @@ def arc(library, cell_name, output, related):
     raise LibertyError(f"{cell_name} has no arc from {related} to {output}")
 
 
+def bracket(index, value, axis):
+    """Lower and upper positions on an index around value, and the weight of the upper one."""
+    if len(index) == 1 and value == index[0]:
+        return 0, 0, 0.0
+    if not index[0] <= value <= index[-1]:
+        raise LibertyError(f"{axis} {value:g} is outside the index, {index[0]:g} to {index[-1]:g}")
+    lower = 0
+    while value > index[lower + 1]:
+        lower += 1
+    return lower, lower + 1, (value - index[lower]) / (index[lower + 1] - index[lower])
+
+
+def bilinear(first, second, rows, slew, load):
+    """A table at one slew and load, linear in each between index points, as a timing tool reads it."""
+    row, next_row, across = bracket(first, slew, "slew")
+    column, next_column, along = bracket(second, load, "load")
+
+    def at(position):
+        values = rows[position]
+        return values[column] + along * (values[next_column] - values[column])
+
+    return at(row) + across * (at(next_row) - at(row))
+
+
 # Load limits
 def transition_tables(cell, pin, left_out=()):
     """(index_1, index_2, rows) of the rise and fall transition of every arc to an output pin, except
@@ -246,6 +270,17 @@ def value(group, kind, index, where):
     if found is None:
         raise LibertyError(f"{where} has no {kind}")
     return table(found)[2][index[0]][index[1]]
+
+
+def value_at(group, kind, slew, load, where):
+    """A lookup table of a timing or power group at one slew and load, read as a timing tool reads it."""
+    found = group.find(kind)
+    if found is None:
+        raise LibertyError(f"{where} has no {kind}")
+    try:
+        return bilinear(*table(found), slew, load)
+    except LibertyError as error:
+        raise LibertyError(f"{where} {kind}: {error}") from None
 
 
 def point(library, cell_name, related, output, index):
@@ -338,11 +373,36 @@ def table_rows(points, key, slews, loads, where, per_slew=False):
     return rows
 
 
+def table_index(arc_table, slews, loads):
+    """A timing group's own slews and loads, else the library's."""
+    return arc_table.get("slews", slews), arc_table.get("loads", loads)
+
+
+def templates(cells, slews, loads):
+    """Delay and energy templates, one per index size, each with the first index of its size."""
+    found = {(len(slews), len(loads)): (slews, loads)}
+    for _, _, figures in cells:
+        for arc_table in (figures or {}).get("tables", {}).values():
+            first, second = table_index(arc_table, slews, loads)
+            found.setdefault((len(first), len(second)), (first, second))
+    lines = []
+    for (rows, columns), (first, second) in sorted(found.items()):
+        for kind, group, variable in (("delay", "lu_table_template", "input_net_transition"),
+                                      ("energy", "power_lut_template", "input_transition_time")):
+            lines += [f"  {group} ({kind}_{rows}x{columns}) {{",
+                      f"    variable_1 : {variable};",
+                      "    variable_2 : total_output_net_capacitance;",
+                      f'    index_1 ("{format_list(first)}");',
+                      f'    index_2 ("{format_list(second)}");',
+                      "  }"]
+    return lines
+
+
 def liberty_text(name, corner, cells, source, slews, loads, constraint_slews, thresholds):
     """Liberty text of one corner. cells: (cell, area, figures or None) in library order; thresholds:
-    the delay level and the lower and upper slew levels, as fractions of the swing."""
+    the delay level and the lower and upper slew levels, as fractions of the swing. A timing group
+    with its own slews and loads is written on them."""
     delay_level, slew_low, slew_high = thresholds
-    delay_template, power_template = f"delay_{len(slews)}x{len(loads)}", f"energy_{len(slews)}x{len(loads)}"
     lines = [
         f"/* {name}: written by fileadder.characterise from {source} */",
         f"library ({name}) {{",
@@ -376,18 +436,7 @@ def liberty_text(name, corner, cells, source, slews, loads, constraint_slews, th
         f"    voltage : {corner.vdd:g};",
         "  }",
         f"  default_operating_conditions : {name};",
-        f"  lu_table_template ({delay_template}) {{",
-        "    variable_1 : input_net_transition;",
-        "    variable_2 : total_output_net_capacitance;",
-        f'    index_1 ("{format_list(slews)}");',
-        f'    index_2 ("{format_list(loads)}");',
-        "  }",
-        f"  power_lut_template ({power_template}) {{",
-        "    variable_1 : input_transition_time;",
-        "    variable_2 : total_output_net_capacitance;",
-        f'    index_1 ("{format_list(slews)}");',
-        f'    index_2 ("{format_list(loads)}");',
-        "  }",
+        *templates(cells, slews, loads),
     ]
     if any(figures and figures.get("constraints") for _, _, figures in cells):
         lines += constraint_templates(constraint_slews)
@@ -424,17 +473,18 @@ def liberty_text(name, corner, cells, source, slews, loads, constraint_slews, th
                 timing += ["      timing () {", f'        related_pin : "{related}";',
                            f"        timing_sense : {sense}_unate;", f"        timing_type : {kind};"]
                 limited = kind != "three_state_disable" and related != cell.pass_gate.get(output)
+                first, second = table_index(arc_table, slews, loads)
                 for edge in ("rise", "fall"):
                     points = arc_table["edges"].get(edge)
                     if points is None:
                         continue
                     for table_kind, key in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew")):
-                        rows = table_rows(points, key, slews, loads, f"{cell.name} arc {related} to {output} "
+                        rows = table_rows(points, key, first, second, f"{cell.name} arc {related} to {output} "
                                           f"{table_kind}", per_slew=kind == "three_state_disable")
-                        timing += lookup(table_kind, delay_template, rows, slews, loads, 8)
+                        timing += lookup(table_kind, f"delay_{len(first)}x{len(second)}", rows, first, second, 8)
                         if key == "slew" and limited:
                             written = [[float(f"{value:.6g}") for value in row] for row in rows]
-                            transitions.append((slews, loads, written))
+                            transitions.append((first, second, written))
                 timing.append("      }")
 
             # Limit the load to where the first edge reaches max_transition. The rounded figures are used,
@@ -447,12 +497,13 @@ def liberty_text(name, corner, cells, source, slews, loads, constraint_slews, th
                 if kind == "three_state_disable" or to != output or output != cell.outputs[0]:
                     continue
                 lines += ["      internal_power () {", f'        related_pin : "{pin}";']
+                first, second = table_index(arc_table, slews, loads)
                 for edge in ("rise", "fall"):
                     points = arc_table["edges"].get(edge)
                     if points is None:
                         continue
-                    rows = table_rows(points, "energy", slews, loads, f"{cell.name} arc {pin} to {output} {edge}_power")
-                    lines += lookup(f"{edge}_power", power_template, rows, slews, loads, 8)
+                    rows = table_rows(points, "energy", first, second, f"{cell.name} arc {pin} to {output} {edge}_power")
+                    lines += lookup(f"{edge}_power", f"energy_{len(first)}x{len(second)}", rows, first, second, 8)
                 lines.append("      }")
             lines.append("    }")
         for pin in cell.inputs:

@@ -105,29 +105,13 @@ SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 # Tables
-def bracket(index, value, where):
-    """Lower and upper positions on an index around value, and the weight of the upper one."""
-    if len(index) == 1 and value == index[0]:
-        return 0, 0, 0.0
-    if not index[0] <= value <= index[-1]:
-        raise NeighboursError(f"{where}: {value:g} is outside the index, {index[0]:g} to {index[-1]:g}")
-    lower = 0
-    while value > index[lower + 1]:
-        lower += 1
-    return lower, lower + 1, (value - index[lower]) / (index[lower + 1] - index[lower])
-
-
 def lookup(group, slew, load, where):
     """A delay, slew or energy table at one slew and load, linear in each between index points."""
     first, second, rows = liberty.table(group)
-    row, next_row, across = bracket(first, slew, f"{where} slew")
-    column, next_column, along = bracket(second, load, f"{where} load")
-
-    def at(position):
-        values = rows[position]
-        return values[column] + along * (values[next_column] - values[column])
-
-    return at(row) + across * (at(next_row) - at(row))
+    try:
+        return liberty.bilinear(first, second, rows, slew, load)
+    except liberty.LibertyError as error:
+        raise NeighboursError(f"{where}: {error}") from None
 
 
 def first_point(group):
@@ -511,7 +495,7 @@ def markdown(sources, central, kit_report, errors, sides, pairs=PAIRS, corners=C
              "# Kit neighbours", "",
              "Each central cell is compared here with the nearest cell of the kit's standard-cell library "
              "(`sg13g2_stdcell`). Both cells of a pair were characterised by `fileadder.characterise` from their "
-             "extracted layouts, with the same testbenches, thresholds and slew index, so the differences below "
+             "extracted layouts, with the same testbenches, thresholds and index refinement, so the differences below "
              "come from the cells and not from the method.", "",
              "| Our cell | Kit's cell | Output compared | Data arcs | Fanout-of-4 pin |",
              "|---|---|---|---|---|"]
@@ -522,14 +506,8 @@ def markdown(sources, central, kit_report, errors, sides, pairs=PAIRS, corners=C
     points = first_points(sides)
     first = (f" ({significant(points[0][0])} ps and {significant(points[0][1])} fF in every table)"
              if len(points) == 1 else "")
-    load_counts = {position: sorted({len(both[position].curves["rise"]) for both in sides.values()})
-                   for position in (0, 1)}
-    if load_counts[0] == load_counts[1]:
-        indexes = "Each table is read on its own load index."
-    else:
-        counts = [" or ".join(str(count) for count in load_counts[position]) for position in (0, 1)]
-        indexes = (f"Our tables have {counts[0]} loads and the kit cells' have {counts[1]}, so each table is read "
-                   "on its own load index.")
+    indexes = ("Every timing group has an index of its own, refined from the kit's where interpolation strays "
+               "(doc/datasheet.md, Table index), so each table is read on its own load index.")
     lines += ["", "## Reading the tables", "",
               f"Every figure was read from the cell's own Liberty file at its corner ({corner_names}). Our files "
               f"are {ours_files}, and the kit cells' are {kit_files}. The ratio is ours over the kit's, and every "

@@ -10,8 +10,9 @@ from fileadder import characterise, liberty, views
 
 TYPICAL = "fileadder_typ_1p20V_25C.lib"
 
-# Table point of every specify delay: second input slew, second load
-POINT = (1, 1)
+# Point of every specify delay: the kit index's second input slew and second load, ns and pF,
+# which every refined table keeps
+POINT = (characterise.SLEWS[1], characterise.LOADS[1])
 
 # Table point of every timing check: the constraint index's first slew, the nearest to POINT's
 CHECK_POINT = (0, 0)
@@ -35,7 +36,7 @@ def delays(library, cell):
             kind = timing.attributes.get("timing_type", "combinational")
             where = f"{cell.name} {kind} arc {related} to {output}"
             timings.setdefault((related, output), {})[kind] = tuple(
-                liberty.value(timing, table, POINT, where) for table in ("cell_rise", "cell_fall"))
+                liberty.value_at(timing, table, *POINT, where) for table in ("cell_rise", "cell_fall"))
 
     found = {}
     for key, kinds in timings.items():

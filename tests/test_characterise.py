@@ -219,15 +219,23 @@ def test_corner_without_liberty_file_fails_with_its_name():
         ch.library_path({"corner": [{"name": "typ_1p20V_25C"}]}, TYPICAL)
 
 
-def test_models_get_the_denser_load_index():
-    assert ch.loads_of({"kind": "models"}) == ch.MODEL_LOADS
-    assert ch.loads_of({"kind": "cells"}) == ch.LOADS
-    assert set(ch.LOADS) < set(ch.MODEL_LOADS)
-    assert list(ch.MODEL_LOADS) == sorted(ch.MODEL_LOADS)
-
-
-def test_denser_index_reaches_every_arc_run():
+def test_refined_table_keeps_its_own_index():
+    # One extra slew between the first two kit values and one extra load between the first two
     cell = cells.get("fa_dml_inv_bu_1")
-    _, _, _, runs = ch.sessions(cell, TYPICAL, {"CLK": "0"}, loads=ch.MODEL_LOADS)
-    arcs = [points for session, _, _, points in runs if session.kind == "arc"]
-    assert arcs and all(len(points) == len(ch.SLEWS) * len(ch.MODEL_LOADS) for points in arcs)
+    figures = figures_for(cell.name)
+    slews = [ch.SLEWS[0], 0.0576, *ch.SLEWS[1:]]
+    loads = [ch.LOADS[0], 0.0122, *ch.LOADS[1:]]
+    table = {f"{i}.{j}": {"delay": slew + 10 * load, "slew": slew, "energy": 0.001, "output": ""}
+             for i, slew in enumerate(slews) for j, load in enumerate(loads)}
+    figures["tables"][("A", "combinational", "Y")].update(slews=slews, loads=loads, edges={"rise": table, "fall": table})
+    library = liberty.parse(ch.liberty_text("case", TYPICAL, [(cell, ch.area(cell), figures)], "a test"))
+    group = liberty.arc(library, cell.name, "Y", "A").find("cell_rise")
+    assert group.name == "delay_8x8"
+    first, second, rows = liberty.table(group)
+    assert (first, second) == (slews, loads)
+    assert library.find("lu_table_template", "delay_8x8") is not None
+    assert library.find("power_lut_template", "energy_8x8") is not None
+
+    # specify reads the kit's second slew and load, which now sit third in each index
+    hand = ch.SLEWS[1] + 10 * ch.LOADS[1]
+    assert specify.delays(library, cell)[("A", "Y")] == (pytest.approx(hand), pytest.approx(hand))

@@ -131,7 +131,7 @@ def test_kit_fanout_reads_its_own_index(tmp_path):
 
 
 def test_load_outside_the_index_fails():
-    with pytest.raises(neighbours.NeighboursError, match="tiny load: 0.05 is outside the index"):
+    with pytest.raises(neighbours.NeighboursError, match="tiny: load 0.05 is outside the index"):
         neighbours.lookup(tiny_table(["0.02, 0.1, 0.2", "0.05, 0.15, 0.25"]), 0.0966, 0.05, "tiny")
 
 

@@ -18,6 +18,10 @@ Logic cells have no well or substrate ties. You must place `fa_tap_1` along ever
 
 The ties lie wholly inside the tap cell, 0.105 um from its top and bottom edges. A tap in the row across the rail can then sit at any offset without its diffusion or contacts merging with these. The pSD over the substrate tie reaches 0.435 um past the VSS edge, as far as it reaches into the cell. Two taps across the VSS rail therefore overlap or abut along a whole edge, and never meet corner to corner, which pSD.a and pSD.b refuse.
 
+## Placement
+
+Every row must start and end with `fa_tap_1`, in any flow that places these cells. A cell's pSD stops at its own edge, so a logic cell at a bare row end leaves its PMOS diffusion with less pSD around it than pSD.c (0.18 um) asks. Between two cells the neighbour's pSD carries on. The tap holds no PMOS diffusion, and its substrate tie is 0.16 um from the side edges, past the 0.03 um of pSD.c1. The nearest such diffusion is in `fa_latch_1`, 0.135 um from both of its side edges (`tests/test_template.py` measures every logic cell). `flow/taps.tcl` places the row-end taps together with the taps at the LU pitch.
+
 ## Cells
 
 The sizes below were read from `build/signoff/central/report.json` (`CELL.area_um2`), written by `signoff run signoff/central.toml` on the layouts that `make` builds. The kit figures are the areas in `sg13g2_stdcell_typ_1p20V_25C.lib`.
@@ -260,24 +264,36 @@ The Liberty files describe static mode, with CLK held high for `fa_dml_nand2_af_
 | `typ_1p20V_25C` | tt | 1.20 V | 25 C | `lib/fileadder_typ_1p20V_25C.lib` |
 | `slow_1p08V_125C` | ss | 1.08 V | 125 C | `lib/fileadder_slow_1p08V_125C.lib` |
 
-`make lib` writes both files. It extracts each logic cell with `signoff extract signoff/central.toml CELL` and runs `fileadder.characterise` on that netlist with the kit's `mos_tt` or `mos_ss` section of `cornerMOSlv.lib`. Units and thresholds are those of the kit's files (ns, pF, pW, delay at 50 %, slew from 20 % to 80 %). The input is a straight ramp. The tables are 7 by 7 on the kit's index of input slew (0.0186 to 2.5074 ns) and load (0.001 to 0.3 pF). The figures are defined as follows:
+`make lib` writes both files. It extracts each logic cell with `signoff extract signoff/central.toml CELL` and runs `fileadder.characterise` on that netlist with the kit's `mos_tt` or `mos_ss` section of `cornerMOSlv.lib`. Units and thresholds are those of the kit's files (ns, pF, pW, delay at 50 %, slew from 20 % to 80 %). The input is a straight ramp. The figures are defined as follows:
 
 | Figure | Definition |
 |---|---|
 | Delay and slew | Slowest side state at each table point |
 | Internal energy | Energy drawn from VDD over the edge, less the settled leakage, and less the load's CV2 on a rising output |
-| Pin capacitance | Charge drawn from the input source over the swing, median over the table. For CLK it is taken at 0.0966 ns and 1 fF in a state where the output does not move |
+| Pin capacitance | Charge drawn from the input source over the swing, median over the kit's 7 by 7 index. For CLK it is taken at 0.0966 ns and 1 fF in a state where the output does not move |
 | Leakage | Static power from every source, the inputs included, in each input state. `cell_leakage_power` is the mean of the states |
+
+### Table index
+
+Each delay, transition and energy table starts on the kit's 7 by 7 index of input slew (0.0186 to 2.5074 ns) and load (0.001 to 0.3 pF), and `fileadder.refine` adds points where a timing tool's linear interpolation would stray. Every round simulates each index point and the centre of each table cell. Where the table misses a centre by more than half of 5 % or 2 ps (whichever is larger), the middles of that cell's four sides are simulated too, and each side that misses has its interval halved. A centre whose sides all pass halves the interval of the axis whose sides come nearer to missing, or both intervals when they are within 0.1 of the bound of each other. A round adds at most half of the values that an axis has left before its cap of 16, worst miss first, so that the last values go where misses persist. Rounds go on until no centre or side misses, or until the axes are full. Inserted values are rounded to five significant digits, so the written index is the simulated one. The kit's values are always kept, so the `specify` point below is an index point of every table.
+
+Each timing group has its own index, shared by its delay, transition and energy tables. One index per library and corner would be the union of every group's values: 15 slews by 14 loads at typ and 18 by 14 at slow, against 16 at most for a group of its own. Written that way, the 88 tables of each library would hold 18 480 and 22 176 values instead of 9 956 and 9 888. The index sizes are printed per cell by `python3 -m fileadder.characterise`. A disable arc's output is clamped, so its tables are refined along the slew axis only and repeat each row over the kit's loads.
+
+A table that still misses at 16 values is written as it stands. `make lib` then stops unless `signoff/pending` lists it as `plan:check:index:CELL/CORNER/PIN-OUTPUT/TIMING_TYPE` with its worst miss. `signoff` judges tables of kind `cells` only at index points and sharp bends, so `tests/test_refine.py` compares `fa_dml_nand2_af_1` A to Y fall at 0.25 ns and 8 fF, off every index value, with ngspice.
 
 Every output has a `max_capacitance` at which its transition reaches the library's `max_transition` (2.5074 ns, the last slew index point) for the largest input slew. It is read from the output's own `rise_transition` and `fall_transition` tables, on the row of the largest input slew, by linear interpolation between the two loads around the crossing. The smallest load over all arcs and both edges is written. A table that stays below 2.5074 ns gives the last load point (0.3 pF), and one that is already above it at the first load point stops `fileadder.characterise` with the cell and pin. Three-state disable arcs are left out, so Z of the read driver is limited by its A to Z and enable arcs. The arc from D to Q of the latch is also left out, because Q is written through the transmission gate alone and its transition from D follows D's own ramp, which is already 2.5 ns at 1 fF. Q is then limited by the WWL and WWLB arcs, where the same gate drives Q from a settled D. QN keeps every arc.
 
+The limits below are those of the committed Liberty files, as `make lib` wrote them with the refined index.
+
 | Output | typ_1p20V_25C (pF) | slow_1p08V_125C (pF) |
 |---|---|---|
-| `fa_dml_nand2_af_1` Y | 0.0909246 | 0.0513418 |
-| `fa_dml_inv_bu_1` Y | 0.234978 | 0.142909 |
-| `fa_rbldrv_1` Z | 0.240525 | 0.155097 |
-| `fa_latch_1` Q | 0.253562 | 0.161735 |
-| `fa_latch_1` QN | 0.238639 | 0.150925 |
+| `fa_dml_nand2_af_1` Y | 0.0909682 | 0.0513808 |
+| `fa_dml_inv_bu_1` Y | 0.235018 | 0.14295 |
+| `fa_dml_nand2_af_2` Y | 0.127731 | 0.0704928 |
+| `fa_dml_inv_bu_2` Y | 0.234507 | 0.142325 |
+| `fa_rbldrv_1` Z | 0.240545 | 0.155107 |
+| `fa_latch_1` Q | 0.253643 | 0.161812 |
+| `fa_latch_1` QN | 0.238727 | 0.151 |
 
 The NAND2 is limited by its A to Y fall at both corners. The kit neighbours get the same rule, and only `sg13g2_nand2_1` at the slow corner (0.272363 pF) reaches 2.5074 ns inside its tables.
 
@@ -317,7 +333,7 @@ The DML gates are two to three times slower than their neighbours at this point.
 
 The latch has delay arcs from D to Q and QN while WWL is high, and from the opening edge of WWL to Q and QN (`rising_edge`, from WWLB `falling_edge`). D has `setup_falling` and `hold_falling` tables against WWL (`setup_rising` and `hold_rising` against WWLB), and WWL has a `min_pulse_width` table. A setup, hold or pulse-width trial passes when Q and QN settle within 10 % of the rails that the written level gives them, 1 ns after the closing edge, and, for a hold, when neither output crosses half the swing on the way. Each point is the smallest passing gap, found by bisection to 1 ps.
 
-Characterisation of the four logic cells took 26.3 s for the typical corner and 23.2 s for the slow corner on 8 cores, with each corner timed on its own (`python3 -m fileadder.characterise --corner NAME`).
+`python3 -m fileadder.characterise` took 248 s for both corners of the central library on 8 cores with the refined index, against 67 s on the kit's 7 by 7 index alone. The kit neighbours took 281 s against 103 s.
 
 ## Read bitline
 
