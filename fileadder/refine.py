@@ -114,13 +114,13 @@ def split(index, errors):
     """Middles of the missed slew and load intervals. A side's middle splits its own interval. A centre
     splits an interval only where none of its sides misses, and then the axis whose sides miss more
     (both within TIE), because a centre miss is mostly a side's error seen again."""
-    shares = worst(errors)
+    by_point = worst(errors)
     slews, loads = {}, {}
 
     def mark(axis, value, share):
         axis[value] = max(axis.get(value, 0.0), share)
 
-    for (slew, load), share in shares.items():
+    for (slew, load), share in by_point.items():
         if share <= 1:
             continue
         between_slews, between_loads = slew not in index.slews, load not in index.loads
@@ -130,7 +130,7 @@ def split(index, errors):
             mark(loads, load, share)
         else:
             along_slew, along_slew_too, along_load, along_load_too = (
-                shares.get(point, 0.0) for point in sides(index, (slew, load)))
+                by_point.get(point, 0.0) for point in sides(index, (slew, load)))
             along_slew, along_load = max(along_slew, along_slew_too), max(along_load, along_load_too)
             if along_slew > 1 or along_load > 1:
                 continue
@@ -174,9 +174,9 @@ def refine(measure, slews, loads, where, fixed_loads=False, most=MOST_INDEX):
         errors = shares(index, centres, where)
         missed = [point for point, share in worst(errors).items() if share > 1]
         if not fixed_loads and missed:
-            edges = [side for centre in missed for side in sides(index, centre)]
-            measured(index, edges, measure, where)
-            errors.update(shares(index, edges, where))
+            middles_of_sides = [side for centre in missed for side in sides(index, centre)]
+            measured(index, middles_of_sides, measure, where)
+            errors.update(shares(index, middles_of_sides, where))
         index.misses = [miss for found in errors.values() for miss in found if miss.share > 1]
         missed_slews, missed_loads = split(index, errors)
         added_slews = chosen(missed_slews, most - len(index.slews))
