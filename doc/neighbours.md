@@ -1,7 +1,7 @@
 <!-- written by make neighbours (python3 -m fileadder.neighbours) from build/lib/fileadder_typ_1p20V_25C.lib, build/lib/fileadder_slow_1p08V_125C.lib, build/lib/neighbours_typ_1p20V_25C.lib, build/lib/neighbours_slow_1p08V_125C.lib, libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_CORNER.lib, libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl, build/spice/CELL.spice, build/signoff/central/report.json and build/signoff/neighbours/report.json -->
 # Kit neighbours
 
-Each central cell is compared here with the nearest cell of the kit's standard-cell library (`sg13g2_stdcell`). Both cells of a pair were characterised by `fileadder.characterise` from their extracted layouts, with the same testbenches, thresholds and slew index, so the differences below come from the cells and not from the method.
+Each central cell is compared here with the nearest cell of the kit's standard-cell library (`sg13g2_stdcell`). Both cells of a pair were characterised by `fileadder.characterise` from their extracted layouts, with the same testbenches, thresholds and index refinement, so the differences below come from the cells and not from the method.
 
 | Our cell | Kit's cell | Output compared | Data arcs | Fanout-of-4 pin |
 |---|---|---|---|---|
@@ -20,7 +20,7 @@ Delays and output transitions are given at three points of each cell's own table
 - a slew of 96.6 ps with a load of 23.4 fF,
 - the fanout-of-4 load at a slew of 96.6 ps.
 
-The fanout-of-4 load is four times the capacitance of the cell's own pin named in the table above, and the table is interpolated linearly in load between the two index points around it. Our tables have 7 loads and the kit cells' have 9, so each table is read on its own load index.
+The fanout-of-4 load is four times the capacitance of the cell's own pin named in the table above, and the table is interpolated linearly in load between the two index points around it. Every timing group has an index of its own, refined from the kit's where interpolation strays (doc/datasheet.md, Table index), so each table is read on its own load index.
 
 Where a cell has more than one data arc, as the NAND2 has from A and B, the larger figure of the arcs is given. Edges are named by the output, because our read driver inverts and the kit's `sg13g2_ebufn_2` does not. CLK of the NAND2 and the inverter is held in static mode and has no arc, and our latch's QN has no counterpart, so neither is compared.
 
@@ -36,8 +36,8 @@ The central run is `signoff run signoff/central.toml` and the neighbours run is 
 
 | Corner | Central run | Neighbours run | Kit's median error (%) |
 |---|---|---|---|
-| typ_1p20V_25C | PASS | PASS | 3.29 |
-| slow_1p08V_125C | PASS | PASS | 2.93 |
+| typ_1p20V_25C | PASS | PASS | 5.22 |
+| slow_1p08V_125C | PASS | PASS | 3.96 |
 
 ## fa_dml_nand2_af_1 and sg13g2_nand2_1
 
@@ -45,21 +45,21 @@ The central run is `signoff run signoff/central.toml` and the neighbours run is 
 |---|---|---|---|---|---|---|
 | Area (um2) | 12.1 | 7.26 | 1.67 | 12.1 | 7.26 | 1.67 |
 | A capacitance (fF) | 1.29 | 3.31 | 0.391 | 1.27 | 3.19 | 0.398 |
-| B capacitance (fF) | 1.20 | 3.13 | 0.383 | 1.18 | 3.01 | 0.391 |
+| B capacitance (fF) | 1.20 | 3.14 | 0.383 | 1.18 | 3.02 | 0.390 |
 | CLK capacitance (fF) | 0.862 | – | – | 0.839 | – | – |
 | Fanout-of-4 load (fF) | 5.18 | 13.2 | 0.391 | 5.08 | 12.8 | 0.398 |
 | Y rise delay, first point (ps) | 51.5 | 24.4 | 2.11 | 88.6 | 34.3 | 2.59 |
 | Y rise delay, 96.6 ps and 23.4 fF (ps) | 387 | 121 | 3.20 | 671 | 168 | 4.00 |
-| Y rise delay, fanout of 4 (ps) | 141 | 92.6 | 1.52 | 224 | 121 | 1.85 |
+| Y rise delay, fanout of 4 (ps) | 142 | 92.6 | 1.53 | 225 | 121 | 1.86 |
 | Y fall delay, first point (ps) | 71.2 | 32.1 | 2.22 | 123 | 48.5 | 2.53 |
 | Y fall delay, 96.6 ps and 23.4 fF (ps) | 543 | 153 | 3.55 | 943 | 233 | 4.05 |
-| Y fall delay, fanout of 4 (ps) | 180 | 111 | 1.62 | 296 | 160 | 1.85 |
+| Y fall delay, fanout of 4 (ps) | 181 | 111 | 1.63 | 297 | 160 | 1.85 |
 | Y rise transition, first point (ps) | 49.4 | 17.3 | 2.86 | 89.3 | 26.6 | 3.35 |
 | Y rise transition, 96.6 ps and 23.4 fF (ps) | 470 | 108 | 4.36 | 844 | 166 | 5.10 |
-| Y rise transition, fanout of 4 (ps) | 132 | 70.6 | 1.87 | 227 | 100 | 2.27 |
+| Y rise transition, fanout of 4 (ps) | 128 | 70.6 | 1.81 | 227 | 100 | 2.27 |
 | Y fall transition, first point (ps) | 65.4 | 19.8 | 3.30 | 116 | 33.0 | 3.53 |
 | Y fall transition, 96.6 ps and 23.4 fF (ps) | 655 | 142 | 4.62 | 1150 | 233 | 4.94 |
-| Y fall transition, fanout of 4 (ps) | 179 | 88.4 | 2.03 | 306 | 138 | 2.21 |
+| Y fall transition, fanout of 4 (ps) | 176 | 88.4 | 1.99 | 306 | 138 | 2.21 |
 | Internal energy, rise plus fall (fJ) | 2.79 | 5.80 | 0.481 | 2.31 | 4.89 | 0.472 |
 | Leakage (pW) | 7.96 | 73.7 | 0.108 | 36.6 | 312 | 0.117 |
 
@@ -73,16 +73,16 @@ The central run is `signoff run signoff/central.toml` and the neighbours run is 
 | Fanout-of-4 load (fF) | 6.87 | 12.4 | 0.555 | 6.72 | 11.9 | 0.565 |
 | Y rise delay, first point (ps) | 29.9 | 19.2 | 1.56 | 43.9 | 26.3 | 1.67 |
 | Y rise delay, 96.6 ps and 23.4 fF (ps) | 224 | 116 | 1.94 | 333 | 160 | 2.09 |
-| Y rise delay, fanout of 4 (ps) | 103 | 84.8 | 1.21 | 144 | 110 | 1.31 |
+| Y rise delay, fanout of 4 (ps) | 107 | 84.8 | 1.26 | 145 | 110 | 1.32 |
 | Y fall delay, first point (ps) | 31.7 | 17.8 | 1.79 | 48.7 | 24.5 | 1.99 |
 | Y fall delay, 96.6 ps and 23.4 fF (ps) | 237 | 103 | 2.30 | 370 | 144 | 2.57 |
-| Y fall delay, fanout of 4 (ps) | 105 | 78.5 | 1.34 | 156 | 101 | 1.54 |
+| Y fall delay, fanout of 4 (ps) | 109 | 78.5 | 1.39 | 157 | 101 | 1.55 |
 | Y rise transition, first point (ps) | 23.4 | 11.9 | 1.97 | 37.1 | 18.1 | 2.05 |
 | Y rise transition, 96.6 ps and 23.4 fF (ps) | 251 | 102 | 2.45 | 393 | 157 | 2.50 |
-| Y rise transition, fanout of 4 (ps) | 93.8 | 63.2 | 1.48 | 133 | 87.2 | 1.53 |
+| Y rise transition, fanout of 4 (ps) | 84.9 | 63.2 | 1.34 | 128 | 87.2 | 1.47 |
 | Y fall transition, first point (ps) | 23.8 | 9.04 | 2.63 | 39.7 | 14.5 | 2.75 |
 | Y fall transition, 96.6 ps and 23.4 fF (ps) | 256 | 77.7 | 3.29 | 423 | 125 | 3.38 |
-| Y fall transition, fanout of 4 (ps) | 94.8 | 49.5 | 1.91 | 142 | 70.4 | 2.02 |
+| Y fall transition, fanout of 4 (ps) | 86.4 | 49.5 | 1.74 | 138 | 70.4 | 1.96 |
 | Internal energy, rise plus fall (fJ) | 2.47 | 3.45 | 0.715 | 2.07 | 2.98 | 0.695 |
 | Leakage (pW) | 19.4 | 58.0 | 0.334 | 111 | 303 | 0.366 |
 
@@ -97,16 +97,16 @@ The central run is `signoff run signoff/central.toml` and the neighbours run is 
 | Fanout-of-4 load (fF) | 12.0 | 11.6 | 1.03 | 11.6 | 11.2 | 1.04 |
 | Z rise delay, first point (ps) | 49.4 | 56.2 | 0.878 | 74.3 | 86.7 | 0.858 |
 | Z rise delay, 96.6 ps and 23.4 fF (ps) | 236 | 158 | 1.49 | 358 | 230 | 1.55 |
-| Z rise delay, fanout of 4 (ps) | 153 | 123 | 1.24 | 223 | 173 | 1.29 |
+| Z rise delay, fanout of 4 (ps) | 154 | 123 | 1.25 | 225 | 173 | 1.30 |
 | Z fall delay, first point (ps) | 39.8 | 58.8 | 0.678 | 61.7 | 88.9 | 0.694 |
 | Z fall delay, 96.6 ps and 23.4 fF (ps) | 185 | 143 | 1.30 | 288 | 208 | 1.38 |
-| Z fall delay, fanout of 4 (ps) | 125 | 118 | 1.06 | 185 | 165 | 1.12 |
+| Z fall delay, fanout of 4 (ps) | 126 | 118 | 1.07 | 186 | 165 | 1.13 |
 | Z rise transition, first point (ps) | 37.3 | 19.7 | 1.90 | 57.8 | 30.6 | 1.89 |
 | Z rise transition, 96.6 ps and 23.4 fF (ps) | 260 | 109 | 2.39 | 404 | 168 | 2.40 |
-| Z rise transition, fanout of 4 (ps) | 149 | 61.5 | 2.43 | 222 | 92.3 | 2.41 |
+| Z rise transition, fanout of 4 (ps) | 147 | 61.5 | 2.39 | 222 | 92.3 | 2.40 |
 | Z fall transition, first point (ps) | 26.2 | 17.5 | 1.49 | 43.2 | 27.7 | 1.56 |
 | Z fall transition, 96.6 ps and 23.4 fF (ps) | 180 | 76.5 | 2.35 | 298 | 125 | 2.39 |
-| Z fall transition, fanout of 4 (ps) | 105 | 45.2 | 2.31 | 165 | 71.0 | 2.32 |
+| Z fall transition, fanout of 4 (ps) | 102 | 45.2 | 2.25 | 164 | 71.0 | 2.31 |
 | Internal energy, rise plus fall (fJ) | 6.21 | 18.6 | 0.333 | 5.11 | 15.1 | 0.339 |
 | Leakage (pW) | 40.4 | 217 | 0.187 | 179 | 919 | 0.195 |
 
@@ -121,13 +121,13 @@ The central run is `signoff run signoff/central.toml` and the neighbours run is 
 | Fanout-of-4 load (fF) | 25.4 | 10.7 | 2.37 | 25.5 | 10.4 | 2.45 |
 | Q rise delay, first point (ps) | 24.3 | 176 | 0.138 | 37.7 | 278 | 0.136 |
 | Q rise delay, 96.6 ps and 23.4 fF (ps) | 144 | 274 | 0.528 | 227 | 416 | 0.545 |
-| Q rise delay, fanout of 4 (ps) | 154 | 238 | 0.645 | 243 | 359 | 0.677 |
+| Q rise delay, fanout of 4 (ps) | 154 | 238 | 0.646 | 243 | 358 | 0.678 |
 | Q fall delay, first point (ps) | 23.3 | 152 | 0.154 | 36.2 | 241 | 0.150 |
 | Q fall delay, 96.6 ps and 23.4 fF (ps) | 137 | 239 | 0.570 | 215 | 369 | 0.584 |
-| Q fall delay, fanout of 4 (ps) | 145 | 210 | 0.689 | 230 | 319 | 0.722 |
+| Q fall delay, fanout of 4 (ps) | 145 | 210 | 0.690 | 230 | 318 | 0.724 |
 | Q rise transition, first point (ps) | 48.7 | 18.5 | 2.63 | 70.6 | 28.8 | 2.45 |
 | Q rise transition, 96.6 ps and 23.4 fF (ps) | 258 | 104 | 2.48 | 390 | 161 | 2.42 |
-| Q rise transition, fanout of 4 (ps) | 275 | 54.1 | 5.08 | 419 | 81.9 | 5.12 |
+| Q rise transition, fanout of 4 (ps) | 275 | 54.3 | 5.06 | 419 | 82.2 | 5.10 |
 | Q fall transition, first point (ps) | 36.6 | 16.7 | 2.19 | 58.3 | 26.8 | 2.18 |
 | Q fall transition, 96.6 ps and 23.4 fF (ps) | 201 | 80.0 | 2.52 | 330 | 132 | 2.50 |
 | Q fall transition, fanout of 4 (ps) | 214 | 43.8 | 4.89 | 354 | 70.0 | 5.06 |
