@@ -277,7 +277,7 @@ The Liberty files describe static mode, with CLK held high for `fa_dml_nand2_af_
 
 Each delay, transition and energy table starts on the kit's 7 by 7 index of input slew (0.0186 to 2.5074 ns) and load (0.001 to 0.3 pF), and `fileadder.refine` adds points where a timing tool's linear interpolation would stray. Every round simulates each index point and the centre of each table cell. Where the table misses a centre by more than half of 5 % or 2 ps (whichever is larger), the middles of that cell's four sides are simulated too, and each side that misses has its interval halved. A centre whose sides all pass halves the interval of the axis whose sides come nearer to missing, or both intervals when they are within 0.1 of the bound of each other. A round adds at most half of the values that an axis has left before its cap of 16, worst miss first, so that the last values go where misses persist. Rounds go on until no centre or side misses, or until the axes are full. Inserted values are rounded to five significant digits, so the written index is the simulated one. The kit's values are always kept, so the `specify` point below is an index point of every table.
 
-Each timing group has its own index, shared by its delay, transition and energy tables. One index per library and corner would be the union of every group's values: 15 slews by 14 loads at typ and 18 by 14 at slow, against 16 at most for a group of its own. Written that way, the 88 tables of each library would hold 18 480 and 22 176 values instead of 9 956 and 9 888. The index sizes are printed per cell by `python3 -m fileadder.characterise`. A disable arc's output is clamped, so its tables are refined along the slew axis only and repeat each row over the kit's loads.
+Each timing group has its own index, shared by its delay, transition and energy tables. One index per library and corner would be the union of every group's values: 18 slews by 17 loads at typ and 23 by 15 at slow, which is past the cap. Written that way, the 88 tables of each library would hold 26 928 and 30 360 values, against 11 502 and 10 716 in the committed files. The index sizes are printed per cell by `python3 -m fileadder.characterise`. A disable arc's output is clamped, so its tables are refined along the slew axis only and repeat each row over the kit's loads.
 
 A table that still misses at 16 values is written as it stands. `make lib` then stops unless `signoff/pending` lists it as `plan:check:index:CELL/CORNER/PIN-OUTPUT/TIMING_TYPE` with its worst miss. `signoff` judges tables of kind `cells` only at index points and sharp bends, so `tests/test_refine.py` compares `fa_dml_nand2_af_1` A to Y fall at 0.25 ns and 8 fF, off every index value, with ngspice.
 
