@@ -974,11 +974,11 @@ def point_figures(values, vdd, load, window, outputs, edges=("rise", "fall"), ot
 DISABLE_POINTS = {f"{i}.0": (slew, LOADS[0]) for i, slew in enumerate(SLEWS)}
 
 
-def table_of(loads):
-    return {f"{i}.{j}": (slew, load) for i, slew in enumerate(SLEWS) for j, load in enumerate(loads)}
+def table_of():
+    return {f"{i}.{j}": (slew, load) for i, slew in enumerate(SLEWS) for j, load in enumerate(LOADS)}
 
 
-def sessions(cell, corner, bias, legal="", loads=LOADS):
+def sessions(cell, corner, bias, legal=""):
     """Every run of one cell at one corner: arc tables per pin, side state and output, held pins, off outputs."""
     held = {pin: bias_level(value, corner.vdd) for pin, value in bias.items()}
     held_logic = {pin: int(level > corner.vdd / 2) for pin, level in held.items()}
@@ -991,8 +991,8 @@ def sessions(cell, corner, bias, legal="", loads=LOADS):
     partner_of = {leader: follower for follower, leader in followers.items()}
     leaders = [pin for pin in signal_pins if pin not in followers]
     if cell.latch:
-        return held, signal_pins, followers, latch_runs(cell, corner, held, leaders, partner_of, loads)
-    table = table_of(loads)
+        return held, signal_pins, followers, latch_runs(cell, corner, held, leaders, partner_of)
+    table = table_of()
     runs = []
 
     # Arc tables, and enable and disable tables of a three-state output
@@ -1040,7 +1040,7 @@ def sessions(cell, corner, bias, legal="", loads=LOADS):
 LATCH_SENSES = {"IQ": "positive", "IQN": "negative"}
 
 
-def latch_runs(cell, corner, held, leaders, partner_of, loads=LOADS):
+def latch_runs(cell, corner, held, leaders, partner_of):
     """Constraint tables first, because they run longest, then the data and opening arcs of each output."""
     enable, data = cell.latch["enable"], cell.latch["data_in"]
     if sorted(leaders) != sorted([enable, data]):
@@ -1053,7 +1053,7 @@ def latch_runs(cell, corner, held, leaders, partner_of, loads=LOADS):
         senses[output] = LATCH_SENSES[cell.function[output]]
     partner = partner_of.get(enable, "")
     transparent = ((enable, 1),) + (((partner, 0),) if partner else ())
-    table = table_of(loads)
+    table = table_of()
     runs = [(Session(cell.name, corner, kind, data, (), partner, level, related=enable), held, "", CONSTRAINT_TABLE)
             for kind in ("setup", "hold") for level in (1, 0)]
     runs.append((Session(cell.name, corner, "pulse", enable, (), partner, related=enable), held, "", PULSE_TABLE))
@@ -1249,7 +1249,7 @@ def refine_group(pool, cell, ports, netlist, runs, out):
     return index, found
 
 
-def gather(cell, corner, done, leakage, indexes=None, loads=LOADS):
+def gather(cell, corner, done, leakage, indexes=None):
     """Liberty figures of one cell at one corner from its finished runs.
 
     done holds each run's figures by (slew, load) point, or a constraint's bounds by label; indexes
@@ -1258,7 +1258,7 @@ def gather(cell, corner, done, leakage, indexes=None, loads=LOADS):
     figures per output edge, labelled by index position. constraints is keyed by (constrained pin,
     timing type, related pin); each holds the partner and a table in ns per edge of the constrained pin."""
     indexes = indexes or {}
-    grid = set(itertools.product(SLEWS, loads))
+    grid = set(itertools.product(SLEWS, LOADS))
     tables, capacitance, constraints, misses = {}, {}, {}, []
     for (session, sense), figures in done:
         if session.kind in CONSTRAINTS:
@@ -1272,7 +1272,7 @@ def gather(cell, corner, done, leakage, indexes=None, loads=LOADS):
         charged = [point for point in figures if point in grid] or list(figures)
         if session.kind == "arc" and session.pin == cell.latch.get("data_in"):
             i, j = HELD_POINT
-            charged = [(SLEWS[i], loads[j])]
+            charged = [(SLEWS[i], LOADS[j])]
         first = figures[charged[0]]
         charge = {edge: statistics.median(figures[point][edge]["capacitance"] for point in charged)
                   for edge in ("rise", "fall")}
@@ -1303,7 +1303,7 @@ def gather(cell, corner, done, leakage, indexes=None, loads=LOADS):
                 edges[edge] = {f"{i}.{j}": index.figures[(slew, load)][edge]
                                for i, slew in enumerate(index.slews) for j, load in enumerate(index.loads)}
         tables[key] = {"sense": sense, "partner": session.partner, "edges": edges, "slews": list(index.slews),
-                       "loads": list(loads) if session.kind == "disable" else list(index.loads)}
+                       "loads": list(LOADS) if session.kind == "disable" else list(index.loads)}
         misses += [(key, miss) for miss in index.misses]
     return {"cell": cell.name, "corner": corner.name, "tables": tables, "capacitance": capacitance,
             "leakage": leakage, "constraints": constraints, "misses": misses}
@@ -1410,9 +1410,9 @@ def characterise(names, config, out, jobs, corner_names=None):
 
 
 # Liberty
-def liberty_text(name, corner, cells, source, loads=LOADS):
+def liberty_text(name, corner, cells, source):
     """Liberty text of one corner at the characteriser's index values and thresholds."""
-    return liberty.liberty_text(name, corner, cells, source, SLEWS, loads, CONSTRAINT_SLEWS,
+    return liberty.liberty_text(name, corner, cells, source, SLEWS, LOADS, CONSTRAINT_SLEWS,
                                 (DELAY_LEVEL, SLEW_LOW, SLEW_HIGH))
 
 
