@@ -26,15 +26,16 @@ def build(names, out, kit=device_generator.KIT):
         loaded[device] = reader(path)
 
     # Draw and write views
-    for folder in ("gds", "spice", "lef", "verilog"):
-        (out / folder).mkdir(parents=True, exist_ok=True)
+    (out / "lef").mkdir(parents=True, exist_ok=True)
     (out / "lef" / "fa12t_site.lef").write_text(views.site_lef())
     for cell in chosen:
-        gds = out / "gds" / f"{cell.name}.gds"
+        for folder in ("gds", "spice", "lef", "verilog"):
+            cell.folder(out, folder).mkdir(parents=True, exist_ok=True)
+        gds = cell.folder(out, "gds") / f"{cell.name}.gds"
         layout.write(cell, gds, shape, loaded)
-        (out / "spice" / f"{cell.name}.spice").write_text(views.spice(cell))
-        (out / "verilog" / f"{cell.name}.v").write_text(views.verilog(cell))
-        (out / "lef" / f"{cell.name}.lef").write_text(views.lef(cell, gds))
+        (cell.folder(out, "spice") / f"{cell.name}.spice").write_text(views.spice(cell))
+        (cell.folder(out, "verilog") / f"{cell.name}.v").write_text(views.verilog(cell))
+        (cell.folder(out, "lef") / f"{cell.name}.lef").write_text(views.lef(cell, gds))
         print(f"cell {cell.name}: {cell.sites} sites, views written")
 
 

@@ -1,6 +1,8 @@
 """Cell descriptions"""
 
+import math
 from dataclasses import dataclass, field
+from pathlib import Path
 
 RAILS = ("VDD", "VSS")
 PMOS = "sg13_lv_pmos"
@@ -19,8 +21,9 @@ NAND2_AF_2_PRECHARGE = 1.20
 INV_BU_2_PMOS = 0.90
 INV_BU_2_PRECHARGE = 0.45
 
-# A wider device is drawn as two equal fingers, side by side on one gate
+# A wider device is drawn as equal fingers, side by side on one gate
 WIDEST_FINGER = 0.90
+MOST_FINGERS = 4
 
 # Read driver stacks at the template's widest single finger, P over N as in the kit's inverters
 RBLDRV_PMOS = 0.90
@@ -31,6 +34,16 @@ LATCH_PASS_PMOS = 0.45
 LATCH_PASS_NMOS = 0.30
 LATCH_OUT_PMOS = 0.45
 LATCH_OUT_NMOS = 0.30
+
+# Buffers: an inverter into an output inverter, P over N as in the latch's output stage. The _4 output stage
+# is four times the _1 one and drives the core block's clocks, about 24 gate pins.
+BUF_1_FIRST = (0.30, 0.20)
+BUF_1_OUTPUT = (0.45, 0.30)
+BUF_4_FIRST = (0.45, 0.30)
+BUF_4_OUTPUT = (1.80, 1.20)
+
+# Tie cells: the output device at minimum width, its gate held by a second device that the output turns on
+TIE_WIDTH = 0.15
 
 # Antenna diode at the smallest size that the kit's dantenna PCell draws, 0.2304 um2, which is past the
 # 0.16 um2 step of the technology LEF's diffusion limits
@@ -43,15 +56,14 @@ class CellError(Exception):
 
 
 def fingers(width):
-    """Finger widths of a device: one finger up to the widest, else two equal halves."""
-    if width <= WIDEST_FINGER + 1e-9:
-        return (width,)
-    if width > 2 * WIDEST_FINGER + 1e-9:
-        raise CellError(f"a {width:g} um device is wider than two fingers of {WIDEST_FINGER:g} um")
-    half = round(width / 2, 3)
-    if abs(half * 1000 - round(half * 1000 / 5) * 5) > 1e-6:
-        raise CellError(f"a {width:g} um device does not split into fingers on the 5 nm grid")
-    return (half, half)
+    """Finger widths of a device: the fewest equal fingers that are no wider than the widest."""
+    count = math.ceil(width / WIDEST_FINGER - 1e-9)
+    if count > MOST_FINGERS:
+        raise CellError(f"a {width:g} um device is wider than {MOST_FINGERS} fingers of {WIDEST_FINGER:g} um")
+    finger = round(width / count, 3)
+    if abs(finger * 1000 - round(finger * 1000 / 5) * 5) > 1e-6 or abs(finger * count - width) > 1e-9:
+        raise CellError(f"a {width:g} um device does not split into {count} fingers on the 5 nm grid")
+    return (finger,) * count
 
 
 def alternating(first, second, count):
@@ -95,6 +107,11 @@ class Cell:
     bridges: dict = field(default_factory=dict)
     diode: tuple = ()
     area_um2: float = 0.0
+    part: str = ""
+
+    def folder(self, root, view):
+        """The cell's folder of one view: the core cells' views sit apart from the central cells'."""
+        return Path(root) / view / self.part if self.part else Path(root) / view
 
     @property
     def ports(self):
@@ -120,6 +137,29 @@ class Cell:
         if self.diode:
             width, length = self.diode
             yield "D0", DIODE, "VSS", self.inputs[0], width, length
+
+
+def buffer(name, first, output, neighbour):
+    """Two inverters on a shared rail node, the output stage in fingers."""
+    p_fingers, n_fingers = fingers(output[0]), fingers(output[1])
+    if len(p_fingers) != len(n_fingers):
+        raise CellError(f"{name}: the output stage has {len(p_fingers)} P and {len(n_fingers)} N fingers")
+    count = len(p_fingers)
+    return Cell(
+        name=name,
+        kind="logic",
+        sites=3 + count,
+        inputs=("A",),
+        outputs=("X",),
+        columns=("A",) + ("mid",) * count,
+        pmos=Row(("mid",) + alternating("VDD", "X", count + 1), (first[0],) + p_fingers),
+        nmos=Row(("mid",) + alternating("VSS", "X", count + 1), (first[1],) + n_fingers),
+        function={"X": "A"},
+        # The inner node's strap runs left, clear of the output's node beside its gates
+        tracks={"mid": 0},
+        neighbour=neighbour,
+        part="core",
+    )
 
 
 CELLS = {
@@ -218,6 +258,33 @@ CELLS = {
         neighbour="sg13g2_dlhq_1",
     ),
     "fa_tap_1": Cell(name="fa_tap_1", kind="tap", sites=2),
+    "fa_buf_1": buffer("fa_buf_1", BUF_1_FIRST, BUF_1_OUTPUT, "sg13g2_buf_1"),
+    "fa_buf_4": buffer("fa_buf_4", BUF_4_FIRST, BUF_4_OUTPUT, "sg13g2_buf_4"),
+    "fa_tiehi_1": Cell(
+        name="fa_tiehi_1",
+        kind="logic",
+        sites=4,
+        outputs=("L_HI",),
+        # The PMOS gate is held low by the NMOS, whose gate is the output
+        columns=("held", "L_HI"),
+        pmos=Row(("VDD", "L_HI", None), (TIE_WIDTH, None)),
+        nmos=Row((None, "held", "VSS"), (None, TIE_WIDTH)),
+        function={"L_HI": "1"},
+        neighbour="sg13g2_tiehi",
+        part="core",
+    ),
+    "fa_tielo_1": Cell(
+        name="fa_tielo_1",
+        kind="logic",
+        sites=4,
+        outputs=("L_LO",),
+        columns=("held", "L_LO"),
+        pmos=Row((None, "held", "VDD"), (None, TIE_WIDTH)),
+        nmos=Row(("VSS", "L_LO", None), (TIE_WIDTH, None)),
+        function={"L_LO": "0"},
+        neighbour="sg13g2_tielo",
+        part="core",
+    ),
     # The diode's contact needs 0.30 um of Activ, more than one site leaves between neighbours
     "fa_antenna_1": Cell(
         name="fa_antenna_1",

@@ -208,6 +208,9 @@ class CellLayout:
     def contacted(self, net):
         if net in cell_table.RAILS or net in self.cell.ports:
             return True
+        gates = [gate for column in self.cell.columns for gate in (column if isinstance(column, tuple) else (column,))]
+        if net in gates:
+            return True
         count = sum(n == net for row in (self.cell.pmos, self.cell.nmos) for n in row.nets)
         return count > 1
 
@@ -287,9 +290,15 @@ class CellLayout:
         self.pin_vias = {}
         diffusion = [net for net in cell.inputs + cell.outputs if self.nodes["p"].get(net) or self.nodes["n"].get(net)]
 
+        # Inner nets that are both a gate and a diffusion node are wired like ports, with no label
+        gates = [net for column in cell.columns for net in (column if isinstance(column, tuple) else (column,))]
+        inner = [net for net in dict.fromkeys(gates) if net and net not in cell.ports
+                 and (self.nodes["p"].get(net) or self.nodes["n"].get(net))]
+        diffusion += inner
+
         # Fixed tracks first, where the nearest free track would cross another net
         for net, index in cell.tracks.items():
-            if net not in cell.inputs + cell.outputs or index >= len(tracks) or tracks[index] not in free:
+            if net not in cell.inputs + cell.outputs + tuple(inner) or index >= len(tracks) or tracks[index] not in free:
                 raise LayoutError(f"{cell.name}: track {index} for {net} is not a free track of the cell")
             free.remove(tracks[index])
             self.pin_track[net] = tracks[index]
@@ -321,7 +330,7 @@ class CellLayout:
         # Gate pins: nearest free track to each gate pad, in column order
         for column, net, kinds, row_y, pad_x in pads:
             if net not in cell.inputs and net not in diffusion:
-                raise LayoutError(f"{cell.name}: gate {net} is neither an input nor a port on diffusion")
+                raise LayoutError(f"{cell.name}: gate {net} is neither an input nor a net on diffusion")
             track = self.track_for(net, free, lambda k: (abs(k - pad_x), k))
             left, right = self.reach([pad_x], track)
             if right - left < t.pad_min_width:
@@ -349,7 +358,7 @@ class CellLayout:
                         self.add("Metal1", box(x - t.strip_half, bottom, x + t.strip_half, strap[1]))
 
         # Ports on diffusion: a strap in each row that holds the net, joined by the Metal2 pin
-        for net in cell.outputs + cell.inputs:
+        for net in cell.outputs + cell.inputs + tuple(inner):
             spans = self.spans(net)
             if not spans["p"] + spans["n"]:
                 if net in cell.outputs:
@@ -509,7 +518,8 @@ class CellLayout:
         half = t.m2_half
         shape = box(track - half, min(vias) - reach, track + half, max(vias) + reach)
         self.add("Metal2", shape)
-        self.pin(net, "Metal2", shape)
+        if net in self.cell.ports:
+            self.pin(net, "Metal2", shape)
 
     # Output
     def finish(self):

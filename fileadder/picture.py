@@ -88,7 +88,7 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     for name in args.cells:
         cell = cell_table.get(name)
-        gds = Path(args.build) / "gds" / f"{cell.name}.gds"
+        gds = cell.folder(args.build, "gds") / f"{cell.name}.gds"
         if not gds.is_file():
             print(f"picture: {gds} is missing; run make cell CELL={cell.name}", file=sys.stderr)
             return 1

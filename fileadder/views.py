@@ -165,7 +165,7 @@ def lef(cell, gds_path):
 
     kinds = {"tap": "WELLTAP", "fill": "SPACER", "antenna": "ANTENNACELL"}
     lines = [
-        f"# {cell.name}: written by {GENERATOR} from build/gds/{cell.name}.gds",
+        f"# {cell.name}: written by {GENERATOR} from {cell.folder('build', 'gds') / cell.name}.gds",
         "VERSION 5.8 ;",
         'BUSBITCHARS "[]" ;',
         'DIVIDERCHAR "/" ;',

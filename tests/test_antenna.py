@@ -42,7 +42,7 @@ def figures(text, pin):
 
 
 def lef_text(built, cell):
-    return (built / "lef" / f"{cell.name}.lef").read_text()
+    return (cell.folder(built, "lef") / f"{cell.name}.lef").read_text()
 
 
 # Hand calculations

@@ -53,7 +53,7 @@ class Gds:
 
 
 def gds(built, name):
-    return Gds(built / "gds" / f"{name}.gds")
+    return Gds(cells.get(name).folder(built, "gds") / f"{name}.gds")
 
 
 # Row template
@@ -140,7 +140,7 @@ def test_row_end_needs_a_tap(built):
 
 # LEF
 def lef_text(built, name):
-    return (built / "lef" / f"{name}.lef").read_text()
+    return (cells.get(name).folder(built, "lef") / f"{name}.lef").read_text()
 
 
 @pytest.mark.parametrize("name", CELL_NAMES)
@@ -163,7 +163,7 @@ def test_lef_has_one_pin_per_port(built, name):
 
 # Schematic
 def spice_lines(built, name):
-    return (built / "spice" / f"{name}.spice").read_text().splitlines()
+    return (cells.get(name).folder(built, "spice") / f"{name}.spice").read_text().splitlines()
 
 
 @pytest.mark.parametrize("model", [cells.PMOS, cells.NMOS])
@@ -232,10 +232,21 @@ def test_fixed_track_must_be_free(built, shape, tracks, problem):
         layout.draw(cell, shape, built_devices(built, cell))
 
 
-def test_gate_on_an_inner_net_fails(built, shape):
+def test_gate_on_an_inner_net_is_wired_without_a_label(built, shape):
+    # QN of the latch as an inner net, as the buffers' middle node is
     latch = cells.get("fa_latch_1")
-    cell = dataclasses.replace(latch, outputs=("Q",), function={"Q": "IQ"}, tracks={})
-    with pytest.raises(layout.LayoutError, match="gate QN is neither an input nor a port"):
+    cell = dataclasses.replace(latch, outputs=("Q",), function={"Q": "IQ"}, tracks={"Q": 2})
+    drawing = layout.draw(cell, shape, built_devices(built, cell))
+    labels = sorted(net for net, _, _ in drawing.labels)
+    print(f"labels {labels}, QN on track {drawing.pin_track['QN']}")
+    assert "QN" not in labels
+    assert "QN" in drawing.pin_track
+
+
+def test_gate_on_no_diffusion_fails(built, shape):
+    inverter = cells.get("fa_dml_inv_bu_1")
+    cell = dataclasses.replace(inverter, columns=("A", "floating"))
+    with pytest.raises(layout.LayoutError, match="gate floating is neither an input nor a net on diffusion"):
         layout.draw(cell, shape, built_devices(built, cell))
 
 
@@ -293,14 +304,15 @@ def test_unequal_neighbours_widen_the_pitch(built):
 
 
 # Second fingers and pin lengths
-@pytest.mark.parametrize("width, expected", [(0.9, (0.9,)), (1.2, (0.6, 0.6)), (1.05, (0.525, 0.525)), (1.8, (0.9, 0.9))])
-def test_wide_devices_split_into_two_fingers(width, expected):
+@pytest.mark.parametrize("width, expected", [(0.9, (0.9,)), (1.2, (0.6, 0.6)), (1.05, (0.525, 0.525)), (1.8, (0.9, 0.9)),
+                                             (1.95, (0.65,) * 3), (3.6, (0.9,) * 4)])
+def test_wide_devices_split_into_equal_fingers(width, expected):
     assert cells.fingers(width) == expected
 
 
-@pytest.mark.parametrize("width, problem", [(1.81, "wider than two fingers"), (1.95, "wider than two fingers"),
-                                            (1.015, "5 nm grid")])
-def test_device_past_two_fingers_or_off_grid_fails(width, problem):
+@pytest.mark.parametrize("width, problem", [(3.61, "wider than 4 fingers"), (1.81, "3 fingers on the 5 nm grid"),
+                                            (1.015, "2 fingers on the 5 nm grid")])
+def test_device_past_four_fingers_or_off_grid_fails(width, problem):
     with pytest.raises(cells.CellError, match=problem):
         cells.fingers(width)
 

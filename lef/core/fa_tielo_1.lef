@@ -1,0 +1,54 @@
+# fa_tielo_1: written by fileadder.views from build/gds/core/fa_tielo_1.gds
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO fa_tielo_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN fa_tielo_1 0 0 ;
+  SIZE 1.92 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE fa12t ;
+  PIN L_LO
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.1005 LAYER Metal2 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.1 1.71 1.3 2.9 ;
+    END
+  END L_LO
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.4 3.47 1.66 4.82 ;
+        RECT 0 4.82 1.92 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 1.92 0.22 ;
+        RECT 0.26 0.22 0.52 1.57 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.83 1.41 1.09 1.75 ;
+      RECT 0.83 1.75 1.345 1.96 ;
+      RECT 0.545 2.14 0.865 2.43 ;
+      RECT 1.055 2.61 1.375 2.9 ;
+      RECT 0.575 3.08 1.09 3.29 ;
+      RECT 0.83 3.29 1.09 3.63 ;
+    LAYER Metal2 ;
+      RECT 0.62 2.14 0.82 3.33 ;
+  END
+END fa_tielo_1
+
+END LIBRARY

@@ -1,0 +1,7 @@
+// fa_buf_1: written by fileadder.views from fileadder/cells.py
+`timescale 1ns / 1ps
+module fa_buf_1 (A, X);
+  input A;
+  output X;
+  assign X = A;
+endmodule

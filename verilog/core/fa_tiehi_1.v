@@ -1,0 +1,6 @@
+// fa_tiehi_1: written by fileadder.views from fileadder/cells.py
+`timescale 1ns / 1ps
+module fa_tiehi_1 (L_HI);
+  output L_HI;
+  assign L_HI = 1;
+endmodule
