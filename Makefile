@@ -3,14 +3,22 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/central.toml
 NEIGHBOURS := signoff/neighbours.toml
+CORE := signoff/core.toml
 VIEWS := spice lef verilog lib
-LOGIC = $(shell $(PYTHON) -c 'from fileadder.cells import CELLS; print(*(c.name for c in CELLS.values() if c.kind == "logic"))')
-MEASURED = $(shell $(PYTHON) -c 'from fileadder.cells import CELLS; print(*(c.name for c in CELLS.values() if c.kind in ("logic", "antenna")))')
+CELLS_OF = $(shell $(PYTHON) -c 'from fileadder.cells import CELLS; print(*(c.name for c in CELLS.values() if $(1)))')
+LOGIC = $(call CELLS_OF,c.kind == "logic")
+CENTRAL_CELLS = $(call CELLS_OF,not c.part)
+MEASURED = $(call CELLS_OF,not c.part and c.kind in ("logic", "antenna"))
+CORE_CELLS = $(call CELLS_OF,c.part == "core")
+CORE_JOBS ?= 4
 
-.PHONY: all cells cell extract lib neighbours-lib block sim-block views-commit pictures montecarlo mismatch setup test signoff check clean \
-	plotting neighbours neighbours-check dynamic dynamic-check sizing sizing-check
+.PHONY: all central cells cell extract lib neighbours-lib block sim-block views-commit pictures montecarlo mismatch setup test \
+	signoff check clean plotting neighbours neighbours-check dynamic dynamic-check sizing sizing-check core-cells core-lib \
+	core-signoff
 
-all: cells lib block neighbours-lib
+all: central core-lib
+
+central: cells lib block neighbours-lib
 
 # Install only what the project imports and the kit image lacks
 setup:
@@ -18,7 +26,7 @@ setup:
 		$(PYTHON) -m pip install --quiet --disable-pip-version-check klayout pytest docutils
 
 cells: setup
-	$(PYTHON) -m fileadder.build
+	$(PYTHON) -m fileadder.build $(CENTRAL_CELLS)
 
 cell: setup
 	@test -n "$(CELL)" || { echo "usage: make cell CELL=NAME" >&2; exit 2; }
@@ -37,6 +45,15 @@ lib: extract
 # The kit's nearest cells, characterised like ours
 neighbours-lib: extract
 	$(PYTHON) -m fileadder.characterise --config $(NEIGHBOURS)
+
+# The core cells of release 2, in core folders of each view and a Liberty file of their own
+core-cells: setup
+	$(PYTHON) -m fileadder.build $(CORE_CELLS)
+
+core-lib: core-cells
+	$(SIGNOFF) extract $(CORE) $(CORE_CELLS)
+	$(PYTHON) -m fileadder.characterise --config $(CORE) --jobs $(CORE_JOBS) $(CORE_CELLS)
+	$(PYTHON) -m fileadder.specify --config $(CORE) $(CORE_CELLS)
 
 # The first block: netlists, then place and route, then the GDS. It follows the Liberty files,
 # because rebuilding the cells rewrites the Verilog models without their specify blocks
@@ -69,8 +86,13 @@ sim-block: block
 views-commit: all
 	for view in $(VIEWS); do \
 		mkdir -p $$view; \
-		rm -f $$view/*; \
-		cp $$(ls build/$$view/* | grep -v /neighbours_) $$view/; \
+		rm -f $$view/*.*; \
+		cp $$(ls -p build/$$view/ | grep -v -e '^neighbours_' -e '/$$' | sed "s|^|build/$$view/|") $$view/; \
+	done
+	for view in spice lef verilog; do \
+		mkdir -p $$view/core; \
+		rm -f $$view/core/*; \
+		cp build/$$view/core/* $$view/core/; \
 	done
 	cp $(BLOCK_DIR)/$(BLOCK).toml signoff/$(BLOCK).toml
 
@@ -120,20 +142,37 @@ sizing-check: plotting
 # The kit's mismatch sections, before any sample runs
 mismatch: setup
 	$(PYTHON) -m fileadder.mismatch --config $(CONFIG)
+	$(PYTHON) -m fileadder.mismatch --config $(CORE)
 
-signoff: all mismatch
+signoff: central mismatch
 	$(SIGNOFF) run $(CONFIG)
 
-# The CI sequence: unit tests, the library, the dynamic table, the sizing study, both sign-off runs, the neighbours comparison, then the open items
+core-signoff: core-lib mismatch
+	$(SIGNOFF) run $(CORE)
+
+# The CI sequence: unit tests, the central library, the dynamic table, the sizing study, the central and
+# neighbours runs with the core library built beside them, the core run once the central run has passed,
+# then the open items
 check: setup
 	$(MAKE) --no-print-directory test
-	$(MAKE) --no-print-directory all
+	$(MAKE) --no-print-directory central
 	$(MAKE) --no-print-directory mismatch
 	$(MAKE) --no-print-directory dynamic-check
 	$(MAKE) --no-print-directory sizing-check
-	status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	mkdir -p build
+	status=0; central=0; \
+		( $(MAKE) --no-print-directory core-lib > build/core-lib.log 2>&1; echo $$? > build/core-lib.status ) & \
+		$(SIGNOFF) run $(CONFIG) || central=$$?; \
 		$(SIGNOFF) run $(NEIGHBOURS) || status=$$?; \
 		$(MAKE) --no-print-directory neighbours-check || status=$$?; \
+		wait; echo "== make core-lib"; cat build/core-lib.log; \
+		if [ $$central -ne 0 ]; then \
+			status=$$central; echo "check: signoff/core.toml not run, because the central run did not pass"; \
+		elif [ "$$(cat build/core-lib.status)" != 0 ]; then \
+			status=1; echo "check: signoff/core.toml not run, because make core-lib failed"; \
+		else \
+			$(SIGNOFF) run $(CORE) || status=$$?; \
+		fi; \
 		echo "== signoff/pending"; cat signoff/pending; \
 		exit $$status
 

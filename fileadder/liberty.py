@@ -353,9 +353,14 @@ def constraint_templates(constraint_slews):
 
 
 def footprint(cell):
-    """Footprint of a dual-mode gate, one per drive, so that no static resizer swaps _1 and _2."""
+    """Footprint of a dual-mode gate, one per drive, so that no static resizer swaps _1 and _2. The buffers
+    share one, as the kit's do."""
     if cell.name.startswith(("fa_dml_", "fa_dmpl_")):
         return cell.name.removeprefix("fa_")
+    if cell.name.startswith("fa_buf_"):
+        return "buf"
+    if cell.name.startswith(("fa_tiehi_", "fa_tielo_")):
+        return cell.name.removeprefix("fa_").rsplit("_", 1)[0]
     return ""
 
 
@@ -459,8 +464,10 @@ def liberty_text(name, corner, cells, source, slews, loads, constraint_slews, th
             lines.append(f'    cell_footprint : "{footprint(cell)}";')
         leakage = figures["leakage"]
         lines.append(f"    cell_leakage_power : {sum(leakage.values()) / len(leakage):.6g};")
+        # A cell with no input has one state, which cell_leakage_power gives alone
         for state, power in leakage.items():
-            lines += ["    leakage_power () {", f"      value : {power:.6g};", f'      when : "{state}";', "    }"]
+            if state != "-":
+                lines += ["    leakage_power () {", f"      value : {power:.6g};", f'      when : "{state}";', "    }"]
         for output in cell.outputs:
             lines += [f"    pin ({output}) {{", '      direction : "output";',
                       f'      function : "{expression(cell.function[output])}";']
@@ -488,9 +495,11 @@ def liberty_text(name, corner, cells, source, slews, loads, constraint_slews, th
                 timing.append("      }")
 
             # Limit the load to where the first edge reaches max_transition. The rounded figures are used,
-            # so that the written tables give back the same limit.
-            limit = max_capacitance(transitions, slews[-1], f"{cell.name} pin {output}")
-            lines += [f"      max_capacitance : {limit:.6g};", *timing]
+            # so that the written tables give back the same limit. A tie output never switches.
+            if cell.function[output] not in ("0", "1"):
+                limit = max_capacitance(transitions, slews[-1], f"{cell.name} pin {output}")
+                lines.append(f"      max_capacitance : {limit:.6g};")
+            lines += timing
 
             # Energy under the pin that leads a pair and the first output only, so that one event is counted once
             for (pin, kind, to), arc_table in figures["tables"].items():

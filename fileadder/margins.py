@@ -9,6 +9,7 @@ from pathlib import Path
 CURVES = "margins_curves.txt"
 COLUMNS = ("v-sweep", "v(y_nand_a)", "v(y_nand_b)", "v(y_inv)", "v(loop)", "v(qn_zero)", "v(q_one)",
            "v(y_nand2_a)", "v(y_nand2_b)", "v(y_inv2)")
+CORE_COLUMNS = ("v-sweep", "v(x_buf_1)", "v(x_buf_4)")
 LEAST_POINTS = 20
 ROOT_2 = math.sqrt(2)
 
@@ -18,29 +19,29 @@ class MarginError(Exception):
 
 
 # Curve file
-def read_curves(path):
+def read_curves(path, expected=COLUMNS):
     """Columns of the bench's wrdata file, by vector name."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
         raise MarginError(f"{path}: cannot read the curves ({error.strerror})") from None
-    if not lines or tuple(lines[0].split()) != COLUMNS:
-        raise MarginError(f"{path}: the header is not {' '.join(COLUMNS)}")
+    if not lines or tuple(lines[0].split()) != expected:
+        raise MarginError(f"{path}: the header is not {' '.join(expected)}")
 
-    columns = {name: [] for name in COLUMNS}
+    columns = {name: [] for name in expected}
     for number, line in enumerate(lines[1:], 2):
         fields = line.split()
         try:
             values = [float(field) for field in fields]
         except ValueError:
             values = []
-        if len(values) != len(COLUMNS) or not all(math.isfinite(value) for value in values):
-            raise MarginError(f"{path}:{number}: not {len(COLUMNS)} numbers: {line.strip()!r}")
-        for name, value in zip(COLUMNS, values):
+        if len(values) != len(expected) or not all(math.isfinite(value) for value in values):
+            raise MarginError(f"{path}:{number}: not {len(expected)} numbers: {line.strip()!r}")
+        for name, value in zip(expected, values):
             columns[name].append(value)
 
-    sweep = columns[COLUMNS[0]]
+    sweep = columns[expected[0]]
     if len(sweep) < LEAST_POINTS:
         raise MarginError(f"{path}: {len(sweep)} points, fewer than {LEAST_POINTS}")
     if any(later <= earlier for earlier, later in zip(sweep, sweep[1:])):
@@ -49,34 +50,44 @@ def read_curves(path):
 
 
 # Gate transfer curves
-def unity_gain_points(inputs, outputs):
-    """VIL and VIH, the first and the last input at which the slope passes -1."""
+def unity_gain_points(inputs, outputs, gain=-1):
+    """VIL and VIH, the first and the last input at which the slope passes gain, -1 or +1."""
     middles = [(a + b) / 2 for a, b in zip(inputs, inputs[1:])]
     slopes = [(d - c) / (b - a) for a, b, c, d in zip(inputs, inputs[1:], outputs, outputs[1:])]
-    steep = [index for index, slope in enumerate(slopes) if slope <= -1]
+    steep = [index for index, slope in enumerate(slopes) if slope * gain >= 1]
     if not steep:
-        raise MarginError("the transfer curve is nowhere as steep as -1")
+        raise MarginError(f"the transfer curve is nowhere as steep as {gain:+d}")
     first, last = steep[0], steep[-1]
     if first == 0 or last == len(slopes) - 1:
-        raise MarginError("the transfer curve is steeper than -1 at a rail")
+        raise MarginError(f"the transfer curve is steeper than {gain:+d} at a rail")
 
     def crossing(flat, sharp):
-        share = (-1 - slopes[flat]) / (slopes[sharp] - slopes[flat])
+        share = (gain - slopes[flat]) / (slopes[sharp] - slopes[flat])
         return middles[flat] + share * (middles[sharp] - middles[flat])
 
     return crossing(first - 1, first), crossing(last + 1, last)
 
 
 def noise_margins(inputs, outputs):
-    """(NML, NMH) of a transfer curve swept from rail to rail."""
+    """(NML, NMH) of an inverting transfer curve swept from rail to rail."""
     # NML = VIL - VOL and NMH = VOH - VIH, with VOH and VOL the outputs at the input's rails
     low_input, high_input = unity_gain_points(inputs, outputs)
     return low_input - outputs[-1], outputs[0] - high_input
 
 
+def buffer_margins(inputs, outputs):
+    """(NML, NMH) of a non-inverting transfer curve, whose VOL is at the low input and VOH at the high one."""
+    low_input, high_input = unity_gain_points(inputs, outputs, gain=1)
+    return low_input - outputs[0], outputs[-1] - high_input
+
+
 def gate_margin(inputs, *curves):
     """Least noise margin over the transfer curves of every input of one gate."""
     return min(margin for outputs in curves for margin in noise_margins(inputs, outputs))
+
+
+def buffer_margin(inputs, outputs):
+    return min(buffer_margins(inputs, outputs))
 
 
 # Butterfly
@@ -138,6 +149,18 @@ def read_margin(forward, backward):
 
 
 # Figures of one bench run
+def core_figures(folder):
+    curves = read_curves(Path(folder) / CURVES, CORE_COLUMNS)
+    sweep = curves["v-sweep"]
+    values = {}
+    for name, column in (("buf_1_nm_v", "v(x_buf_1)"), ("buf_4_nm_v", "v(x_buf_4)")):
+        try:
+            values[name] = buffer_margin(sweep, curves[column])
+        except MarginError as error:
+            raise MarginError(f"{name}: {error}") from None
+    return values
+
+
 def figures(folder):
     curves = read_curves(Path(folder) / CURVES)
     sweep = curves["v-sweep"]
@@ -159,14 +182,22 @@ def figures(folder):
     return values
 
 
-def main():
+BENCHES = {"central": figures, "core": core_figures}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    bench = argv[0] if argv else "central"
+    if bench not in BENCHES or len(argv) > 1:
+        print(f"margins: usage: python3 -m fileadder.margins [{'|'.join(BENCHES)}]", file=sys.stderr)
+        return 2
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("margins: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
-    print(f"margins: reading {Path(folder) / CURVES}", file=sys.stderr)
+    print(f"margins: reading the {bench} curves in {Path(folder) / CURVES}", file=sys.stderr)
     try:
-        values = figures(folder)
+        values = BENCHES[bench](folder)
     except MarginError as error:
         print(f"margins: {error}", file=sys.stderr)
         return 1

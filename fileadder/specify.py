@@ -8,7 +8,7 @@ from fileadder import ROOT
 from fileadder import cells as cell_table
 from fileadder import characterise, liberty, views
 
-TYPICAL = "fileadder_typ_1p20V_25C.lib"
+TYPICAL = "typ_1p20V_25C"
 
 # Point of every specify delay: the kit index's second input slew and second load, ns and pF,
 # which every refined table keeps
@@ -87,15 +87,26 @@ def checks(library, cell):
     return found
 
 
-def write(names, out):
-    path = Path(out) / "lib" / TYPICAL
-    library = liberty.read(path)
+def typical_libraries(config, out):
+    """The Liberty files that the configuration reads at the typical corner, as built under out."""
+    for entry in config.get("corner", []):
+        if entry.get("name") == TYPICAL and entry.get("lib"):
+            return [Path(out) / "lib" / Path(name).name for name in entry["lib"]]
+    raise liberty.LibertyError(f"the configuration names no Liberty file at {TYPICAL}")
+
+
+def write(names, out, paths):
+    libraries = [(path, liberty.read(path)) for path in paths]
     for name in names:
         cell = cell_table.get(name)
         if cell.kind != "logic":
             continue
-        target = Path(out) / "verilog" / f"{cell.name}.v"
-        target.write_text(views.verilog(cell, delays(library, cell), f"build/lib/{TYPICAL}", edges(library, cell),
+        holding = [(path, library) for path, library in libraries if library.find("cell", cell.name) is not None]
+        if not holding:
+            raise liberty.LibertyError(f"{cell.name} is in none of {', '.join(path.name for path in paths)}")
+        path, library = holding[0]
+        target = cell.folder(out, "verilog") / f"{cell.name}.v"
+        target.write_text(views.verilog(cell, delays(library, cell), f"build/lib/{path.name}", edges(library, cell),
                                         checks(library, cell)))
         print(f"specify: {target}")
 
@@ -107,8 +118,9 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build"))
     args = parser.parse_args(argv)
     try:
-        names = args.cells or characterise.load_config(args.config).get("library", {}).get("cells", [])
-        write(names, args.out)
+        config = characterise.load_config(args.config)
+        names = args.cells or config.get("library", {}).get("cells", [])
+        write(names, args.out, typical_libraries(config, args.out))
     except (liberty.LibertyError, cell_table.CellError, characterise.CharacteriseError) as error:
         print(f"specify: {error}", file=sys.stderr)
         return 1

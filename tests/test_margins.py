@@ -188,3 +188,64 @@ def test_unwritable_latch_prints_no_write_margin(tmp_path):
     figures, log = run_deck(BENCH, tmp_path, ["Rplanted q_zero vdd 20k"])
     assert "latch_write_v" not in figures
     assert "latch write: no figure" in log
+
+
+# Buffer transfer curves
+CORE_BENCH = ROOT / "benches" / "core_margins.sp"
+
+
+def rising(centre, width=0.1, step=0.001):
+    inputs, outputs = logistic(centre, width, step)
+    return inputs, [VDD - output for output in outputs]
+
+
+@pytest.mark.parametrize("centre", [0.5, 0.6, 0.7])
+def test_buffer_unity_gain_points_of_a_logistic(centre):
+    inputs, outputs = rising(centre)
+    print(f"rising logistic centred at {centre} V, expecting VIL and VIH at {unity_gain(centre)}")
+    assert margins.unity_gain_points(inputs, outputs, gain=1) == pytest.approx(unity_gain(centre), abs=2e-4)
+
+
+@pytest.mark.parametrize("centre, smaller", [(0.5, "low"), (0.7, "high")])
+def test_buffer_margin_is_the_smaller_of_either(centre, smaller):
+    # A buffer's VOL is its output at the low input and its VOH the one at the high input
+    inputs, outputs = rising(centre)
+    low_input, high_input = unity_gain(centre)
+    low, high = low_input - outputs[0], outputs[-1] - high_input
+    print(f"centre {centre} V: NML {low:.4f} V, NMH {high:.4f} V")
+    assert (low < high) == (smaller == "low")
+    assert margins.buffer_margins(inputs, outputs) == pytest.approx((low, high), abs=3e-4)
+    assert margins.buffer_margin(inputs, outputs) == pytest.approx(min(low, high), abs=3e-4)
+
+
+def test_inverting_curve_is_no_buffer():
+    inputs, outputs = logistic(0.6)
+    print("an inverting curve read as a buffer, expecting a failure")
+    with pytest.raises(margins.MarginError, match=r"nowhere as steep as \+1"):
+        margins.buffer_margin(inputs, outputs)
+
+
+def test_core_curves_with_the_central_header_fail(tmp_path):
+    (tmp_path / margins.CURVES).write_text((CASES / "margins_curves_header.txt").read_text())
+    print("reading a central curve file as the core bench's, expecting a failure")
+    with pytest.raises(margins.MarginError, match="header"):
+        margins.core_figures(tmp_path)
+
+
+def test_unknown_bench_name_fails():
+    print("running the post script with a bench it does not know")
+    assert margins.main(["nokit"]) == 2
+
+
+def test_core_bench_on_committed_schematics(tmp_path):
+    includes = [ROOT / "spice" / "core" / f"{name}.spice" for name in ("fa_buf_1", "fa_buf_4")]
+    supplied = [f".lib {ch.kit_root() / ch.MODELS} mos_tt", ".temp 25", f".param vdd={VDD}",
+                *(f".include {path}" for path in includes)]
+    title, body = CORE_BENCH.read_text().split("\n", 1)
+    print(f"running {CORE_BENCH.relative_to(ROOT)}")
+    ch.simulate("\n".join([title, *supplied, body]), tmp_path, "core_margins")
+    figures = margins.core_figures(tmp_path)
+    print("figures", figures)
+    assert set(figures) == {"buf_1_nm_v", "buf_4_nm_v"}
+    for value in figures.values():
+        assert 0.1 < value < VDD / 2
