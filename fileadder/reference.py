@@ -85,8 +85,31 @@ def parse_step(text, where):
     return Step(where, **values)
 
 
-def read_operations(path=OPERATIONS):
-    """Steps of an operations file, one a line, with # starting a comment."""
+@dataclass
+class Slice:
+    number: int
+    where: str
+    steps: list
+
+
+def is_marker(text):
+    first = text.split()[0]
+    return first.lower().startswith("slice") and "=" not in first
+
+
+def marker(text, where, number):
+    """The number of a slice line, which must be the next one in order."""
+    words = text.split()
+    if len(words) != 2 or words[0] != "slice" or not words[1].isdigit():
+        raise OperationsError(f"{where}: {text.strip()!r} is not a slice line; write 'slice {number}'")
+    if int(words[1]) != number:
+        raise OperationsError(f"{where}: slice {words[1]} where slice {number} is due; "
+                              "slices are numbered 1, 2, 3 in file order")
+    return number
+
+
+def read_slices(path=OPERATIONS):
+    """Slices of an operations file in order; a file without slice lines is one slice."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -94,14 +117,32 @@ def read_operations(path=OPERATIONS):
         raise OperationsError(f"{path}: cannot read the operations ({error.strerror})") from None
 
     # Drop comments and blank lines
-    steps = []
-    for number, line in enumerate(lines, 1):
-        text = line.partition("#")[0]
-        if text.strip():
-            steps.append(parse_step(text, f"{path}:{number}"))
-    if not steps:
+    texts = [(f"{path}:{number}", line.partition("#")[0]) for number, line in enumerate(lines, 1)]
+    texts = [(where, text) for where, text in texts if text.strip()]
+    sliced = any(is_marker(text) for _, text in texts)
+
+    # Take slice lines and steps
+    found = [] if sliced else [Slice(1, str(path), [])]
+    for where, text in texts:
+        if is_marker(text):
+            found.append(Slice(marker(text, where, len(found) + 1), where, []))
+        elif not found:
+            raise OperationsError(f"{where}: step before the first slice line")
+        else:
+            found[-1].steps.append(parse_step(text, where))
+
+    # Refuse empty slices
+    if not texts:
         raise OperationsError(f"{path}: no steps")
-    return steps
+    for part in found:
+        if not part.steps:
+            raise OperationsError(f"{part.where}: slice {part.number} holds no step")
+    return found
+
+
+def read_operations(path=OPERATIONS):
+    """Steps of an operations file in file order, one a line, with # starting a comment."""
+    return [step for part in read_slices(path) for step in part.steps]
 
 
 # Stored words and expected outputs

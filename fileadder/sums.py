@@ -2,10 +2,13 @@
 
 import argparse
 import bisect
+import math
 import os
 import re
 import sys
-from dataclasses import dataclass
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from fileadder import block
@@ -21,6 +24,7 @@ WRITE_CLOSE = 1.0e-9
 IDLE = 20e-9
 IDLE_AVERAGE = 5e-9
 SAMPLE = 0.1e-9
+COUNTS = ("static_operations", "static_errors", "dynamic_operations", "dynamic_errors")
 OUTPUTS = ("s0", "s1", "s2", "s3", "cout", "gout", "pout")
 DIODE_CARDS = "libs.tech/ngspice/models/diodes.lib"
 DIODE = re.compile(r"^([XD]\S*) (\S+) (\S+) dantenna\b(.*)$", re.M | re.I)
@@ -39,18 +43,53 @@ class Segment:
     step: object = None
 
 
-def timeline(steps):
-    """Static mode over every step, a rest after the first group of writes, then dynamic mode."""
+def timeline(steps, rest=True):
+    """Static mode over every step, with a rest after the first group of writes when asked, then dynamic mode."""
     segments, time = [], 0.0
     first_read = next(index for index, step in enumerate(steps) if not step.write)
     for mode in ("static", "dynamic"):
         for index, step in enumerate(steps):
-            if mode == "static" and index == first_read:
+            if rest and mode == "static" and index == first_read:
                 segments.append(Segment(mode, "idle", time, time + IDLE, steps[index - 1]))
                 time += IDLE
             segments.append(Segment(mode, "write" if step.write else "read", time, time + STEP, step))
             time += STEP
     return segments
+
+
+# Slices
+def carried(slices):
+    """Steps of every slice, run on its own, after the writes that leave its words as the file has them.
+
+    Each word that a slice reads before writing it is first written by the file's last write of
+    that word ahead of the slice, and these writes keep their file order."""
+    runs, writes = [], []
+    for part in slices:
+        label = f"slice {part.number} ({part.where})"
+        if all(step.write for step in part.steps):
+            raise SumsError(f"{label} holds no read")
+
+        # Find the words read before the slice writes them
+        latest = {reference.ones(step.WWL)[0]: step for step in writes}
+        needed, written = set(), set()
+        for step in part.steps:
+            if step.write:
+                written.add(reference.ones(step.WWL)[0])
+                continue
+            for port in ("RWLA", "RWLB"):
+                word = reference.ones(getattr(step, port))[0]
+                if word in written:
+                    continue
+                if word not in latest:
+                    raise SumsError(f"{label} reads word {word} on {port} at {step.where}, "
+                                    "which neither the slice nor a step before it writes")
+                needed.add(word)
+
+        # Carry their last writes in
+        ahead = [step for step in writes if any(step is latest[word] for word in needed)]
+        runs.append(replace(part, steps=ahead + part.steps))
+        writes += [step for step in part.steps if step.write]
+    return runs
 
 
 def levels(segments):
@@ -144,11 +183,11 @@ def without_diodes(netlist, cards):
 
 
 # Deck
-def deck(steps):
+def deck(steps, rest=True, label="sums"):
     netlist = block.rf4x4_cla4()
-    segments = timeline(steps)
+    segments = timeline(steps, rest)
     node = {name: name.lower().replace("[", "").replace("]", "") for name in netlist.inputs + netlist.outputs}
-    lines = ["* sums: rf4x4_cla4 over the committed operations, written by fileadder.sums",
+    lines = [f"* {label}: rf4x4_cla4 over the committed operations, written by fileadder.sums",
              # The default tolerances stopped with a time step too small at 130 ns on the extracted
              # block, so the bench takes the looser ones that signoff's own logic runs use
              ".option klu method=gear reltol=1e-3 abstol=4e-10 chgtol=1e-16 trtol=0.5",
@@ -179,6 +218,8 @@ def read_waves(path):
             values = []
         if len(values) != len(names) or len(words) != 2 * (len(names) - 1):
             raise SumsError(f"{path}:{number}: not time and {len(names) - 1} value pairs")
+        if not all(math.isfinite(value) for value in values):
+            raise SumsError(f"{path}:{number}: a value is not a finite number")
         for name, value in zip(names, values):
             columns[name].append(value)
     if len(columns["time"]) < 2:
@@ -198,20 +239,19 @@ def at(columns, name, time):
     return columns[name][low] + share * (columns[name][high] - columns[name][low])
 
 
-def figures(steps, columns, vdd, expected=None):
-    """The bench's figures; expected replaces the reference outputs of each read, in order."""
+def figures(steps, columns, vdd, expected=None, rest=True):
+    """The figures of one run; expected replaces the reference outputs of each read, in order."""
     reads = expected or [read.expected for read in reference.expected_reads(steps)]
     found = {"static_operations": 0, "static_errors": 0, "dynamic_operations": 0, "dynamic_errors": 0}
     precharge = []
-    idle = None
     for mode in ("static", "dynamic"):
         wanted = iter(reads)
-        for segment in timeline(steps):
+        for segment in timeline(steps, rest):
             if segment.mode != mode:
                 continue
             if segment.kind == "idle":
                 times = [segment.end - IDLE_AVERAGE * k / 10 for k in range(11)]
-                idle = -sum(at(columns, "supply", time) for time in times) / len(times) * 1e9
+                found["idle_na"] = -sum(at(columns, "supply", time) for time in times) / len(times) * 1e9
                 continue
             if segment.kind != "read":
                 continue
@@ -222,32 +262,85 @@ def figures(steps, columns, vdd, expected=None):
                    "GOUT": bits["gout"], "POUT": bits["pout"]}
             found[f"{mode}_operations"] += 1
             found[f"{mode}_errors"] += got != next(wanted)
+    if not precharge:
+        raise SumsError("no dynamic read, so no precharge current")
     found["precharge_ua"] = max(precharge)
-    found["idle_na"] = idle
     return found
 
 
-def run(steps):
-    """Simulate the extracted block that signoff hands over and return the figures."""
+def together(found):
+    """The bench's figures from those of every slice, by slice number; the first slice holds the rest."""
+    first = min(found)
+    totals = {name: sum(figures[name] for figures in found.values()) for name in COUNTS}
+    totals["precharge_ua"] = max(figures["precharge_ua"] for figures in found.values())
+    if "idle_na" not in found[first]:
+        raise SumsError(f"slice {first} gave no idle current")
+    totals["idle_na"] = found[first]["idle_na"]
+    return totals
+
+
+# Runs
+def simulate_slice(part, rest, folder, header, block_spice, vdd):
+    """Figures of one slice, simulated in its own folder."""
+    label = f"sums slice {part.number}"
+    title, body = deck(part.steps, rest, label).split("\n", 1)
+    text = "\n".join([title, f".include {header}", f".include {block_spice}", body])
+    (folder / WAVES).unlink(missing_ok=True)
+    try:
+        ngspice.simulate(text, folder, label)
+        return figures(part.steps, read_waves(folder / WAVES), vdd, rest=rest)
+    except (ngspice.SpiceError, SumsError) as error:
+        raise SumsError(f"slice {part.number}: {error}") from None
+
+
+def run(slices):
+    """Simulate the extracted block that signoff hands over, one process a slice, and return the figures."""
+    runs = carried(slices)
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SumsError(f"{' and '.join(missing)} not set; signoff runs this as the sums command")
     folder, header, netlist = (Path(os.environ[name]) for name in names[:3])
+    vdd = float(os.environ["SIGNOFF_VDD"])
     for path in (header, netlist):
         if not path.is_file():
             raise SumsError(f"{path}: no such file")
 
-    # Write the block with its diodes as capacitors, then the deck around it
-    (folder / "block.spice").write_text(without_diodes(netlist.read_text(), diode_cards()))
-    title, body = deck(steps).split("\n", 1)
-    text = "\n".join([title, f".include {header}", f".include {folder / 'block.spice'}", body])
-    (folder / WAVES).unlink(missing_ok=True)
-    try:
-        ngspice.simulate(text, folder, "sums")
-    except ngspice.SpiceError as error:
-        raise SumsError(str(error)) from None
-    return figures(steps, read_waves(folder / WAVES), float(os.environ["SIGNOFF_VDD"]))
+    # Write the block with its diodes as capacitors
+    block_spice = folder / "block.spice"
+    block_spice.write_text(without_diodes(netlist.read_text(), diode_cards()))
+
+    # Start every slice at once
+    started = time.monotonic()
+    found, failed = {}, []
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        pending = {}
+        for index, part in enumerate(runs):
+            rest = index == 0
+            reads = sum(not step.write for step in part.steps)
+            print(f"sums: slice {part.number} from {part.where}, {len(part.steps)} steps with "
+                  f"{len(part.steps) - len(slices[index].steps)} carried writes, {reads} reads, "
+                  f"{timeline(part.steps, rest)[-1].end * 1e9:.0f} ns", flush=True)
+            pending[pool.submit(simulate_slice, part, rest, folder / f"slice{part.number}", header,
+                                block_spice, vdd)] = part
+
+        # Collect them as they finish
+        for future in as_completed(pending):
+            part, minutes = pending[future], (time.monotonic() - started) / 60
+            try:
+                found[part.number] = future.result()
+            except SumsError as error:
+                print(f"sums: {error}", file=sys.stderr, flush=True)
+                failed.append(part.number)
+                continue
+            got = found[part.number]
+            print(f"sums: slice {part.number} done after {minutes:.1f} min, {got['static_operations']} static "
+                  f"and {got['dynamic_operations']} dynamic reads with {got['static_errors']} and "
+                  f"{got['dynamic_errors']} errors, precharge {got['precharge_ua']:.3f} uA", flush=True)
+    if failed:
+        listed = " and ".join(f"slice {number}" for number in sorted(failed))
+        raise SumsError(f"{listed} failed, so the bench gives no figures")
+    return together(found)
 
 
 def main(argv=None):
@@ -255,7 +348,7 @@ def main(argv=None):
     parser.add_argument("--operations", default=str(reference.OPERATIONS))
     args = parser.parse_args(argv)
     try:
-        values = run(reference.read_operations(args.operations))
+        values = run(reference.read_slices(args.operations))
     except (SumsError, reference.OperationsError) as error:
         print(f"sums: {error}", file=sys.stderr)
         return 1

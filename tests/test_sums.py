@@ -1,8 +1,14 @@
 """Sums bench deck and figure tests"""
 
+import re
+import subprocess
+import threading
+
 import pytest
 
-from fileadder import reference, sums
+from fileadder import ROOT, ngspice, reference, sums
+
+CASES = ROOT / "tests" / "cases"
 
 VDD = 1.2
 
@@ -17,14 +23,14 @@ def reads(steps):
     return [read.expected for read in reference.expected_reads(steps)]
 
 
-def waves(steps, reads, supply=None, wrong=None):
+def waves(steps, reads, supply=None, wrong=None, rest=True):
     """Ideal output waveforms: each read's expected outputs over its whole segment; supply maps a
     time to the current into VDD's source (negative when drawn), -1 nA elsewhere."""
     supply = supply or {}
     columns = {name: [] for name in ["time", *sums.OUTPUTS, "supply"]}
     for mode in ("static", "dynamic"):
         expected = iter(reads)
-        for segment in sums.timeline(steps):
+        for segment in sums.timeline(steps, rest):
             if segment.mode != mode:
                 continue
             values = next(expected) if segment.kind == "read" else {"S": 0, "COUT": 0, "GOUT": 0, "POUT": 0}
@@ -139,6 +145,193 @@ def test_garbled_waves_fail(tmp_path, text, message):
 def test_missing_waves_fail(tmp_path):
     with pytest.raises(sums.SumsError, match="cannot read the waveforms"):
         sums.read_waves(tmp_path / sums.WAVES)
+
+
+# Slices
+def reads_of(steps):
+    return [(read.where, read.a, read.b, read.carry, read.expected) for read in reference.expected_reads(steps)]
+
+
+@pytest.fixture(scope="module")
+def runs():
+    return sums.carried(reference.read_slices())
+
+
+def test_slices_give_the_reads_of_the_single_run(steps, runs):
+    single = sums.timeline(steps)
+    in_order = [segment.step.where for segment in single if segment.mode == "static" and segment.kind == "read"]
+    sliced = [read for part in runs for read in reads_of(part.steps)]
+    print(f"{len(sliced)} reads over {len(runs)} slices, {len(in_order)} in the single timeline")
+    assert [where for where, *_ in sliced] == in_order
+    assert sliced == reads_of(steps)
+    assert len(sliced) == 32
+
+
+def test_every_slice_writes_its_words_then_reads(runs):
+    for part in runs:
+        first_read = next(index for index, step in enumerate(part.steps) if not step.write)
+        data = [step.WBL for step in part.steps[:first_read]]
+        print(f"slice {part.number}: writes {data}, then {len(reads_of(part.steps))} reads")
+        assert first_read >= 1
+    carried = {part.number: [step.WBL for step in part.steps[:4]] for part in runs}
+    assert carried == {1: [5, 11, 10, 14], 2: [5, 11, 10, 14], 3: [10, 6, 5, 1], 4: [10, 6, 5, 1]}
+
+
+def test_slices_are_a_quarter_each(steps, runs):
+    # The rest is left out of the lengths, because nothing switches in it
+    whole = sums.timeline(steps, rest=False)[-1].end
+    for part in runs:
+        length = sums.timeline(part.steps, rest=False)[-1].end
+        print(f"slice {part.number}: {length * 1e9:.0f} ns of {whole * 1e9:.0f} ns, {len(part.steps)} steps")
+        assert len(reads_of(part.steps)) == 8
+        assert length < 0.32 * whole
+
+
+def test_only_the_first_slice_rests(runs):
+    kinds = [[segment.kind for segment in sums.timeline(part.steps, rest=index == 0)]
+             for index, part in enumerate(runs)]
+    assert [kind.count("idle") for kind in kinds] == [1, 0, 0, 0]
+
+
+def test_file_without_slice_lines_is_one_slice():
+    slices = reference.read_slices(CASES / "operations_unwritten.txt")
+    assert [(part.number, len(part.steps)) for part in slices] == [(1, 3)]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("operations_slice_garbled.txt", ":6: 'slice two' is not a slice line; write 'slice 2'"),
+    ("operations_slice_order.txt", ":6: slice 3 where slice 2 is due"),
+    ("operations_slice_empty.txt", ":6: slice 2 holds no step"),
+    ("operations_slice_first.txt", ":2: step before the first slice line"),
+])
+def test_planted_slice_line_is_refused(case, message):
+    print(f"{case}: expecting {message}")
+    with pytest.raises(reference.OperationsError, match=re.escape(f"{CASES / case}{message}")):
+        reference.read_slices(CASES / case)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("operations_slice_unwritten.txt", ":6) reads word 2 on RWLB at {path}:8, which neither the slice nor a step "
+                                       "before it writes"),
+    ("operations_slice_no_read.txt", ":6) holds no read"),
+])
+def test_planted_slice_is_refused(case, message):
+    path = CASES / case
+    expected = f"slice 2 ({path}" + message.format(path=path)
+    print(f"{case}: expecting {expected}")
+    with pytest.raises(sums.SumsError, match=re.escape(expected)):
+        sums.carried(reference.read_slices(path))
+
+
+def test_command_refuses_a_planted_slice(capsys):
+    case = CASES / "operations_slice_unwritten.txt"
+    assert sums.main(["--operations", str(case)]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert "slice 2" in error and "reads word 2" in error
+
+
+FIGURES = {"static_operations": 8, "static_errors": 0, "dynamic_operations": 8, "dynamic_errors": 0}
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.7), (0.7, 0.3)])
+def test_worst_precharge_current_over_slices_in_either_order(first, second):
+    found = {1: {**FIGURES, "precharge_ua": first, "idle_na": 14.9}, 2: {**FIGURES, "precharge_ua": second}}
+    totals = sums.together(found)
+    print(f"{first} and {second} uA in two slices:", totals)
+    assert totals["precharge_ua"] == pytest.approx(0.7)
+    assert totals["idle_na"] == pytest.approx(14.9)
+    assert totals["static_operations"] == totals["dynamic_operations"] == 16
+
+
+def test_idle_comes_from_the_first_slice():
+    with pytest.raises(sums.SumsError, match="slice 1 gave no idle current"):
+        sums.together({1: {**FIGURES, "precharge_ua": 0.3}, 2: {**FIGURES, "precharge_ua": 0.3, "idle_na": 9.0}})
+
+
+# Sliced runs with ngspice faked
+def wrdata(columns):
+    names = [*sums.OUTPUTS, "supply"]
+    return "".join(" ".join(f"{columns['time'][row]:.6e} {columns[name][row]:.6e}" for name in names) + "\n"
+                   for row in range(len(columns["time"])))
+
+
+@pytest.fixture
+def bench(tmp_path, monkeypatch):
+    """Signoff's variables for the command, and a fake ngspice that writes ideal waves for every slice;
+    faults maps a slice number to what goes wrong in its run."""
+    header, netlist = tmp_path / "header.spice", tmp_path / "block.extracted.spice"
+    header.write_text("* models\n")
+    netlist.write_text(NETLIST)
+    for name, value in (("SIGNOFF_DIR", tmp_path / "run"), ("SIGNOFF_HEADER", header),
+                        ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_VDD", VDD)):
+        monkeypatch.setenv(name, str(value))
+    (tmp_path / "run").mkdir()
+    monkeypatch.setattr(sums, "diode_cards", lambda: CARDS)
+    monkeypatch.setattr(ngspice, "spiceinit", lambda folder: None)
+
+    runs = {part.number: part for part in sums.carried(reference.read_slices())}
+    faults, folders = {}, []
+    together = threading.Barrier(len(runs), timeout=60)
+
+    def fake_ngspice(command, cwd, capture_output, text):
+        folder = cwd
+        number = int(re.fullmatch(r"slice(\d+)", folder.name).group(1))
+        folders.append(folder)
+        together.wait()
+        part, fault = runs[number], faults.get(number)
+        columns = waves(part.steps, [read.expected for read in reference.expected_reads(part.steps)],
+                        rest=number == 1)
+        text = wrdata(columns)
+        if fault == "short":
+            text = "".join(text.splitlines(True)[:len(columns["time"]) // 2])
+        if fault == "garbled":
+            text = text.replace("e-", "x-", 1)
+        if fault != "missing":
+            (folder / sums.WAVES).write_text(text)
+        log = "Error: unknown subckt: xblock\n" if fault == "error" else "Simulation done\n"
+        return subprocess.CompletedProcess(command, 1 if fault == "exit" else 0, log, "")
+
+    monkeypatch.setattr(ngspice.subprocess, "run", fake_ngspice)
+    return {"faults": faults, "folders": folders, "run": tmp_path / "run"}
+
+
+def test_sliced_run_prints_the_figures_of_all_slices(bench, capsys):
+    assert sums.main([]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    printed = dict(re.findall(r"^(\w+) = (\S+)$", out, re.M))
+    assert list(printed) == ["static_operations", "static_errors", "dynamic_operations", "dynamic_errors",
+                             "precharge_ua", "idle_na"]
+    assert float(printed["static_operations"]) == float(printed["dynamic_operations"]) == 32
+    assert float(printed["static_errors"]) == float(printed["dynamic_errors"]) == 0
+    assert float(printed["idle_na"]) == pytest.approx(1.0)
+    assert sorted(folder.name for folder in bench["folders"]) == ["slice1", "slice2", "slice3", "slice4"]
+    assert all(folder.parent == bench["run"] for folder in bench["folders"])
+
+
+@pytest.mark.parametrize("fault, message", [
+    ("exit", "ngspice failed (exit status 1)"),
+    ("error", "ngspice failed (Error: unknown subckt: xblock)"),
+    ("missing", "cannot read the waveforms"),
+    ("garbled", "not time and 8 value pairs"),
+    ("short", "no sample of"),
+])
+@pytest.mark.parametrize("number", [1, 3])
+def test_failed_slice_fails_the_bench(bench, capsys, fault, message, number):
+    bench["faults"][number] = fault
+    assert sums.main([]) == 1
+    captured = capsys.readouterr()
+    print(f"slice {number} {fault}:", captured.err)
+    assert f"slice {number}: " in captured.err and message in captured.err
+    assert f"slice {number} failed, so the bench gives no figures" in captured.err
+    assert " = " not in captured.out
+
+
+def test_every_failed_slice_is_named(bench, capsys):
+    bench["faults"].update({2: "exit", 4: "missing"})
+    assert sums.main([]) == 1
+    assert "slice 2 and slice 4 failed" in capsys.readouterr().err
 
 
 # Antenna diodes in the bench netlist
