@@ -6,10 +6,10 @@ import math
 import os
 import re
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, replace
 from pathlib import Path
+from time import monotonic
 
 from fileadder import block
 from fileadder import ngspice
@@ -242,7 +242,7 @@ def at(columns, name, time):
 def figures(steps, columns, vdd, expected=None, rest=True):
     """The figures of one run; expected replaces the reference outputs of each read, in order."""
     reads = expected or [read.expected for read in reference.expected_reads(steps)]
-    found = {"static_operations": 0, "static_errors": 0, "dynamic_operations": 0, "dynamic_errors": 0}
+    found = dict.fromkeys(COUNTS, 0)
     precharge = []
     for mode in ("static", "dynamic"):
         wanted = iter(reads)
@@ -311,7 +311,7 @@ def run(slices):
     block_spice.write_text(without_diodes(netlist.read_text(), diode_cards()))
 
     # Start every slice at once
-    started = time.monotonic()
+    started = monotonic()
     found, failed = {}, []
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
         pending = {}
@@ -326,7 +326,7 @@ def run(slices):
 
         # Collect them as they finish
         for future in as_completed(pending):
-            part, minutes = pending[future], (time.monotonic() - started) / 60
+            part, minutes = pending[future], (monotonic() - started) / 60
             try:
                 found[part.number] = future.result()
             except SumsError as error:

@@ -275,9 +275,9 @@ def bench(tmp_path, monkeypatch):
     together = threading.Barrier(len(runs), timeout=60)
 
     def fake_ngspice(command, cwd, capture_output, text):
-        folder = cwd
-        number = int(re.fullmatch(r"slice(\d+)", folder.name).group(1))
-        folders.append(folder)
+        # Hold every slice until all have started, so that a run one at a time hangs and fails here
+        number = int(re.fullmatch(r"slice(\d+)", cwd.name).group(1))
+        folders.append(cwd)
         together.wait()
         part, fault = runs[number], faults.get(number)
         columns = waves(part.steps, [read.expected for read in reference.expected_reads(part.steps)],
@@ -288,7 +288,7 @@ def bench(tmp_path, monkeypatch):
         if fault == "garbled":
             text = text.replace("e-", "x-", 1)
         if fault != "missing":
-            (folder / sums.WAVES).write_text(text)
+            (cwd / sums.WAVES).write_text(text)
         log = "Error: unknown subckt: xblock\n" if fault == "error" else "Simulation done\n"
         return subprocess.CompletedProcess(command, 1 if fault == "exit" else 0, log, "")
 
