@@ -96,6 +96,8 @@ A pin that needs a high or low level takes only a gate output of that type, so p
 
 The operations write four words, read all 16 port pairs, rewrite the words and read again, because four words written once can't make every COUT term decide the output alone (see `doc/design_review.rst`). The 32 reads make every product term of C1, C2, C3, GOUT and COUT decide a compared output alone at least once, and they hold the longest carry chain, from CIN through all four bits to COUT.
 
+A line `slice N` starts slice N of the `sums` bench (below), for example `slice 2`. `fileadder.reference` refuses a slice line that is not `slice` and the next number in order, a step ahead of the first slice line and a slice without steps. Otherwise it takes the steps in file order, so the slice lines change neither the expected reads nor the block's vectors. A file without slice lines is one slice.
+
 `make sim-block` runs the deck of the `sums` bench (below) on the block's schematic at tt, 1.2 V and 25 C, over the first writes and six reads, and prints the bench's figures. Data and read wordlines change at the start of a step, and a write wordline opens 0.5 ns later and closes 1 ns before the next step, so that no latch closes while its data moves.
 
 ## Layout
@@ -148,14 +150,25 @@ The generator places one `fa_antenna_1` on each clock net that a port drives, `a
 
 ## Sums bench
 
-The `sums` bench of `signoff/central.toml` runs the extracted block over every committed operation, first in static mode and then in dynamic mode, at the typical corner (tt, 1.2 V, 25 C). signoff runs `python3 -m fileadder.sums` as the bench's command and hands it the models and the extracted block with C-only parasitics. The command writes the deck from the operations around them, runs ngspice, compares each read with the reference model at 50 % of VDD and prints the figures.
+The `sums` bench of `signoff/central.toml` runs the extracted block over every committed operation, first in static mode and then in dynamic mode, at the typical corner (tt, 1.2 V, 25 C). signoff runs `python3 -m fileadder.sums` as the bench's command and hands it the models and the extracted block with C-only parasitics. The command writes one deck for each slice of the operations file, starts every slice at once as its own one-thread ngspice process, compares each read with the reference model at 50 % of VDD and prints the figures of all slices together.
+
+Each slice is simulated from power-up in its own folder under the run folder (`slice1` to `slice4`). Before its own steps, a slice writes every word that it reads before writing it itself, using the file's last write of that word ahead of the slice. Its reads therefore see the data that they see in file order, and the four slices together compare the same 32 reads, with the same expected outputs, as one run over the whole file.
+
+| Slice | Carried writes | Own steps | Transient |
+|---|---|---|---|
+| 1 | none | 4 writes (5, 11, 10, 14), the rest, 8 reads with word 0 or 1 on port A | 116 ns |
+| 2 | 5, 11, 10, 14 | 8 reads with word 2 or 3 on port A | 96 ns |
+| 3 | none | 4 rewrites (10, 6, 5, 1), 8 reads | 96 ns |
+| 4 | 10, 6, 5, 1 | 4 reads, word 1 rewritten as 9, 4 reads | 104 ns |
+
+The operation and error counts are summed over the slices, `precharge_ua` is the largest of every slice, and `idle_na` comes from slice 1, which holds the rest. A slice whose ngspice run reports an error or exits non-zero, whose waveform file is missing or garbled, or that yields no figure fails the whole command. The message names the slice, and no figure is printed.
 
 The command replaces each of the two antenna diodes in the extracted netlist by a capacitor of its zero-bias junction capacitance, 0.251 fF, computed from the kit's `darea` and `dperim` cards. In ngspice the kit's `dantenna` model takes femtosecond steps after every edge on its cathode. Alone on a 250 MHz clock at `reltol=5e-3` it needed 490 000 time points for 40 ns, and the whole bench with both diodes was stopped unfinished after 22 minutes at `reltol=1e-3` and reached signoff's 30-minute time-out at 5e-3. The steps come from the `darea` card's transit time together with its soft breakdown, because a copy of the card without either runs normally. The diode's current flows from the clock source into VSS and not from VDD, so the bench's current figures do not include it, and its junction is the only load that it puts on CLK or CLKB.
 
 | Phase | Length | What happens |
 |---|---|---|
 | Static step | 4 ns | Data, read wordlines and CIN change at the start. A write wordline opens 0.5 ns later and closes 1 ns before the step ends. A read is compared 0.1 ns before the step ends |
-| Rest | 20 ns | After the first four writes, every input held, one read wordline of each port high. The supply current is averaged over the last 5 ns |
+| Rest | 20 ns | In slice 1 only, after its four writes, every input held, one read wordline of each port high. The supply current is averaged over the last 5 ns |
 | Dynamic precharge | 2 ns | CLK low and CLKB high, while data and read wordlines change. The supply current is read 0.1 ns before it ends. A write keeps the clocks in precharge for its whole step |
 | Dynamic evaluate | 2 ns | CLK high and CLKB low. The read is compared 0.1 ns before it ends |
 
@@ -165,9 +178,9 @@ The phase lengths come from a simulation of the schematic over the first six rea
 |---|---|---|
 | `static_operations`, `static_errors` | 32, 0 | at least 32, at most 0 |
 | `dynamic_operations`, `dynamic_errors` | 32, 0 | at least 32, at most 0 |
-| `precharge_ua` | 0.444 uA (the fifth read) | at most 2 uA |
+| `precharge_ua` | 0.437 uA (the fifth read, in slice 1) | at most 2 uA |
 | `idle_na` | 14.9 nA | at most 100 nA |
 
-These figures come from `signoff sim signoff/central.toml sums --corner typ_1p20V_25C` on the block with the redrawn second drives and the pins beside their cells, which took 16.2 minutes in one ngspice thread while other runs shared the 8 cores, and `signoff run signoff/central.toml` gave the same. The same deck on the same extraction with the two diodes left out gave the same figures to five digits, and at `reltol=5e-3` the same counts and currents within 0.2 %. The deck uses the looser tolerances of signoff's own logic runs (`reltol=1e-3`, `abstol=4e-10`, gear integration), because with ngspice's defaults the extracted block stopped at 130 ns with a time step too small.
+These figures come from `signoff sim signoff/central.toml sums` with the four slices, on the block with the redrawn second drives and the pins beside their cells. `signoff sim` took 7.0 minutes while other runs shared the 8 cores, and its slowest slice, slice 1, took 6.9 minutes. Before the slices, the same command ran the whole file in one ngspice thread over a 348 ns transient. That run took 16.2 minutes, also with the cores shared, and gave the same counts, 14.9 nA and 0.444 uA at the same fifth read, as did `signoff run signoff/central.toml` then. The precharge currents differ slightly, because every slice starts from power-up and brings its own history into each precharge. The single run's deck on the same extraction with the two diodes left out gave the same figures to five digits, and at `reltol=5e-3` the same counts and currents within 0.2 %. The deck uses the looser tolerances of signoff's own logic runs (`reltol=1e-3`, `abstol=4e-10`, gear integration), because with ngspice's defaults the extracted block stopped at 130 ns with a time step too small.
 
-The first read was compared with a second simulation. `python3 -m fileadder.blocksim --reads 1` runs the schematic over the first four writes and that read. It runs the bench's own deck with the schematic in place of the extraction. Before the second drives were redrawn, it gave the reference's outputs in both modes, as the extracted block did, and a supply current of 0.062 uA at the end of that read's precharge against 0.077 uA on the extracted block, which still draws 0.077 uA there. A hand estimate from the cells' leakage in the typical Liberty file (54 NAND2 `_1` at 7.96 pW, 6 NAND2 `_2` at 70.2 pW, 23 inverters `_1` at 19.4 pW, one `_2` at 37.6 pW, 16 latches at 38.4 pW and 32 read drivers at 40.4 pW, 3.24 nW in all) gives 2.7 nA. The current at the end of a 2 ns precharge is 23 times that on the schematic and 29 to 164 times on the extraction, so it is not leakage. The block's nodes are still settling then, and even 20 ns into the rest the supply current falls from 34.3 nA (after 2 ns) to 13.9 nA. `signoff/pending` lists the missed factor of 2.
+The first read was compared with a second simulation. `python3 -m fileadder.blocksim --reads 1` runs the schematic over the first four writes and that read. It runs the bench's own deck with the schematic in place of the extraction. Before the second drives were redrawn, it gave the reference's outputs in both modes, as the extracted block did, and a supply current of 0.062 uA at the end of that read's precharge against 0.077 uA on the extracted block in the single run. In the sliced run, where slice 1 holds only eight static reads ahead of its dynamic steps, the extracted block draws 0.061 uA there. A hand estimate from the cells' leakage in the typical Liberty file (54 NAND2 `_1` at 7.96 pW, 6 NAND2 `_2` at 70.2 pW, 23 inverters `_1` at 19.4 pW, one `_2` at 37.6 pW, 16 latches at 38.4 pW and 32 read drivers at 40.4 pW, 3.24 nW in all) gives 2.7 nA. The current at the end of a 2 ns precharge is 23 times that on the schematic and 23 to 162 times on the extraction in the sliced run, so it is not leakage. The block's nodes are still settling then, and even 20 ns into the rest the supply current falls from 34.3 nA (after 2 ns) to 13.9 nA. `signoff/pending` lists the missed factor of 2.
