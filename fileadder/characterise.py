@@ -6,13 +6,13 @@ import os
 import re
 import statistics
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from fileadder import ROOT
 from fileadder import cells as cell_table
+from fileadder import config as cfg
 from fileadder import kit
 from fileadder import liberty
 from fileadder import refine
@@ -94,14 +94,6 @@ DIODE_RELTOL = "1e-2"
 
 
 @dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-
-@dataclass(frozen=True)
 class Session:
     """One ngspice run of one cell at one corner.
 
@@ -113,7 +105,7 @@ class Session:
     output measured, empty for a cell's only one."""
 
     cell: str
-    corner: Corner
+    corner: cfg.Corner
     kind: str
     pin: str = ""
     side: tuple = ()
@@ -123,133 +115,16 @@ class Session:
     related: str = ""
 
 
-# Configuration
-def project_path(name):
-    path = Path(name)
-    return path if path.is_absolute() else ROOT / path
-
-
-def load_config(path):
-    path = project_path(path)
-    if not path.is_file():
-        raise CharacteriseError(f"{path}: no such configuration")
-    with path.open("rb") as stream:
-        config = tomllib.load(stream)
-
-    # Included files add their tables; a corner named twice takes both entries' keys
-    included = config.get("include", [])
-    corners_seen = list(config.get("corner", []))
-    for name in [included] if isinstance(included, str) else included:
-        source = project_path(name)
-        if not source.is_file():
-            raise CharacteriseError(f"{path}: the included {source} is missing")
-        with source.open("rb") as stream:
-            part = tomllib.load(stream)
-        corners_seen = part.get("corner", []) + corners_seen
-        for key, value in part.items():
-            if key != "corner" and isinstance(value, list) and all(isinstance(entry, dict) for entry in value):
-                config[key] = config.get(key, []) + value
-    merged = {}
-    for entry in corners_seen:
-        merged.setdefault(entry["name"], {}).update(entry)
-    if merged:
-        config["corner"] = list(merged.values())
-    return config
-
-
-def corners(config):
-    found = []
-    for entry in config.get("corner", []):
-        try:
-            found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])))
-        except KeyError as missing:
-            raise CharacteriseError(f"corner {entry.get('name', '?')} has no {missing}") from None
-    if not found:
-        raise CharacteriseError("the configuration has no corner")
-    return found
-
-
-def biases(config):
-    return {entry["name"]: entry.get("bias", {}) for entry in config.get("cell", [])}
-
-
-def legals(config):
-    default = config.get("library", {}).get("legal", "")
-    found = {}
-    for entry in config.get("cell", []):
-        legal = entry.get("legal", default)
-        if legal:
-            found[entry["name"]] = legal
-    return found
-
-
-PAIR = re.compile(r"\(?\s*([A-Za-z]\w*)\s*\^\s*([A-Za-z]\w*)\s*\)?")
-
-
-def pairs(legal):
-    """(leader, follower) for each complementary pair of a legal expression such as (A ^ AN) & (B ^ BN)."""
-    if not legal.strip():
-        return []
-    terms = [term.strip() for term in legal.split("&")]
-    found = []
-    for term in terms:
-        match = PAIR.fullmatch(term)
-        if not match:
-            raise CharacteriseError(f"legal {legal!r}: {term!r} is not a pair such as (A ^ AN)")
-        found.append(match.groups())
-    names = [name for pair in found for name in pair]
-    if len(names) != len(set(names)):
-        raise CharacteriseError(f"legal {legal!r}: a pin is in two pairs")
-    return found
-
-
-def bias_level(value, vdd):
-    if value == "vdd":
-        return vdd
-    try:
-        return float(value)
-    except ValueError:
-        raise CharacteriseError(f"bias {value!r} is neither vdd nor a number") from None
-
-
-# Logic
-def evaluate(expression, values):
-    python = expression.replace("!", " not ").replace("&", " and ").replace("|", " or ")
-    python = re.sub(r"\b([A-Z]\w*)\b", lambda match: f"values[{match.group(1)!r}]", python)
-    return bool(eval(python, {"values": values}))
-
-
-def states(pins):
-    for levels in itertools.product((0, 1), repeat=len(pins)):
-        yield dict(zip(pins, levels))
-
-
-def complete(values, followers):
-    """Levels with every follower set to the complement of its leader."""
-    return {**values, **{follower: 1 - values[leader] for follower, leader in followers.items() if leader in values}}
-
-
-def when(state):
-    return "&".join(pin if level else f"!{pin}" for pin, level in state.items())
-
-
-def output_level(expression, off, values):
-    """1 or 0, or None while a three-state output is off."""
-    if off and evaluate(off, values):
-        return None
-    return int(evaluate(expression, values))
-
-
 def classify(expression, pin, others, held, off="", followers=None):
     """Side states in which the output follows pin, with its sense, and side states in which pin
     turns a three-state output on, as (side, enabling level, driven level)."""
     followers = followers or {}
     follows, switches = [], []
-    for state in states(others):
+    for state in cfg.states(others):
         values = {**held, **state}
-        low = output_level(expression, off, complete({**values, pin: 0}, followers))
-        high = output_level(expression, off, complete({**values, pin: 1}, followers))
-        side = tuple(complete(state, followers).items())
+        low = cfg.output_level(expression, off, cfg.complete({**values, pin: 0}, followers))
+        high = cfg.output_level(expression, off, cfg.complete({**values, pin: 1}, followers))
+        side = tuple(cfg.complete(state, followers).items())
         if low == high:
             continue
         if low is None or high is None:
@@ -544,11 +419,11 @@ def leakage_deck(session, cell, ports, netlist, held, signal_pins, followers=Non
     lines += instance(cell, ports, {"VDD": vdd, **held, **{pin: 0.0 for pin in signal_pins}})
     sources = " + ".join(f"v({node})*i(v{node})" for node in ["vdd"] + [pin.lower() for pin in [*held, *signal_pins]])
     lines.append(".control")
-    for state in states(leaders):
-        state = complete(state, followers)
+    for state in cfg.states(leaders):
+        state = cfg.complete(state, followers)
         for pin, level in state.items():
             lines.append(f"alter v{pin.lower()} dc = {vdd * level:g}")
-        lines += ["op", f"let power = -({sources})", f"echo \"state {when(state) or '-'} power $&power\"",
+        lines += ["op", f"let power = -({sources})", f"echo \"state {cfg.when(state) or '-'} power $&power\"",
                   "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -602,8 +477,8 @@ def latch_leakage_deck(session, cell, ports, netlist, held, signal_pins, followe
     shown = cell.outputs[0]
     lines = latch_copies(session, cell, ports, netlist, held, signal_pins, followers, written)
     lines.append(".control")
-    for state in states(leaders):
-        state = complete(state, followers)
+    for state in cfg.states(leaders):
+        state = cfg.complete(state, followers)
         for copy in (0, 1):
             lines += [f"alter v{pin.lower()}_{copy} dc = {vdd * level:g}" for pin, level in state.items()]
         lines.append("op")
@@ -612,7 +487,7 @@ def latch_leakage_deck(session, cell, ports, netlist, held, signal_pins, followe
                 continue
             stored = state[data] if state[enable] else copy
             level = stored if cell.function[shown] == "IQ" else 1 - stored
-            name = f"{when(state)}&{shown if level else '!' + shown}"
+            name = f"{cfg.when(state)}&{shown if level else '!' + shown}"
             nodes = [f"vdd_{copy}"] + [f"{pin.lower()}_{copy}" for pin in [*held, *signal_pins]]
             sources = " + ".join(f"v({node})*i(v{node})" for node in nodes)
             lines += [f"let power = -({sources})", f'echo "state {name} power $&power"',
@@ -980,11 +855,11 @@ def table_of():
 
 def sessions(cell, corner, bias, legal=""):
     """Every run of one cell at one corner: arc tables per pin, side state and output, held pins, off outputs."""
-    held = {pin: bias_level(value, corner.vdd) for pin, value in bias.items()}
+    held = {pin: cfg.bias_level(value, corner.vdd) for pin, value in bias.items()}
     held_logic = {pin: int(level > corner.vdd / 2) for pin, level in held.items()}
     signal_pins = [pin for pin in cell.inputs if pin not in held]
     followers = {}
-    for leader, follower in pairs(legal):
+    for leader, follower in cfg.pairs(legal):
         if leader not in signal_pins or follower not in signal_pins:
             raise CharacteriseError(f"{cell.name}: legal pair {leader} ^ {follower} is not two signal inputs")
         followers[follower] = leader
@@ -1016,22 +891,22 @@ def sessions(cell, corner, bias, legal=""):
     # Held pins, at a state where no output moves
     i, j = HELD_POINT
     for pin in held:
-        for state in states(leaders):
-            values = complete({**held_logic, **state}, followers)
-            if all(output_level(cell.function[output], cell.three_state.get(output, ""), {**values, pin: 0}) ==
-                   output_level(cell.function[output], cell.three_state.get(output, ""), {**values, pin: 1})
+        for state in cfg.states(leaders):
+            values = cfg.complete({**held_logic, **state}, followers)
+            if all(cfg.output_level(cell.function[output], cell.three_state.get(output, ""), {**values, pin: 0}) ==
+                   cfg.output_level(cell.function[output], cell.three_state.get(output, ""), {**values, pin: 1})
                    for output in cell.outputs):
                 others = {p: level for p, level in held.items() if p != pin}
-                side = tuple(complete(state, followers).items())
+                side = tuple(cfg.complete(state, followers).items())
                 runs.append((Session(cell.name, corner, "held", pin, side), others, "",
                              {f"{i}.{j}": (SLEWS[i], LOADS[j])}))
 
     # Three-state outputs driven from outside while they are off
     for output, off in cell.three_state.items():
-        for state in states(leaders):
-            values = complete({**held_logic, **state}, followers)
-            if output_level(cell.function[output], off, values) is None:
-                side = tuple(complete(state, followers).items())
+        for state in cfg.states(leaders):
+            values = cfg.complete({**held_logic, **state}, followers)
+            if cfg.output_level(cell.function[output], off, values) is None:
+                side = tuple(cfg.complete(state, followers).items())
                 runs.append((Session(cell.name, corner, "off", output, side), held, "",
                              {f"{i}.{j}": (SLEWS[i], LOADS[j])}))
     return held, signal_pins, followers, runs
@@ -1327,14 +1202,6 @@ def describe(name):
     return kit.cell(name) if kit.is_kit(name) else cell_table.get(name)
 
 
-def library_path(config, corner):
-    """The first Liberty file that the configuration reads at one corner."""
-    for entry in config.get("corner", []):
-        if entry.get("name") == corner.name and entry.get("lib"):
-            return project_path(entry["lib"][0])
-    raise CharacteriseError(f"corner {corner.name} names no Liberty file in the configuration")
-
-
 def area(cell):
     if cell.area_um2:
         return cell.area_um2
@@ -1342,11 +1209,11 @@ def area(cell):
 
 
 def characterise(names, config, out, jobs, corner_names=None):
-    chosen = [corner for corner in corners(config) if not corner_names or corner.name in corner_names]
+    chosen = [corner for corner in cfg.corners(config) if not corner_names or corner.name in corner_names]
     if corner_names and len(chosen) != len(set(corner_names)):
         raise CharacteriseError(f"unknown corner among {', '.join(corner_names)}")
-    bias = biases(config)
-    legal = legals(config)
+    bias = cfg.biases(config)
+    legal = cfg.legals(config)
     described = [describe(name) for name in names]
     logic = [cell for cell in described if cell.kind == "logic"]
     diodes = [cell for cell in described if cell.kind == "antenna"]
@@ -1427,7 +1294,7 @@ def miss_row(cell, corner, key):
 
 def unlisted_misses(results, pending):
     """Pending rows, with their worst miss, of every table that still misses at the cap and is not listed."""
-    path = project_path(pending)
+    path = cfg.project_path(pending)
     if not path.is_file():
         raise CharacteriseError(f"{path}: no pending list")
     listed = {line.split()[0] for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")}
@@ -1454,11 +1321,11 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     args = parser.parse_args(argv)
     try:
-        config = load_config(args.config)
+        config = cfg.load_config(args.config)
         names = args.cells or config.get("library", {}).get("cells", [])
         chosen, results = characterise(names, config, args.out, args.jobs, args.corner)
         for corner in chosen:
-            path = Path(args.out) / "lib" / library_path(config, corner).name
+            path = Path(args.out) / "lib" / cfg.library_path(config, corner).name
             entries = [(cell, area(cell), results[corner.name].get(cell.name)) for cell in map(describe, names)]
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(liberty_text(path.stem, corner, entries, "build/extracted/*.spice"))
@@ -1467,7 +1334,8 @@ def main(argv=None):
         if rows:
             raise CharacteriseError("tables miss between points at the index cap and are not in "
                                     f"{PENDING}:\n" + "\n".join(rows))
-    except (CharacteriseError, refine.RefineError, cell_table.CellError, liberty.LibertyError, OSError) as error:
+    except (CharacteriseError, cfg.ConfigError, refine.RefineError, cell_table.CellError, liberty.LibertyError,
+            OSError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     return 0

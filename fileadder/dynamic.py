@@ -9,6 +9,7 @@ from pathlib import Path
 from fileadder import ROOT, block, liberty, neighbours, ngspice, wiring
 from fileadder import cells as cell_table
 from fileadder import characterise as ch
+from fileadder import config as cfg
 
 CONFIG = "signoff/central.toml"
 
@@ -67,7 +68,7 @@ def dml_cells(names):
 def evaluate_level(cell, precharged, values):
     """The output level in evaluate with these data levels."""
     clock = {"CLK": 1 if precharged else 0}
-    return int(ch.evaluate(cell.function[cell.outputs[0]], {**values, **clock}))
+    return int(cfg.evaluate(cell.function[cell.outputs[0]], {**values, **clock}))
 
 
 def required_levels(levels):
@@ -80,7 +81,7 @@ def runs(cell, precharged, levels):
     data = [pin for pin in cell.inputs if pin != "CLK"]
     required = required_levels(levels)
     found = []
-    for state in ch.states(data):
+    for state in cfg.states(data):
         steady = tuple(state.items())
         moving = tuple(pin for pin in data if required.get(pin) is not None and required[pin] != state[pin])
         flips = evaluate_level(cell, precharged, state) != precharged
@@ -278,7 +279,7 @@ def static_figures(library, cell_name, pin, output, precharged, load, vdd, where
 def table(names, config, out, jobs, levels_path=block.LEVELS):
     """Every DML cell at every corner and load: dynamic figures beside the static ones."""
     levels = block.load_levels(levels_path)
-    chosen = ch.corners(config)
+    chosen = cfg.corners(config)
     rows = []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         started = []
@@ -392,15 +393,15 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=None)
     args = parser.parse_args(argv)
     try:
-        config = ch.load_config(args.config)
+        config = cfg.load_config(args.config)
         names = config.get("library", {}).get("cells", [])
         wires = wiring.outputs(Path(args.out) / "extracted")
         rows = table(names, config, args.out, args.jobs)
         Path(args.doc).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.doc).write_text(markdown(rows, ch.corners(config), wires))
+        Path(args.doc).write_text(markdown(rows, cfg.corners(config), wires))
         print(f"dynamic: wrote {args.doc}")
-    except (DynamicError, ch.CharacteriseError, cell_table.CellError, liberty.LibertyError, block.BlockError,
-            neighbours.NeighboursError, wiring.WiringError, OSError) as error:
+    except (DynamicError, ch.CharacteriseError, cfg.ConfigError, cell_table.CellError, liberty.LibertyError,
+            block.BlockError, neighbours.NeighboursError, wiring.WiringError, OSError) as error:
         print(f"dynamic: {error}", file=sys.stderr)
         return 1
     return 0

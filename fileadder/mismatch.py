@@ -7,6 +7,7 @@ from pathlib import Path
 
 from fileadder import ROOT
 from fileadder import characterise as ch
+from fileadder import config as cfg
 
 CONFIG = "signoff/central.toml"
 TYPICAL = "tt"
@@ -18,7 +19,7 @@ class MismatchError(Exception):
 
 def sampled_corners(config):
     """Corners whose sampled rows run: a row's own corners, else the typical ones."""
-    corners = {corner.name: corner for corner in ch.corners(config)}
+    corners = {corner.name: corner for corner in cfg.corners(config)}
     limits = config.get("spec", [])
     chosen = {}
     for row in limits:
@@ -70,8 +71,8 @@ def main(argv=None):
     parser.add_argument("--models", help="models file (default: the kit's cornerMOSlv.lib)")
     args = parser.parse_args(argv)
     try:
-        found = check(ch.load_config(args.config), args.models)
-    except (MismatchError, ch.CharacteriseError) as error:
+        found = check(cfg.load_config(args.config), args.models)
+    except (MismatchError, ch.CharacteriseError, cfg.ConfigError) as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 1
     for corner, section, paths in found:

@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from fileadder import ROOT
-from fileadder import characterise as ch
+from fileadder import config as cfg
 
 CONFIG = "signoff/central.toml"
 RUN = ROOT / "build" / "signoff" / "central"
@@ -189,10 +189,10 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "doc"))
     args = parser.parse_args(argv)
     try:
-        report, found = rows(ch.load_config(args.config), args.run)
+        report, found = rows(cfg.load_config(args.config), args.run)
         text = markdown(report, found, args.run)
         histograms(found, Path(args.out) / "montecarlo")
-    except (MonteCarloError, ch.CharacteriseError) as error:
+    except (MonteCarloError, cfg.ConfigError) as error:
         print(f"montecarlo: {error}", file=sys.stderr)
         return 1
     (Path(args.out) / "montecarlo.md").write_text(text)

@@ -7,6 +7,7 @@ from pathlib import Path
 from fileadder import ROOT
 from fileadder import cells as cell_table
 from fileadder import characterise, liberty, views
+from fileadder import config as cfg
 
 TYPICAL = "typ_1p20V_25C"
 
@@ -118,10 +119,10 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build"))
     args = parser.parse_args(argv)
     try:
-        config = characterise.load_config(args.config)
-        names = args.cells or config.get("library", {}).get("cells", [])
-        write(names, args.out, typical_libraries(config, args.out))
-    except (liberty.LibertyError, cell_table.CellError, characterise.CharacteriseError) as error:
+        configuration = cfg.load_config(args.config)
+        names = args.cells or configuration.get("library", {}).get("cells", [])
+        write(names, args.out, typical_libraries(configuration, args.out))
+    except (liberty.LibertyError, cell_table.CellError, characterise.CharacteriseError, cfg.ConfigError) as error:
         print(f"specify: {error}", file=sys.stderr)
         return 1
     return 0

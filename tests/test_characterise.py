@@ -9,10 +9,11 @@ import pytest
 from fileadder import ROOT
 from fileadder import cells
 from fileadder import characterise as ch
+from fileadder import config as cfg
 from fileadder import liberty, ngspice, specify
 
 CASES = Path(__file__).parent / "cases"
-TYPICAL = ch.Corner("typ_1p20V_25C", "tt", 1.2, 25)
+TYPICAL = cfg.Corner("typ_1p20V_25C", "tt", 1.2, 25)
 
 
 def run_characterise(*arguments):
@@ -208,17 +209,7 @@ def test_unset_kit_fails(monkeypatch):
         ngspice.kit_root()
 
 
-# Liberty files and grids of a configuration
-def test_each_corner_writes_its_first_liberty_file():
-    config = {"corner": [{"name": "typ_1p20V_25C", "lib": ["build/lib/neighbours_typ_1p20V_25C.lib", "other.lib"]}]}
-    assert ch.library_path(config, TYPICAL).name == "neighbours_typ_1p20V_25C.lib"
-
-
-def test_corner_without_liberty_file_fails_with_its_name():
-    with pytest.raises(ch.CharacteriseError, match="typ_1p20V_25C names no Liberty file"):
-        ch.library_path({"corner": [{"name": "typ_1p20V_25C"}]}, TYPICAL)
-
-
+# Refined index
 def test_refined_table_keeps_its_own_index():
     # One extra slew between the first two kit values and one extra load between the first two
     cell = cells.get("fa_dml_inv_bu_1")

@@ -8,10 +8,11 @@ import pytest
 from fileadder import ROOT, block, ngspice, wiring
 from fileadder import cells as cell_table
 from fileadder import characterise as ch
+from fileadder import config as cfg
 from fileadder import dynamic as dy
 
 CASES = Path(__file__).parent / "cases"
-TYPICAL = ch.Corner("typ_1p20V_25C", "tt", 1.2, 25)
+TYPICAL = cfg.Corner("typ_1p20V_25C", "tt", 1.2, 25)
 NAND2 = cell_table.get("fa_dml_nand2_af_1")
 INV = cell_table.get("fa_dml_inv_bu_1")
 LEVELS = block.load_levels()

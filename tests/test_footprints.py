@@ -4,8 +4,9 @@ import pytest
 
 from fileadder import ROOT, cells, liberty
 from fileadder import characterise as ch
+from fileadder import config as cfg
 
-TYPICAL = ch.Corner("typ_1p20V_25C", "tt", 1.2, 25)
+TYPICAL = cfg.Corner("typ_1p20V_25C", "tt", 1.2, 25)
 PAIRS = [("fa_dml_nand2_af_1", "fa_dml_nand2_af_2"), ("fa_dml_inv_bu_1", "fa_dml_inv_bu_2")]
 
 

@@ -10,10 +10,11 @@ import pytest
 from fileadder import ROOT
 from fileadder import cells, views
 from fileadder import characterise as ch
+from fileadder import config as cfg
 from fileadder import liberty, ngspice, specify
 
 CASES = Path(__file__).parent / "cases"
-TYPICAL = ch.Corner("typ_1p20V_25C", "tt", 1.2, 25)
+TYPICAL = cfg.Corner("typ_1p20V_25C", "tt", 1.2, 25)
 CELL = cells.get("fa_latch_1")
 LEGAL = "WWL ^ WWLB"
 EXTRACTED = ROOT / "build" / "extracted" / "fa_latch_1.spice"

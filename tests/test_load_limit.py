@@ -7,6 +7,7 @@ import pytest
 from fileadder import ROOT
 from fileadder import cells
 from fileadder import characterise as ch
+from fileadder import config as cfg
 from fileadder import liberty
 
 CASES = Path(__file__).parent / "cases"
@@ -79,7 +80,7 @@ def test_liberty_text_writes_the_limit():
                "capacitance": {"A": {"rise": 0.0017, "fall": 0.0015}, "CLK": {"rise": 0.0006, "fall": 0.0006}},
                "leakage": {"!A": 10.0, "A": 30.0}}
     cell = cells.get("fa_dml_inv_bu_1")
-    text = ch.liberty_text("case", ch.Corner("typ_1p20V_25C", "tt", 1.2, 25), [(cell, ch.area(cell), figures)], "a test")
+    text = ch.liberty_text("case", cfg.Corner("typ_1p20V_25C", "tt", 1.2, 25), [(cell, ch.area(cell), figures)], "a test")
     pin = liberty.parse(text, "case.lib").find("cell", cell.name).find("pin", "Y")
     assert pin.attributes["max_capacitance"] == "0.0430609"
 

@@ -6,14 +6,14 @@ import sys
 import pytest
 
 from fileadder import ROOT, mismatch
-from fileadder import characterise as ch
+from fileadder import config as cfg
 
 CASES = ROOT / "tests" / "cases"
 
 
 @pytest.fixture(scope="module")
 def config():
-    return ch.load_config(mismatch.CONFIG)
+    return cfg.load_config(mismatch.CONFIG)
 
 
 def test_sampled_rows_run_at_the_typical_corner(config):

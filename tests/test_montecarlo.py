@@ -7,7 +7,7 @@ import statistics
 import pytest
 
 from fileadder import ROOT, montecarlo
-from fileadder import characterise as ch
+from fileadder import config as cfg
 
 CASES = ROOT / "tests" / "cases"
 LOW = {1: 0.45, 2: 0.40, 3: 0.47}
@@ -37,7 +37,7 @@ def make_run(folder, low=LOW, high=HIGH, report=True):
         items = [{"name": name, "status": "pass"} for name in ("low", "mc_low", "high", "mc_high")]
         (run / "report.json").write_text(json.dumps({"version": "test", "verdict": "OPEN",
                                                      "checks": {"spec": {"items": items}}}))
-    return ch.load_config(config), run
+    return cfg.load_config(config), run
 
 
 def test_worst_past_and_nominal(tmp_path):

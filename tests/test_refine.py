@@ -6,6 +6,7 @@ import pytest
 
 from fileadder import ROOT
 from fileadder import characterise as ch
+from fileadder import config as cfg
 from fileadder import liberty, refine
 
 SLEWS = [0.1, 0.3, 0.5]
@@ -190,8 +191,8 @@ def test_interpolated_fall_matches_ngspice(tmp_path):
     # off every index value of the committed table
     slew, load = 0.25, 0.008
     cell = ch.describe("fa_dml_nand2_af_1")
-    config = ch.load_config(ch.CONFIG)
-    corner = next(corner for corner in ch.corners(config) if corner.name == "typ_1p20V_25C")
+    config = cfg.load_config(ch.CONFIG)
+    corner = next(corner for corner in cfg.corners(config) if corner.name == "typ_1p20V_25C")
     timing = liberty.arc(liberty.read(ROOT / "lib" / "fileadder_typ_1p20V_25C.lib"), cell.name, "Y", "A")
     first, second, _ = liberty.table(timing.find("cell_fall"))
     assert slew not in first and load not in second
@@ -200,7 +201,7 @@ def test_interpolated_fall_matches_ngspice(tmp_path):
 
     netlist = (ROOT / "build" / "extracted" / f"{cell.name}.spice").resolve()
     ports = ch.read_netlist(netlist, cell)
-    _, _, _, runs = ch.sessions(cell, corner, ch.biases(config)[cell.name])
+    _, _, _, runs = ch.sessions(cell, corner, cfg.biases(config)[cell.name])
     arcs = [(session, others, sense) for session, others, sense, _ in runs
             if session.kind == "arc" and session.pin == "A"]
     found = [ch.run_points(session, cell, ports, netlist, others, sense, [(slew, load)], tmp_path)

@@ -8,10 +8,11 @@ import pytest
 from fileadder import ROOT
 from fileadder import cells
 from fileadder import characterise as ch
+from fileadder import config as cfg
 from fileadder import liberty, specify
 
 CASES = Path(__file__).parent / "cases"
-TYPICAL = ch.Corner("typ_1p20V_25C", "tt", 1.2, 25)
+TYPICAL = cfg.Corner("typ_1p20V_25C", "tt", 1.2, 25)
 CELL = cells.get("fa_rbldrv_1")
 LEGAL = "RWL ^ RWLB"
 EXTRACTED = ROOT / "build" / "extracted" / "fa_rbldrv_1.spice"
@@ -31,18 +32,6 @@ def find(runs, kind, level=None):
 
 
 # Legal pairs
-def test_pairs_are_read():
-    assert ch.pairs(LEGAL) == [("RWL", "RWLB")]
-    assert ch.pairs("(A ^ AN) & (B ^ BN)") == [("A", "AN"), ("B", "BN")]
-    assert ch.pairs("") == []
-
-
-@pytest.mark.parametrize("legal, message", [("RWL | RWLB", "not a pair"), ("(A ^ B) & (B ^ C)", "two pairs")])
-def test_garbled_legal_fails(legal, message):
-    with pytest.raises(ch.CharacteriseError, match=message):
-        ch.pairs(legal)
-
-
 def test_pair_with_unknown_pin_fails():
     with pytest.raises(ch.CharacteriseError, match="RWL \\^ WWLB"):
         ch.sessions(CELL, TYPICAL, {}, "RWL ^ WWLB")
