@@ -105,8 +105,11 @@ is broken, and minor otherwise.
        the energy study is ``make study``, outside CI, with a four-pair slice
        in CI.
      - Partly covered. The ``sums`` bench runs at the typical corner only,
-       with C-only parasitics, and took 13.0 minutes in one ngspice thread
-       (``doc/block.md``). Open for ``make study`` in release 3.
+       with C-only parasitics, as four slices side by side, and took 6 min
+       57 s in ``signoff sim signoff/central.toml sums`` against 16 min 11 s
+       in one thread (``doc/block.md``). ``tests/test_sums.py`` holds the
+       slices to the same 32 reads as the single run. Open for ``make
+       study`` in release 3.
    * - R9
      - 7 by 7 setup and hold tables with 20-step bisection cost about 23,500
        transients for the latch-like cells at two corners.
@@ -287,19 +290,24 @@ is broken, and minor otherwise.
        release-2 cells alone does not list, so ``routed``, the block's
        ``lvs`` and ``pex`` and the core sums bench can't find them.
      - blocking
-     - Open. ``signoff/core.toml`` will list every cell that its block uses,
-       through a file of cell entries shared with the central configuration.
-     - The core run's ``routed``, ``lvs`` and ``pex``, listed as
+     - ``signoff/core.toml`` lists every release-1 cell beside the core
+       cells, and both configurations include their shared cell entries from
+       ``signoff/cells.toml``. The core block is not built yet.
+     - ``tests/test_core.py``. In ``signoff run signoff/core.toml`` the
+       release-1 cells pass ``drc``, ``lvs``, ``pex``, ``logic`` and
+       ``arcs`` again. ``routed`` is open as ``core:routed`` and
        ``plan:block:core`` in ``signoff/pending``.
    * - R22
      - A core DML cell held by a tie-cell fixture alone has CLK driven by
        ``signoff`` as well, so the tie fights that source and its current
        enters the leakage and energy figures.
      - major
-     - Open. Each core DML and DMPL cell will take ``bias = {CLK =
-       "open"}`` beside its fixture, and a static-mode function without CLK.
-     - ``logic`` and ``arcs`` of the core cells, and a core cell whose tie is
-       removed, listed with the tie cells in ``signoff/pending``.
+     - Open. ``fa_tiehi_1`` and ``fa_tielo_1`` are drawn. Each core DML and
+       DMPL cell will take ``bias = {CLK = "open"}`` beside its fixture, and
+       a static-mode function without CLK.
+     - ``logic`` and ``arcs`` of the core DML cells, and a core cell whose tie
+       is removed, listed with those cells as ``plan:cell:...`` rows in
+       ``signoff/pending``.
    * - R23
      - A diode added by ``repair_antennas`` after routing finds no site among
        the fill, and one that is placed is missing from the schematic, so
@@ -496,6 +504,49 @@ is broken, and minor otherwise.
        figure, and ``fa_dml_nand2_af_1`` A to Y fall at 0.25 ns and 8 fF
        against ngspice). ``signoff run signoff/neighbours.toml --only arcs
        --seed N`` passed for N = 0 to 12 and 23, run once outside CI.
+   * - P11
+     - The core library is characterised while the central run goes on, and
+       a core cell's Verilog has no ``specify`` block until then. With the
+       core views in the central folders, the central ``rebuilt`` check
+       would compare ``verilog/fa_buf_1.v`` with that unfinished copy and
+       fail, and its Liberty glob would also take in the core files. This
+       was found by reading the ``[[rebuilt]]`` globs, before any such run.
+     - blocking
+     - A cell description names its part. The core cells' views are built
+       into ``build/VIEW/core/`` and committed in ``VIEW/core/``, the core
+       Liberty files are ``lib/fileadder_core_*.lib``, and each
+       configuration's ``[[rebuilt]]`` entries reach only its own files.
+       ``make check`` starts the core run only after the central run has
+       passed.
+     - ``tests/test_core.py`` (the central run compares no core file, the
+       core run compares every core view, and the ``check`` recipe starts
+       the core run after the central one).
+   * - P12
+     - The layout generator took a gate only on an input or on a port that
+       has diffusion, so a buffer's middle node and a tie cell's held node
+       could not be drawn. With inner nets allowed, the first ``fa_buf_4``
+       failed LVS in ``signoff extract``: the strap of the middle node ran
+       to the track beside the output's drain, and the two shorted.
+     - blocking
+     - An inner net that is both a gate and a diffusion node is wired like
+       a port but carries no label. The buffers fix the middle node to the
+       first track, left of every output drain.
+     - ``tests/test_template.py`` (an inner net is wired without a label, and
+       a gate on no diffusion fails). ``lvs`` of ``fa_buf_1``, ``fa_buf_4``,
+       ``fa_tiehi_1`` and ``fa_tielo_1`` in ``signoff run
+       signoff/core.toml``.
+   * - P13
+     - A buffer's transfer curve rises, so the noise margin reader, which
+       looks for the points of slope -1, found none and the locked rows
+       ``noise_buf_1`` and ``noise_buf_4`` could not be measured.
+     - blocking
+     - ``fileadder.margins`` reads a non-inverting curve at the points of
+       slope +1, with VOL at the low input and VOH at the high one, from
+       ``benches/core_margins.sp``.
+     - ``tests/test_margins.py`` (a rising logistic curve, NML and NMH
+       each the smaller, an inverting curve refused). ``noise_buf_1`` and
+       ``noise_buf_4`` with their 200 mismatch samples in ``signoff run
+       signoff/core.toml``.
 
 COUT terms and four words
 -------------------------

@@ -11,7 +11,8 @@ from fileadder import config as cfg
 from fileadder import liberty
 
 CASES = Path(__file__).parent / "cases"
-LIBRARIES = ("fileadder_typ_1p20V_25C.lib", "fileadder_slow_1p08V_125C.lib")
+LIBRARIES = ("fileadder_typ_1p20V_25C.lib", "fileadder_slow_1p08V_125C.lib", "fileadder_core_typ_1p20V_25C.lib",
+             "fileadder_core_slow_1p08V_125C.lib")
 
 
 def limit_of(library, cell_name, pin_name, left_out=()):
@@ -102,16 +103,23 @@ def test_committed_output_by_hand():
 def test_committed_limits_match_their_tables(name):
     library = liberty.read(ROOT / "lib" / name)
     checked = 0
+    described = [cells.get(cell.name) for cell in library.all("cell")]
     for cell in library.all("cell"):
         for pin in cell.all("pin"):
             if pin.attributes.get("direction") != "output":
+                continue
+
+            # A tie output never switches, so it has no limit
+            if cells.get(cell.name).function[pin.name] in ("0", "1"):
+                assert "max_capacitance" not in pin.attributes
                 continue
             passed = cells.get(cell.name).pass_gate.get(pin.name)
             limit = limit_of(library, cell.name, pin.name, (passed,) if passed else ())
             assert pin.attributes["max_capacitance"] == f"{limit:.6g}"
             checked += 1
     print(f"{name}: {checked} outputs checked")
-    assert checked == sum(len(cell.outputs) for cell in cells.CELLS.values() if cell.kind == "logic")
+    assert checked == sum(len(cell.outputs) for cell in described if cell.kind == "logic"
+                          and not cell.name.startswith(("fa_tiehi_", "fa_tielo_")))
 
 
 # Table rows

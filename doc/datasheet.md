@@ -252,6 +252,12 @@ Every signal pin in the LEF carries the antenna areas that OpenROAD needs to che
 | | Q | Output | | 0.456 |
 | | QN | Output | | 0.255 |
 | `fa_antenna_1` | A | Input | | 0.2304 |
+| `fa_buf_1` | A | Input | 0.065 | |
+| | X | Output | | 0.255 |
+| `fa_buf_4` | A | Input | 0.0975 | |
+| | X | Output | | 0.615 |
+| `fa_tiehi_1` | L_HI | Output | | 0.1005 |
+| `fa_tielo_1` | L_LO | Output | | 0.1005 |
 
 A diffusion shared by two devices is one piece of Activ, so it counts once (Y of the NAND2 shares one drain between the A and B pull-ups). An output gives no gate area even where it reaches gates inside the cell, as Q and QN of the latch do, because its own diffusion on the same Metal1 protects those gates. The kit's LEF treats its outputs the same way. D of the latch reaches only the diffusion of the transmission gate, so it gives a diffusion area and no gate area, as the input of the kit's `sg13g2_antennanp` does.
 
@@ -411,6 +417,39 @@ The `_2` chain evaluates 1.7 to 1.9 times faster than the `_1` chain and prechar
 `tests/test_chain.py` also holds the bench's `_2` cycle to the sum of the eight stage delays and the slowest precharge read from the waveforms.
 
 `tests/test_chain.py` compares `kit_fj` at the typical corner with a hand calculation from the extracted netlists. Each of the eight nodes contributes C times VDD squared, where C holds the wire capacitors, the drain junctions and overlaps of the driving cell and the gates of the receiving cell. The hand figure is 67.4 fJ against 68.1 fJ simulated.
+
+## Core cells
+
+The core cells of release 2 are judged by `signoff run signoff/core.toml`. Their Liberty files are `lib/fileadder_core_typ_1p20V_25C.lib` and `lib/fileadder_core_slow_1p08V_125C.lib`, and their schematics, LEF and Verilog are in `spice/core/`, `lef/core/` and `verilog/core/`. You read both Liberty files of a corner, the core one and the central one, to use the whole library.
+
+| Cell | Function | Sites | Size (um) | Area (um2) | Nearest kit cell | Kit area (um2) |
+|---|---|---|---|---|---|---|
+| `fa_buf_1` | X = A | 4 | 1.92 x 5.04 | 9.677 | `sg13g2_buf_1` | 7.26 |
+| `fa_buf_4` | X = A | 5 | 2.40 x 5.04 | 12.096 | `sg13g2_buf_4` | 14.52 |
+| `fa_tiehi_1` | L_HI = 1 | 4 | 1.92 x 5.04 | 9.677 | `sg13g2_tiehi` | 7.26 |
+| `fa_tielo_1` | L_LO = 0 | 4 | 1.92 x 5.04 | 9.677 | `sg13g2_tielo` | 7.26 |
+
+Each buffer is an inverter into an output inverter, with the P to N ratio of 1.5 that the latch's output inverter has. The output stage of `fa_buf_4` is four times that of `fa_buf_1` and is drawn in two fingers of each type, because its devices are wider than the template's 0.90 um finger. `fa_buf_4` drives CLK and CLKB of the core block, about 24 gate pins of 0.59 to 0.86 fF (the CLK capacitances of the `_1` gates) plus their wire, so each of its two stages has an electrical fanout of about 3.5. `fa_buf_1` drives the write strobe.
+
+| Cell | First stage P / N (um) | Output stage P / N (um) | A capacitance, typ / slow (fF) |
+|---|---|---|---|
+| `fa_buf_1` | 0.30 / 0.20 | 0.45 / 0.30 | 1.59 / 1.55 |
+| `fa_buf_4` | 0.45 / 0.30 | 1.80 / 1.20 (2 x 0.90 / 2 x 0.60) | 1.96 / 1.91 |
+
+The capacitance of A in `fa_buf_4` is 1.20 times 1.63 fF, the oxide capacitance of the first stage's gate area from the model's `toxo`, and the rest is overlap and pin wire (`tests/test_buffers.py`).
+
+A tie cell drives its output through a minimum-width device whose gate is held by a second minimum-width device, so no gate is tied to a rail. In `fa_tiehi_1` the PMOS drives L_HI and its gate is held low by an NMOS whose gate is L_HI. `fa_tielo_1` is the mirror image. Both devices are on, and neither has a voltage across its channel, so only gate tunnelling leaks (1.9 pW at typ, 0.53 pW at slow, against 58 pW for the kit's four-device ties). The Liberty function is the constant, with no arc and no `max_capacitance`, and the footprints are `tiehi` and `tielo`. The buffers share the footprint `buf`.
+
+The table gives the tie levels and the buffers' noise margins from the `ties` and core `margins` benches of the core run. The tie level is the output over VDD while the tie carries 1 uA into its opposite rail. The buffers' margins are read at the points of slope +1 of their rising transfer curves. The Monte Carlo column is the worst of 200 mismatch samples at the typical corner.
+
+| Figure | Limit | typ_1p20V_25C | slow_1p08V_125C | Worst of 200 samples |
+|---|---|---|---|---|
+| `ties.tiehi_fraction` | at least 0.9 | 0.99384 | 0.98839 | 0.99319 |
+| `ties.tielo_fraction` | at most 0.1 | 0.002409 | 0.004293 | 0.002778 |
+| `margins.buf_1_nm_v` (V) | at least 0.1 | 0.578 | 0.528 | 0.529 |
+| `margins.buf_4_nm_v` (V) | at least 0.1 | 0.584 | 0.520 | 0.553 |
+
+At typ the output PMOS of `fa_tiehi_1` has 7.39 kOhm at 1 uA, from its own DC curve, which gives 0.99384, the bench's figure (`tests/test_ties.py`).
 
 ## Planned cells
 
