@@ -26,8 +26,11 @@ def build(names, out, kit=device_generator.KIT):
         loaded[device] = reader(path)
 
     # Draw and write views
+    # Leave an unchanged site LEF alone, because the central run may be reading it while the core cells build
     (out / "lef").mkdir(parents=True, exist_ok=True)
-    (out / "lef" / "fa12t_site.lef").write_text(views.site_lef())
+    site = out / "lef" / "fa12t_site.lef"
+    if not site.is_file() or site.read_text() != views.site_lef():
+        site.write_text(views.site_lef())
     for cell in chosen:
         for folder in ("gds", "spice", "lef", "verilog"):
             cell.folder(out, folder).mkdir(parents=True, exist_ok=True)
