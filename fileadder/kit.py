@@ -13,6 +13,7 @@ LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 # Liberty operators the characteriser's expressions take
 OPERATORS = {"*": " & ", "+": " | "}
 PLAIN = re.compile(r"^[!()&|\s\w]+$")
+CONSTANTS = ("0", "1")
 
 _library = {}
 
@@ -34,10 +35,13 @@ def library(path=None):
     return _library[path]
 
 
-def expression(text, where):
-    """A Liberty function in the characteriser's operators; XOR and constants are refused."""
+def expression(text, where, constant=False):
+    """A Liberty function in the characteriser's operators. With constant, the whole function may be 0 or 1,
+    as a tie's is; XOR and constants inside an expression are refused."""
     converted = re.sub(r"[*+]", lambda match: OPERATORS[match.group(0)], text.strip().strip('"'))
     converted = re.sub(r"\s+", " ", converted).strip()
+    if constant and converted in CONSTANTS:
+        return converted
     if not converted or not PLAIN.match(converted) or re.search(r"\b[01]\b", converted):
         raise CellError(f"{where}: function {text!r} is beyond the characteriser")
     return converted
@@ -60,7 +64,7 @@ def cell(name, path=None):
         elif direction == "output":
             outputs.append(pin.name)
             where = f"{name} pin {pin.name}"
-            function[pin.name] = expression(pin.attributes.get("function", ""), where)
+            function[pin.name] = expression(pin.attributes.get("function", ""), where, constant=True)
             if "three_state" in pin.attributes:
                 three_state[pin.name] = expression(pin.attributes["three_state"], where)
         else:
@@ -77,5 +81,14 @@ def cell(name, path=None):
         area = float(group.attributes["area"])
     except (KeyError, ValueError):
         raise CellError(f"{name}: no area in the kit's Liberty file") from None
+
+    # Ties have no input, and an output with inputs must follow one of them
+    for output, text in function.items():
+        if (text in CONSTANTS) != (not inputs):
+            raise CellError(f"{name} pin {output}: function {text!r} with inputs {', '.join(inputs) or 'none'} "
+                            "is beyond the characteriser")
+
+    # driver_type is not copied. The kit marks sg13g2_tiehi open_drain and sg13g2_tielo open_source, which
+    # is the opposite of the PMOS that pulls L_HI up and the NMOS that pulls L_LO down.
     return Cell(name=name, kind="logic", sites=0, inputs=tuple(inputs), outputs=tuple(outputs),
                 function=function, three_state=three_state, latch=latch, area_um2=area)

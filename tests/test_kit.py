@@ -49,3 +49,45 @@ def test_flip_flop_is_refused():
 def test_describe_takes_ours_and_the_kit():
     assert ch.describe("fa_latch_1").name == "fa_latch_1"
     assert ch.describe("sg13g2_inv_1").function == {"Y": "!(A)"}
+
+
+# Tie cells
+@pytest.mark.parametrize("name, output, level", [("sg13g2_tiehi", "L_HI", "1"), ("sg13g2_tielo", "L_LO", "0")])
+def test_kit_ties_have_no_input_and_a_constant(name, output, level):
+    cell = kit.cell(name)
+    print(f"{name}: inputs {cell.inputs}, function {cell.function}")
+    assert cell.inputs == () and cell.outputs == (output,)
+    assert cell.function == {output: level}
+
+
+def test_constant_is_taken_only_as_a_whole_function():
+    assert kit.expression('"1"', "case", constant=True) == "1"
+    with pytest.raises(CellError, match="sg13g2_case pin Y"):
+        kit.expression("A*1", "sg13g2_case pin Y", constant=True)
+
+
+def test_constant_with_an_input_is_refused(tmp_path):
+    path = tmp_path / "kit.lib"
+    path.write_text('library (case) { cell (sg13g2_odd_1) { area : 5.4432; '
+                    'pin (A) { direction : "input"; } pin (Y) { direction : "output"; function : "1"; } } }')
+    with pytest.raises(CellError, match="sg13g2_odd_1 pin Y: function '1' with inputs A"):
+        kit.cell("sg13g2_odd_1", path)
+
+
+def test_input_function_without_an_input_is_refused(tmp_path):
+    path = tmp_path / "kit.lib"
+    path.write_text('library (case) { cell (sg13g2_odd_1) { area : 5.4432; '
+                    'pin (Y) { direction : "output"; function : "A"; } } }')
+    with pytest.raises(CellError, match="sg13g2_odd_1 pin Y: function 'A' with inputs none"):
+        kit.cell("sg13g2_odd_1", path)
+
+
+def test_kit_tie_is_written_without_the_kit_driver_type():
+    # The kit marks sg13g2_tiehi open_drain, which a tie-high that pulls up is not
+    cell = kit.cell("sg13g2_tiehi")
+    figures = {"leakage": {"-": 58.0}, "tables": {}, "capacitance": {}}
+    text = ch.liberty_text("case", ch.Corner("typ_1p20V_25C", "tt", 1.2, 25), [(cell, ch.area(cell), figures)],
+                           "a test")
+    print(text[text.index("cell (sg13g2_tiehi)"):])
+    assert 'function : "1";' in text
+    assert "driver_type" not in text and "max_capacitance" not in text

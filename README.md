@@ -68,7 +68,7 @@ The committed views in spice/, lef/ and verilog/ are written by `fileadder.views
 
 ## Characterisation
 
-`python3 -m fileadder.characterise` simulates each logic cell of the configuration in static mode, from its netlist in build/extracted, at every corner, and writes the first Liberty file that the configuration names for that corner into build/lib. With `--config signoff/core.toml` and the core cells' names it writes the core Liberty files, which come first in that configuration. A tie cell has no input, so it gets only its leakage and a constant function. With `--config signoff/neighbours.toml` it takes the kit's cells `sg13g2_nand2_1`, `sg13g2_inv_1`, `sg13g2_ebufn_2` and `sg13g2_dlhq_1`, whose pins, functions, latch group and area it reads from the kit's typical Liberty file. Every delay, transition and energy table starts on the kit's 7 by 7 index and gets more slews and loads, up to 16 of each, where linear interpolation misses a simulation between its points (doc/datasheet.md, Table index). A table that still misses at that cap must be listed in signoff/pending, or the run fails after writing the files. Each ngspice run uses one thread and its own folder under build/characterise, and you can set the number of parallel runs with `--jobs`. A pin that the configuration pairs through `legal` switches together with its complement, and the complement gets the same tables with the opposite sense or edge.
+`python3 -m fileadder.characterise` simulates each logic cell of the configuration in static mode, from its netlist in build/extracted, at every corner, and writes the first Liberty file that the configuration names for that corner into build/lib. With `--config signoff/core.toml` and the core cells' names it writes the core Liberty files, which come first in that configuration. With `--config signoff/neighbours.toml` it takes the kit's cells `sg13g2_nand2_1`, `sg13g2_inv_1`, `sg13g2_ebufn_2`, `sg13g2_dlhq_1`, `sg13g2_buf_1`, `sg13g2_buf_4`, `sg13g2_tiehi` and `sg13g2_tielo`, whose pins, functions, latch group and area it reads from the kit's typical Liberty file. A tie has no input, so it gets its leakage and its constant function only, with no `max_capacitance`. The kit marks `sg13g2_tiehi` as `open_drain` and `sg13g2_tielo` as `open_source`, which is the opposite of the device that drives each output, and `driver_type` is therefore not copied. Every delay, transition and energy table starts on the kit's 7 by 7 index and gets more slews and loads, up to 16 of each, where linear interpolation misses a simulation between its points (doc/datasheet.md, Table index). A table that still misses at that cap must be listed in signoff/pending, or the run fails after writing the files. Each ngspice run uses one thread and its own folder under build/characterise, and you can set the number of parallel runs with `--jobs`. A pin that the configuration pairs through `legal` switches together with its complement, and the complement gets the same tables with the opposite sense or edge.
 
 Every logic deck runs with `chgtol=1e-16`. With the default charge tolerance, ngspice kept 12 ps steps through a 15 ps output edge during a slow input ramp. An enable run starts the three-state output at the other rail and holds it there as the `arcs` check of `signoff` does. The output floats at the operating point, a conductance to the other rail holds it from 0.43 to 1.96 ns, and the enabling edge starts half its ramp after 2 ns. With an initial condition released 0.1 ns before the edge instead, the enable of `sg13g2_ebufn_2` came out 6 % slower than `signoff` found it. A latch run starts from every internal net of the open latch writing the level to be stored, because a buffered latch such as `sg13g2_dlhq_1` does not take its stored level from an initial condition on its output.
 
