@@ -15,11 +15,13 @@ from fileadder.cells import CELLS
 
 CORNERS = (("typ_1p20V_25C", "Typical"), ("slow_1p08V_125C", "Slow"))
 OURS = "build/lib/fileadder_{corner}.lib"
+CORE_OURS = "build/lib/fileadder_core_{corner}.lib"
 KIT = "build/lib/neighbours_{corner}.lib"
 KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
 KIT_CDL = "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
 SCHEMATIC = "build/spice/{cell}.spice"
 CENTRAL = "build/signoff/central/report.json"
+CORE = "build/signoff/core/report.json"
 NEIGHBOURS = "build/signoff/neighbours/report.json"
 OUT = "doc/neighbours.md"
 SLEW = 0.0966
@@ -49,13 +51,36 @@ class Pair:
     def kit(self):
         return CELLS[self.ours].neighbour
 
+    @property
+    def part(self):
+        return CELLS[self.ours].part
+
 
 PAIRS = (
     Pair("fa_dml_nand2_af_1", "Y", ("A", "B"), "A"),
     Pair("fa_dml_inv_bu_1", "Y", ("A",), "A"),
     Pair("fa_rbldrv_1", "Z", ("A",), "A", {"RWLB": "TE_B"}),
     Pair("fa_latch_1", "Q", ("D",), "D", {"WWL": "GATE"}),
+    Pair("fa_buf_1", "X", ("A",), "A"),
+    Pair("fa_buf_4", "X", ("A",), "A"),
 )
+
+
+@dataclass(frozen=True)
+class Tie:
+    ours: str
+    output: str
+
+    @property
+    def kit(self):
+        return CELLS[self.ours].neighbour
+
+    @property
+    def part(self):
+        return CELLS[self.ours].part
+
+
+TIES = (Tie("fa_tiehi_1", "L_HI"), Tie("fa_tielo_1", "L_LO"))
 
 
 @dataclass(frozen=True)
@@ -64,12 +89,22 @@ class Sources:
     kit: dict
     central: Path
     neighbours: Path
+    core_ours: dict
+    core: Path
 
     @classmethod
     def default(cls, corners=CORNERS):
         return cls({name: ROOT / OURS.format(corner=name) for name, _ in corners},
                    {name: ROOT / KIT.format(corner=name) for name, _ in corners},
-                   ROOT / CENTRAL, ROOT / NEIGHBOURS)
+                   ROOT / CENTRAL, ROOT / NEIGHBOURS,
+                   {name: ROOT / CORE_OURS.format(corner=name) for name, _ in corners}, ROOT / CORE)
+
+    def ours_of(self, part):
+        """Our Liberty files of the central or the core cells, and the name of the run that must have read them."""
+        return (self.core_ours, "core") if part == "core" else (self.ours, "central")
+
+    def report(self, run):
+        return {"central": self.central, "core": self.core, "neighbours": self.neighbours}[run]
 
 
 @dataclass
@@ -87,6 +122,27 @@ class Side:
     curves: dict
     firsts: set
     enable: str = ""
+
+
+@dataclass
+class Found:
+    """The three sign-off reports by run, the kit's median error by corner, and both sides of every pair
+    and tie pair by (our cell, corner)."""
+
+    reports: dict
+    errors: dict
+    sides: dict
+    ties: dict
+
+
+@dataclass
+class TieSide:
+    """One tie cell at one corner: area in um2, leakage in pW and the constant on its output."""
+
+    cell: str
+    area: float
+    leakage: float
+    level: str
 
 
 # Picks
@@ -259,6 +315,21 @@ def measure(library, path, name, pair):
                 enable)
 
 
+def measure_tie(library, path, tie, name):
+    cell = find_cell(library, name, path)
+    where = f"{path}: {name}"
+    others = [pin.name for pin in cell.all("pin") if pin.name != tie.output]
+    if others:
+        raise NeighboursError(f"{where} has pins {', '.join(others)} beside {tie.output}; a tie has one")
+    pin = cell.find("pin", tie.output)
+    if pin is None or pin.attributes.get("direction") != "output":
+        raise NeighboursError(f"{where} has no output pin {tie.output}")
+    level = pin.attributes.get("function", "")
+    if level not in ("0", "1"):
+        raise NeighboursError(f"{where}: {tie.output} is {level!r}, not a constant 0 or 1")
+    return TieSide(name, number(cell, "area", where), number(cell, "cell_leakage_power", where), level)
+
+
 # Schematics
 def spice_number(text, where):
     match = re.fullmatch(r"([-+\d.eE]+)([fpnum]?)", text.strip().lower())
@@ -311,9 +382,9 @@ def read_report(path):
 
 
 def verdict(report):
-    """The run's verdict, with the checks that failed in parentheses."""
+    """The run's verdict, with the checks that failed or stay open in parentheses."""
     failed = sorted(name for name, check in report["checks"].items()
-                    if isinstance(check, dict) and check.get("status") == "fail")
+                    if isinstance(check, dict) and check.get("status") in ("fail", "open"))
     return f"{report['verdict']} ({', '.join(failed)})" if failed else report["verdict"]
 
 
@@ -344,26 +415,41 @@ def median_error(report, corner, path):
 
 
 # Collection
-def collect(sources, pairs=PAIRS, corners=CORNERS):
-    """Both cells of every pair at every corner, and the two sign-off reports."""
-    central = read_report(sources.central)
-    kit_report = read_report(sources.neighbours)
-    sides = {}
-    errors = {}
+def collect(sources, pairs=PAIRS, corners=CORNERS, ties=TIES):
+    """Both cells of every pair and tie pair at every corner, and the three sign-off reports by run."""
+    reports = {"central": read_report(sources.central), "core": read_report(sources.core),
+               "neighbours": read_report(sources.neighbours)}
+    parts = {pair.part for pair in (*pairs, *ties)}
+    found = Found(reports, {}, {}, {})
     for corner, _ in corners:
-        ours_path, kit_path = sources.ours[corner], sources.kit[corner]
-        ours, kit = read_library(ours_path), read_library(kit_path)
+        kit_path = sources.kit[corner]
+        kit = read_library(kit_path)
 
         # Refuse Liberty files that the runs did not sign off
-        check_signed(ours_path, central, sources.central)
-        check_signed(kit_path, kit_report, sources.neighbours)
-        errors[corner] = median_error(kit_report, corner, sources.neighbours)
+        check_signed(kit_path, reports["neighbours"], sources.neighbours)
+        found.errors[corner] = median_error(reports["neighbours"], corner, sources.neighbours)
+        ours = {}
+        for part in sorted(parts):
+            files, run = sources.ours_of(part)
+            ours[part] = read_library(files[corner]), files[corner]
+            check_signed(files[corner], reports[run], sources.report(run))
 
         # Measure both cells of each pair
         for pair in pairs:
-            sides[pair.ours, corner] = (measure(ours, relative(ours_path), pair.ours, pair),
-                                        measure(kit, relative(kit_path), pair.kit, pair))
-    return central, kit_report, errors, sides
+            library, path = ours[pair.part]
+            found.sides[pair.ours, corner] = (measure(library, relative(path), pair.ours, pair),
+                                              measure(kit, relative(kit_path), pair.kit, pair))
+
+        # Measure both ties of each tie pair, which must hold the same level
+        for tie in ties:
+            library, path = ours[tie.part]
+            both = (measure_tie(library, relative(path), tie, tie.ours),
+                    measure_tie(kit, relative(kit_path), tie, tie.kit))
+            if both[0].level != both[1].level:
+                raise NeighboursError(f"{tie.ours} ties {tie.output} to {both[0].level} and {tie.kit} to "
+                                      f"{both[1].level}")
+            found.ties[tie.ours, corner] = both
+    return found
 
 
 def kit_file(name, **fields):
@@ -483,20 +569,40 @@ def first_points(sides):
                    for slew, load in side.firsts})
 
 
-def markdown(sources, central, kit_report, errors, sides, pairs=PAIRS, corners=CORNERS, plots=True, antennas=None):
+def figure_table(corners, labelled):
+    """Markdown rows of a pair's table from (label, [(ours, kit) at each corner])."""
+    lines = ["| Figure | " + " | ".join(f"{label} ours | {label} kit | {label} ratio" for _, label in corners) + " |",
+             "|---" * (1 + 3 * len(corners)) + "|"]
+    for label, values in labelled:
+        cells = [f"{cell_text(ours)} | {cell_text(kit)} | {ratio(ours, kit)}" for ours, kit in values]
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def tie_rows(tie, corners, ties):
+    both = [ties[tie.ours, corner] for corner, _ in corners]
+    return [(label, [(get(ours), get(kit)) for ours, kit in both])
+            for label, get in (("Area (um2)", lambda side: side.area), ("Leakage (pW)", lambda side: side.leakage))]
+
+
+def markdown(sources, found, pairs=PAIRS, corners=CORNERS, plots=True, antennas=None, ties=TIES):
+    reports, errors, sides = found.reports, found.errors, found.sides
     corner_names = ", ".join(f"{label.lower()} is {name}" for name, label in corners)
-    ours_files = " and ".join(f"`{relative(sources.ours[name])}`" for name, _ in corners)
-    kit_files = " and ".join(f"`{relative(sources.kit[name])}`" for name, _ in corners)
-    inputs = [relative(files[name]) for files in (sources.ours, sources.kit) for name, _ in corners]
+
+    def files(paths):
+        return " and ".join(f"`{relative(paths[name])}`" for name, _ in corners)
+
+    inputs = [relative(paths[name]) for paths in (sources.ours, sources.core_ours, sources.kit) for name, _ in corners]
     if antennas:
         inputs += [KIT_LIBERTY.format(corner="CORNER"), KIT_CDL, SCHEMATIC.format(cell="CELL")]
-    inputs = ", ".join(inputs + [relative(sources.central)]) + f" and {relative(sources.neighbours)}"
+    inputs = ", ".join(inputs + [relative(sources.central), relative(sources.core)]) + \
+        f" and {relative(sources.neighbours)}"
     lines = [f"<!-- written by make neighbours (python3 -m fileadder.neighbours) from {inputs} -->",
              "# Kit neighbours", "",
-             "Each central cell is compared here with the nearest cell of the kit's standard-cell library "
-             "(`sg13g2_stdcell`). Both cells of a pair were characterised by `fileadder.characterise` from their "
-             "extracted layouts, with the same testbenches, thresholds and index refinement, so the differences below "
-             "come from the cells and not from the method.", "",
+             "Each central cell, and each core cell of release 2, is compared here with the nearest cell of the kit's "
+             "standard-cell library (`sg13g2_stdcell`). Both cells of a pair were characterised by "
+             "`fileadder.characterise` from their extracted layouts, with the same testbenches, thresholds and index "
+             "refinement, so the differences below come from the cells and not from the method.", "",
              "| Our cell | Kit's cell | Output compared | Data arcs | Fanout-of-4 pin |",
              "|---|---|---|---|---|"]
     lines += [f"| `{pair.ours}` | `{pair.kit}` | {pair.output} | {', '.join(pair.data)} | {pair.drive} |"
@@ -509,9 +615,10 @@ def markdown(sources, central, kit_report, errors, sides, pairs=PAIRS, corners=C
     indexes = ("Every timing group has an index of its own, refined from the kit's where interpolation strays "
                "(doc/datasheet.md, Table index), so each table is read on its own load index.")
     lines += ["", "## Reading the tables", "",
-              f"Every figure was read from the cell's own Liberty file at its corner ({corner_names}). Our files "
-              f"are {ours_files}, and the kit cells' are {kit_files}. The ratio is ours over the kit's, and every "
-              "figure is rounded to three significant figures.", "",
+              f"Every figure was read from the cell's own Liberty file at its corner ({corner_names}). Our central "
+              f"cells' files are {files(sources.ours)}, our core cells' are {files(sources.core_ours)}, and the kit "
+              f"cells' are {files(sources.kit)}. The ratio is ours over the kit's, and every figure is rounded to "
+              "three significant figures.", "",
               "Delays and output transitions are given at three points of each cell's own table:", "",
               f"- the first point, which is the first slew with the first load{first},",
               f"- a slew of {1000 * SLEW:g} ps with a load of {1000 * LOAD:g} fF,",
@@ -533,42 +640,47 @@ def markdown(sources, central, kit_report, errors, sides, pairs=PAIRS, corners=C
                   f"falling for `{ours.cell}`, {kit.enable} falling for `{kit.cell}`), for a rising and a falling "
                   "data edge. The first point is the first data slew with the first enable slew, and the worst is "
                   "the largest value over the whole table."]
+    if ties:
+        names = " and ".join(f"`{tie.ours}` with `{tie.kit}`" for tie in ties)
+        lines += ["", f"The tie cells ({names}) have no input, so they have no arc, no pin capacitance and no energy "
+                  "table, and only their area and leakage are compared. The output level under 1 uA of load is "
+                  "not compared. The core run judges ours in its rows `tiehi_level` and `tielo_level`, but neither "
+                  "the kit's Liberty file nor the neighbours run gives a level for the kit's ties."]
     lines += ["", "A dash stands for a pin that the other cell does not have, or for a ratio of two figures that "
               "are not both positive."]
 
-    # Sign-off of both runs
+    # Sign-off of the three runs
+    central, core, kit_report = reports["central"], reports["core"], reports["neighbours"]
     lines += ["", "## Sign-off", "",
-              f"The central run is `signoff run signoff/central.toml` and the neighbours run is `signoff run "
-              f"signoff/neighbours.toml` (signoff {central.get('version', '?')}). The kit's median error is the "
-              "reference check of the neighbours run, the median difference between the kit cells' characterised "
-              "delays and slews and the kit's own Liberty tables at that corner. A failed run names its failed "
-              "checks in parentheses. After you rebuild either library, run both sign-offs again before `make "
-              "neighbours`, because it refuses a Liberty file whose digest differs from the one that its run "
-              "recorded.", "",
-              "| Corner | Central run | Neighbours run | Kit's median error (%) |", "|---|---|---|---|"]
-    lines += [f"| {name} | {verdict(central)} | {verdict(kit_report)} | {significant(errors[name])} |"
+              f"The central run is `signoff run signoff/central.toml`, the core run, which reads our core cells' "
+              f"Liberty files, is `signoff run signoff/core.toml`, and the neighbours run is `signoff run "
+              f"signoff/neighbours.toml` (signoff {central.get('version', '?')}). Until release 2 is complete, the "
+              "core run can at best be OPEN, because the rows of the cells and the block not built yet are listed "
+              "in `signoff/pending`. The kit's median error is the reference check of the neighbours run, the "
+              "median difference between the kit cells' characterised delays and slews and the kit's own Liberty "
+              "tables at that corner. A run that is not a pass names its failed and open checks in parentheses. "
+              "After you rebuild a library, run its sign-off again before `make neighbours`, because it refuses a "
+              "Liberty file whose digest differs from the one that its run recorded.", "",
+              "| Corner | Central run | Core run | Neighbours run | Kit's median error (%) |", "|---|---|---|---|---|"]
+    lines += [f"| {name} | {verdict(central)} | {verdict(core)} | {verdict(kit_report)} | {significant(errors[name])} |"
               for name, _ in corners]
 
     # One table per pair
-    header = "| Figure | " + " | ".join(f"{label} ours | {label} kit | {label} ratio" for _, label in corners) + " |"
     for pair in pairs:
-        lines += ["", f"## {pair.ours} and {pair.kit}", "", header, "|---" * (1 + 3 * len(corners)) + "|"]
-        for label, values in rows(pair, corners, sides):
-            cells = [f"{cell_text(ours)} | {cell_text(kit)} | {ratio(ours, kit)}" for ours, kit in values]
-            lines.append(f"| {label} | " + " | ".join(cells) + " |")
+        lines += ["", f"## {pair.ours} and {pair.kit}", "", *figure_table(corners, rows(pair, corners, sides))]
 
     # Antenna cells, read from Liberty and the schematics
-    header = "| Figure | " + " | ".join(f"{label} ours | {label} kit | {label} ratio" for _, label in corners) + " |"
-    for (ours, kit), found in (antennas or {}).items():
+    for (ours, kit), labelled in (antennas or {}).items():
         lines += ["", f"## {ours} and {kit}", "",
                   f"`{kit}` has no arc, so it was not characterised here. Its area and the capacitance of A are read "
                   f"from the kit's own Liberty file at each corner (`{KIT_LIBERTY.format(corner='CORNER')}` under "
                   f"the PDK), and ours from our file. The diode areas are the `a` parameters of the diodes in "
                   f"each cell's schematic, `{SCHEMATIC.format(cell=ours)}` and the kit's `{Path(KIT_CDL).name}`.",
-                  "", header, "|---" * (1 + 3 * len(corners)) + "|"]
-        for label, values in found:
-            cells = [f"{cell_text(first)} | {cell_text(second)} | {ratio(first, second)}" for first, second in values]
-            lines.append(f"| {label} | " + " | ".join(cells) + " |")
+                  "", *figure_table(corners, labelled)]
+
+    # Tie cells
+    for tie in ties:
+        lines += ["", f"## {tie.ours} and {tie.kit}", "", *figure_table(corners, tie_rows(tie, corners, found.ties))]
 
     # Figures
     if plots:
@@ -618,18 +730,19 @@ def main(argv=None):
     out = Path(args.out)
     sources = Sources.default()
     try:
-        central, kit_report, errors, sides = collect(sources)
+        found = collect(sources)
         antennas = collect_antennas(sources)
-        text = markdown(sources, central, kit_report, errors, sides, antennas=antennas)
+        text = markdown(sources, found, antennas=antennas)
     except NeighboursError as error:
         print(f"neighbours: {error}", file=sys.stderr)
         return 1
 
     # Write the figures beside the markdown, in a folder of its name
     out.parent.mkdir(parents=True, exist_ok=True)
-    draw(sides, out.parent / out.stem)
+    draw(found.sides, out.parent / out.stem)
     out.write_text(text)
-    print(f"neighbours: {len(PAIRS)} pairs at {len(CORNERS)} corners written to {out}, "
+    print(f"neighbours: {len(PAIRS)} pairs, {len(ANTENNAS)} antenna pair and {len(TIES)} tie pairs at "
+          f"{len(CORNERS)} corners written to {out}, "
           f"figures in {out.parent / out.stem}")
     return 0
 

@@ -190,4 +190,72 @@ library (kit_case) {
       data_in : "D";
     }
   }
+  cell (sg13g2_buf_1) {
+    area : 7.2576;
+    cell_leakage_power : 90;
+    pin (X) {
+      direction : "output";
+      function : "A";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0122, 0.0234, 0.039");
+          values ("0.05, 0.09, 0.12, 0.16", "0.08, 0.12, 0.15, 0.19");
+        }
+        rise_transition (delay) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0122, 0.0234, 0.039");
+          values ("0.018, 0.06, 0.1, 0.16", "0.02, 0.06, 0.1, 0.16");
+        }
+        cell_fall (delay) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0122, 0.0234, 0.039");
+          values ("0.06, 0.1, 0.13, 0.17", "0.09, 0.13, 0.16, 0.2");
+        }
+        fall_transition (delay) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0122, 0.0234, 0.039");
+          values ("0.016, 0.05, 0.08, 0.12", "0.018, 0.05, 0.08, 0.12");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0122, 0.0234, 0.039");
+          values ("0.003, 0.0031, 0.0032, 0.0033", "0.0034, 0.0035, 0.0036, 0.0037");
+        }
+        fall_power (energy) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0122, 0.0234, 0.039");
+          values ("0.002, 0.0021, 0.0022, 0.0023", "0.0024, 0.0025, 0.0026, 0.0027");
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      capacitance : 0.0025;
+    }
+  }
+  cell (sg13g2_tiehi) {
+    area : 7.2576;
+    cell_leakage_power : 58;
+    pin (L_HI) {
+      direction : "output";
+      driver_type : open_drain;
+      function : "1";
+    }
+  }
+  cell (sg13g2_tielo) {
+    area : 7.2576;
+    cell_leakage_power : 57.8;
+    pin (L_LO) {
+      direction : "output";
+      driver_type : open_source;
+      function : "0";
+    }
+  }
 }

@@ -55,7 +55,7 @@ The library has two parts, each with its own sign-off configuration. The central
 | `make dynamic-check` | Writes the same table to `build/doc/dynamic.md` and fails where it differs from the committed one |
 | `make sizing` | Writes `doc/sizing.md` and its transfer-curve plots in `doc/sizing/`: the DC sweep of each DML gate's CMOS counterpart at tt, 1.2 V and 25 C, the best width, the `_2` widths, the DML gates' own margins and the search for the `_2` precharge widths on an eight-stage chain. It fails when a drawn `_1` width is more than 5 mV short of the best margin, or when a drawn `_2` cell's beside network or precharge width differs from the study. `JOBS=N` sets the number of ngspice runs at once (4 unless given) |
 | `make sizing-check` | Writes the same study to `build/doc/sizing.md` and fails where it differs from the committed one |
-| `make neighbours` | Writes `doc/neighbours.md` and its delay plots in `doc/neighbours/` from both corners' Liberty files and the last central and neighbours runs, installing matplotlib where it is missing. The antenna cell is compared with `sg13g2_antennanp` from the kit's Liberty files and CDL netlist |
+| `make neighbours` | Writes `doc/neighbours.md` and its delay plots in `doc/neighbours/` from both corners' Liberty files and the last central, core and neighbours runs, installing matplotlib where it is missing. The buffers and tie cells of release 2 are read from the core Liberty files, which the core run must have read. The antenna cell is compared with `sg13g2_antennanp` from the kit's Liberty files and CDL netlist |
 | `make neighbours-check` | Writes the same comparison to `build/doc/neighbours.md` and fails where it differs from the committed one |
 | `make test` | The unit tests, after `make extract`, because the three-state, latch, chain and neighbour-delay tests read extracted netlists |
 | `make signoff` | `signoff run signoff/central.toml` |

@@ -339,7 +339,7 @@ The DML gates are two to three times slower than their neighbours at this point.
 
 The latch has delay arcs from D to Q and QN while WWL is high, and from the opening edge of WWL to Q and QN (`rising_edge`, from WWLB `falling_edge`). D has `setup_falling` and `hold_falling` tables against WWL (`setup_rising` and `hold_rising` against WWLB), and WWL has a `min_pulse_width` table. A setup, hold or pulse-width trial passes when Q and QN settle within 10 % of the rails that the written level gives them, 1 ns after the closing edge, and, for a hold, when neither output crosses half the swing on the way. Each point is the smallest passing gap, found by bisection to 1 ps.
 
-`python3 -m fileadder.characterise` took 248 s for both corners of the central library on 8 cores with the refined index, against 67 s on the kit's 7 by 7 index alone. The kit neighbours took 281 s against 103 s.
+`python3 -m fileadder.characterise` took 248 s for both corners of the central library on 8 cores with the refined index, against 67 s on the kit's 7 by 7 index alone. The first four kit neighbours, those of the central cells, took 281 s against 103 s.
 
 ## Read bitline
 

@@ -1,7 +1,7 @@
-<!-- written by make neighbours (python3 -m fileadder.neighbours) from build/lib/fileadder_typ_1p20V_25C.lib, build/lib/fileadder_slow_1p08V_125C.lib, build/lib/neighbours_typ_1p20V_25C.lib, build/lib/neighbours_slow_1p08V_125C.lib, libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_CORNER.lib, libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl, build/spice/CELL.spice, build/signoff/central/report.json and build/signoff/neighbours/report.json -->
+<!-- written by make neighbours (python3 -m fileadder.neighbours) from build/lib/fileadder_typ_1p20V_25C.lib, build/lib/fileadder_slow_1p08V_125C.lib, build/lib/fileadder_core_typ_1p20V_25C.lib, build/lib/fileadder_core_slow_1p08V_125C.lib, build/lib/neighbours_typ_1p20V_25C.lib, build/lib/neighbours_slow_1p08V_125C.lib, libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_CORNER.lib, libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl, build/spice/CELL.spice, build/signoff/central/report.json, build/signoff/core/report.json and build/signoff/neighbours/report.json -->
 # Kit neighbours
 
-Each central cell is compared here with the nearest cell of the kit's standard-cell library (`sg13g2_stdcell`). Both cells of a pair were characterised by `fileadder.characterise` from their extracted layouts, with the same testbenches, thresholds and index refinement, so the differences below come from the cells and not from the method.
+Each central cell, and each core cell of release 2, is compared here with the nearest cell of the kit's standard-cell library (`sg13g2_stdcell`). Both cells of a pair were characterised by `fileadder.characterise` from their extracted layouts, with the same testbenches, thresholds and index refinement, so the differences below come from the cells and not from the method.
 
 | Our cell | Kit's cell | Output compared | Data arcs | Fanout-of-4 pin |
 |---|---|---|---|---|
@@ -9,10 +9,12 @@ Each central cell is compared here with the nearest cell of the kit's standard-c
 | `fa_dml_inv_bu_1` | `sg13g2_inv_1` | Y | A | A |
 | `fa_rbldrv_1` | `sg13g2_ebufn_2` | Z | A | A |
 | `fa_latch_1` | `sg13g2_dlhq_1` | Q | D | D |
+| `fa_buf_1` | `sg13g2_buf_1` | X | A | A |
+| `fa_buf_4` | `sg13g2_buf_4` | X | A | A |
 
 ## Reading the tables
 
-Every figure was read from the cell's own Liberty file at its corner (typical is typ_1p20V_25C, slow is slow_1p08V_125C). Our files are `build/lib/fileadder_typ_1p20V_25C.lib` and `build/lib/fileadder_slow_1p08V_125C.lib`, and the kit cells' are `build/lib/neighbours_typ_1p20V_25C.lib` and `build/lib/neighbours_slow_1p08V_125C.lib`. The ratio is ours over the kit's, and every figure is rounded to three significant figures.
+Every figure was read from the cell's own Liberty file at its corner (typical is typ_1p20V_25C, slow is slow_1p08V_125C). Our central cells' files are `build/lib/fileadder_typ_1p20V_25C.lib` and `build/lib/fileadder_slow_1p08V_125C.lib`, our core cells' are `build/lib/fileadder_core_typ_1p20V_25C.lib` and `build/lib/fileadder_core_slow_1p08V_125C.lib`, and the kit cells' are `build/lib/neighbours_typ_1p20V_25C.lib` and `build/lib/neighbours_slow_1p08V_125C.lib`. The ratio is ours over the kit's, and every figure is rounded to three significant figures.
 
 Delays and output transitions are given at three points of each cell's own table:
 
@@ -28,16 +30,18 @@ The internal energy is the rise plus the fall energy of the data arc at 96.6 ps 
 
 Setup and hold are those of the data pin against the closing edge of the enable (WWL falling for `fa_latch_1`, GATE falling for `sg13g2_dlhq_1`), for a rising and a falling data edge. The first point is the first data slew with the first enable slew, and the worst is the largest value over the whole table.
 
+The tie cells (`fa_tiehi_1` with `sg13g2_tiehi` and `fa_tielo_1` with `sg13g2_tielo`) have no input, so they have no arc, no pin capacitance and no energy table, and only their area and leakage are compared. The output level under 1 uA of load is not compared. The core run judges ours in its rows `tiehi_level` and `tielo_level`, but neither the kit's Liberty file nor the neighbours run gives a level for the kit's ties.
+
 A dash stands for a pin that the other cell does not have, or for a ratio of two figures that are not both positive.
 
 ## Sign-off
 
-The central run is `signoff run signoff/central.toml` and the neighbours run is `signoff run signoff/neighbours.toml` (signoff 1.6c). The kit's median error is the reference check of the neighbours run, the median difference between the kit cells' characterised delays and slews and the kit's own Liberty tables at that corner. A failed run names its failed checks in parentheses. After you rebuild either library, run both sign-offs again before `make neighbours`, because it refuses a Liberty file whose digest differs from the one that its run recorded.
+The central run is `signoff run signoff/central.toml`, the core run, which reads our core cells' Liberty files, is `signoff run signoff/core.toml`, and the neighbours run is `signoff run signoff/neighbours.toml` (signoff 1.6c). Until release 2 is complete, the core run can at best be OPEN, because the rows of the cells and the block not built yet are listed in `signoff/pending`. The kit's median error is the reference check of the neighbours run, the median difference between the kit cells' characterised delays and slews and the kit's own Liberty tables at that corner. A run that is not a pass names its failed and open checks in parentheses. After you rebuild a library, run its sign-off again before `make neighbours`, because it refuses a Liberty file whose digest differs from the one that its run recorded.
 
-| Corner | Central run | Neighbours run | Kit's median error (%) |
-|---|---|---|---|
-| typ_1p20V_25C | PASS | PASS | 5.22 |
-| slow_1p08V_125C | PASS | PASS | 3.96 |
+| Corner | Central run | Core run | Neighbours run | Kit's median error (%) |
+|---|---|---|---|---|
+| typ_1p20V_25C | PASS | OPEN (routed, spec) | PASS | 4.79 |
+| slow_1p08V_125C | PASS | OPEN (routed, spec) | PASS | 3.74 |
 
 ## fa_dml_nand2_af_1 and sg13g2_nand2_1
 
@@ -142,6 +146,50 @@ The central run is `signoff run signoff/central.toml` and the neighbours run is 
 | Hold, D fall, first point (ps) | -28.0 | -29.0 | – | -37.0 | -49.0 | – |
 | Hold, D fall, worst (ps) | 191 | 267 | 0.713 | 214 | 364 | 0.586 |
 
+## fa_buf_1 and sg13g2_buf_1
+
+| Figure | Typical ours | Typical kit | Typical ratio | Slow ours | Slow kit | Slow ratio |
+|---|---|---|---|---|---|---|
+| Area (um2) | 9.68 | 7.26 | 1.33 | 9.68 | 7.26 | 1.33 |
+| A capacitance (fF) | 1.59 | 2.64 | 0.602 | 1.55 | 2.55 | 0.610 |
+| Fanout-of-4 load (fF) | 6.35 | 10.5 | 0.602 | 6.21 | 10.2 | 0.610 |
+| X rise delay, first point (ps) | 60.2 | 45.9 | 1.31 | 96.6 | 70.7 | 1.37 |
+| X rise delay, 96.6 ps and 23.4 fF (ps) | 246 | 142 | 1.73 | 375 | 207 | 1.81 |
+| X rise delay, fanout of 4 (ps) | 130 | 106 | 1.23 | 190 | 149 | 1.28 |
+| X fall delay, first point (ps) | 69.7 | 49.5 | 1.41 | 112 | 75.1 | 1.48 |
+| X fall delay, 96.6 ps and 23.4 fF (ps) | 231 | 135 | 1.72 | 363 | 198 | 1.83 |
+| X fall delay, fanout of 4 (ps) | 137 | 106 | 1.30 | 201 | 148 | 1.35 |
+| X rise transition, first point (ps) | 22.7 | 15.4 | 1.47 | 36.3 | 24.4 | 1.49 |
+| X rise transition, 96.6 ps and 23.4 fF (ps) | 239 | 104 | 2.30 | 374 | 161 | 2.32 |
+| X rise transition, fanout of 4 (ps) | 73.4 | 53.1 | 1.38 | 113 | 79.9 | 1.42 |
+| X fall transition, first point (ps) | 22.4 | 14.9 | 1.51 | 37.1 | 23.9 | 1.55 |
+| X fall transition, 96.6 ps and 23.4 fF (ps) | 188 | 79.9 | 2.35 | 318 | 132 | 2.41 |
+| X fall transition, fanout of 4 (ps) | 60.6 | 42.6 | 1.42 | 100 | 67.7 | 1.48 |
+| Internal energy, rise plus fall (fJ) | 5.78 | 11.5 | 0.502 | 4.76 | 9.44 | 0.504 |
+| Leakage (pW) | 34.8 | 101 | 0.345 | 176 | 526 | 0.335 |
+
+## fa_buf_4 and sg13g2_buf_4
+
+| Figure | Typical ours | Typical kit | Typical ratio | Slow ours | Slow kit | Slow ratio |
+|---|---|---|---|---|---|---|
+| Area (um2) | 12.1 | 14.5 | 0.833 | 12.1 | 14.5 | 0.833 |
+| A capacitance (fF) | 1.96 | 4.13 | 0.474 | 1.91 | 3.98 | 0.479 |
+| Fanout-of-4 load (fF) | 7.83 | 16.5 | 0.474 | 7.63 | 15.9 | 0.479 |
+| X rise delay, first point (ps) | 67.3 | 59.7 | 1.13 | 108 | 93.1 | 1.16 |
+| X rise delay, 96.6 ps and 23.4 fF (ps) | 148 | 116 | 1.28 | 216 | 162 | 1.33 |
+| X rise delay, fanout of 4 (ps) | 119 | 110 | 1.08 | 170 | 152 | 1.11 |
+| X fall delay, first point (ps) | 77.2 | 52.7 | 1.46 | 119 | 78.7 | 1.51 |
+| X fall delay, 96.6 ps and 23.4 fF (ps) | 155 | 104 | 1.49 | 225 | 144 | 1.56 |
+| X fall delay, fanout of 4 (ps) | 128 | 99.2 | 1.29 | 180 | 135 | 1.33 |
+| X rise transition, first point (ps) | 19.8 | 17.2 | 1.15 | 31.9 | 27.3 | 1.17 |
+| X rise transition, 96.6 ps and 23.4 fF (ps) | 71.0 | 37.5 | 1.89 | 111 | 58.3 | 1.90 |
+| X rise transition, fanout of 4 (ps) | 35.3 | 31.4 | 1.13 | 55.2 | 48.0 | 1.15 |
+| X fall transition, first point (ps) | 21.9 | 14.8 | 1.48 | 34.6 | 23.2 | 1.49 |
+| X fall transition, 96.6 ps and 23.4 fF (ps) | 62.1 | 31.4 | 1.98 | 101 | 49.9 | 2.03 |
+| X fall transition, fanout of 4 (ps) | 34.9 | 26.7 | 1.31 | 55.5 | 41.3 | 1.35 |
+| Internal energy, rise plus fall (fJ) | 14.1 | 32.2 | 0.437 | 11.6 | 26.0 | 0.446 |
+| Leakage (pW) | 115 | 310 | 0.370 | 592 | 1640 | 0.362 |
+
 ## fa_antenna_1 and sg13g2_antennanp
 
 `sg13g2_antennanp` has no arc, so it was not characterised here. Its area and the capacitance of A are read from the kit's own Liberty file at each corner (`libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_CORNER.lib` under the PDK), and ours from our file. The diode areas are the `a` parameters of the diodes in each cell's schematic, `build/spice/fa_antenna_1.spice` and the kit's `sg13g2_stdcell.cdl`.
@@ -152,6 +200,20 @@ The central run is `signoff run signoff/central.toml` and the neighbours run is 
 | A capacitance (fF) | 0.147 | 1.08 | 0.137 | 0.156 | 1.12 | 0.139 |
 | N+ diode to VSS, `dantenna` (um2) | 0.230 | 0.608 | 0.379 | 0.230 | 0.608 | 0.379 |
 | P+ diode to VDD, `dpantenna` (um2) | – | 1.41 | – | – | 1.41 | – |
+
+## fa_tiehi_1 and sg13g2_tiehi
+
+| Figure | Typical ours | Typical kit | Typical ratio | Slow ours | Slow kit | Slow ratio |
+|---|---|---|---|---|---|---|
+| Area (um2) | 9.68 | 7.26 | 1.33 | 9.68 | 7.26 | 1.33 |
+| Leakage (pW) | 1.92 | 53.2 | 0.0360 | 0.527 | 12.7 | 0.0416 |
+
+## fa_tielo_1 and sg13g2_tielo
+
+| Figure | Typical ours | Typical kit | Typical ratio | Slow ours | Slow kit | Slow ratio |
+|---|---|---|---|---|---|---|
+| Area (um2) | 9.68 | 7.26 | 1.33 | 9.68 | 7.26 | 1.33 |
+| Leakage (pW) | 1.92 | 54.3 | 0.0353 | 0.527 | 11.5 | 0.0460 |
 
 ## Delay against load
 
@@ -164,3 +226,7 @@ Each figure shows the delay of both output edges of both cells against load at a
 ![fa_rbldrv_1 and sg13g2_ebufn_2](neighbours/fa_rbldrv_1.png)
 
 ![fa_latch_1 and sg13g2_dlhq_1](neighbours/fa_latch_1.png)
+
+![fa_buf_1 and sg13g2_buf_1](neighbours/fa_buf_1.png)
+
+![fa_buf_4 and sg13g2_buf_4](neighbours/fa_buf_4.png)
