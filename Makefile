@@ -112,7 +112,7 @@ plotting: setup
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
 		$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 
-# Comparison with the kit's nearest cells from the last central and neighbours runs
+# Comparison with the kit's nearest cells from the last central, core and neighbours runs
 neighbours: plotting
 	$(PYTHON) -m fileadder.neighbours
 
@@ -152,7 +152,8 @@ core-signoff: core-lib mismatch
 
 # The CI sequence: unit tests, the central library, the dynamic table, the sizing study, the central and
 # neighbours runs with the core library built beside them, the core run once the central run has passed,
-# then the open items
+# the comparison with the kit, then the open items. The comparison reads the core run's report, so it fails
+# without running when the core run could not start.
 check: setup
 	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory central
@@ -164,14 +165,16 @@ check: setup
 		( $(MAKE) --no-print-directory core-lib > build/core-lib.log 2>&1; echo $$? > build/core-lib.status ) & \
 		$(SIGNOFF) run $(CONFIG) || central=$$?; \
 		$(SIGNOFF) run $(NEIGHBOURS) || status=$$?; \
-		$(MAKE) --no-print-directory neighbours-check || status=$$?; \
 		wait; echo "== make core-lib"; cat build/core-lib.log; \
 		if [ $$central -ne 0 ]; then \
 			status=$$central; echo "check: signoff/core.toml not run, because the central run did not pass"; \
+			echo "check: make neighbours-check failed, because it needs the core run's report"; \
 		elif [ "$$(cat build/core-lib.status)" != 0 ]; then \
 			status=1; echo "check: signoff/core.toml not run, because make core-lib failed"; \
+			echo "check: make neighbours-check failed, because it needs the core run's report"; \
 		else \
 			$(SIGNOFF) run $(CORE) || status=$$?; \
+			$(MAKE) --no-print-directory neighbours-check || status=$$?; \
 		fi; \
 		echo "== signoff/pending"; cat signoff/pending; \
 		exit $$status

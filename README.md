@@ -11,7 +11,7 @@ On a fresh machine of the project's kind, run these two commands from the projec
 | Command | What it does |
 |---|---|
 | `make` | Installs the Python packages that the project imports, if they are missing, builds every cell's views under build/ and characterises the logic cells into the Liberty files |
-| `make check` | Installs the same packages, runs the unit tests, builds the central library, checks the kit's mismatch sections, compares a fresh `doc/dynamic.md` and a fresh `doc/sizing.md` with the committed ones, runs `signoff run signoff/central.toml` and `signoff run signoff/neighbours.toml` while the core library is built and characterised beside them, runs `signoff run signoff/core.toml` once the central run has passed, compares a fresh `doc/neighbours.md` with the committed one and prints `signoff/pending` |
+| `make check` | Installs the same packages, runs the unit tests, builds the central library, checks the kit's mismatch sections, compares a fresh `doc/dynamic.md` and a fresh `doc/sizing.md` with the committed ones, runs `signoff run signoff/central.toml` and `signoff run signoff/neighbours.toml` while the core library is characterised beside them, runs `signoff run signoff/core.toml` once the central run has passed, compares a fresh `doc/neighbours.md` with the committed one and prints `signoff/pending`. When the central run does not pass, the core run does not start and the comparison fails without running |
 
 `.ci/run` installs the system packages that these commands call and then runs `make check`.
 
