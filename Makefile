@@ -32,9 +32,10 @@ cell: setup
 	@test -n "$(CELL)" || { echo "usage: make cell CELL=NAME" >&2; exit 2; }
 	$(PYTHON) -m fileadder.build $(CELL)
 
-# Extract the logic cells, the antenna cell and the kit neighbours
-extract: cells
+# Extract the logic cells of both parts, the antenna cell and the kit neighbours
+extract: cells core-cells
 	$(SIGNOFF) extract $(CONFIG) $(MEASURED)
+	$(SIGNOFF) extract $(CORE) $(CORE_CELLS)
 	$(SIGNOFF) extract $(NEIGHBOURS)
 
 # Characterise the extracted cells at every corner, then add specify delays

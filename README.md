@@ -44,7 +44,7 @@ The library has two parts, each with its own sign-off configuration. The central
 | `make core-cells` | The views of the core cells, under the `core/` folder of each view in build/ |
 | `make core-lib` | After `make core-cells`, extracts the core logic cells, characterises them into `build/lib/fileadder_core_CORNER.lib` and writes their `specify` blocks. `CORE_JOBS=N` sets the number of ngspice runs at once (4 unless given), because CI runs it beside the central sign-off |
 | `make cell CELL=NAME` | The GDS, schematic, LEF and Verilog of one cell. The Verilog has no `specify` block until you run `make lib` (or `make core-lib` for a core cell) |
-| `make extract` | Builds the central cells and extracts the central logic cells, the antenna cell and the kit neighbours with `signoff extract` into build/extracted/ |
+| `make extract` | Builds the cells of both parts and extracts their logic cells, the antenna cell and the kit neighbours with `signoff extract` into build/extracted/ |
 | `make lib` | Characterises the extracted central logic cells at both corners, measures the pin capacitance of the antenna cell and writes the `specify` blocks |
 | `make neighbours-lib` | Extracts the kit's nearest cells with `signoff extract` and characterises them into `build/lib/neighbours_CORNER.lib` |
 | `make block` | After `make lib`, the structural Verilog and the schematic of `rf4x4_cla4`, each gate at the drive that its load takes, then its placement and routing by `flow/` and its GDS, under build/block/ (`doc/block.md`). It fails on any antenna violation, and when the antenna report is missing or can't be read |

@@ -53,6 +53,10 @@ The wire on an output is the sum of every capacitor that `signoff extract` puts 
 | `fa_rbldrv_1` | Z | 0.92 | `sg13g2_ebufn_2` | 0.51 |
 | `fa_latch_1` | Q | 1.99 | `sg13g2_dlhq_1` | 0.61 |
 | `fa_latch_1` | QN | 1.02 | `sg13g2_dlhq_1` | - |
+| `fa_buf_1` | X | 0.39 | `sg13g2_buf_1` | 0.53 |
+| `fa_buf_4` | X | 0.59 | `sg13g2_buf_4` | 1.35 |
+| `fa_tiehi_1` | L_HI | 0.49 | `sg13g2_tiehi` | 0.14 |
+| `fa_tielo_1` | L_LO | 0.50 | `sg13g2_tielo` | 0.24 |
 
 `sg13g2_dlhq_1` has no QN. Note that coupling is a large part of these figures. On Y of `fa_dml_nand2_af_1`, 0.35 fF is to A, B, CLK and the stack nodes, and Y's Metal1 runs 0.18 um from the Metal1 of A and B over 1.1 um. The remaining 0.48 fF, to VDD and VSS, is within 10 % of the 0.44 fF that the technology LEF's area and edge capacitances give for the traced Metal1 and Metal2 of Y. Against the whole 0.83 fF the LEF figure is 47 % short, because the LEF holds no coupling between neighbouring wires. `tests/test_wiring.py` holds both comparisons, and the second is listed in `signoff/pending` as `plan:check:wire_hand_calculation`.
 

@@ -97,3 +97,7 @@ The wire on an output is the sum of every capacitor that `signoff extract` puts 
 | `fa_rbldrv_1` | Z | 0.92 | `sg13g2_ebufn_2` | 0.51 |
 | `fa_latch_1` | Q | 1.99 | `sg13g2_dlhq_1` | 0.61 |
 | `fa_latch_1` | QN | 1.02 | `sg13g2_dlhq_1` | - |
+| `fa_buf_1` | X | 0.39 | `sg13g2_buf_1` | 0.53 |
+| `fa_buf_4` | X | 0.59 | `sg13g2_buf_4` | 1.35 |
+| `fa_tiehi_1` | L_HI | 0.49 | `sg13g2_tiehi` | 0.14 |
+| `fa_tielo_1` | L_LO | 0.50 | `sg13g2_tielo` | 0.24 |
