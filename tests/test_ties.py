@@ -10,6 +10,7 @@ import pytest
 
 from fileadder import ROOT
 from fileadder import characterise as ch
+from fileadder import liberty
 from fileadder import ties
 
 BENCH = ROOT / "benches" / "ties.sp"
@@ -116,3 +117,31 @@ def test_tiehi_fraction_against_the_on_resistance(tmp_path):
 
     # The drops below VDD agree within 20 %, which a fraction of the wrong rail or a doubled load misses
     assert 1 - values["tiehi_fraction"] == pytest.approx(1 - hand, rel=0.2)
+
+
+# Leakage, which no sign-off run simulates for a cell without arcs
+CORNERS = {"typ_1p20V_25C": ("mos_tt", 1.2, 25), "slow_1p08V_125C": ("mos_ss", 1.08, 125)}
+LEAKAGE_FACTOR = 1.35
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("name", ["fa_tiehi_1", "fa_tielo_1"])
+def test_tie_leakage_against_an_operating_point(tmp_path, corner, name):
+    section, vdd, temperature = CORNERS[corner]
+    netlist = ROOT / "build" / "extracted" / f"{name}.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; run make extract first")
+
+    # Take the power from VDD alone, because a tie has no input source
+    deck = "\n".join([
+        f"* {name} at its operating point", f".lib {ch.kit_root() / ch.MODELS} {section}", f".temp {temperature}",
+        f".include {netlist}", f"vvdd vdd 0 {vdd}", f"x1 out vdd 0 {name}",
+        ".control", "op", "let power = -v(vdd) * i(vvdd)", "echo \"power = $&power\"", ".endc", ".end", ""])
+    log = ch.simulate(deck, tmp_path, name)
+    simulated = float(re.search(r"^power = (\S+)$", log, re.M)[1]) * 1e12
+
+    library = liberty.read(ROOT / "lib" / f"fileadder_core_{corner}.lib")
+    written = float(library.find("cell", name).attributes["cell_leakage_power"])
+    print(f"{name} at {corner}: {simulated:.4g} pW at the operating point, {written:.4g} pW in Liberty")
+    assert simulated > 0
+    assert 1 / LEAKAGE_FACTOR <= written / simulated <= LEAKAGE_FACTOR
