@@ -162,6 +162,25 @@ def buffer(name, first, output, neighbour):
     )
 
 
+def tie(name, output, level, neighbour):
+    """The output device on the rail of its level, its gate held by the opposite device, whose gate is the
+    output."""
+    drive = Row((("VDD",) if level == "1" else ("VSS",)) + (output, None), (TIE_WIDTH, None))
+    hold = Row((None, "held") + (("VSS",) if level == "1" else ("VDD",)), (None, TIE_WIDTH))
+    return Cell(
+        name=name,
+        kind="logic",
+        sites=4,
+        outputs=(output,),
+        columns=("held", output),
+        pmos=drive if level == "1" else hold,
+        nmos=hold if level == "1" else drive,
+        function={output: level},
+        neighbour=neighbour,
+        part="core",
+    )
+
+
 CELLS = {
     "fa_dml_nand2_af_1": Cell(
         name="fa_dml_nand2_af_1",
@@ -260,31 +279,8 @@ CELLS = {
     "fa_tap_1": Cell(name="fa_tap_1", kind="tap", sites=2),
     "fa_buf_1": buffer("fa_buf_1", BUF_1_FIRST, BUF_1_OUTPUT, "sg13g2_buf_1"),
     "fa_buf_4": buffer("fa_buf_4", BUF_4_FIRST, BUF_4_OUTPUT, "sg13g2_buf_4"),
-    "fa_tiehi_1": Cell(
-        name="fa_tiehi_1",
-        kind="logic",
-        sites=4,
-        outputs=("L_HI",),
-        # The PMOS gate is held low by the NMOS, whose gate is the output
-        columns=("held", "L_HI"),
-        pmos=Row(("VDD", "L_HI", None), (TIE_WIDTH, None)),
-        nmos=Row((None, "held", "VSS"), (None, TIE_WIDTH)),
-        function={"L_HI": "1"},
-        neighbour="sg13g2_tiehi",
-        part="core",
-    ),
-    "fa_tielo_1": Cell(
-        name="fa_tielo_1",
-        kind="logic",
-        sites=4,
-        outputs=("L_LO",),
-        columns=("held", "L_LO"),
-        pmos=Row((None, "held", "VDD"), (None, TIE_WIDTH)),
-        nmos=Row(("VSS", "L_LO", None), (TIE_WIDTH, None)),
-        function={"L_LO": "0"},
-        neighbour="sg13g2_tielo",
-        part="core",
-    ),
+    "fa_tiehi_1": tie("fa_tiehi_1", "L_HI", "1", "sg13g2_tiehi"),
+    "fa_tielo_1": tie("fa_tielo_1", "L_LO", "0", "sg13g2_tielo"),
     # The diode's contact needs 0.30 um of Activ, more than one site leaves between neighbours
     "fa_antenna_1": Cell(
         name="fa_antenna_1",

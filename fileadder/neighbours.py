@@ -40,33 +40,6 @@ class NeighboursError(Exception):
 
 
 @dataclass(frozen=True)
-class Pair:
-    ours: str
-    output: str
-    data: tuple
-    drive: str
-    counterparts: dict = field(default_factory=dict)
-
-    @property
-    def kit(self):
-        return CELLS[self.ours].neighbour
-
-    @property
-    def part(self):
-        return CELLS[self.ours].part
-
-
-PAIRS = (
-    Pair("fa_dml_nand2_af_1", "Y", ("A", "B"), "A"),
-    Pair("fa_dml_inv_bu_1", "Y", ("A",), "A"),
-    Pair("fa_rbldrv_1", "Z", ("A",), "A", {"RWLB": "TE_B"}),
-    Pair("fa_latch_1", "Q", ("D",), "D", {"WWL": "GATE"}),
-    Pair("fa_buf_1", "X", ("A",), "A"),
-    Pair("fa_buf_4", "X", ("A",), "A"),
-)
-
-
-@dataclass(frozen=True)
 class Tie:
     ours: str
     output: str
@@ -78,6 +51,23 @@ class Tie:
     @property
     def part(self):
         return CELLS[self.ours].part
+
+
+@dataclass(frozen=True)
+class Pair(Tie):
+    data: tuple = ()
+    drive: str = ""
+    counterparts: dict = field(default_factory=dict)
+
+
+PAIRS = (
+    Pair("fa_dml_nand2_af_1", "Y", ("A", "B"), "A"),
+    Pair("fa_dml_inv_bu_1", "Y", ("A",), "A"),
+    Pair("fa_rbldrv_1", "Z", ("A",), "A", {"RWLB": "TE_B"}),
+    Pair("fa_latch_1", "Q", ("D",), "D", {"WWL": "GATE"}),
+    Pair("fa_buf_1", "X", ("A",), "A"),
+    Pair("fa_buf_4", "X", ("A",), "A"),
+)
 
 
 TIES = (Tie("fa_tiehi_1", "L_HI"), Tie("fa_tielo_1", "L_LO"))
