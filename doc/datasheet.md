@@ -444,7 +444,7 @@ The capacitance of A in `fa_buf_4` is 1.20 times 1.63 fF, the oxide capacitance 
 
 A tie cell drives its output through a minimum-width device whose gate is held by a second minimum-width device, so no gate is tied to a rail. In `fa_tiehi_1` the PMOS drives L_HI and its gate is held low by an NMOS whose gate is L_HI. `fa_tielo_1` is the mirror image. Both devices are on, and neither has a voltage across its channel, so only gate tunnelling leaks (1.9 pW at typ, 0.53 pW at slow, against 58 pW for the kit's four-device ties). The Liberty function is the constant, with no arc and no `max_capacitance`, and the footprints are `tiehi` and `tielo`. The buffers share the footprint `buf`.
 
-The table gives the tie levels and the buffers' noise margins from the `ties` and core `margins` benches of the core run. The tie level is the output over VDD while the tie carries 1 uA into its opposite rail. The buffers' margins are read at the points of slope +1 of their rising transfer curves. The Monte Carlo column is the worst of 200 mismatch samples at the typical corner.
+The table gives the tie levels and the buffers' noise margins from the `ties` and core `margins` benches, as `signoff run signoff/core.toml` wrote them to build/signoff/core/spec/table.md. The tie level is the output over VDD while the tie carries 1 uA into its opposite rail. The buffers' margins are read at the points of slope +1 of their rising transfer curves. The Monte Carlo column is the worst of 200 mismatch samples at the typical corner.
 
 | Figure | Limit | typ_1p20V_25C | slow_1p08V_125C | Worst of 200 samples |
 |---|---|---|---|---|
