@@ -117,6 +117,11 @@ class Cell:
     def ports(self):
         return self.inputs + self.outputs + RAILS
 
+    def gate_nets(self):
+        """Every net on a gate column, split columns' pairs included, in column order without repeats."""
+        nets = [net for column in self.columns for net in (column if isinstance(column, tuple) else (column,))]
+        return [net for net in dict.fromkeys(nets) if net]
+
     def gate(self, kind, column):
         """Gate net of one row in a column; a split column holds a (P, N) pair of nets."""
         net = self.columns[column]

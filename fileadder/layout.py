@@ -208,8 +208,7 @@ class CellLayout:
     def contacted(self, net):
         if net in cell_table.RAILS or net in self.cell.ports:
             return True
-        gates = [gate for column in self.cell.columns for gate in (column if isinstance(column, tuple) else (column,))]
-        if net in gates:
+        if net in self.cell.gate_nets():
             return True
         count = sum(n == net for row in (self.cell.pmos, self.cell.nmos) for n in row.nets)
         return count > 1
@@ -291,8 +290,7 @@ class CellLayout:
         diffusion = [net for net in cell.inputs + cell.outputs if self.nodes["p"].get(net) or self.nodes["n"].get(net)]
 
         # Inner nets that are both a gate and a diffusion node are wired like ports, with no label
-        gates = [net for column in cell.columns for net in (column if isinstance(column, tuple) else (column,))]
-        inner = [net for net in dict.fromkeys(gates) if net and net not in cell.ports
+        inner = [net for net in cell.gate_nets() if net not in cell.ports
                  and (self.nodes["p"].get(net) or self.nodes["n"].get(net))]
         diffusion += inner
 

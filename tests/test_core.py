@@ -2,8 +2,10 @@
 
 import tomllib
 
+import pytest
+
 from fileadder import ROOT
-from fileadder import cells
+from fileadder import cells, liberty, specify
 
 CENTRAL = ROOT / "signoff" / "central.toml"
 CORE = ROOT / "signoff" / "core.toml"
@@ -82,3 +84,26 @@ def test_check_runs_the_core_configuration_after_the_central_one():
     print(f"core library started at character {core_lib}, central run at {central}, core run at {core}")
     assert core_lib < central < core
     assert "the central run did not pass" in recipe[central:core]
+
+
+# Verilog delays from the library that holds each cell
+def test_specify_reads_each_cell_from_its_own_library(tmp_path):
+    paths = [ROOT / "lib" / "fileadder_core_typ_1p20V_25C.lib", ROOT / "lib" / "fileadder_typ_1p20V_25C.lib"]
+    for name in ("fa_buf_1", "fa_dml_inv_bu_1"):
+        cells.get(name).folder(tmp_path, "verilog").mkdir(parents=True, exist_ok=True)
+    specify.write(["fa_buf_1", "fa_dml_inv_bu_1"], tmp_path, paths)
+    for name, source in (("fa_buf_1", paths[0]), ("fa_dml_inv_bu_1", paths[1])):
+        text = (cells.get(name).folder(tmp_path, "verilog") / f"{name}.v").read_text()
+        print(text.splitlines()[0])
+        assert f"build/lib/{source.name}" in text.splitlines()[0]
+        assert "specify" in text
+
+
+def test_specify_refuses_a_cell_in_no_library(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="fa_buf_1 is in none of fileadder_typ_1p20V_25C.lib"):
+        specify.write(["fa_buf_1"], tmp_path, [ROOT / "lib" / "fileadder_typ_1p20V_25C.lib"])
+
+
+def test_specify_needs_a_typical_liberty_file():
+    with pytest.raises(liberty.LibertyError, match="no Liberty file at typ_1p20V_25C"):
+        specify.typical_libraries({"corner": [{"name": "slow_1p08V_125C", "lib": ["x.lib"]}]}, ROOT / "build")
