@@ -440,6 +440,8 @@ Each buffer is an inverter into an output inverter, with the P to N ratio of 1.5
 | `fa_buf_1` | 0.30 / 0.20 | 0.45 / 0.30 | 1.59 / 1.55 |
 | `fa_buf_4` | 0.45 / 0.30 | 1.80 / 1.20 (2 x 0.90 / 2 x 0.60) | 1.96 / 1.91 |
 
+`doc/neighbours.md` compares both buffers with the kit's at both corners. `fa_buf_4` has 0.40 times the output devices of `sg13g2_buf_4` and 0.83 times its area, so into 23.4 fF at 96.6 ps it is 1.28 (rise) and 1.49 (fall) times slower at typ, for 0.44 times the internal energy and 0.47 times the input capacitance. At a fanout of four the delay ratios are 1.08 and 1.29.
+
 The capacitance of A in `fa_buf_4` is 1.20 times 1.63 fF, the oxide capacitance of the first stage's gate area from the model's `toxo`, and the rest is overlap and pin wire (`tests/test_buffers.py`).
 
 A tie cell drives its output through a minimum-width device whose gate is held by a second minimum-width device, so no gate is tied to a rail. In `fa_tiehi_1` the PMOS drives L_HI and its gate is held low by an NMOS whose gate is L_HI. `fa_tielo_1` is the mirror image. Both devices are on, and neither has a voltage across its channel, so only gate tunnelling leaks (1.9 pW at typ, 0.53 pW at slow, against 58 pW for the kit's four-device ties). The Liberty function is the constant, with no arc and no `max_capacitance`, and the footprints are `tiehi` and `tielo`. The buffers share the footprint `buf`.
