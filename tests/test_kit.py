@@ -3,6 +3,7 @@
 import pytest
 
 from fileadder import characterise as ch
+from fileadder import config as cfg
 from fileadder import kit
 from fileadder.cells import CellError
 
@@ -86,7 +87,7 @@ def test_kit_tie_is_written_without_the_kit_driver_type():
     # The kit marks sg13g2_tiehi open_drain, which a tie-high that pulls up is not
     cell = kit.cell("sg13g2_tiehi")
     figures = {"leakage": {"-": 58.0}, "tables": {}, "capacitance": {}}
-    text = ch.liberty_text("case", ch.Corner("typ_1p20V_25C", "tt", 1.2, 25), [(cell, ch.area(cell), figures)],
+    text = ch.liberty_text("case", cfg.Corner("typ_1p20V_25C", "tt", 1.2, 25), [(cell, ch.area(cell), figures)],
                            "a test")
     print(text[text.index("cell (sg13g2_tiehi)"):])
     assert 'function : "1";' in text
