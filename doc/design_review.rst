@@ -351,6 +351,12 @@ is broken, and minor otherwise.
        gate, a garbled or missing Liberty file, and a block without a listed
        cell. ``routed`` in ``signoff run signoff/central.toml``.
 
+   * - R32
+     - Both INV-B drives gave Y = !(A | CLK), but with A low and CLK high
+       Y sits at 0.63 to 0.65 V.
+     - major
+     - Liberty function ``!A``. The Verilog model gives x in that state.
+     - ``tests/test_states.py``
    * - P1
      - With ``fa_rbldrv_1`` in the library, the abutment sample placed two
        ``fa_tap_1`` on either side of a VSS rail, offset by exactly their

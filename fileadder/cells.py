@@ -99,6 +99,7 @@ class Cell:
     nmos: Row = None
     function: dict = field(default_factory=dict)
     three_state: dict = field(default_factory=dict)
+    contention: dict = field(default_factory=dict)
     neighbour: str = ""
     clock_hold: str = ""
     latch: dict = field(default_factory=dict)
@@ -212,7 +213,9 @@ CELLS = {
         pmos=Row(("VDD", "Y", None), (INV_BU_PMOS, None)),
         # Pull-down and precharge in parallel, at the kit's minimum width
         nmos=Row(("VSS", "Y", "VSS"), (MIN_WIDTH, MIN_WIDTH)),
-        function={"Y": "!(A | CLK)"},
+        function={"Y": "!A"},
+        # Pull-up and precharge device both on
+        contention={"Y": "CLK & !A"},
         neighbour="sg13g2_inv_1",
         clock_hold="0",
     ),
@@ -240,7 +243,9 @@ CELLS = {
         columns=("A",) + ("CLK",) * len(INV_BU_2_FINGERS),
         pmos=Row(("VDD", "Y") + (None,) * len(INV_BU_2_FINGERS), (INV_BU_2_PMOS,) + (None,) * len(INV_BU_2_FINGERS)),
         nmos=Row(alternating("VSS", "Y", 2 + len(INV_BU_2_FINGERS)), (MIN_WIDTH,) + INV_BU_2_FINGERS),
-        function={"Y": "!(A | CLK)"},
+        function={"Y": "!A"},
+        # Pull-up and precharge device both on
+        contention={"Y": "CLK & !A"},
         neighbour="sg13g2_inv_1",
         clock_hold="0",
     ),

@@ -853,6 +853,11 @@ def table_of():
     return {f"{i}.{j}": (slew, load) for i, slew in enumerate(SLEWS) for j, load in enumerate(LOADS)}
 
 
+def output_level(cell, output, values):
+    return cfg.output_level(cell.function[output], cell.three_state.get(output, ""), values,
+                            cell.contention.get(output, ""))
+
+
 def sessions(cell, corner, bias, legal=""):
     """Every run of one cell at one corner: arc tables per pin, side state and output, held pins, off outputs."""
     held = {pin: cfg.bias_level(value, corner.vdd) for pin, value in bias.items()}
@@ -893,8 +898,7 @@ def sessions(cell, corner, bias, legal=""):
     for pin in held:
         for state in cfg.states(leaders):
             values = cfg.complete({**held_logic, **state}, followers)
-            if all(cfg.output_level(cell.function[output], cell.three_state.get(output, ""), {**values, pin: 0}) ==
-                   cfg.output_level(cell.function[output], cell.three_state.get(output, ""), {**values, pin: 1})
+            if all(output_level(cell, output, {**values, pin: 0}) == output_level(cell, output, {**values, pin: 1})
                    for output in cell.outputs):
                 others = {p: level for p, level in held.items() if p != pin}
                 side = tuple(cfg.complete(state, followers).items())

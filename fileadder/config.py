@@ -139,9 +139,9 @@ def when(state):
     return "&".join(pin if level else f"!{pin}" for pin, level in state.items())
 
 
-def output_level(expression, off, values):
-    """1 or 0, or None while a three-state output is off."""
-    if off and evaluate(off, values):
+def output_level(expression, off, values, contended=""):
+    """1 or 0, or None while a three-state output is off or both of its networks conduct."""
+    if off and evaluate(off, values) or contended and evaluate(contended, values):
         return None
     return int(evaluate(expression, values))
 

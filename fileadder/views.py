@@ -58,8 +58,11 @@ def verilog(cell, delays=None, source="", edges=None, checks=()):
     for output, expression in cell.function.items():
         expression = {"IQ": "IQ", "IQN": "!IQ"}.get(expression, expression)
         off = cell.three_state.get(output)
+        contended = cell.contention.get(output)
         if off:
             lines.append(f"  assign {output} = ({off}) ? 1'bz : {expression};")
+        elif contended:
+            lines.append(f"  assign {output} = ({contended}) ? 1'bx : {expression};")
         else:
             lines.append(f"  assign {output} = {expression};")
     if delays:

@@ -202,33 +202,43 @@ def test_file_without_steps_is_refused(tmp_path):
         ref.read_operations(path)
 
 
-# Static simulation of the block's Verilog
-def write_testbench(steps):
-    lines = ["`timescale 1ns / 1ps", "module testbench;", "  reg [3:0] WBL, WWL, RWLA, RWLB;", "  reg CIN;",
+# Simulation of the block's Verilog
+PRECHARGED = ("1111", "1", "1", "0")
+
+
+def write_testbench(steps, dynamic=False):
+    """Static mode holds CLK high and CLKB low. Dynamic mode precharges while the inputs of each step are set,
+    then evaluates each read."""
+    lines = ["`timescale 1ns / 1ps", "module testbench;", "  reg [3:0] WBL, WWL, RWLA, RWLB;", "  reg CIN, CLK, CLKB;",
              "  wire [3:0] S;", "  wire COUT, GOUT, POUT;",
              "  rf4x4_cla4 block (.WBL(WBL), .WWL(WWL), .WWLB(~WWL), .RWLA(RWLA), .RWLAB(~RWLA),",
-             "    .RWLB(RWLB), .RWLBB(~RWLB), .CIN(CIN), .CLK(1'b1), .CLKB(1'b0),",
+             "    .RWLB(RWLB), .RWLBB(~RWLB), .CIN(CIN), .CLK(CLK), .CLKB(CLKB),",
              "    .S(S), .COUT(COUT), .GOUT(GOUT), .POUT(POUT));",
-             "  initial begin", "    WWL = 4'b0000;"]
+             "  initial begin", "    WWL = 4'b0000; CLK = 1'b1; CLKB = 1'b0;"]
     for step in steps:
+        line = step.where.rpartition(":")[2]
+        if dynamic:
+            lines.append("    CLK = 1'b0; CLKB = 1'b1;")
         # Change data and read wordlines only while every write wordline is low, to avoid a race with the closing latch
         lines.append(f"    WBL = 4'b{step.WBL:04b}; RWLA = 4'b{step.RWLA:04b}; RWLB = 4'b{step.RWLB:04b};"
                      f" CIN = 1'b{step.CIN}; #1;")
         if step.write:
             lines.append(f"    WWL = 4'b{step.WWL:04b}; #1; WWL = 4'b0000; #1;")
-        else:
-            lines.append(f'    #1 $display("read {step.where.rpartition(":")[2]} %b %b %b %b", S, COUT, GOUT, POUT);')
+            continue
+        if dynamic:
+            lines.append(f'    $display("precharge {line} %b %b %b %b", S, COUT, GOUT, POUT); CLK = 1\'b1; CLKB = 1\'b0;')
+        lines.append(f'    #1 $display("read {line} %b %b %b %b", S, COUT, GOUT, POUT);')
     lines += ["    $finish;", "  end", "endmodule", ""]
     return "\n".join(lines)
 
 
-def simulate(folder, steps):
-    """Outputs of every read, by line, from iverilog and the cells' models."""
+def simulate(folder, steps, dynamic=False):
+    """What the testbench printed, from iverilog and the cells' models."""
     block.build("rf4x4_cla4", folder, liberty_path=ROOT / "lib" / "fileadder_typ_1p20V_25C.lib")
     bench = folder / "testbench.v"
-    bench.write_text(write_testbench(steps))
+    bench.write_text(write_testbench(steps, dynamic))
 
-    print(f"compiling {bench} with {len(MODELS)} cell models")
+    print(f"compiling {bench} with {len(MODELS)} cell models, {'dynamic' if dynamic else 'static'} mode")
     assert MODELS, "no cell models in verilog/"
     command = ["iverilog", "-g2005", "-o", str(folder / "testbench.vvp"), str(bench),
                str(folder / "block" / "rf4x4_cla4.v"), *map(str, MODELS)]
@@ -238,8 +248,13 @@ def simulate(folder, steps):
     print("running vvp")
     run = subprocess.run(["vvp", "-n", str(folder / "testbench.vvp")], capture_output=True, text=True)
     assert run.returncode == 0 and "error" not in run.stderr.lower(), run.stdout + run.stderr
+    return run.stdout
+
+
+def printed(output, kind="read"):
+    """S, COUT, GOUT and POUT by line of the operations file."""
     return {int(found[1]): found.group(2, 3, 4, 5)
-            for found in re.finditer(r"^read (\d+) (\S+) (\S+) (\S+) (\S+)$", run.stdout, re.M)}
+            for found in re.finditer(rf"^{kind} (\d+) (\S+) (\S+) (\S+) (\S+)$", output, re.M)}
 
 
 def compare(reads, results):
@@ -254,11 +269,26 @@ def compare(reads, results):
 
 
 def test_static_simulation_gives_the_reference(tmp_path, reads, steps):
-    results = simulate(tmp_path, steps)
+    results = printed(simulate(tmp_path, steps))
     wrong = compare(reads, results)
     print(f"{len(reads)} reads compared, {len(wrong)} mismatches", *wrong, sep="\n  ")
     assert len(results) == len(reads)
     assert wrong == []
+
+
+def test_dynamic_simulation_gives_the_reference(tmp_path, reads, steps):
+    output = simulate(tmp_path, steps, dynamic=True)
+    results, precharged = printed(output), printed(output, "precharge")
+    wrong = compare(reads, results)
+    print(f"{len(reads)} reads compared, {len(wrong)} mismatches", *wrong, sep="\n  ")
+    assert len(results) == len(reads)
+    assert wrong == []
+
+    # S, COUT and GOUT come from NAND2-A gates and POUT from an INV-B, so x here would be a contention
+    missed = {line: levels for line, levels in precharged.items() if levels != PRECHARGED}
+    print(f"{len(precharged)} precharge phases, {len(missed)} off their levels", *missed.items(), sep="\n  ")
+    assert len(precharged) == len(reads)
+    assert missed == {}
 
 
 def buildable(name, term):
@@ -273,7 +303,7 @@ def test_simulation_catches_a_dropped_term(tmp_path, monkeypatch, reads, steps, 
     monkeypatch.setattr(block, "EQUATIONS", dict(block.EQUATIONS, **{
         name: tuple(other for other in block.EQUATIONS[name] if other != term)}))
     print(f"generating the block with {name} missing {' '.join(term)}")
-    wrong = compare(reads, simulate(tmp_path, steps))
+    wrong = compare(reads, printed(simulate(tmp_path, steps)))
     print(f"{len(reads)} reads compared, {len(wrong)} mismatches")
     assert wrong
 

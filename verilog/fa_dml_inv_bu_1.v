@@ -3,7 +3,7 @@
 module fa_dml_inv_bu_1 (A, CLK, Y);
   input A, CLK;
   output Y;
-  assign Y = !(A | CLK);
+  assign Y = (CLK & !A) ? 1'bx : !A;
   specify
     (A => Y) = (0.224, 0.237);
   endspecify

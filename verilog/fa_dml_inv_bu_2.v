@@ -3,7 +3,7 @@
 module fa_dml_inv_bu_2 (A, CLK, Y);
   input A, CLK;
   output Y;
-  assign Y = !(A | CLK);
+  assign Y = (CLK & !A) ? 1'bx : !A;
   specify
     (A => Y) = (0.133, 0.244);
   endspecify

@@ -28,10 +28,10 @@ The sizes below were read from `build/signoff/central/report.json` (`CELL.area_u
 
 | Cell | Function | Sites | Size (um) | Area (um2) | Nearest kit cell | Kit area (um2) |
 |---|---|---|---|---|---|---|
-| `fa_dml_nand2_af_1` | Y = !(A & B & CLK) | 5 | 2.40 x 5.04 | 12.096 | `sg13g2_nand2_1` | 7.26 |
-| `fa_dml_inv_bu_1` | Y = !(A \| CLK) | 4 | 1.92 x 5.04 | 9.677 | `sg13g2_inv_1` | 5.44 |
-| `fa_dml_nand2_af_2` | Y = !(A & B & CLK) | 6 | 2.88 x 5.04 | 14.515 | `sg13g2_nand2_1` | 7.26 |
-| `fa_dml_inv_bu_2` | Y = !(A \| CLK) | 4 | 1.92 x 5.04 | 9.677 | `sg13g2_inv_1` | 5.44 |
+| `fa_dml_nand2_af_1` | Y = !(A & B), CLK tied high | 5 | 2.40 x 5.04 | 12.096 | `sg13g2_nand2_1` | 7.26 |
+| `fa_dml_inv_bu_1` | Y = !A, CLK tied low | 4 | 1.92 x 5.04 | 9.677 | `sg13g2_inv_1` | 5.44 |
+| `fa_dml_nand2_af_2` | Y = !(A & B), CLK tied high | 6 | 2.88 x 5.04 | 14.515 | `sg13g2_nand2_1` | 7.26 |
+| `fa_dml_inv_bu_2` | Y = !A, CLK tied low | 4 | 1.92 x 5.04 | 9.677 | `sg13g2_inv_1` | 5.44 |
 | `fa_rbldrv_1` | Z = !A while RWL is high and RWLB low, else off | 4 | 1.92 x 5.04 | 9.677 | `sg13g2_ebufn_2` | 18.14 |
 | `fa_latch_1` | Q follows D while WWL is high, QN = !Q | 7 | 3.36 x 5.04 | 16.934 | `sg13g2_dlhq_1` | 30.84 |
 | `fa_tap_1` | NWell to VDD, substrate to VSS | 2 | 0.96 x 5.04 | 4.838 | | |
@@ -267,7 +267,14 @@ A diffusion shared by two devices is one piece of Activ, so it counts once (Y of
 
 ## Timing and power
 
-The Liberty files describe static mode, with CLK held high for `fa_dml_nand2_af_1` and low for `fa_dml_inv_bu_1`. The CLK pin has a capacitance but no timing arc, and the function keeps CLK so that it matches the Verilog model. You must tie CLK to its level in a static design.
+The Liberty files describe static mode. You must tie CLK of each DML gate to its static level in a static design. The CLK pin has a capacitance but no timing arc.
+
+| Cell | CLK in static mode | Static-mode function | Liberty function | Verilog model with CLK at the other level |
+|---|---|---|---|---|
+| `fa_dml_nand2_af_1`, `fa_dml_nand2_af_2` | High | Y = !(A & B) | `!(A*B*CLK)` | Y = 1 |
+| `fa_dml_inv_bu_1`, `fa_dml_inv_bu_2` | Low | Y = !A | `!A` | Y = 0 while A is high, x while A is low |
+
+The NAND2-A function keeps CLK, because the precharge PMOS and the footer make the gate a complementary NAND3 of A, B and CLK, which holds in every state. The INV-B function leaves CLK out. With CLK high and A low, its pull-up PMOS and its precharge NMOS conduct together and Y settles between the rails, so the Verilog model gives x in that state. `tests/test_states.py` holds both views of every DML gate to the DC level of its extracted netlist, at both corners, in every state in which the view gives 0 or 1.
 
 | Corner | Process | VDD | Temperature | Liberty file |
 |---|---|---|---|---|
