@@ -553,6 +553,13 @@ is broken, and minor otherwise.
        each the smaller, an inverting curve refused). ``noise_buf_1`` and
        ``noise_buf_4`` with their 200 mismatch samples in ``signoff run
        signoff/core.toml``.
+   * - P14
+     - ``doc/block.md`` gave the ``sums`` bench's 2 ns phases without their
+       corner or load. At the slow corner with 10 fF on each output, COUT
+       fails.
+     - minor
+     - ``doc/block.md`` states both, in Sums bench and Clocking.
+     - No run. ``sums`` runs at the typical corner only.
 
 COUT terms and four words
 -------------------------

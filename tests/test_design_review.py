@@ -11,7 +11,7 @@ REVIEW = ROOT / "doc" / "design_review.rst"
 CASES = ROOT / "tests" / "cases"
 
 # Findings of both reviews of the plan, then those found while building
-FINDINGS = [f"R{number}" for number in range(1, 26)] + ["R32"] + ["P1", "P2", "P3", "P4", "P5", "P6", "P7", "P8", "P9", "P10", "P11", "P12", "P13"]
+FINDINGS = [f"R{number}" for number in range(1, 26)] + ["R32"] + ["P1", "P2", "P3", "P4", "P5", "P6", "P7", "P8", "P9", "P10", "P11", "P12", "P13", "P14"]
 COLUMNS = ["Finding", "Failing case", "Severity", "Fix or reason for none", "Covered by"]
 SEVERITIES = {"blocking", "major", "minor"}
 

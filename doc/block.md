@@ -77,6 +77,8 @@ The generator stops when a row cell that `signoff/central.toml` lists, other tha
 
 Every NAND2-A takes CLK and every INV-B takes CLKB. In static mode you hold CLK high and CLKB low, and the adder is static CMOS logic. In dynamic mode you drive CLK and CLKB as complements. While CLK is low, every type A output precharges high and every type B output low, and while CLK is high the gates evaluate.
 
+The evaluate phase must be longer than the path's static delay. A NAND2-A fed by two NAND2-A outputs has both inputs high when CLK rises, so it discharges at once and recovers through its 0.15 um pull-up only after an input has fallen. The evaluate phase must cover that early discharge of the NAND2-A trees and their recovery, and GOUT and COUT recover last, into the port load. A slower clock edge makes this worse. The 2 ns evaluate of the `sums` bench was measured at the typical corner with no load on the outputs beyond their routed wire. At the slow corner (slow_1p08V_125C) with 10 fF on each output, a 2 ns evaluate is too short and COUT fails, so you must lengthen the evaluate phase there.
+
 ## Precharge levels
 
 No gate may draw current while it precharges. `fileadder/levels.toml` gives each cell's output level at the end of precharge and the level that each input pin needs, and `fileadder.block` checks every net's driver against every pin that it feeds. It stops with the net's and the pin's names at the first mismatch.
@@ -172,7 +174,7 @@ The command replaces each of the two antenna diodes in the extracted netlist by 
 | Dynamic precharge | 2 ns | CLK low and CLKB high, while data and read wordlines change. The supply current is read 0.1 ns before it ends. A write keeps the clocks in precharge for its whole step |
 | Dynamic evaluate | 2 ns | CLK high and CLKB low. The read is compared 0.1 ns before it ends |
 
-The phase lengths come from a simulation of the schematic over the first six reads, with the same phases, where the last output crossed 50 % 0.66 ns after a static step began and 0.50 ns after CLK rose. The bench gives each phase three to four times that.
+The phase lengths come from a simulation of the schematic over the first six reads, with the same phases, where the last output crossed 50 % 0.66 ns after a static step began and 0.50 ns after CLK rose. For those six reads the bench gives each phase three to four times that. The 2 ns phases were measured at the typical corner, with ideal 50 ps sources and no load on the outputs beyond their routed wire. At the slow corner with 10 fF on each output, a 2 ns evaluate is too short and COUT fails (see Clocking).
 
 | Figure | Value | Limit |
 |---|---|---|

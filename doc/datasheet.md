@@ -365,7 +365,7 @@ The figures come from `signoff run signoff/central.toml` on the extracted cells.
 
 ## Precharge
 
-`benches/precharge.sp` clocks every legal input state of both gates through precharge, evaluate and precharge again. Every A and B state is legal for the footed NAND2. The unheaded inverter is legal only with A high during precharge, so its A is either held high or falls during evaluate. The bench prints the worst current drawn from VDD near the end of each precharge phase and counts the output levels that miss their rail by more than 10 % of VDD.
+`benches/precharge.sp` clocks every legal input state of both gates through precharge, evaluate and precharge again. Every A and B state is legal for the footed NAND2. The unheaded inverter is legal only with A high during precharge, so its A is either held high or falls during evaluate. The bench prints the worst current drawn from VDD, averaged from 5 to 9.9 ns into the first precharge, which lasts 10 ns, and from 30 to 40 ns into the 40 ns precharge after the evaluate, so the table gives the settled current. It also counts the output levels that miss their rail by more than 10 % of VDD.
 
 | Figure | typ_1p20V_25C | slow_1p08V_125C | Limit |
 |---|---|---|---|
@@ -376,7 +376,7 @@ The figures come from `signoff run signoff/central.toml` on the extracted cells.
 | `inv_bu_2_na` | 0.038 nA | 0.352 nA | 50 nA |
 | `missed_levels_2` | 0 | 0 | 0 |
 
-The `_2` gates are clocked beside the `_1` gates in the same states, and their figures are printed under names of their own, so that the locked `_1` rows keep their meaning. These figures come from `signoff run signoff/central.toml` on the extracted cells. The same run sampled mismatch 200 times at the typical corner. The worst samples drew 0.535 nA (NAND2) and 0.040 nA (inverter), and no level was missed. The NAND2 figure is about 0.5 nA above its leakage because the stack nodes of a gate that evaluated low recharge slowly after the next precharge starts.
+The `_2` gates are clocked beside the `_1` gates in the same states, and their figures are printed under names of their own, so that the locked `_1` rows keep their meaning. These figures come from `signoff run signoff/central.toml` on the extracted cells. The same run sampled mismatch 200 times at the typical corner. The worst samples drew 0.535 nA (NAND2) and 0.040 nA (inverter), and no level was missed. The NAND2 figure is about 0.5 nA above its leakage because the stack nodes of a gate that evaluated low recharge slowly after the next precharge starts. Such a NAND2-A draws more at the end of a short precharge, while its stack nodes recharge.
 
 With its footer removed (`tests/faults/nand2_af_no_footer.patch`), the NAND2 draws 40924 nA at the typical corner and 20755 nA at the slow corner in the A and B high state.
 
@@ -403,7 +403,7 @@ A delay is the time from the input at 50 % to the eighth stage at 50 %, divided 
 
 The figures come from `signoff sim signoff/central.toml chain` at each corner, which took 16 s (typical) and 21 s (slow), and `signoff run signoff/central.toml --only spec` prints the same. Every row is a stretch row in `signoff/central.toml`. Only `chain_dynamic_over_kit` has a bound, at most 1, and it is missed at both corners.
 
-With CLK already high, a DML gate acts as the static gate, so the dynamic delay equals the static rising one. The evaluating edges are the NAND2 output falling through its three-device stack and the inverter output rising, which are also the slower pair in static mode. Dynamic mode therefore gains no speed in this chain, and the DML stages take 1.9 to 2.1 times as long as the kit's on the same edge. In return the static DML chain draws about half the kit chain's energy. The dynamic chain draws 9 to 12 fJ more than the static one, all of it during precharge, because each inverter's PMOS stays on against its precharge NMOS until the NAND2 output before it has risen through the minimum-width precharge PMOS.
+In this chain each gate is fed by a gate of the other type, or by the input, which rises only after CLK. With CLK already high, each gate then acts as the static gate, so the dynamic delay equals the static rising one. A type A gate fed by type A outputs, as in `rf4x4_cla4`, first falls when CLK rises and must then recover, so its dynamic delay is longer than its static one. The evaluating edges are the NAND2 output falling through its three-device stack and the inverter output rising, which are also the slower pair in static mode. Dynamic mode therefore gains no speed in this chain, and the DML stages take 1.9 to 2.1 times as long as the kit's on the same edge. In return the static DML chain draws about half the kit chain's energy. The dynamic chain draws 9 to 12 fJ more than the static one, all of it during precharge, because each inverter's PMOS stays on against its precharge NMOS until the NAND2 output before it has risen through the minimum-width precharge PMOS.
 
 A fourth and a fifth chain repeat the static and dynamic DML chains with `fa_dml_nand2_af_2` and `fa_dml_inv_bu_2`, on clocks of their own so that each clock energy covers one chain. Because speed in dynamic mode is stated per cycle, each dynamic chain also gives its precharge time per stage. All stages precharge at once, so that figure is the slowest stage's time from its clock edge at 50 % to its output within 10 % of VDD of its precharge rail.
 
