@@ -27,7 +27,7 @@ The project needs these tools on PATH and the kit under `$PDK_ROOT/ihp-sg13g2`:
 | Python 3.11 with `klayout` | Placement, wiring, GDS and LEF |
 | `ngspice` (45) | The characteriser, and the benches inside `signoff` |
 | `netgen`, `klayout` | Called by `signoff` |
-| `iverilog` | The test that simulates the block's Verilog over the committed operations |
+| `iverilog` | The tests that simulate the block's Verilog over the committed operations, in static and dynamic mode, and each DML cell's Verilog model in every input state |
 | `pytest` | The unit tests, installed from PyPI by `make` where missing |
 | `docutils` | The test that reads `doc/design_review.rst`, installed from PyPI by `make` where missing |
 
@@ -82,7 +82,7 @@ A latch also gets setup and hold tables against the closing edge of its enable a
 
 | Folder | Contents |
 |---|---|
-| `fileadder/` | Rule table reader, template, device generation, layout, cell descriptions, kit cell descriptions, views and their antenna areas, characteriser, ngspice runs, Liberty reader and writer, the arithmetic of the margins bench, the layout pictures, the block generator with its precharge levels, the reference model, the block simulation, the sums bench's deck and figures, the mismatch preflight, the mismatch report, the comparison with the kit's nearest cells, the dynamic-mode table and the output wire capacitance of the extracted cells |
+| `fileadder/` | Rule table reader, template, device generation, layout, cell descriptions, kit cell descriptions, views and their antenna areas, characteriser, ngspice runs, Liberty reader and writer, the arithmetic of the margins bench, the layout pictures, the block generator with its precharge levels, the reference model, the block simulation, the sums bench's deck and figures, the mismatch preflight, the mismatch report, the comparison with the kit's nearest cells, the dynamic-mode table, the output wire capacitance of the extracted cells, and the check that holds the DML cells' Liberty functions and Verilog models to the DC levels of their extracted netlists |
 | `rules/` | `sg13g2.toml`, every layout rule that the generators use, with its section of the SG13G2 Layout Rules |
 | `spice/`, `lef/`, `verilog/`, `lib/` | Committed views, with the core cells' views in `core/` below each |
 | `benches/` | ngspice decks that `signoff` runs for the specification rows |
