@@ -19,6 +19,9 @@ CLOCK = "CLK"
 # A level further than this from the view's rail, as a fraction of VDD, is a miss
 BAND = 0.1
 
+# Levels that a view gives as 0 or 1: Liberty's as numbers, Verilog's as printed
+DECIDED = (0, 1, "0", "1")
+
 LEVELS = re.compile(r"^(\w+)_(\d+) = (\S+)$", re.M)
 PRINTED = re.compile(r"^state (\S+) (\S+)$", re.M)
 
@@ -55,6 +58,10 @@ def static_level(cell):
 
 def ordered(cell, values):
     return tuple((pin, values[pin]) for pin in cell.inputs)
+
+
+def bits(state):
+    return "".join(str(level) for level in state.values())
 
 
 # Views
@@ -98,9 +105,8 @@ def testbench(cell):
     lines = ["`timescale 1ns / 1ps", "module states;", f"  reg {', '.join(inputs)};",
              f"  wire {', '.join(outputs)};", f"  {cell.name} dut ({connections});", "  initial begin"]
     for state in cfg.states(inputs):
-        bits = "".join(str(level) for level in state.values())
         lines.append("    " + " ".join(f"{pin} = 1'b{level};" for pin, level in state.items()) + " #1;")
-        lines.append(f'    $display("state {bits} {"%b" * len(outputs)}", {", ".join(outputs)});')
+        lines.append(f'    $display("state {bits(state)} {"%b" * len(outputs)}", {", ".join(outputs)});')
     lines += ["    $finish;", "  end", "endmodule", ""]
     return "\n".join(lines)
 
@@ -127,10 +133,10 @@ def verilog_levels(path, cell, folder):
     printed = dict(PRINTED.findall(run.stdout))
     levels = {}
     for state in cfg.states(cell.inputs):
-        bits = "".join(str(level) for level in state.values())
-        values = printed.get(bits, "")
+        values = printed.get(bits(state), "")
         if len(values) != len(cell.outputs) or not set(values) <= set("01xz"):
-            raise StatesError(f"{path}: the model printed {values or 'nothing'} for {cell.name} in state {bits}")
+            raise StatesError(f"{path}: the model printed {values or 'nothing'} for {cell.name} in state "
+                              f"{bits(state)}")
         for output, value in zip(cell.outputs, values):
             levels[output, ordered(cell, state)] = value
     return levels
@@ -182,7 +188,7 @@ def misses(cell, view, corner, levels, points):
     """Every state in which the view gives 0 or 1 and the DC level lies outside the band of that rail."""
     found = []
     for (output, state), level in levels.items():
-        if level not in (0, 1, "0", "1"):
+        if level not in DECIDED:
             continue
         expected = int(level)
         volts = points[output, state]
@@ -201,7 +207,7 @@ def check(cells, corners, libraries, models, extracted, folder, report=print):
                                       folder / cell.name / corner.name)
             views = {"Liberty": liberty_levels(libraries[corner.name], cell), "Verilog": model}
             for view, levels in views.items():
-                compared = sum(level in ("0", "1", 0, 1) for level in levels.values())
+                compared = sum(level in DECIDED for level in levels.values())
                 missed = misses(cell, view, corner, levels, points)
                 report(f"{cell.name} {view} at {corner.name}: {compared} states compared, {len(missed)} missed")
                 found += missed
